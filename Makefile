@@ -1,0 +1,37 @@
+# ------------------------------------------------------------------------------
+# Makefile      Build, test and sign-off of the drosh cells
+# ------------------------------------------------------------------------------
+
+PYTHON ?= python3
+BUILD  ?= build
+PARAMS := drosh/cells.toml
+
+.PHONY: all setup layout netlist test signoff clean
+
+all: signoff
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# ------------------------------------------------------------------------------
+# Views
+# ------------------------------------------------------------------------------
+
+# One generator writes both views, so both targets run it.
+layout netlist: setup
+	$(PYTHON) -m drosh.build $(PARAMS) --out $(BUILD)
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: layout
+	signoff run signoff/chopper.toml
+	@echo "--- signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

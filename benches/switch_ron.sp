@@ -1,0 +1,39 @@
+* switch_ron  on-resistance of the switch cell against common mode
+
+* ------------------------------------------------------------------------------
+* Supplies and gates
+* ------------------------------------------------------------------------------
+
+VDDA vdda 0 {vdd}
+VSS  vss  0 0
+VCM  cm   0 0
+
+* ------------------------------------------------------------------------------
+* Switch with both bodies at the signal, and one with PW at VSS and NW at VDDA
+* ------------------------------------------------------------------------------
+
+VTB  cm bb 1m
+XB   cm bb vdda vss cm cm vss sw_tg
+
+VTF  cm bf 1m
+XF   cm bf vdda vss vss vdda vss sw_tg
+
+* ------------------------------------------------------------------------------
+* Sweep and print every step
+* ------------------------------------------------------------------------------
+
+.control
+set num_threads=1
+dc VCM 0 3.0 0.1
+let ron_boot = 1m / abs(i(VTB)) / 1k
+let ron_fixed = 1m / abs(i(VTF)) / 1k
+let k = 0
+while k < length(ron_boot)
+  let boot = ron_boot[k]
+  let fixed = ron_fixed[k]
+  echo "ron_boot_kohm = $&boot"
+  echo "ron_fixed_kohm = $&fixed"
+  let k = k + 1
+end
+.endc
+.end

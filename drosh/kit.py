@@ -1,0 +1,151 @@
+# ------------------------------------------------------------------------------
+# drosh/kit.py      Process kit lookup, GDS layers and rule values
+# ------------------------------------------------------------------------------
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class KitError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# GDS layers
+# ------------------------------------------------------------------------------
+
+LAYERS = {
+    "dnwell":   (64, 18),
+    "nwell":    (64, 20),
+    "diff":     (65, 20),
+    "tap":      (65, 44),
+    "poly":     (66, 20),
+    "licon":    (66, 44),
+    "li":       (67, 20),
+    "li_label": (67, 5),
+    "mcon":     (67, 44),
+    "met1":     (68, 20),
+    "met1_label": (68, 5),
+    "met1_pin": (68, 16),
+    "via":      (68, 44),
+    "met2":     (69, 20),
+    "met2_label": (69, 5),
+    "met2_pin": (69, 16),
+    "hvi":      (75, 20),
+    "nsdm":     (93, 44),
+    "psdm":     (94, 20),
+    "npc":      (95, 20),
+    "hvntm":    (125, 20),
+    "boundary": (235, 4),
+}
+
+
+# ------------------------------------------------------------------------------
+# Rule values in um
+# ------------------------------------------------------------------------------
+
+# Each value is the kit's own, keyed by the rule name that Magic's sky130A.tech
+# prints with it; tests/test_rules.py reads the deck and compares every entry.
+RULES = {
+    "grid":                 (0.005, "x.1b"),
+    "dnwell_width":         (3.0,   "dnwell.2"),
+    "dnwell_space":         (6.3,   "dnwell.3"),
+    "dnwell_nwell_space":   (4.5,   "nwell.7"),
+    "nwell_width":          (0.84,  "nwell.1"),
+    "nwell_space":          (1.27,  "nwell.2a"),
+    "nwell_over_dnwell_out": (0.4,  "nwell.5a"),
+    "nwell_over_dnwell_in": (1.03,  "nwell.5a"),
+    "mvdiff_width":         (0.29,  "diff/tap.14"),
+    "mvdiff_space":         (0.30,  "diff/tap.15a"),
+    "mvndiff_ptap_space":   (0.37,  "diff/tap.15b"),
+    "nwell_mvdiff_ptap_space": (0.76, "diff/tap.20 + diff/tap.17,19"),
+    "ndiff_nwell_space":    (0.34,  "diff/tap.9"),
+    "ptap_nwell_space":     (0.13,  "diff/tap.11"),
+    "nwell_over_mvntap":    (0.33,  "diff/tap.19"),
+    "nwell_over_mvpdiff":   (0.33,  "diff/tap.17"),
+    "poly_width":           (0.15,  "poly.1a"),
+    "poly_space":           (0.21,  "poly.2"),
+    "poly_diff_space":      (0.075, "poly.4"),
+    "diff_over_gate":       (0.25,  "poly.7"),
+    "poly_over_gate":       (0.13,  "poly.8"),
+    "licon":                (0.17,  "licon.1"),
+    "licon_space":          (0.17,  "licon.2"),
+    "pcon_diff_space":      (0.19,  "licon.14"),
+    "pcon_pdiff_space":     (0.235, "licon.9 + psdm.5a"),
+    "dcon_gate_space":      (0.055, "licon.11"),
+    "diff_over_dcon":       (0.04,  "licon.5a"),
+    "diff_over_dcon_dir":   (0.06,  "licon.5c"),
+    "tap_over_tcon_dir":    (0.12,  "licon.7"),
+    "poly_over_pcon":       (0.05,  "licon.8"),
+    "poly_over_pcon_dir":   (0.08,  "licon.8a"),
+    "li_width":             (0.17,  "li.1"),
+    "li_space":             (0.17,  "li.3"),
+    "li_over_con_dir":      (0.08,  "li.5"),
+    "mcon":                 (0.17,  "mcon.1"),
+    "mcon_space":           (0.19,  "mcon.2"),
+    "m1_width":             (0.14,  "met1.1"),
+    "m1_space":             (0.14,  "met1.2"),
+    "m1_over_mcon":         (0.03,  "met1.4"),
+    "m1_over_mcon_dir":     (0.06,  "met1.5"),
+    "via":                  (0.15,  "via.1a_a"),
+    "via_space":            (0.17,  "via.2"),
+    "m1_over_via":          (0.055, "via.4a"),
+    "m1_over_via_dir":      (0.085, "via.5a"),
+    "m2_width":             (0.14,  "met2.1"),
+    "m2_space":             (0.14,  "met2.2"),
+    "m2_over_via":          (0.055, "m2.4"),
+    "m2_over_via_dir":      (0.085, "m2.5"),
+    "hvi_width":            (0.6,   "hvi.1"),
+    "hvi_space":            (0.7,   "hvi.2a"),
+    "hvntm_width":          (0.7,   "hvntm.1"),
+}
+
+# Values the decks imply without printing them as one number. The implant and
+# high-voltage marker margins match what the kit's own device generator draws.
+DERIVED = {
+    "implant_over_diff":    0.125,
+    "hvntm_over_ndiff":     0.185,
+    "hvi_over_tap":         0.185,
+    "npc_over_pcon":        0.1,
+    "gate_length_min":      0.5,
+    "gate_width_min":       0.42,
+}
+
+SUPPORTED = ("sky130A",)
+
+DEVICES = {
+    "nfet": "sky130_fd_pr__nfet_g5v0d10v5",
+    "pfet": "sky130_fd_pr__pfet_g5v0d10v5",
+}
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    root: Path
+
+    @classmethod
+    def find(cls, name="sky130A", pdk_root=None):
+        if name not in SUPPORTED:
+            raise KitError(f"kit '{name}' is not supported; drosh draws for {', '.join(SUPPORTED)}")
+        root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")) / name
+        if not root.is_dir():
+            raise KitError(f"kit '{name}' not found under {root.parent}")
+        return cls(name, root)
+
+    def rule(self, key):
+        if key in RULES:
+            return RULES[key][0]
+        return DERIVED[key]
+
+    def layer(self, key):
+        return LAYERS[key]
+
+    @property
+    def magic_tech(self):
+        return self.root / "libs.tech" / "magic" / f"{self.name}.tech"
+
+    @property
+    def models(self):
+        return self.root / "libs.tech" / "combined" / "sky130.lib.spice"

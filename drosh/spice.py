@@ -1,0 +1,28 @@
+# ------------------------------------------------------------------------------
+# drosh/spice.py      SPICE text from the jinja2 templates
+# ------------------------------------------------------------------------------
+
+from pathlib import Path
+
+import jinja2
+
+TEMPLATES = Path(__file__).parent / "templates"
+
+_environment = jinja2.Environment(
+    loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+    undefined=jinja2.StrictUndefined,
+    keep_trailing_newline=True,
+    trim_blocks=True,
+    lstrip_blocks=True,
+)
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+_environment.filters["number"] = number
+
+
+def render(template, **values):
+    return _environment.get_template(template).render(**values)

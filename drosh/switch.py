@@ -1,0 +1,94 @@
+# ------------------------------------------------------------------------------
+# drosh/switch.py      Transmission-gate switch with driven wells
+# ------------------------------------------------------------------------------
+
+from drosh.draw import Box, Canvas
+from drosh.primitives import (DnwIsland, GuardRing, ParameterError, Transistor, _text,
+                              bus, bus_heights)
+from drosh.spice import render
+
+# Substrate ring clearance from the n-wells: diff/tap.20 less diff/tap.19 leaves
+# 0.43 um, rounded up so the ring lies on a 0.05 um step.
+VSS_RING_GAP = 0.45
+
+# The pfet's n-well reaches this far into the island's n-well ring, so the two
+# merge into one well and no deep n-well spacing applies between them.
+NWELL_MERGE = 0.1
+
+GATE_EXIT = 0.5
+PORT = 0.3
+
+
+class SwitchCell:
+    """nfet in a deep n-well island beside a pfet, in parallel from A to B."""
+
+    def __init__(self, kit, nfet, pfet):
+        self.kit = kit
+        try:
+            self.nfet = Transistor(kit, "nfet", **nfet)
+            self.pfet = Transistor(kit, "pfet", **pfet)
+        except TypeError as error:
+            raise ParameterError(f"switch transistor parameters: {error}") from None
+        if abs(self.nfet.w - self.pfet.w) > 1e-9:
+            raise ParameterError("the switch's nfet and pfet need the same finger width "
+                                 "so that their buses line up")
+        bus_heights(self.nfet.w)
+
+    def draw(self, canvas):
+        kit, nfet, pfet = self.kit, self.nfet, self.pfet
+
+        # nfet and its island
+        island = DnwIsland(kit, nfet.draw(canvas))
+        island.draw(canvas)
+
+        # pfet in an n-well merged with the island's ring
+        reach = kit.rule("nwell_over_mvntap")
+        ring_x1 = island.nwell_outer.x2 - NWELL_MERGE + reach
+        offset = ring_x1 + 0.29 - pfet.keepout.x1
+        keepout = pfet.draw(canvas, dx=offset)
+        ring = GuardRing(kit, "ntap", keepout, net="NW")
+        ring.draw(canvas)
+        well = ring.outer.grow(reach)
+        canvas.box("nwell", Box(island.nwell_outer.x2 - NWELL_MERGE, well.y1, well.x2, well.y2))
+
+        # substrate ring and high-voltage marker
+        wells = island.nwell_outer.union(well)
+        substrate = GuardRing(kit, "ptap", wells.grow(VSS_RING_GAP), net="VSS")
+        substrate.draw(canvas)
+        canvas.box("hvi", substrate.outer.grow(kit.rule("hvi_over_tap")))
+
+        # source and drain buses
+        low, high = bus_heights(nfet.w)
+        bus_a = bus(canvas, kit, nfet.strips[0::2] + pfet.strips[0::2], low)
+        bus_b = bus(canvas, kit, nfet.strips[1::2] + pfet.strips[1::2], high)
+
+        # gates out through the top
+        top = substrate.outer.y2 + GATE_EXIT
+        gates = {}
+        via = kit.rule("via")
+        for port, device in (("GN", nfet), ("GP", pfet)):
+            x, y = device.bar.centre
+            canvas.rect("via", x - via / 2, y - via / 2, x + via / 2, y + via / 2)
+            low = y - via / 2 - kit.rule("m2_over_via_dir")
+            canvas.rect("met2", x - PORT / 2, low, x + PORT / 2, top)
+            gates[port] = Box(x - PORT / 2, top - PORT, x + PORT / 2, top)
+
+        # ports
+        middle = (island.nwell_outer.x2 + keepout.x1) / 2
+        canvas.label("met2", "A", Box(middle - PORT / 2, bus_a.y1, middle + PORT / 2, bus_a.y2))
+        canvas.label("met2", "B", Box(middle - PORT / 2, bus_b.y1, middle + PORT / 2, bus_b.y2))
+        for port, box in gates.items():
+            canvas.label("met2", port, box)
+        canvas.label("met1", "PW", island.pw_ring.label_box())
+        canvas.label("met1", "NW", island.nw_ring.label_box())
+        canvas.label("met1", "VSS", substrate.label_box())
+        self.island, self.substrate = island, substrate
+
+    def spice(self, name):
+        return render("switch.spice.j2", name=name, nfet=self.nfet, pfet=self.pfet)
+
+    def write(self, name, gds, spice):
+        canvas = Canvas(name)
+        self.draw(canvas)
+        canvas.write(gds)
+        _text(spice, self.spice(name))

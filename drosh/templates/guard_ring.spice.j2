@@ -1,0 +1,3 @@
+* {{ name }}  guard ring on {{ net }}, written by drosh from its parameters
+.subckt {{ name }} {{ net }}
+.ends {{ name }}

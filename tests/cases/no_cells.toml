@@ -1,0 +1,2 @@
+# A kit and no cell
+kit = "sky130A"

@@ -1,0 +1,10 @@
+# Width given as text
+kit = "sky130A"
+
+[[cell]]
+name    = "nfet_a"
+kind    = "transistor"
+device  = "nfet"
+w       = "2.0"
+l       = 0.5
+fingers = 2

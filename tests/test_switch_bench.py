@@ -1,0 +1,72 @@
+# ------------------------------------------------------------------------------
+# tests/test_switch_bench.py      On-resistance bench against second calculations
+# ------------------------------------------------------------------------------
+
+import pytest
+
+from conftest import SimulationError, figures, ngspice
+from drosh import build
+from drosh.kit import Kit
+
+STEPS = 31
+
+
+def _deck(root, cell, corner="tt", vdd=3.3, temp=27):
+    """The bench as signoff runs it: its title line, a header, then the cell."""
+    bench = (root / "benches" / "switch_ron.sp").read_text().splitlines()
+    models = Kit.find("sky130A").models
+    header = [f".lib {models} {corner}", f".temp {temp}", f".param vdd={vdd}", cell]
+    return "\n".join(bench[:1] + header + bench[1:]) + "\n"
+
+
+def test_plain_resistor_reads_back(root, tmp_path):
+    stand_in = "\n".join([
+        ".subckt sw_tg A B GN GP PW NW VSS",
+        "R1 A B 4.7k",
+        "R2 PW VSS 1G",
+        "R3 NW VSS 1G",
+        ".ends sw_tg",
+    ])
+    values = figures(ngspice(_deck(root, stand_in), tmp_path))
+    for name in ("ron_boot_kohm", "ron_fixed_kohm"):
+        assert len(values[name]) == STEPS
+        assert values[name] == pytest.approx([4.7] * STEPS, rel=2e-3)
+
+
+def test_unequal_resistors_keep_their_sides(root, tmp_path):
+    stand_in = "\n".join([
+        ".subckt sw_tg A B GN GP PW NW VSS",
+        "R1 A B 2.2k",
+        "R2 A B 1G",
+        "R3 PW VSS 3.3k",
+        ".ends sw_tg",
+    ])
+    values = figures(ngspice(_deck(root, stand_in), tmp_path))
+    assert values["ron_boot_kohm"] == pytest.approx([2.2] * STEPS, rel=2e-3)
+    assert values["ron_fixed_kohm"] == pytest.approx([2.2] * STEPS, rel=2e-3)
+
+
+def test_schematic_against_channel_conductance(root, tmp_path):
+    build.build(root / "drosh" / "cells.toml", tmp_path, only=["sw_tg"])
+    cell = (tmp_path / "spice" / "sw_tg.spice").read_text()
+    values = figures(ngspice(_deck(root, cell), tmp_path))
+    bench = values["ron_boot_kohm"][15]
+
+    # Channel conductance of the four devices at 1.5 V, bodies at the signal
+    devices = [f"@m.xb.xm{kind}{finger}.msky130_fd_pr__{kind}fet_g5v0d10v5[gds]"
+               for kind in ("n", "p") for finger in (0, 1)]
+    deck = _deck(root, cell).replace("dc VCM 0 3.0 0.1", "alter VCM dc=1.5\nop")
+    deck = deck.replace("let ron_boot", "\n".join(
+        [f"let g{index} = {name}" for index, name in enumerate(devices)]
+        + ["let gsum = g0 + g1 + g2 + g3", 'echo "gsum = $&gsum"', "quit", "let ron_boot"]))
+    conductance = figures(ngspice(deck, tmp_path))["gsum"][0]
+
+    # gds is the intrinsic channel's and leaves out the diffusion resistance that
+    # nrd and nrs add in series, which reads 3 % here; a factor of 2 still fails.
+    assert bench == pytest.approx(1e-3 / conductance, rel=0.05)
+    assert bench > 1e-3 / conductance
+
+
+def test_missing_cell_fails(root, tmp_path):
+    with pytest.raises(SimulationError):
+        ngspice(_deck(root, "* no switch here"), tmp_path)
