@@ -17,9 +17,11 @@ setup:
 # Views
 # ------------------------------------------------------------------------------
 
-# One generator writes both views, so both targets run it.
-layout netlist: setup
+# One generator writes both views of every cell.
+layout: setup
 	$(PYTHON) -m drosh.build $(PARAMS) --out $(BUILD)
+
+netlist: layout
 
 # ------------------------------------------------------------------------------
 # Checks
