@@ -6,7 +6,7 @@ PYTHON ?= python3
 BUILD  ?= build
 PARAMS := drosh/cells.toml
 
-.PHONY: all setup layout netlist test signoff clean
+.PHONY: all setup layout netlist figures test signoff clean
 
 all: signoff
 
@@ -22,6 +22,10 @@ layout: setup
 	$(PYTHON) -m drosh.build $(PARAMS) --out $(BUILD)
 
 netlist: layout
+
+# Committed picture of the switch, for docs/switch.md
+figures: layout
+	$(PYTHON) docs/figures/layout_png.py $(BUILD)/gds/sw_tg.gds docs/figures/sw_tg.png
 
 # ------------------------------------------------------------------------------
 # Checks

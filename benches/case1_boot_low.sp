@@ -1,4 +1,6 @@
-* case1_boot_low  1/0.5 um transmission gate with bodies at the signal and fixed
+* ------------------------------------------------------------------------------
+* case1_boot_low.sp   Small transmission gate, bodies at signal and fixed
+* ------------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------------
 * ss, -40 C, VDDA = 3.0 V, schematic devices only

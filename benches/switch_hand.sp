@@ -1,4 +1,6 @@
-* switch_hand  device numbers for the switch's hand calculation
+* ------------------------------------------------------------------------------
+* switch_hand.sp      Device numbers for the switch's hand calculation
+* ------------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------------
 * One 1/0.5 um device of each kind at ss, -40 C, 1 mV across the channel

@@ -1,4 +1,6 @@
-* switch_ron  on-resistance of the switch cell against common mode
+* ------------------------------------------------------------------------------
+* switch_ron.sp       On-resistance of the switch cell against common mode
+* ------------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------------
 * Supplies and gates

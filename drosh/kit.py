@@ -101,8 +101,9 @@ RULES = {
     "hvntm_width":          (0.7,   "hvntm.1"),
 }
 
-# Values the decks imply without printing them as one number. The implant and
-# high-voltage marker margins match what the kit's own device generator draws.
+# Values that no deck prints as one number. The implant and marker margins are
+# those the kit's Magic device generator draws, npc's is Magic's own grow around
+# poly contacts, and the gate limits are the smallest bin of the kit's models.
 DERIVED = {
     "implant_over_diff":    0.125,
     "hvntm_over_ndiff":     0.185,

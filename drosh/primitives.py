@@ -63,9 +63,10 @@ class GuardRing:
         self.kit = kit
         self.kind = kind
         self.width = _number("ring width", width, round(minimum, 3))
+        if abs(round(self.width / 0.01) * 0.01 - self.width) > 1e-9:
+            raise ParameterError(f"ring width = {width} um must be a multiple of 0.01 um "
+                                 "so that its contacts stay on the grid")
         self.inner = inner
-        if inner.width < 0 or inner.height < 0:
-            raise ParameterError("guard ring inner box is empty")
         self.net = net
         self.outer = inner.grow(self.width)
 

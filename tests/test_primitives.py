@@ -67,6 +67,11 @@ def test_ring_width(kit):
     assert GuardRing(kit, "ntap", inner, width=0.29).outer.width == pytest.approx(2.58)
 
 
+def test_ring_width_off_contact_grid(kit):
+    with pytest.raises(ParameterError, match="multiple of 0.01"):
+        GuardRing(kit, "ptap", Box(0, 0, 2, 2), width=0.295)
+
+
 def test_ring_kind(kit):
     with pytest.raises(ParameterError, match="ptap or ntap"):
         GuardRing(kit, "ptup", Box(0, 0, 1, 1))

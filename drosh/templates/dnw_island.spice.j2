@@ -1,3 +1,6 @@
+{# --------------------------------------------------------------------------- #}
+{# dnw_island.spice.j2     Subcircuit of a deep n-well island #}
+{# --------------------------------------------------------------------------- #}
 * {{ name }}  deep n-well island, written by drosh from its parameters
 {% if device %}
 .subckt {{ name }} D G S {{ pwell }} {{ nwell }}

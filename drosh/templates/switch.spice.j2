@@ -1,3 +1,6 @@
+{# --------------------------------------------------------------------------- #}
+{# switch.spice.j2         Subcircuit of the transmission-gate switch #}
+{# --------------------------------------------------------------------------- #}
 * {{ name }}  transmission-gate switch with driven wells, written by drosh from its parameters
 .subckt {{ name }} A B GN GP PW NW VSS
 {% for finger in range(nfet.fingers) %}

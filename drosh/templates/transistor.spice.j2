@@ -1,3 +1,6 @@
+{# --------------------------------------------------------------------------- #}
+{# transistor.spice.j2     Subcircuit of a multi-finger transistor #}
+{# --------------------------------------------------------------------------- #}
 * {{ name }}  thick-oxide transistor, written by drosh from its parameters
 .subckt {{ name }} D G S B
 {% for finger in fingers %}

@@ -1,0 +1,31 @@
+# ------------------------------------------------------------------------------
+# docs/figures/layout_png.py      PNG of a built cell's layout
+# ------------------------------------------------------------------------------
+
+import argparse
+import os
+from pathlib import Path
+
+import klayout.lay as klay
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("gds")
+    parser.add_argument("png")
+    parser.add_argument("--width", type=int, default=900)
+    parser.add_argument("--height", type=int, default=600)
+    args = parser.parse_args()
+
+    properties = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+    view = klay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.load_layout(args.gds, True)
+    view.load_layer_props(str(properties))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(args.png, args.width, args.height)
+
+
+if __name__ == "__main__":
+    main()

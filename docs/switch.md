@@ -4,6 +4,10 @@
 
 sw_tg is one transmission gate of the chopper. An nfet_g5v0d10v5 in the isolated p-well of a deep n-well island and a pfet_g5v0d10v5 in n-well are placed in parallel from A to B. Each device has two fingers of 2/0.5 um, so W = 4 um and L = 0.5 um for each. The pfet's n-well is merged with the island's n-well ring, so both n-wells and the deep n-well form one net, NW. A p-tap ring on VSS encloses the cell and is its only substrate tie. The whole cell lies under the high-voltage marker.
 
+The layout below was drawn by `make figures` from the built GDS. The island with the nfet is on the left, the pfet on the right, and the metal2 buses A and B run between them.
+
+![sw_tg layout](figures/sw_tg.png)
+
 The ports are listed in the following table.
 
 | Port | Function |
