@@ -10,7 +10,7 @@ Each finding of the plan's design review is listed below with the test or run th
 | R2  | Equation rows could not catch a factor of 2 | Not built yet. eq. (1), eq. (2) and the efficiency bench are pending (drosh:study:eq1, drosh:study:eq2, chopper:spec:eq1_error*, chopper:spec:ct_error*). |
 | R3  | Cc can add to a transmission gate's injection | Not built yet. Q3 and Cc are sized in the study, which is pending (drosh:study:sizing). |
 | R4  | well_to_ground patch shorted the pfet junctions | The fault is declared in signoff/chopper.toml with fails = "spec:well_cap_ratio". Its patch is not written, because the well drive is not built (chopper:faults:well_to_ground). |
-| R5  | CI time did not add up | The switch bench was timed on the extracted sw_tg at ss_cold: 0.26 to 0.33 s a run on one core, model load included (docs/switch.md Section 4). A whole .ci/run on a clean clone took 54 s of wall time on 8 cores. No transient row exists yet, so the 40 s transient budget is not measured. |
+| R5  | CI time did not add up | The switch bench was timed on the extracted sw_tg at ss_cold: 0.45 to 0.50 s a run on one core with wire resistance, model load included (docs/switch.md Section 4). A whole .ci/run on a clean clone took 54 s of wall time on 8 cores. No transient row exists yet, so the 40 s transient budget is not measured. |
 | R6  | Current bench could not finish | Not built yet (chopper:spec:current*). |
 | R7  | eq. (2) could not read device capacitances | Not built yet. The device finder comes with eq. (2) (drosh:study:eq2). |
 | R8  | Signed figures failed rows with only a maximum | benches/switch_ron.sp prints the on-resistance from the size of the current. The eq1_error, ct_error and leakage benches are not built yet. |

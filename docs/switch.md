@@ -51,18 +51,18 @@ A 10 kOhm limit with fixed bodies needs W = 3.2 um. W = 4 um is chosen, which th
 
 ## 3 Results
 
-The rows below were measured by `signoff run signoff/chopper.toml` on the extracted cell, with bench benches/switch_ron.sp at each 0.1 V step from 0 to 3.0 V. The table gives the largest value at each corner and the common mode where it falls.
+The rows below were measured by `signoff run signoff/chopper.toml` on the extracted cell with wire resistance and capacitance (parasitics = "rc"), with bench benches/switch_ron.sp at each 0.1 V step from 0 to 3.0 V. The table gives the largest value at each corner and the common mode where it falls.
 
 | Corner | Bodies at signal (kOhm) | At (V) | PW at VSS, NW at VDDA (kOhm) | At (V) |
 |--------|-------------------------|--------|------------------------------|--------|
-| tt      | 2.22 | 2.6 | 3.40 | 2.2 |
-| ss_cold | 2.66 | 2.1 | 5.93 | 1.8 |
-| ss_hot  | 3.17 | 2.3 | 5.16 | 1.9 |
-| ff_hot  | 0.62 | 3.0 | 0.81 | 3.0 |
-| sf_cold | 0.39 | 3.0 | 0.49 | 3.0 |
+| tt      | 2.43 | 2.6 | 3.62 | 2.2 |
+| ss_cold | 2.87 | 2.1 | 6.14 | 1.8 |
+| ss_hot  | 3.37 | 2.3 | 5.34 | 1.9 |
+| ff_hot  | 0.68 | 3.0 | 0.88 | 3.0 |
+| sf_cold | 0.46 | 3.0 | 0.56 | 3.0 |
 
-The hand calculation lies within 10 % of the simulated worst with bodies at the signal (2.9 against 2.66 kOhm) and 33 % above it with fixed bodies (7.9 against 5.93 kOhm). The square law ignores the moderate-inversion current that flows where both devices are near threshold, so it is pessimistic there. The worst case moves to ss_hot with bodies at the signal, where the lower mobility outweighs the lower thresholds.
+At ss_cold the hand calculation agrees with the extracted cell within 1 % with bodies at the signal (2.9 against 2.87 kOhm) and lies 29 % above it with fixed bodies (7.9 against 6.14 kOhm). The square law ignores the moderate-inversion current that flows where both devices are near threshold, so it is pessimistic there. With bodies at the signal the worst case moves to ss_hot, where the lower mobility outweighs the lower thresholds. The wire resistance adds up to 0.21 kOhm to the values of a capacitance-only extraction of the same cell.
 
 ## 4 Bench
 
-Each run of benches/switch_ron.sp sweeps both copies of the switch in one dc analysis. A run on the extracted cell at ss_cold took 0.26 to 0.33 s of wall time on one core in three repeats (ngspice -b on the run.sp that signoff wrote), model load included. The measurement was compared with a 4.7 kOhm resistor in place of the switch, and with the summed g_ds of the four schematic devices at 1.5 V, in tests/test_switch_bench.py.
+Each run of benches/switch_ron.sp sweeps both copies of the switch in one dc analysis. A run on the extracted cell at ss_cold took 0.45 to 0.50 s of wall time on one core in three repeats (ngspice -b on the run.sp that signoff wrote for parasitics = "rc"), model load included. The measurement was compared with a 4.7 kOhm resistor in place of the switch, and with the summed g_ds of the four schematic devices at 1.5 V, in tests/test_switch_bench.py.
