@@ -25,9 +25,13 @@ set num_threads=1
 dc VCM 0 3.0 0.1
 let boot = 1m / abs(i(VTB)) / 1k
 let fixed = 1m / abs(i(VTF)) / 1k
-let worst_boot = vecmax(boot)
-let worst_fixed = vecmax(fixed)
-echo "ron_boot_kohm = $&worst_boot"
-echo "ron_fixed_kohm = $&worst_fixed"
+let k = 0
+while k < length(boot)
+  let b = boot[k]
+  let f = fixed[k]
+  echo "ron_boot_kohm = $&b"
+  echo "ron_fixed_kohm = $&f"
+  let k = k + 1
+end
 .endc
 .end

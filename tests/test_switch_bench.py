@@ -33,7 +33,7 @@ def test_plain_resistor_reads_back(root, tmp_path):
         assert values[name] == pytest.approx([4.7] * STEPS, rel=2e-3)
 
 
-def test_unequal_resistors_keep_their_sides(root, tmp_path):
+def test_body_current_stays_out(root, tmp_path):
     stand_in = "\n".join([
         ".subckt sw_tg A B GN GP PW NW VSS",
         "R1 A B 2.2k",
