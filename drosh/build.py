@@ -9,7 +9,7 @@ from pathlib import Path
 
 from drosh.draw import Box, GridError
 from drosh.kit import Kit, KitError
-from drosh.primitives import DnwIsland, GuardRing, ParameterError, Transistor, bus_heights
+from drosh.primitives import DnwIsland, GuardRing, ParameterError, Transistor
 from drosh.switch import SwitchCell
 
 
@@ -29,14 +29,15 @@ def make(kit, kind, name, values):
     values = dict(values)
     try:
         if kind == "transistor":
-            return Transistor(kit, values.pop("device", None), **values)
+            device = Transistor(kit, values.pop("device", None), **values)
+            device.check_ports()
+            return device
         if kind == "guard_ring":
             return GuardRing(kit, values.pop("tap", None), inner=_inner(values, name), **values)
         if kind == "dnw_island":
             if "nfet" in values:
                 content = Transistor(kit, "nfet", **values.pop("nfet"))
-                if content.fingers > 1:
-                    bus_heights(content.w)
+                content.check_ports()
                 return DnwIsland(kit, content=content, **values)
             return DnwIsland(kit, inner=_inner(values, name), **values)
         if kind == "switch":

@@ -81,13 +81,12 @@ class GuardRing:
         across = (width - licon) / 2
         end = kit.rule("tap_over_tcon_dir")
         outer = self.outer
-        self.contacts = []
         for y1 in (outer.y1, inner.y2):
             strip = Box(outer.x1 + end, y1, outer.x2 - end, y1 + width)
-            self.contacts += _contacts(canvas, "licon", strip, licon, pitch, "x")
+            _contacts(canvas, "licon", strip, licon, pitch, "x")
         for x1 in (outer.x1, inner.x2):
             strip = Box(x1, inner.y1 + end, x1 + width, inner.y2 - end)
-            self.contacts += _contacts(canvas, "licon", strip, licon, pitch, "y")
+            _contacts(canvas, "licon", strip, licon, pitch, "y")
 
         li = kit.rule("li_width")
         canvas.ring("li", inner.grow(across), li)
@@ -178,7 +177,7 @@ class DnwIsland:
         canvas.label("met1", self.pwell, self.pw_ring.label_box())
         canvas.label("met1", self.nwell, self.nw_ring.label_box())
         if self.content is not None:
-            self.content.label(canvas)
+            self.content.ports(canvas)
         canvas.write(gds)
         _text(spice, self.spice(name))
 
@@ -223,16 +222,11 @@ class Transistor:
         middle = self.pcon_y + licon / 2
         self.gate_bar = Box(self.strap.x1, middle - bar / 2, self.strap.x2, middle + bar / 2)
 
-        # Taps keep licon.9 from the strap contacts and diff/tap.15b from the diffusion.
+        # Taps keep licon.9 from the strap contacts and diff/tap.15b from the
+        # diffusion; the pfet's n-tap takes the nfet's larger spacing too.
         side = up(kit.rule("mvndiff_ptap_space") + 0.005)
         top = up(self.pcon_y + licon + kit.rule("pcon_pdiff_space") - w + 0.005)
         self.keepout = Box(-side, -side, self.diff.x2 + side, w + top)
-
-    def sources(self):
-        return self.columns[0::2]
-
-    def drains(self):
-        return self.columns[1::2]
 
     def draw(self, canvas, dx=0.0, dy=0.0):
         kit, w = self.kit, self.w
@@ -284,8 +278,7 @@ class Transistor:
 
     def write(self, name, gds, spice):
         kit = self.kit
-        if self.fingers > 1:
-            bus_heights(self.w)
+        self.check_ports()
         canvas = Canvas(name)
         keepout = self.draw(canvas)
         kind = "ptap" if self.kind == "nfet" else "ntap"
@@ -295,12 +288,16 @@ class Transistor:
             canvas.box("nwell", ring.outer.grow(kit.rule("nwell_over_mvntap")))
         canvas.box("hvi", canvas.bbox().grow(kit.rule("hvi_over_tap")))
         canvas.label("met1", "B", ring.label_box())
-        self.label(canvas)
+        self.ports(canvas)
         canvas.write(gds)
         _text(spice, self.spice(name))
 
-    def label(self, canvas):
-        """Gate, source and drain ports; needs draw() first."""
+    def check_ports(self):
+        if self.fingers > 1:
+            bus_heights(self.w)
+
+    def ports(self, canvas):
+        """Gate, source and drain ports, with buses over several fingers."""
         kit = self.kit
         canvas.label("met1", "G", self.bar)
         if self.fingers == 1:

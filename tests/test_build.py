@@ -55,6 +55,7 @@ def test_bad_parameter_file_fails_and_writes_nothing(cases, tmp_path, case, mess
     (2, "width", 0.285),
     (3, "width", 0.285),
     (4, "nfet", {"w": 0.995, "l": 0.5, "fingers": 2}),
+    (1, "fingers", 2),
 ])
 def test_one_step_past_minimum_writes_nothing(cases, tmp_path, index, key, value):
     data = tomllib.loads((cases / "minimum.toml").read_text())
