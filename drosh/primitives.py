@@ -16,6 +16,8 @@ class ParameterError(ValueError):
 # Two metal2 buses of 0.3 um and their via1 enclosures fit across this width.
 BUS_WIDTH_MIN = 1.0
 
+RING_WIDTH = 0.29
+
 
 def _number(name, value, minimum, unit="um"):
     if isinstance(value, bool) or not isinstance(value, numbers.Real):
@@ -56,7 +58,7 @@ def _contacts(canvas, key, box, size, pitch, along):
 class GuardRing:
     """Closed tap ring with contacts, local interconnect and metal1."""
 
-    def __init__(self, kit, kind, inner, width=0.29, net="VSS"):
+    def __init__(self, kit, kind, inner, width=RING_WIDTH, net="VSS"):
         if kind not in ("ptap", "ntap"):
             raise ParameterError(f"guard ring kind must be ptap or ntap, got {kind!r}")
         minimum = kit.rule("licon") + 2 * kit.rule("diff_over_dcon_dir")
@@ -122,7 +124,7 @@ class GuardRing:
         canvas.box("hvi", canvas.bbox().grow(self.kit.rule("hvi_over_tap")))
         canvas.label("met1", self.net, self.label_box())
         canvas.write(gds)
-        _text(spice, self.spice(name))
+        save_text(spice, self.spice(name))
 
 
 # ------------------------------------------------------------------------------
@@ -132,7 +134,7 @@ class GuardRing:
 class DnwIsland:
     """Isolated p-well in deep n-well, p-tap ring inside, n-well ring around."""
 
-    def __init__(self, kit, inner=None, width=0.29, pwell="PW", nwell="NW", content=None):
+    def __init__(self, kit, inner=None, width=RING_WIDTH, pwell="PW", nwell="NW", content=None):
         self.kit = kit
         self.content = content
         if content is not None:
@@ -179,7 +181,7 @@ class DnwIsland:
         if self.content is not None:
             self.content.ports(canvas)
         canvas.write(gds)
-        _text(spice, self.spice(name))
+        save_text(spice, self.spice(name))
 
 
 # ------------------------------------------------------------------------------
@@ -290,7 +292,7 @@ class Transistor:
         canvas.label("met1", "B", ring.label_box())
         self.ports(canvas)
         canvas.write(gds)
-        _text(spice, self.spice(name))
+        save_text(spice, self.spice(name))
 
     def check_ports(self):
         if self.fingers > 1:
@@ -328,6 +330,6 @@ def bus_heights(w):
     return round(w / 4 / 0.005) * 0.005, round(3 * w / 4 / 0.005) * 0.005
 
 
-def _text(path, text):
+def save_text(path, text):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)

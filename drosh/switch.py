@@ -3,12 +3,12 @@
 # ------------------------------------------------------------------------------
 
 from drosh.draw import Box, Canvas
-from drosh.primitives import (DnwIsland, GuardRing, ParameterError, Transistor, _text,
-                              bus, bus_heights)
+from drosh.primitives import (RING_WIDTH, DnwIsland, GuardRing, ParameterError, Transistor,
+                              bus, bus_heights, save_text)
 from drosh.spice import render
 
 # Substrate ring clearance from the n-wells: diff/tap.20 less diff/tap.19 leaves
-# 0.43 um, rounded up so the ring lies on a 0.05 um step.
+# 0.43 um, taken up to 0.45 um.
 VSS_RING_GAP = 0.45
 
 # The pfet's n-well reaches this far into the island's n-well ring, so the two
@@ -44,7 +44,7 @@ class SwitchCell:
         # pfet in an n-well merged with the island's ring
         reach = kit.rule("nwell_over_mvntap")
         ring_x1 = island.nwell_outer.x2 - NWELL_MERGE + reach
-        offset = ring_x1 + 0.29 - pfet.keepout.x1
+        offset = ring_x1 + RING_WIDTH - pfet.keepout.x1
         keepout = pfet.draw(canvas, dx=offset)
         ring = GuardRing(kit, "ntap", keepout, net="NW")
         ring.draw(canvas)
@@ -91,4 +91,4 @@ class SwitchCell:
         canvas = Canvas(name)
         self.draw(canvas)
         canvas.write(gds)
-        _text(spice, self.spice(name))
+        save_text(spice, self.spice(name))
