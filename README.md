@@ -11,6 +11,8 @@ Both commands install the Python packages of requirements.txt and build every vi
 | `make signoff` | GDS and SPICE of every cell in build/, then `signoff run signoff/chopper.toml` and the pending list |
 | `make test` | pytest over tests/ |
 
+`make figures` redraws docs/figures/sw_tg.png from the built GDS.
+
 The project needs the machine's `signoff` command. Its last line SIGNOFF PASS alone means signed off, and SIGNOFF OPEN means every failure stands on signoff/pending. It also needs ngspice, Magic, Netgen and KLayout on PATH and the sky130A kit under PDK_ROOT (default /opt/pdk).
 
 ## 2 Cells
@@ -34,5 +36,5 @@ drosh/templates/  jinja2 SPICE templates
 benches/          ngspice decks
 signoff/          configuration, locked limits and the pending list
 tests/            pytest cases, tests/cases for inputs written here
-docs/             sizing and review
+docs/             sizing, review and figures
 ```
