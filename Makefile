@@ -25,7 +25,7 @@ netlist: layout
 
 # Committed picture of the switch, for docs/switch.md
 figures: layout
-	$(PYTHON) docs/figures/layout_png.py $(BUILD)/gds/sw_tg.gds docs/figures/sw_tg.png
+	PYTHONPATH=. $(PYTHON) docs/figures/layout_png.py $(BUILD)/gds/sw_tg.gds docs/figures/sw_tg.png
 
 # ------------------------------------------------------------------------------
 # Checks

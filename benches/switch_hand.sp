@@ -3,11 +3,8 @@
 * ------------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------------
-* One 1/0.5 um device of each kind at ss, -40 C, 1 mV across the channel
+* One 1/0.5 um device of each kind, 1 mV across the channel
 * ------------------------------------------------------------------------------
-
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.temp -40
 
 VG  g  0 3.0
 VS  s  0 0

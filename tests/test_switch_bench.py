@@ -4,19 +4,14 @@
 
 import pytest
 
-from conftest import SimulationError, figures, ngspice
-from drosh import build
-from drosh.kit import Kit
+from drosh import bench, build
+from drosh.bench import SimulationError, figures, ngspice
 
 STEPS = 31
 
 
-def _deck(root, cell, corner="tt", vdd=3.3, temp=27):
-    """The bench as signoff runs it: its title line, a header, then the cell."""
-    bench = (root / "benches" / "switch_ron.sp").read_text().splitlines()
-    models = Kit.find("sky130A").models
-    header = [f".lib {models} {corner}", f".temp {temp}", f".param vdd={vdd}", cell]
-    return "\n".join(bench[:1] + header + bench[1:]) + "\n"
+def _deck(root, cell):
+    return bench.compose((root / "benches" / "switch_ron.sp").read_text(), [cell])
 
 
 def test_plain_resistor_reads_back(root, tmp_path):
@@ -70,3 +65,30 @@ def test_schematic_against_channel_conductance(root, tmp_path):
 def test_missing_cell_fails(root, tmp_path):
     with pytest.raises(SimulationError):
         ngspice(_deck(root, "* no switch here"), tmp_path)
+
+
+def test_compose_keeps_title_first(root):
+    deck = _deck(root, "* cell here").splitlines()
+    assert deck[0].startswith("* ---")
+    assert deck[1].startswith(".lib ") and deck[1].endswith(" tt")
+    assert deck[2:5] == [".temp 27", ".param vdd=3.3", "* cell here"]
+
+
+def test_command_missing_deck_fails(tmp_path, capsys):
+    assert bench.main([str(tmp_path / "absent.sp")]) == 1
+    assert "not found" in capsys.readouterr().err
+
+
+def test_command_missing_cell_file_fails(root, tmp_path, capsys):
+    deck = str(root / "benches" / "switch_ron.sp")
+    assert bench.main([deck, "--cell", str(tmp_path / "absent.spice")]) == 1
+    assert "not found" in capsys.readouterr().err
+
+
+def test_command_runs_the_case_cell(root, capsys):
+    deck, cell = root / "benches" / "switch_ron.sp", root / "benches" / "case1_tg.spice"
+    assert bench.main([str(deck), "--cell", str(cell), "--corner", "ss", "--temp", "-40",
+                       "--vdd", "3.0"]) == 0
+    values = figures(capsys.readouterr().out)
+    assert len(values["ron_boot_kohm"]) == STEPS
+    assert max(values["ron_fixed_kohm"]) > max(values["ron_boot_kohm"])

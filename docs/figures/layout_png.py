@@ -3,10 +3,10 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import os
-from pathlib import Path
 
 import klayout.lay as klay
+
+from drosh.kit import Kit
 
 
 def main():
@@ -17,7 +17,7 @@ def main():
     parser.add_argument("--height", type=int, default=600)
     args = parser.parse_args()
 
-    properties = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+    properties = Kit.find("sky130A").root / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
     view = klay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.load_layout(args.gds, True)

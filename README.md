@@ -31,7 +31,7 @@ The switch is sized in docs/switch.md, and docs/review.md tracks the design revi
 ## 3 Layout
 
 ```
-drosh/            library: kit rules, primitives, switch, build command
+drosh/            library: kit rules, primitives, switch, build and bench commands
 drosh/templates/  jinja2 SPICE templates
 benches/          ngspice decks
 signoff/          configuration, locked limits and the pending list

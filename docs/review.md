@@ -28,4 +28,4 @@ The second review's cases are listed below with the shortest simulation that was
 |------|---------|---------|
 | 1 | On-resistance with BOOT low is not tested | Held for the plan. Fixed for the switch cell, open for the block. |
 
-**Case 1.** Bodies fixed at VSS and VDDA raise both thresholds by about 0.3 V at mid-range, so a switch sized for 10 kOhm with bootstrapped wells fails with BOOT low. A dc sweep of one 1/0.5 um transmission gate at ss, -40 C and VDDA = 3.0 V (`ngspice -b benches/case1_boot_low.sp`, schematic devices) printed at most 11.0 kOhm with bodies at the signal and at most 24.0 kOhm with fixed bodies over the 31 steps. The switch cell is sized from the fixed position (docs/switch.md) and signed off with two rows of its own, switch_ron_boot and switch_ron_fixed, at every corner of the lock after extraction. The worst fixed-body value is 5.93 kOhm at ss_cold. The block's ron bench is not built yet, and its pending row says that it must print every switch at every step in both BOOT positions.
+**Case 1.** Bodies fixed at VSS and VDDA raise both thresholds by about 0.3 V at mid-range, so a switch sized for 10 kOhm with bootstrapped wells fails with BOOT low. A dc sweep of one 1/0.5 um transmission gate at ss, -40 C and VDDA = 3.0 V (`python3 -m drosh.bench benches/switch_ron.sp --cell benches/case1_tg.spice --corner ss --temp -40 --vdd 3.0`, schematic devices) printed at most 11.0 kOhm with bodies at the signal and at most 24.0 kOhm with fixed bodies over the 31 steps. The switch cell is sized from the fixed position (docs/switch.md) and signed off with two rows of its own, switch_ron_boot and switch_ron_fixed, at every corner of the lock after extraction. The worst fixed-body value is 6.14 kOhm at ss_cold. The block's ron bench is not built yet, and its pending row says that it must print every switch at every step in both BOOT positions.

@@ -23,7 +23,7 @@ The switch is on with GN at VDDA and GP at VSS. In the chopper PW and NW are dri
 
 ## 2 Hand calculation
 
-The sizing corner is ss at -40 C with VDDA = 3.0 V, where both thresholds are highest and the gate drive is least. The device numbers below were printed by `ngspice -b benches/switch_hand.sp` on one 1/0.5 um device of each kind, with 1 mV across the channel.
+The sizing corner is ss at -40 C with VDDA = 3.0 V, where both thresholds are highest and the gate drive is least. The device numbers below were printed by `python3 -m drosh.bench benches/switch_hand.sp --corner ss --temp -40 --vdd 3.0` on one 1/0.5 um device of each kind, with 1 mV across the channel.
 
 | Device | Body | V_S (V) | V_th (V) | g_ds (uS per um of W) |
 |--------|------|---------|----------|-----------------------|
