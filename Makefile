@@ -5,6 +5,7 @@
 PYTHON ?= python3
 BUILD  ?= build
 PARAMS := drosh/cells.toml
+DRAWN  := tests/cases/draw_survivors.toml
 
 .PHONY: all setup layout netlist figures test signoff clean
 
@@ -17,15 +18,17 @@ setup:
 # Views
 # ------------------------------------------------------------------------------
 
-# One generator writes both views of every cell.
+# One generator writes both views of every cell; the draw cells are signed
+# off beside the library's own.
 layout: setup
 	$(PYTHON) -m drosh.build $(PARAMS) --out $(BUILD)
+	$(PYTHON) -m drosh.build $(DRAWN) --out $(BUILD)
 
 netlist: layout
 
-# Committed picture of the switch, for docs/switch.md
+# Committed picture of the switch, for doc/switch.md
 figures: layout
-	PYTHONPATH=. $(PYTHON) docs/figures/layout_png.py $(BUILD)/gds/sw_tg.gds docs/figures/sw_tg.png
+	PYTHONPATH=. $(PYTHON) doc/figures/layout_png.py $(BUILD)/gds/sw_tg.gds doc/figures/sw_tg.png
 
 # ------------------------------------------------------------------------------
 # Checks

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -10,6 +11,7 @@ from pathlib import Path
 from drosh.draw import Box, GridError
 from drosh.kit import Kit, KitError
 from drosh.primitives import DnwIsland, GuardRing, ParameterError, Transistor
+from drosh.primitives.common import length, on_grid
 from drosh.switch import SwitchCell
 
 
@@ -17,34 +19,82 @@ class BuildError(Exception):
     pass
 
 
-def _inner(values, name):
-    try:
-        width, height = values.pop("inner")
-        return Box(0, 0, float(width), float(height))
-    except (KeyError, TypeError, ValueError):
-        raise BuildError(f"{name}: 'inner' must be [width, height] in um") from None
+# ------------------------------------------------------------------------------
+# Parameters of each kind of cell
+# ------------------------------------------------------------------------------
+
+# A name becomes a file name and a subcircuit name, so it takes no path parts.
+NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]{0,63}")
+
+DEVICE_KEYS = {"w", "l", "fingers"}
+REQUIRED = {"w", "l"}
+
+KINDS = {
+    "transistor": {"device", "w", "l", "fingers"},
+    "guard_ring": {"tap", "inner", "width", "net"},
+    "dnw_island": {"inner", "nfet", "width", "pwell", "nwell"},
+    "switch":     {"nfet", "pfet"},
+}
+
+NEEDS = {
+    "transistor": {"device", "w", "l"},
+    "guard_ring": {"tap", "inner"},
+    "dnw_island": set(),
+    "switch":     {"nfet", "pfet"},
+}
+
+NETS = ("net", "pwell", "nwell")
+
+
+def _device(name, key, values):
+    if not isinstance(values, dict):
+        raise BuildError(f"{name}: {key} must be a table of w, l and fingers")
+    for extra in sorted(set(values) - DEVICE_KEYS):
+        raise BuildError(f"{name}: unknown parameter {key}.{extra}")
+    for missing in sorted(REQUIRED - set(values)):
+        raise BuildError(f"{name}: missing parameter {key}.{missing}")
+    return values
+
+
+def _inner(name, values):
+    inner = values.pop("inner", None)
+    if not isinstance(inner, list) or len(inner) != 2:
+        raise BuildError(f"{name}: 'inner' must be [width, height] in um")
+    sides = [on_grid("inner side", length("inner side", side, 0.005)) for side in inner]
+    return Box(0, 0, *sides)
 
 
 def make(kit, kind, name, values):
+    """One cell object from its parameter table, every value checked."""
     values = dict(values)
+    if kind not in KINDS:
+        raise BuildError(f"{name}: unknown cell kind {kind!r}")
+    for extra in sorted(set(values) - KINDS[kind]):
+        raise BuildError(f"{name}: unknown parameter {extra!r} for a {kind} cell")
+    for missing in sorted(NEEDS[kind] - set(values)):
+        raise BuildError(f"{name}: missing parameter {missing}")
+    for key in NETS:
+        if key in values and not (isinstance(values[key], str) and NAME.fullmatch(values[key])):
+            raise BuildError(f"{name}: {key} = {values[key]!r} is not a net name")
     try:
         if kind == "transistor":
             device = Transistor(kit, values.pop("device", None), **values)
             device.check_ports()
             return device
         if kind == "guard_ring":
-            return GuardRing(kit, values.pop("tap", None), inner=_inner(values, name), **values)
+            return GuardRing(kit, values.pop("tap", None), inner=_inner(name, values), **values)
         if kind == "dnw_island":
             if "nfet" in values:
-                content = Transistor(kit, "nfet", **values.pop("nfet"))
-                content.check_ports()
+                try:
+                    content = Transistor(kit, "nfet", **_device(name, "nfet", values.pop("nfet")))
+                    content.check_ports()
+                except ParameterError as error:
+                    raise ParameterError(f"nfet {error}") from None
                 return DnwIsland(kit, content=content, **values)
-            return DnwIsland(kit, inner=_inner(values, name), **values)
-        if kind == "switch":
-            return SwitchCell(kit, **values)
-    except TypeError as error:
+            return DnwIsland(kit, inner=_inner(name, values), **values)
+        return SwitchCell(kit, **{side: _device(name, side, values[side]) for side in values})
+    except (ParameterError, GridError) as error:
         raise BuildError(f"{name}: {error}") from None
-    raise BuildError(f"{name}: unknown cell kind {kind!r}")
 
 
 def load(path):
@@ -57,28 +107,56 @@ def load(path):
         raise BuildError(f"parameter file {path} cannot be read: {error}") from None
     if "kit" not in data or not isinstance(data.get("cell"), list) or not data["cell"]:
         raise BuildError(f"parameter file {path} needs a kit and at least one [[cell]]")
+    for extra in sorted(set(data) - {"kit", "cell"}):
+        raise BuildError(f"parameter file {path}: unknown key {extra!r}")
     return data
 
+
+def _name(entry, seen):
+    name = entry.pop("name", None)
+    if not isinstance(name, str) or not NAME.fullmatch(name):
+        raise BuildError(f"cell name {name!r} must start with a letter and hold only letters, "
+                         "digits and underscores, 64 at most")
+    if name in seen:
+        raise BuildError(f"{name}: cell name given twice")
+    seen.add(name)
+    return name
+
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
 
 def build(path, out, only=None):
     data = load(path)
     kit = Kit.find(data["kit"])
-    cells = []
+    seen, views = set(), []
     for entry in data["cell"]:
+        if not isinstance(entry, dict):
+            raise BuildError("every [[cell]] must be a table")
         entry = dict(entry)
-        name, kind = entry.pop("name", None), entry.pop("kind", None)
-        if not name or not kind:
-            raise BuildError("every [[cell]] needs a name and a kind")
+        name = _name(entry, seen)
+        kind = entry.pop("kind", None)
+        if not kind:
+            raise BuildError(f"{name}: missing parameter kind")
+        cell = make(kit, kind, name, entry)
         if only and name not in only:
             continue
-        cells.append((name, make(kit, kind, name, entry)))
+        try:
+            views.append((name, cell.layout(name), cell.spice(name)))
+        except (ParameterError, GridError) as error:
+            raise BuildError(f"{name}: {error}") from None
+    for name in sorted(set(only or ()) - seen):
+        raise BuildError(f"{name}: no such cell in {path}")
 
-    # Every cell is checked before the first file is written.
+    # Files only once every cell is drawn
     out = Path(out)
     written = []
-    for name, cell in cells:
+    for name, canvas, text in views:
         gds, spice = out / "gds" / f"{name}.gds", out / "spice" / f"{name}.spice"
-        cell.write(name, gds, spice)
+        canvas.write(gds)
+        spice.parent.mkdir(parents=True, exist_ok=True)
+        spice.write_text(text)
         written += [gds, spice]
     return written
 
@@ -92,7 +170,7 @@ def main(argv=None):
     try:
         for path in build(args.params, args.out, args.cell):
             print(f"wrote {path}")
-    except (BuildError, KitError, ParameterError, GridError) as error:
+    except (BuildError, KitError) as error:
         print(f"drosh.build: {error}", file=sys.stderr)
         return 1
     return 0

@@ -26,6 +26,10 @@ def up(value, grid=0.005):
     return math.ceil(round(value / grid, 6)) * grid
 
 
+def down(value, grid=0.005):
+    return math.floor(round(value / grid, 6)) * grid
+
+
 class Box:
     def __init__(self, x1, y1, x2, y2):
         self.x1, self.y1 = min(x1, x2), min(y1, y2)
@@ -91,7 +95,7 @@ class Canvas:
     def label(self, metal, text, box):
         self.box(f"{metal}_pin", box)
         x, y = box.centre
-        trans = kdb.DTrans(snap(x), snap(y))
+        trans = kdb.DTrans(snap(down(x)), snap(down(y)))
         number, datatype = LAYERS[f"{metal}_label"]
         layer = self.layout.layer(number, datatype)
         self.cell.shapes(layer).insert(kdb.DText(text, trans))

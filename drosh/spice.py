@@ -18,10 +18,16 @@ _environment = jinja2.Environment(
 
 
 def number(value):
-    return f"{value:.4g}"
+    return f"{value:.6g}"
+
+
+def junction(finger):
+    """Drain and source area and perimeter, as ad, as, pd and ps."""
+    return " ".join(f"{key}={number(finger[key])}" for key in ("ad", "as", "pd", "ps"))
 
 
 _environment.filters["number"] = number
+_environment.filters["junction"] = junction
 
 
 def render(template, **values):

@@ -2,9 +2,9 @@
 # drosh/switch.py      Transmission-gate switch with driven wells
 # ------------------------------------------------------------------------------
 
-from drosh.draw import Box, Canvas
+from drosh.draw import Box, Canvas, down
 from drosh.primitives import (RING_WIDTH, DnwIsland, GuardRing, ParameterError, Transistor,
-                              bus, bus_heights, save_text)
+                              bus, bus_heights)
 from drosh.spice import render
 
 # Substrate ring clearance from the n-wells: diff/tap.20 less diff/tap.19 leaves
@@ -24,11 +24,15 @@ class SwitchCell:
 
     def __init__(self, kit, nfet, pfet):
         self.kit = kit
-        try:
-            self.nfet = Transistor(kit, "nfet", **nfet)
-            self.pfet = Transistor(kit, "pfet", **pfet)
-        except TypeError as error:
-            raise ParameterError(f"switch transistor parameters: {error}") from None
+        devices = {}
+        for side, values in (("nfet", nfet), ("pfet", pfet)):
+            try:
+                devices[side] = Transistor(kit, side, **values)
+            except TypeError as error:
+                raise ParameterError(f"switch transistor parameters: {error}") from None
+            except ParameterError as error:
+                raise ParameterError(f"{side} {error}") from None
+        self.nfet, self.pfet = devices["nfet"], devices["pfet"]
         if abs(self.nfet.w - self.pfet.w) > 1e-9:
             raise ParameterError("the switch's nfet and pfet need the same finger width "
                                  "so that their buses line up")
@@ -67,14 +71,14 @@ class SwitchCell:
         gates = {}
         via = kit.rule("via")
         for port, device in (("GN", nfet), ("GP", pfet)):
-            x, y = device.bar.centre
+            x, y = device.gate_point()
             canvas.rect("via", x - via / 2, y - via / 2, x + via / 2, y + via / 2)
             low = y - via / 2 - kit.rule("m2_over_via_dir")
             canvas.rect("met2", x - PORT / 2, low, x + PORT / 2, top)
             gates[port] = Box(x - PORT / 2, top - PORT, x + PORT / 2, top)
 
         # ports
-        middle = (island.nwell_outer.x2 + keepout.x1) / 2
+        middle = down((island.nwell_outer.x2 + keepout.x1) / 2)
         canvas.label("met2", "A", Box(middle - PORT / 2, bus_a.y1, middle + PORT / 2, bus_a.y2))
         canvas.label("met2", "B", Box(middle - PORT / 2, bus_b.y1, middle + PORT / 2, bus_b.y2))
         for port, box in gates.items():
@@ -87,8 +91,7 @@ class SwitchCell:
     def spice(self, name):
         return render("switch.spice.j2", name=name, nfet=self.nfet, pfet=self.pfet)
 
-    def write(self, name, gds, spice):
+    def layout(self, name):
         canvas = Canvas(name)
         self.draw(canvas)
-        canvas.write(gds)
-        save_text(spice, self.spice(name))
+        return canvas

@@ -36,7 +36,7 @@ def test_minimum_case_builds(cases, tmp_path):
 @pytest.mark.parametrize("case, message", [
     ("nokit.toml", "nokit"),
     ("garbled.toml", "cannot be read"),
-    ("missing_width.toml", "argument: 'w'"),
+    ("missing_width.toml", "missing parameter w"),
     ("no_cells.toml", "at least one"),
     ("string_width.toml", "number"),
     ("absent.toml", "not found"),

@@ -3,7 +3,7 @@
 {# --------------------------------------------------------------------------- #}
 * {{ name }}  thick-oxide transistor, written by drosh from its parameters
 .subckt {{ name }} D G S B
-{% for finger in fingers %}
-XM{{ finger }} D G S B {{ model }} L={{ l | number }} W={{ w | number }}
+{% for finger in device.junctions() %}
+XM{{ loop.index0 }} D G S B {{ device.model }} L={{ device.l | number }} W={{ device.w | number }} {{ finger | junction }}
 {% endfor %}
 .ends {{ name }}

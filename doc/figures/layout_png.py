@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# docs/figures/layout_png.py      PNG of a built cell's layout
+# doc/figures/layout_png.py       PNG of a built cell's layout
 # ------------------------------------------------------------------------------
 
 import argparse

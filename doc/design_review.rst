@@ -1,0 +1,123 @@
+===========================
+Chopper Design Review Table
+===========================
+
+1 Findings
+==========
+
+The chopper's plan was read against its specification in the plan's design review, which gave findings R1 to R13. R14 came from a second review of the plan, where it was case 1. R15 came from reading the lock against the specification, and R16 to R19 from reading the changed well-drive, leakage and corner sections against it. The fixes are written into the plan, and those that change a row or a corner are in the lock (signoff/chopper.limits.toml). A finding whose part is not built yet names the key of its rows in signoff/pending.
+
+Each finding is given one of the three severities below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Severity
+     - Meaning
+   * - high
+     - A row could never be met, could never catch its fault, or would sign off a failing design.
+   * - medium
+     - A run would error, void or not finish, or a correct design would fail a row, so the fault shows itself without a wrong sign-off.
+   * - low
+     - A budget or a figure of the plan is wrong without changing the outcome of any row.
+
+The findings are listed below with their fixes and the test or run that covers each in this repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 32 32
+
+   * - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - **R1** Ratio of total capacitance hides the bootstrap. With C_a = 1 pF and about 30 fF of junctions at M, a perfect follower gives a ratio of 0.97 against a limit of 0.2.
+     - high
+     - The figure is the sum of C_k (1 - A_k) at the bootstrapped bias over the sum of C_k at the fixed bias. The fall of ac capacitance at M between the BOOT positions must agree with the sum of C_k A_k within 10 %.
+     - Not built yet. The well capacitance bench and the follower are pending (``chopper:spec:well_cap_ratio*``).
+   * - **R2** Equation rows could not catch a factor of 2. A factor of 2 in the junction term of eq. (2) moved C_T by about 2.5 %, inside the 10 % limit.
+     - high
+     - ct_error compares C_T less C_a, and eq1_error also runs at R_S = 10 MOhm, where a factor of 2 in C_T moves the efficiency by 2 dB.
+     - Not built yet. eq. (1), eq. (2) and the efficiency bench are pending (``drosh:study:eq1``, ``drosh:study:eq2``, ``chopper:spec:eq1_error*``, ``chopper:spec:ct_error*``).
+   * - **R3** Cc can add to a transmission gate's injection. With the pfet of Q3 dominant at REF = 1.5 V, a Cc sized like C_gd3 raises the spike on M from 2.3 mV to 3.8 mV.
+     - medium
+     - The nfet of Q3 dominates its injection over the whole range and supply. Cc is sized from a transient of the edge of Q3, and the residual spike is printed against REF and VDDA.
+     - Not built yet. Q3 and Cc are sized in the study, which is pending (``drosh:study:sizing``).
+   * - **R4** The well_to_ground patch shorted the pfet junctions. Tying NW to VSS at REF = 1.5 V forward-biases the pfet diffusions by 1.5 V, so the run crashes instead of failing the row.
+     - high
+     - The patch ties the p-wells to VSS and the n-wells and deep n-well ring to VDDA with BOOT high, which removes only the bootstrap.
+     - The fault is declared in signoff/chopper.toml with fails = "spec:well_cap_ratio". Its patch is not written, because the well drive is not built (``chopper:faults:well_to_ground``).
+   * - **R5** CI time did not add up. About 115 runs at 3 minutes a run came to about 170 minutes on two cores.
+     - low
+     - Each transient is held to 40 s on one core and starts from a periodic steady state. Dc and ac rows stay dc and ac, the Vg3 fault targets the offset row without Monte Carlo, and one offset run on the first extracted block is timed before more transient rows are added.
+     - The switch bench took 0.45 to 0.50 s a run on the extracted sw_tg at ss_cold, on one core with wire resistance and model load included (doc/switch.md Section 4). A whole .ci/run on a clean clone took 54 s of wall time on 8 cores. No transient row exists yet, so the 40 s transient budget is not measured.
+   * - **R6** Current bench could not finish. About 500 transistors of synthesised logic over 256 clock edges per chop period take about 30 minutes a corner.
+     - medium
+     - The VDDA current is averaged over one period with the Verilator model. The VDDD current of the logic comes from an eight-tick window at transistor level, which is compared once with a full 128-tick run outside CI.
+     - Not built yet (``chopper:spec:current*``, ``drosh:cosim:phase_gen``).
+   * - **R7** eq. (2) could not read device capacitances. signoff renumbers the devices of the extracted netlist, so a deck that prints ``@m.xdut.xq1...[cbd]`` errors at every corner and voids the run.
+     - medium
+     - The C_T and well benches are command benches that find the devices on M and IN in ``$SIGNOFF_NETLIST``. Their device finder is tested on a small netlist and must fail on a missing net or a garbled line.
+     - Not built yet. The device finder comes with eq. (2) (``drosh:study:eq2``).
+   * - **R8** Signed figures failed rows with only a maximum. A signed eq. (1) error is negative in about half the runs, and signoff fails a negative figure against a row that has only a maximum.
+     - medium
+     - eq1_error, ct_error and leakage are printed as magnitudes, with the signed values in the run log.
+     - benches/switch_ron.sp prints the on-resistance from the size of the current. The eq1_error, ct_error and leakage benches are not built yet.
+   * - **R9** The follower's dc error uses up the leakage row. With the follower 20 mV off, four n+ regions at M and IN add 50 to 85 pA at 125 C, and Monte Carlo at tt and 27 C never carried the follower's offset into the leakage figure.
+     - high
+     - The well drive tracks M within 5 mV, mismatch included. The leakage_mismatch row takes 30 samples at 125 C at sf_hot and ff_hot (R17).
+     - Not built yet (``drosh:cell:follower``, ``chopper:spec:leakage*``).
+   * - **R10** Leakage bench left the input range. At ss_hot with REF = 3.0 V the bench put IN at 3.01 V, above any level the n-well drive can reach at VDDA = 3.0 V.
+     - medium
+     - IN is held 10 mV from REF with both inside 0 to 3.0 V.
+     - Not built yet (``chopper:spec:leakage*``).
+   * - **R11** Offset row with samples ran only at tt. The row ran its Monte Carlo at the typical corner and was not held at the other corners.
+     - high
+     - The offset_corners row holds the same figure without mismatch at every corner. The crossing run outside CI takes the Monte Carlo at each extreme corner.
+     - The locked offset_corners row holds the offset at every corner. Its bench is not built yet (``chopper:spec:offset*``), and neither is the crossing run (``drosh:corners:crossings``).
+   * - **R12** Track-and-hold was never signed off. CI ran only the chopper's configuration, so a track-and-hold layout would land without DRC or LVS.
+     - high
+     - CI runs signoff/tnh.toml once the track-and-hold exists, and its DRC and LVS bind.
+     - Not built yet (``drosh:tnh:*``). .ci/run signs off signoff/chopper.toml only, because signoff/tnh.toml does not exist.
+   * - **R13** t_on was off the clock grid. A 2 us pulse cannot be built from 1.28 MHz ticks.
+     - low
+     - t_on is 3 ticks (2.34 us) by default, and the C_T budget becomes 8.7 pF.
+     - Not built yet (``drosh:rtl:phase_gen``).
+   * - **R14** On-resistance with BOOT low was not tested. The ron row named no BOOT position, so a bench with bootstrapped wells alone met it.
+     - high
+     - The ron bench prints every switch at every step in both BOOT positions, and the switches are sized from the worse one.
+     - See the row `Second review, case 1`_ below and Section 2.
+   * - **R15** The lock named no fs corner. The specification binds over tt, ss, ff, sf and fs, so a design that failed only at fs would sign off.
+     - high
+     - The lock adds fs_hot (fs, VDDA = 3.0 V, 125 C, R and C high).
+     - The lock holds fs_hot. The switch cell's rows switch_ron_boot and switch_ron_fixed in signoff/chopper.toml run at all seven lock corners, fs_hot included. The block's ron row is not built yet (``chopper:spec:ron*``).
+   * - **R16** An off nfet at REF = 0 V leaks several times its budget. With its gate at its source, a 4/0.5 um nfet passes 144 pA at sf and 125 C, and two off switches on M exceed the 50 pA row several times over.
+     - high
+     - The nfet gates are turned off at VNEG (-0.3 V to -0.6 V) from an on-chip charge pump, which cuts the same device's leakage to 2.7 pA at sf. The leakage bench holds REF = 0 V, and no gate sees more than 5.5 V.
+     - Not built yet. The VNEG charge pump and the leakage bench are pending (``drosh:cell:charge_pump``, ``chopper:spec:leakage*``).
+   * - **R17** The kit's sf and fs are the reverse of the plan's reading. For the thick-oxide devices sf makes the nfet fast, so fs_hot held the nfet that leaks least (7 pA against 144 pA at sf) and no CI corner ran sf hot.
+     - high
+     - The lock adds sf_hot (sf, VDDA = 3.0 V, 125 C, R and C high) and takes the leakage Monte Carlo at sf_hot and ff_hot. fs_hot stays for the slow nfet at the bottom of the range.
+     - The lock holds sf_hot. switch_ron_boot and switch_ron_fixed run at all seven lock corners, sf_hot included. The leakage_mismatch row at sf_hot and ff_hot is not built yet (``chopper:spec:leakage*``).
+   * - **R18** With BOOT low the junctions alone use up the leakage row. With fixed wells at 125 C and VDDA = 5.5 V, the junctions of Q1, Q2 and Q3 on IN and M add to about 47 pA before channel leakage, and the single leakage row named no BOOT position.
+     - high
+     - The row is split into leakage (BOOT high) and leakage_fixed (BOOT low), both at 50 pA. The switches put their inner diffusions on the signal nets, and the schematic views carry ad, as, pd and ps. If three recorded attempts leave leakage_fixed out of reach, it stays listed as unmet with its best figure.
+     - leakage_fixed is not built yet (``chopper:spec:leakage*``). The junction terms of the schematic views are checked by tests/test_junctions.py.
+   * - **R19** eq. (2) counted the follower's bootstrapped gate-source capacitance in full. Two input devices of about 40 um2 put about 130 fF into eq. (2) that the ac run at M does not see, so ct_error would read 65 to 130 %.
+     - high
+     - eq. (2) weights that term by (1 - A) from the same ac run as the wells.
+     - Not built yet (``drosh:study:eq2``, ``chopper:spec:ct_error*``).
+   * - .. _Second review, case 1:
+
+       **Second review, case 1** On-resistance with BOOT low is not tested. Fixed bodies raise both thresholds by about 0.3 V at mid-range, so a switch sized for 10 kOhm with bootstrapped wells fails with BOOT low. This case is R14.
+     - high
+     - The switch cell is sized from the fixed position and carries a row for each BOOT position. The block's ron bench prints every switch at every step in both BOOT positions.
+     - Fixed for the switch cell by switch_ron_boot and switch_ron_fixed at every lock corner after extraction. Open for the block, whose ron bench is not built yet (``chopper:spec:ron*``). Section 2 gives the sweep.
+
+2 Second review, case 1
+=======================
+
+Bodies fixed at VSS and VDDA raise both thresholds by about 0.3 V at mid-range, so a switch sized for 10 kOhm with bootstrapped wells fails with BOOT low. A dc sweep of one 1/0.5 um transmission gate at ss, -40 C and VDDA = 3.0 V (``python3 -m drosh.bench benches/switch_ron.sp --cell benches/case1_tg.spice --corner ss --temp -40 --vdd 3.0``, schematic devices) printed at most 11.0 kOhm with bodies at the signal and at most 24.0 kOhm with fixed bodies over the 31 steps.
+
+The switch cell is sized from the fixed position (doc/switch.md) and signed off with two rows of its own, switch_ron_boot and switch_ron_fixed, at every corner of the lock after extraction. At ss_cold the fixed-body value is 6.14 kOhm, the largest of the tt, ss_cold, ss_hot, ff_hot and sf_cold values in doc/switch.md Section 3. The block's ron bench is not built yet, and its pending row says that it must print every switch at every step in both BOOT positions.

@@ -1,0 +1,83 @@
+# ------------------------------------------------------------------------------
+# drosh/primitives/common.py      Parameter checks and contact rows
+# ------------------------------------------------------------------------------
+
+import math
+import numbers
+
+from drosh.draw import down, row
+
+GRID = 0.005
+
+
+class ParameterError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Upper bounds of every drawn parameter
+# ------------------------------------------------------------------------------
+
+# The bounds are ten times or more what the chopper's switches need, and keep a
+# mistyped value from writing a cell of several millimetres.
+MAXIMUM = {
+    "finger width":  100.0,
+    "gate length":   20.0,
+    "finger count":  64,
+    "ring width":    5.0,
+    "inner side":    1000.0,
+}
+
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+def length(name, value, minimum, unit="um"):
+    """A finite length in um between its minimum and its bound."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise ParameterError(f"{name} must be a number, got {value!r}")
+    if not math.isfinite(value):
+        raise ParameterError(f"{name} = {value} is not a finite number")
+    if value < minimum - 1e-9:
+        raise ParameterError(f"{name} = {value} {unit} is below the minimum of {minimum} {unit}")
+    maximum = MAXIMUM[name]
+    if value > maximum + 1e-9:
+        raise ParameterError(f"{name} = {value} {unit} is above the maximum of {maximum} {unit}")
+    return float(value)
+
+
+def on_grid(name, value, grid=GRID):
+    if abs(round(value / grid) * grid - value) > 1e-9:
+        raise ParameterError(f"{name} = {value} um is off the {grid} um grid")
+    return value
+
+
+def count(name, value, minimum=1):
+    """A whole number between its minimum and its bound."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral):
+        raise ParameterError(f"{name} must be a whole number, got {value!r}")
+    if value < minimum:
+        raise ParameterError(f"{name} = {value} is below the minimum of {minimum}")
+    maximum = MAXIMUM[name]
+    if value > maximum:
+        raise ParameterError(f"{name} = {value} is above the maximum of {maximum}")
+    return int(value)
+
+
+# ------------------------------------------------------------------------------
+# Contact rows
+# ------------------------------------------------------------------------------
+
+def contacts(canvas, key, box, size, pitch, along):
+    """Squares of `size` centred across `box`, stepped along its long side."""
+    placed = []
+    if along == "x":
+        y = down(box.y1 + (box.height - size) / 2)
+        for x in row(box.x1, box.x2, size, pitch):
+            placed.append(canvas.rect(key, x, y, x + size, y + size))
+    else:
+        x = down(box.x1 + (box.width - size) / 2)
+        for y in row(box.y1, box.y2, size, pitch):
+            placed.append(canvas.rect(key, x, y, x + size, y + size))
+    return placed

@@ -1,0 +1,60 @@
+# ------------------------------------------------------------------------------
+# drosh/primitives/dnw_island.py      Isolated p-well in deep n-well
+# ------------------------------------------------------------------------------
+
+from drosh.draw import Canvas
+from drosh.primitives.common import ParameterError
+from drosh.primitives.guard_ring import RING_WIDTH, GuardRing
+from drosh.spice import render
+
+
+class DnwIsland:
+    """Isolated p-well in deep n-well, p-tap ring inside, n-well ring around."""
+
+    def __init__(self, kit, inner=None, width=RING_WIDTH, pwell="PW", nwell="NW", content=None):
+        self.kit = kit
+        self.content = content
+        if content is not None:
+            inner = content.keepout
+        if inner is None:
+            raise ParameterError("deep n-well island needs an inner box or a transistor inside")
+        self.pw_ring = GuardRing(kit, "ptap", inner, width, pwell)
+        ptap = self.pw_ring.outer
+        self.nwell_inner = ptap.grow(kit.rule("ptap_nwell_space"))
+        self.nw_ring = GuardRing(kit, "ntap", ptap.grow(kit.rule("nwell_mvdiff_ptap_space")),
+                                 width, nwell)
+        dnwell = self.nwell_inner.grow(kit.rule("nwell_over_dnwell_in"))
+        self.nwell_outer = dnwell.grow(kit.rule("nwell_over_dnwell_out"))
+        needed = self.nw_ring.outer.grow(kit.rule("nwell_over_mvntap"))
+        if needed.x2 > self.nwell_outer.x2:
+            self.nwell_outer = needed
+            dnwell = needed.grow(-kit.rule("nwell_over_dnwell_out"))
+        self.dnwell = dnwell
+        if min(dnwell.width, dnwell.height) < kit.rule("dnwell_width") - 1e-9:
+            raise ParameterError("deep n-well island is narrower than the deep n-well minimum width")
+        self.pwell, self.nwell = pwell, nwell
+        self.outer = self.nwell_outer
+
+    def draw(self, canvas):
+        self.pw_ring.draw(canvas)
+        self.nw_ring.draw(canvas)
+        canvas.box("dnwell", self.dnwell)
+        inner = self.nwell_inner
+        canvas.ring("nwell", inner, self.nwell_outer.x2 - inner.x2)
+        return self.outer
+
+    def spice(self, name):
+        return render("dnw_island.spice.j2", name=name, pwell=self.pwell, nwell=self.nwell,
+                      device=self.content)
+
+    def layout(self, name):
+        canvas = Canvas(name)
+        if self.content is not None:
+            self.content.draw(canvas)
+        self.draw(canvas)
+        canvas.box("hvi", canvas.bbox().grow(self.kit.rule("hvi_over_tap")))
+        canvas.label("met1", self.pwell, self.pw_ring.label_box())
+        canvas.label("met1", self.nwell, self.nw_ring.label_box())
+        if self.content is not None:
+            self.content.ports(canvas)
+        return canvas

@@ -11,7 +11,7 @@ Both commands install the Python packages of requirements.txt and build every vi
 | `make signoff` | GDS and SPICE of every cell in build/, then `signoff run signoff/chopper.toml` and the pending list |
 | `make test` | pytest over tests/ |
 
-`make figures` redraws docs/figures/sw_tg.png from the built GDS.
+`make figures` redraws doc/figures/sw_tg.png from the built GDS.
 
 The project needs the machine's `signoff` command. Its last line SIGNOFF PASS alone means signed off, and SIGNOFF OPEN means every failure stands on signoff/pending. It also needs ngspice, Magic, Netgen and KLayout on PATH and the sky130A kit under PDK_ROOT (default /opt/pdk).
 
@@ -26,7 +26,7 @@ The cells of drosh/cells.toml are listed below and signed off in signoff/chopper
 | pfet5_w2_nf2 | pfet_g5v0d10v5, 2 fingers of 2/0.5 um, in an n-tap guard ring and n-well |
 | nfet5_island | nfet_g5v0d10v5 in a deep n-well island with its two rings |
 
-The switch is sized in docs/switch.md, and docs/review.md tracks the design review.
+The switch is sized in doc/switch.md, and doc/design_review.rst tracks the design review.
 
 ## 3 Layout
 
@@ -36,5 +36,5 @@ drosh/templates/  jinja2 SPICE templates
 benches/          ngspice decks
 signoff/          configuration, locked limits and the pending list
 tests/            pytest cases, tests/cases for inputs written here
-docs/             sizing, review and figures
+doc/              sizing, review and figures
 ```
