@@ -10,14 +10,41 @@ import sys
 import tempfile
 from pathlib import Path
 
+from spicelib.sim.simulator import SpiceSimulatorError
+from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
 from drosh.kit import Kit, KitError
 
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+FIGURE  = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
+NUMBER  = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+SIZE    = re.compile(r"\d+(\.\d*)?\s+(bytes|kB|MB|GB)\.?")
+ECHO    = re.compile(r'^\s*echo\s+"?\s*(\w+)\s*=', re.MULTILINE | re.IGNORECASE)
+ERROR   = re.compile(r"\berror\b", re.IGNORECASE)
+THREADS = ["-D", "num_threads=1"]
 
 
 class SimulationError(Exception):
     pass
 
+
+# ------------------------------------------------------------------------------
+# Simulator
+# ------------------------------------------------------------------------------
+
+# spicelib keeps the executable and the mode on the class, so the bench sets its
+# own on a subclass and leaves NGspiceSimulator as other callers have it.
+class BenchSimulator(NGspiceSimulator):
+    pass
+
+
+# spicelib's default compatibility mode turns the kit's .lib file section lines
+# into includes that fail, so the mode is cleared before any run.
+BenchSimulator.set_compatibility_mode("")
+
+
+# ------------------------------------------------------------------------------
+# Deck and log
+# ------------------------------------------------------------------------------
 
 def compose(deck, cells=(), corner="tt", vdd=3.3, temp=27, kit=None):
     """The deck as signoff runs it: title line, models and corner, cells, body."""
@@ -28,31 +55,71 @@ def compose(deck, cells=(), corner="tt", vdd=3.3, temp=27, kit=None):
 
 
 def figures(log):
-    """Every 'name = number' line of an ngspice log, by name."""
+    """Every 'name = number' line of an ngspice log, by name; any other value fails."""
     found = {}
     for line in log.splitlines():
         match = FIGURE.match(line)
-        if match:
-            found.setdefault(match.group(1), []).append(float(match.group(2)))
+        if not match:
+            continue
+        name, value = match.groups()
+
+        # ngspice ends a batch log with its memory use, and one line of it reads
+        # "Stack = 0 bytes.", so a size is skipped rather than read as a figure.
+        if SIZE.fullmatch(value):
+            continue
+
+        if not NUMBER.fullmatch(value):
+            raise SimulationError(f"unreadable figure line in the ngspice log: {line.strip()!r}")
+        found.setdefault(name, []).append(float(value))
     return found
 
 
 def ngspice(deck, folder, timeout=120):
-    if shutil.which("ngspice") is None:
+    """Runs a composed deck in folder and returns the ngspice log."""
+    folder = Path(folder).resolve()
+    path = folder / "deck.sp"
+    console, log = path.with_suffix(".exe.log"), path.with_suffix(".log")
+
+    # spicelib picks /usr/local/bin/ngspice ahead of PATH when it is imported,
+    # so the runner points it at the ngspice that PATH names before each run.
+    executable = shutil.which("ngspice")
+    if executable is None:
         raise SimulationError("ngspice is not on PATH")
-    path = Path(folder) / "deck.sp"
+    BenchSimulator.create_from(executable)
+
+    # A log left by an earlier run in the same folder is removed first, so that
+    # a run which writes none cannot hand on its figures.
     path.write_text(deck)
+    log.unlink(missing_ok=True)
     try:
-        run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True,
-                             text=True, timeout=timeout)
+        code = BenchSimulator.run(path, THREADS, timeout=timeout, cwd=folder, exe_log=True)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"ngspice did not finish in {timeout} s") from None
-    log = run.stdout + run.stderr
-    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.I)]
-    if run.returncode != 0 or errors:
-        raise SimulationError(f"ngspice failed ({run.returncode}): {' | '.join(errors[:3])}")
-    return log
+    except (SpiceSimulatorError, OSError) as error:
+        raise SimulationError(f"ngspice did not start: {error}") from None
+    output = {part: part.read_text(errors="replace") for part in (console, log) if part.is_file()}
 
+    # ngspice exits with 0 after many errors in a .control block, so its
+    # error lines are read as well, in the console ahead of the log.
+    errors = [line.strip() for text in output.values() for line in text.splitlines()
+              if ERROR.search(line)]
+    if code != 0 or errors:
+        raise SimulationError(f"ngspice failed ({code}): {' | '.join(errors[:3])}")
+    if log not in output:
+        raise SimulationError("ngspice wrote no log")
+
+    # Figures the deck echoes
+    names = set(ECHO.findall(deck))
+    echoed = [line for line in output[log].splitlines()
+              if (match := FIGURE.match(line)) and match.group(1) in names]
+    if names and not figures("\n".join(echoed)):
+        raise SimulationError(f"the deck echoes {', '.join(sorted(names))} but the log holds none")
+    return output[log]
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m drosh.bench")

@@ -8,7 +8,7 @@ import klayout.db as kdb
 import pytest
 
 from drosh import build
-from drosh.kit import LAYERS
+from drosh.kit import LAYERS, Kit
 
 
 def _write_case(path, data):
@@ -100,3 +100,21 @@ def test_layout_on_grid(root, tmp_path):
                 box = shape.bbox()
                 for value in (box.left, box.bottom, box.right, box.top):
                     assert value % 5 == 0, f"{path.name}: {box} off the 5 nm grid"
+
+
+@pytest.mark.parametrize("side, good", [(1000.0, True), (1000.005, False), (0.0, False),
+                                        (float("nan"), False)])
+def test_ring_inner_side_bounds(side, good):
+    kit = Kit.find("sky130A")
+    values = {"tap": "ptap", "inner": [1.0, side]}
+    if good:
+        assert build.make(kit, "guard_ring", "ring_a", values).inner.height == side
+    else:
+        with pytest.raises(build.BuildError, match="ring_a: inner side"):
+            build.make(kit, "guard_ring", "ring_a", values)
+
+
+def test_bad_net_name():
+    kit = Kit.find("sky130A")
+    with pytest.raises(build.BuildError, match="ring_a: net = 'V SS'"):
+        build.make(kit, "guard_ring", "ring_a", {"tap": "ptap", "inner": [1.0, 1.0], "net": "V SS"})

@@ -107,3 +107,39 @@ def test_switch_finger_width_for_buses(kit, side):
 def test_switch_missing_parameter(kit):
     with pytest.raises(ParameterError, match="switch transistor"):
         SwitchCell(kit, nfet={"l": 0.5}, pfet={"w": 2.0, "l": 0.5})
+
+
+# ------------------------------------------------------------------------------
+# Upper bounds, and values that are not finite
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("key, at, past, message", [
+    ("w",       100.0, 100.005, "finger width"),
+    ("l",       20.0,  20.005,  "gate length"),
+    ("fingers", 64,    65,      "finger count"),
+])
+def test_transistor_upper_bound(kit, key, at, past, message):
+    values = {"w": 2.0, "l": 0.5, "fingers": 2}
+    Transistor(kit, "nfet", **{**values, key: at})
+    with pytest.raises(ParameterError, match=f"{message} = .* above the maximum"):
+        Transistor(kit, "nfet", **{**values, key: past})
+
+
+def test_ring_width_upper_bound(kit):
+    GuardRing(kit, "ptap", Box(0, 0, 2, 2), width=5.0)
+    with pytest.raises(ParameterError, match="ring width = .* above the maximum"):
+        GuardRing(kit, "ptap", Box(0, 0, 2, 2), width=5.01)
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), float("-inf")])
+@pytest.mark.parametrize("key", ["w", "l"])
+def test_transistor_not_finite(kit, key, value):
+    values = {"w": 2.0, "l": 0.5, "fingers": 2, key: value}
+    with pytest.raises(ParameterError, match="not a finite number"):
+        Transistor(kit, "pfet", **values)
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf")])
+def test_ring_width_not_finite(kit, value):
+    with pytest.raises(ParameterError, match="ring width = .* not a finite number"):
+        DnwIsland(kit, Box(0, 0, 2, 2), width=value)

@@ -1,0 +1,68 @@
+# ------------------------------------------------------------------------------
+# tests/test_bad_parameters.py      Parameter files a new user might write
+# ------------------------------------------------------------------------------
+
+import pytest
+
+from drosh import build
+from drosh.draw import GridError
+from drosh.switch import SwitchCell
+
+
+def _run(cases, tmp_path, case, capsys):
+    out = tmp_path / "out"
+    status = build.main([str(cases / case), "--out", str(out)])
+    error = capsys.readouterr().err
+    return status, error
+
+
+def _files(folder):
+    return sorted(path for path in folder.rglob("*") if path.is_file())
+
+
+# ------------------------------------------------------------------------------
+# One line naming the cell and the parameter, and no file
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, cell, parameter", [
+    ("nan_width.toml",    "nfet_nan",   "finger width"),
+    ("inf_length.toml",   "switch_inf", "nfet gate length"),
+    ("nan_ring.toml",     "island_nan", "ring width"),
+    ("many_fingers.toml", "nfet_wide",  "finger count"),
+    ("wide_finger.toml",  "pfet_long",  "finger width"),
+    ("same_name.toml",    "twin",       "cell name"),
+    ("name_space.toml",   "nfet a",     "cell name"),
+    ("name_slash.toml",   "sub/nfet_a", "cell name"),
+    ("name_escape.toml",  "../../escape", "cell name"),
+    ("unknown_key.toml",  "nfet_a",     "unknown parameter 'width'"),
+])
+def test_bad_parameter_stops_with_one_line(cases, tmp_path, capsys, case, cell, parameter):
+    status, error = _run(cases, tmp_path, case, capsys)
+    assert status == 1
+    assert error.count("\n") == 1 and error.startswith("drosh.build: ")
+    assert cell in error and parameter in error
+    assert _files(tmp_path) == []
+
+
+def test_later_cell_failing_writes_nothing(cases, tmp_path, capsys, monkeypatch):
+    def broken(self, canvas):
+        raise GridError("1.0025 um is off the 0.005 um grid")
+
+    monkeypatch.setattr(SwitchCell, "draw", broken)
+    status, error = _run(cases, tmp_path, "later_cell.toml", capsys)
+    assert status == 1
+    assert "switch_second" in error
+    assert _files(tmp_path) == []
+
+
+def test_later_cell_builds_without_the_fault(cases, tmp_path, capsys):
+    status, _ = _run(cases, tmp_path, "later_cell.toml", capsys)
+    assert status == 0
+    assert len(_files(tmp_path)) == 4
+
+
+def test_unknown_cell_selected(cases, tmp_path, capsys):
+    out = tmp_path / "out"
+    assert build.main([str(cases / "later_cell.toml"), "--out", str(out), "--cell", "absent"]) == 1
+    assert "absent" in capsys.readouterr().err
+    assert _files(tmp_path) == []
