@@ -34,7 +34,7 @@ figures: layout
 # Checks
 # ------------------------------------------------------------------------------
 
-test: setup
+test: layout
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout

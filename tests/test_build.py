@@ -90,8 +90,9 @@ def test_switch_views(root, tmp_path):
     assert spice.count("nfet_g5v0d10v5") == 2 and spice.count("pfet_g5v0d10v5") == 2
 
 
-def test_layout_on_grid(root, tmp_path):
-    build.build(root / "drosh" / "cells.toml", tmp_path)
+@pytest.mark.parametrize("params", ["drosh/cells.toml", "tests/cases/draw_survivors.toml"])
+def test_layout_on_grid(root, tmp_path, params):
+    build.build(root / params, tmp_path)
     for path in (tmp_path / "gds").glob("*.gds"):
         layout = kdb.Layout()
         layout.read(str(path))

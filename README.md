@@ -4,7 +4,7 @@ Drosh is a Python library of SKY130 layout primitives for precision switching. I
 
 ## 1 Commands
 
-Both commands install the Python packages of requirements.txt and build every view they need from source.
+Both commands install the pinned Python packages of requirements.txt and build every view they need from source.
 
 | Command | Result |
 |---------|--------|
@@ -13,7 +13,7 @@ Both commands install the Python packages of requirements.txt and build every vi
 
 `make figures` redraws doc/figures/sw_tg.png from the built GDS.
 
-The project needs the machine's `signoff` command. Its last line SIGNOFF PASS alone means signed off, and SIGNOFF OPEN means every failure stands on signoff/pending. It also needs ngspice, Magic, Netgen and KLayout on PATH and the sky130A kit under PDK_ROOT (default /opt/pdk).
+The project needs the machine's `signoff` command. Its last line SIGNOFF PASS alone means signed off, and SIGNOFF OPEN means every failure stands on signoff/pending. It also needs ngspice, Magic, Netgen and KLayout on PATH and the sky130A kit under PDK_ROOT (default /opt/pdk). A bench of signoff/chopper.toml is run alone at one corner with `signoff sim`, for example `signoff sim signoff/chopper.toml switch_ron --corner ss_cold`. Study decks are run through spicelib with `python3 -m drosh.bench DECK --cell CELL.spice --corner ss --temp -40 --vdd 3.0`, which prints the ngspice log.
 
 ## 2 Cells
 
@@ -26,12 +26,29 @@ The cells of drosh/cells.toml are listed below and signed off in signoff/chopper
 | pfet5_w2_nf2 | pfet_g5v0d10v5, 2 fingers of 2/0.5 um, in an n-tap guard ring and n-well |
 | nfet5_island | nfet_g5v0d10v5 in a deep n-well island with its two rings |
 
+The eight cells of tests/cases/draw_survivors.toml (draw_r02 to draw_r15) are built beside them and signed off in DRC and LVS. They hold parameter sets of a random draw that once failed to build or failed DRC.
+
 The switch is sized in doc/switch.md, and doc/design_review.rst tracks the design review.
 
-## 3 Layout
+## 3 Parameter files
+
+A parameter file names the kit and lists one [[cell]] table for each cell, with its name, its kind (transistor, guard_ring, dnw_island or switch) and its parameters. A cell name starts with a letter and holds only letters, digits and underscores, because it becomes a file name and a subcircuit name. The build checks and draws every cell before it writes the first file, so a file with one bad cell writes nothing, and it stops with one line naming the cell and the parameter. The bounds of the drawn parameters are given in the following table.
+
+| Parameter | Least | Greatest | Unit |
+|-----------|-------|----------|------|
+| finger width | 0.42 (1.0 with source and drain buses) | 100 | um |
+| gate length | 0.5 | 20 | um |
+| finger count | 1 | 64 | |
+| ring width | 0.29, in steps of 0.01 | 5 | um |
+| inner side of a ring or island | 0.005 | 1000 | um |
+
+Every length lies on the 0.005 um grid.
+
+## 4 Layout
 
 ```
-drosh/            library: kit rules, primitives, switch, build and bench commands
+drosh/            library: kit rules, switch, build, bench and junction commands
+drosh/primitives/ transistor, guard ring and deep n-well island, one module each
 drosh/templates/  jinja2 SPICE templates
 benches/          ngspice decks
 signoff/          configuration, locked limits and the pending list
