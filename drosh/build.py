@@ -26,8 +26,8 @@ class BuildError(Exception):
 # A name becomes a file name and a subcircuit name, so it takes no path parts.
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]{0,63}")
 
-DEVICE_KEYS = {"w", "l", "fingers"}
-REQUIRED = {"w", "l"}
+DEVICE_KEYS  = {"w", "l", "fingers"}
+DEVICE_NEEDS = {"w", "l"}
 
 KINDS = {
     "transistor": {"device", "w", "l", "fingers"},
@@ -49,10 +49,11 @@ NETS = ("net", "pwell", "nwell")
 def _device(name, key, values):
     if not isinstance(values, dict):
         raise BuildError(f"{name}: {key} must be a table of w, l and fingers")
-    for extra in sorted(set(values) - DEVICE_KEYS):
-        raise BuildError(f"{name}: unknown parameter {key}.{extra}")
-    for missing in sorted(REQUIRED - set(values)):
-        raise BuildError(f"{name}: missing parameter {key}.{missing}")
+    unknown, missing = sorted(set(values) - DEVICE_KEYS), sorted(DEVICE_NEEDS - set(values))
+    if unknown:
+        raise BuildError(f"{name}: unknown parameter {key}.{unknown[0]}")
+    if missing:
+        raise BuildError(f"{name}: missing parameter {key}.{missing[0]}")
     return values
 
 
@@ -69,10 +70,11 @@ def make(kit, kind, name, values):
     values = dict(values)
     if kind not in KINDS:
         raise BuildError(f"{name}: unknown cell kind {kind!r}")
-    for extra in sorted(set(values) - KINDS[kind]):
-        raise BuildError(f"{name}: unknown parameter {extra!r} for a {kind} cell")
-    for missing in sorted(NEEDS[kind] - set(values)):
-        raise BuildError(f"{name}: missing parameter {missing}")
+    unknown, missing = sorted(set(values) - KINDS[kind]), sorted(NEEDS[kind] - set(values))
+    if unknown:
+        raise BuildError(f"{name}: unknown parameter {unknown[0]!r} for a {kind} cell")
+    if missing:
+        raise BuildError(f"{name}: missing parameter {missing[0]}")
     for key in NETS:
         if key in values and not (isinstance(values[key], str) and NAME.fullmatch(values[key])):
             raise BuildError(f"{name}: {key} = {values[key]!r} is not a net name")
@@ -84,6 +86,8 @@ def make(kit, kind, name, values):
         if kind == "guard_ring":
             return GuardRing(kit, values.pop("tap", None), inner=_inner(name, values), **values)
         if kind == "dnw_island":
+            if "nfet" in values and "inner" in values:
+                raise BuildError(f"{name}: an island takes inner or nfet, not both")
             if "nfet" in values:
                 try:
                     content = Transistor(kit, "nfet", **_device(name, "nfet", values.pop("nfet")))
@@ -107,8 +111,9 @@ def load(path):
         raise BuildError(f"parameter file {path} cannot be read: {error}") from None
     if "kit" not in data or not isinstance(data.get("cell"), list) or not data["cell"]:
         raise BuildError(f"parameter file {path} needs a kit and at least one [[cell]]")
-    for extra in sorted(set(data) - {"kit", "cell"}):
-        raise BuildError(f"parameter file {path}: unknown key {extra!r}")
+    unknown = sorted(set(data) - {"kit", "cell"})
+    if unknown:
+        raise BuildError(f"parameter file {path}: unknown key {unknown[0]!r}")
     return data
 
 
@@ -146,8 +151,9 @@ def build(path, out, only=None):
             views.append((name, cell.layout(name), cell.spice(name)))
         except (ParameterError, GridError) as error:
             raise BuildError(f"{name}: {error}") from None
-    for name in sorted(set(only or ()) - seen):
-        raise BuildError(f"{name}: no such cell in {path}")
+    absent = sorted(set(only or ()) - seen)
+    if absent:
+        raise BuildError(f"{absent[0]}: no such cell in {path}")
 
     # Files only once every cell is drawn
     out = Path(out)

@@ -119,3 +119,10 @@ def test_bad_net_name():
     kit = Kit.find("sky130A")
     with pytest.raises(build.BuildError, match="ring_a: net = 'V SS'"):
         build.make(kit, "guard_ring", "ring_a", {"tap": "ptap", "inner": [1.0, 1.0], "net": "V SS"})
+
+
+def test_island_with_inner_and_transistor():
+    kit = Kit.find("sky130A")
+    values = {"inner": [2.0, 2.0], "nfet": {"w": 2.0, "l": 0.5, "fingers": 2}}
+    with pytest.raises(build.BuildError, match="island_a: an island takes inner or nfet"):
+        build.make(kit, "dnw_island", "island_a", values)
