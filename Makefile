@@ -21,8 +21,7 @@ setup:
 # One generator writes both views of every cell; the draw cells are signed
 # off beside the library's own.
 layout: setup
-	$(PYTHON) -m drosh.build $(PARAMS) --out $(BUILD)
-	$(PYTHON) -m drosh.build $(DRAWN) --out $(BUILD)
+	$(PYTHON) -m drosh.build $(PARAMS) $(DRAWN) --out $(BUILD)
 
 netlist: layout
 

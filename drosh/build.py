@@ -132,28 +132,31 @@ def _name(entry, seen):
 # Build
 # ------------------------------------------------------------------------------
 
-def build(path, out, only=None):
-    data = load(path)
-    kit = Kit.find(data["kit"])
+def build(params, out, only=None):
+    """Both views of every cell of one or more parameter files."""
+    paths = [params] if isinstance(params, (str, Path)) else list(params)
     seen, views = set(), []
-    for entry in data["cell"]:
-        if not isinstance(entry, dict):
-            raise BuildError("every [[cell]] must be a table")
-        entry = dict(entry)
-        name = _name(entry, seen)
-        kind = entry.pop("kind", None)
-        if not kind:
-            raise BuildError(f"{name}: missing parameter kind")
-        cell = make(kit, kind, name, entry)
-        if only and name not in only:
-            continue
-        try:
-            views.append((name, cell.layout(name), cell.spice(name)))
-        except (ParameterError, GridError) as error:
-            raise BuildError(f"{name}: {error}") from None
+    for path in paths:
+        data = load(path)
+        kit = Kit.find(data["kit"])
+        for entry in data["cell"]:
+            if not isinstance(entry, dict):
+                raise BuildError(f"{path}: every [[cell]] must be a table")
+            entry = dict(entry)
+            name = _name(entry, seen)
+            kind = entry.pop("kind", None)
+            if not kind:
+                raise BuildError(f"{name}: missing parameter kind")
+            cell = make(kit, kind, name, entry)
+            if only and name not in only:
+                continue
+            try:
+                views.append((name, cell.layout(name), cell.spice(name)))
+            except (ParameterError, GridError) as error:
+                raise BuildError(f"{name}: {error}") from None
     absent = sorted(set(only or ()) - seen)
     if absent:
-        raise BuildError(f"{absent[0]}: no such cell in {path}")
+        raise BuildError(f"{absent[0]}: no such cell in {', '.join(map(str, paths))}")
 
     # Files only once every cell is drawn
     out = Path(out)
@@ -169,7 +172,7 @@ def build(path, out, only=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m drosh.build")
-    parser.add_argument("params", help="cell parameter file (TOML)")
+    parser.add_argument("params", nargs="+", help="cell parameter files (TOML)")
     parser.add_argument("--out", default="build", help="output folder")
     parser.add_argument("--cell", action="append", help="build only this cell")
     args = parser.parse_args(argv)

@@ -66,3 +66,18 @@ def test_unknown_cell_selected(cases, tmp_path, capsys):
     assert build.main([str(cases / "later_cell.toml"), "--out", str(out), "--cell", "absent"]) == 1
     assert "absent" in capsys.readouterr().err
     assert _files(tmp_path) == []
+
+
+def test_same_name_in_two_files(root, cases, tmp_path, capsys):
+    out = tmp_path / "out"
+    status = build.main([str(root / "drosh" / "cells.toml"), str(cases / "same_name_later_file.toml"),
+                         "--out", str(out)])
+    assert status == 1
+    assert "sw_tg: cell name given twice" in capsys.readouterr().err
+    assert _files(tmp_path) == []
+
+
+def test_two_files_build_together(root, tmp_path):
+    written = build.build([root / "drosh" / "cells.toml", root / "tests" / "cases" / "draw_survivors.toml"],
+                          tmp_path)
+    assert len(written) == 2 * 12
