@@ -1,0 +1,420 @@
+# ------------------------------------------------------------------------------
+# drosh/sizing.py      Q1 to Q3 and Cc from the rows
+# ------------------------------------------------------------------------------
+
+import argparse
+import sys
+import tempfile
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from drosh import ct, injection
+from drosh.bench import SimulationError, compose, figures, ngspice
+from drosh.equations import EquationError, c_total, db, efficiency, efficiency_ideal, tau_of
+from drosh.kit import Kit, KitError
+from drosh.netlist import NetlistError
+from drosh.primitives import ParameterError
+from drosh.switch import SwitchCell
+
+ROOT    = Path(__file__).resolve().parents[1]
+LIMITS  = ROOT / "signoff" / "chopper.limits.toml"
+RON     = ROOT / "benches" / "switch_ron.sp"
+LEAKAGE = ROOT / "benches" / "sizing_leakage.sp"
+
+# Timing and loads of the block
+PERIOD  = 100e-6
+T_ON    = 2.34e-6
+C_A     = 1e-12
+R_S     = 1e6
+VNEG    = -0.3
+LEAK_T  = 125
+
+# The follower is not built yet, so the bootstrapped C_T takes the gain that
+# its own row guarantees at 10 kHz.
+GAIN    = 0.99
+
+# Limits and budgets the sizing works to. ron is sized to 90 % of its row to
+# leave room for the wiring resistance that extraction adds.
+RON_ROW      = 10.0
+RON_MAX      = 0.9 * RON_ROW
+LEAK_MAX     = 50.0
+SWITCH_MAX   = 15.0
+CT_MAX       = 8.7e-12
+EFFICIENCY   = -1.0
+
+# Gate length is held at the device's minimum: a longer gate needs a wider
+# device for the same ron, and the junctions that set leakage_fixed grow with
+# the width.
+LENGTH  = 0.5
+
+
+# ngspice runs at once, each in its own folder and on one thread
+WORKERS = 2
+
+
+class SizingError(Exception):
+    pass
+
+
+def _each(function, items):
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return list(pool.map(function, items))
+
+
+# ------------------------------------------------------------------------------
+# Candidates and corners
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Candidate:
+    w: float
+    nfet_fingers: int = 2
+    pfet_fingers: int = 2
+    l: float = LENGTH
+
+    @property
+    def width(self):
+        return self.w * (self.nfet_fingers + self.pfet_fingers)
+
+    def cell(self, kit):
+        return SwitchCell(kit, nfet=dict(w=self.w, l=self.l, fingers=self.nfet_fingers),
+                          pfet=dict(w=self.w, l=self.l, fingers=self.pfet_fingers))
+
+    def spice(self, kit, name):
+        return self.cell(kit).spice(name)
+
+    def __str__(self):
+        return (f"nfet {self.nfet_fingers} x {self.w:g}/{self.l:g}, "
+                f"pfet {self.pfet_fingers} x {self.w:g}/{self.l:g}")
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def corners(path=LIMITS):
+    """The lock's corners."""
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"cannot read the corners of {path}: {error}") from None
+    found = [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+             for entry in table.get("corner", [])]
+    if not found:
+        raise SizingError(f"{path} names no corner")
+    return found
+
+
+def hot(corner_list):
+    """Each process and supply of the lock once, at the leakage rows' 125 C."""
+    seen, found = set(), []
+    for corner in corner_list:
+        key = (corner.process, corner.vdd)
+        if key not in seen:
+            seen.add(key)
+            found.append(Corner(f"{corner.process}_{corner.vdd:g}V_125C", corner.process,
+                                corner.vdd, LEAK_T))
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Figures and the choice
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Figure:
+    row: str
+    corner: str
+    value: float
+    limit: float
+
+    @property
+    def met(self):
+        return self.value <= self.limit
+
+    @property
+    def margin(self):
+        """Fraction of the limit left, or the distance itself for a limit of 0."""
+        if self.limit == 0:
+            return self.limit - self.value
+        return (self.limit - self.value) / abs(self.limit)
+
+    def describe(self):
+        left = (f"{self.margin:+.3f}" if self.limit == 0 else f"{self.margin * 100:+.1f} %")
+        return (f"{self.row:24s} {self.value:9.3f} at {self.corner:18s} limit {self.limit:7.3g}"
+                f"  margin {left}{'' if self.met else '  MISSED'}")
+
+
+@dataclass
+class Trial:
+    candidate: Candidate
+    figures: list = field(default_factory=list)
+
+    def worst(self, row):
+        rows = [figure for figure in self.figures if figure.row == row]
+        if not rows:
+            raise SizingError(f"{self.candidate}: no figure for {row}")
+        return min(rows, key=lambda figure: figure.margin)
+
+    def meets(self, rows):
+        """A row the trial did not measure is not met."""
+        present = {figure.row for figure in self.figures}
+        return all(row in present and self.worst(row).met for row in rows)
+
+
+def choose(candidates, measure, rows):
+    """The first candidate in ladder order whose figures meet every row in `rows`.
+
+    `measure(candidate)` returns its figures. Every trial is kept for the report.
+    """
+    trials = []
+    for candidate in candidates:
+        trial = Trial(candidate, list(measure(candidate)))
+        trials.append(trial)
+        if trial.meets(rows):
+            return trial, trials
+    raise SizingError(f"no candidate of {len(trials)} meets {', '.join(rows)}")
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+def _run(deck, cells, corner, folder=None):
+    text = compose(deck, cells, corner.process, corner.vdd, corner.temp)
+    if folder is not None:
+        return figures(ngspice(text, folder))
+    with tempfile.TemporaryDirectory() as scratch:
+        return figures(ngspice(text, scratch))
+
+
+def _needed(values, name, steps=None):
+    if name not in values:
+        raise SimulationError(f"the bench printed no {name}")
+    if steps is not None and len(values[name]) != steps:
+        raise SimulationError(f"the bench printed {len(values[name])} values of {name}, "
+                              f"not {steps}")
+    return values[name]
+
+
+def ron(kit, candidate, corner_list, label):
+    """Greatest on-resistance over 0 to 3.0 V in both well positions."""
+    deck = RON.read_text()
+    cells = [candidate.spice(kit, "sw_tg")]
+    found = []
+    runs = _each(lambda corner: _run(deck, cells, corner), corner_list)
+    for corner, values in zip(corner_list, runs):
+        for position in ("boot", "fixed"):
+            worst = max(_needed(values, f"ron_{position}_kohm", 31))
+            found.append(Figure(f"{label}_ron_{position}", corner.name, worst, RON_MAX))
+    return found
+
+
+def leakage(kit, series, shunt, corner_list):
+    """Greatest current into IN with Q1 closed and open, in both well positions."""
+    deck = LEAKAGE.read_text().replace("vneg=-0.3", f"vneg={VNEG}")
+    cells = [series.spice(kit, "sw_series"), shunt.spice(kit, "sw_shunt")]
+    found = []
+    runs = _each(lambda corner: _run(deck, cells, corner), corner_list)
+    for corner, values in zip(corner_list, runs):
+        for position, row in (("boot", "leakage"), ("fixed", "leakage_fixed")):
+            closed = max(_needed(values, f"leak_closed_{position}_pa", 31))
+            opened = max(_needed(values, f"leak_open_{position}_pa", 31))
+            found.append(Figure(row, corner.name, max(closed, opened), LEAK_MAX))
+            found.append(Figure(f"one_off_switch_{position}", corner.name, opened, SWITCH_MAX))
+    return found
+
+
+def dominance(kit, candidate, corner_list):
+    """Q3's turn-off charge, which must be negative at every point of the grid."""
+    found, charges = [], {}
+    cell = candidate.spice(kit, "sw_tg")
+    grids = _each(lambda corner: injection.charge(cell, "sw_tg", corner.process, corner.temp,
+                                                  vneg=VNEG), corner_list)
+    for corner, grid in zip(corner_list, grids):
+        charges[corner.name] = grid
+        worst = max(grid.values())
+        found.append(Figure("q3_charge", corner.name, worst * 1e15, 0.0))
+    return found, charges
+
+
+# ------------------------------------------------------------------------------
+# C_T and eq. (1)
+# ------------------------------------------------------------------------------
+
+CORE = """\
+.subckt sizing_core IN M RC REF GN1 GP1 GN2 GP2 GN3 GP3 VG4 PW NW VSS
+X1 M  IN  GN1 GP1 PW NW VSS sw_series
+X2 RC M   GN2 GP2 PW NW VSS sw_series
+X3 REF M  GN3 GP3 PW NW VSS sw_shunt
+CC M  VG4 {cc}
+.ends sizing_core
+"""
+
+
+def core(kit, series, shunt, cc):
+    """Q1, Q2 and Q3 with Cc as one netlist, inner diffusions on IN and M."""
+    return "\n".join([series.spice(kit, "sw_series"), shunt.spice(kit, "sw_shunt"),
+                      CORE.format(cc=f"{cc:.6g}")])
+
+
+def bias(vdd, level, boot):
+    """Q1 closed, Q2 and Q3 open, wells on the signal or fixed."""
+    return {
+        "IN": level, "M": level, "RC": level, "REF": level,
+        "GN1": min(vdd, VNEG + 5.5), "GP1": 0.0,
+        "GN2": VNEG, "GP2": vdd, "GN3": VNEG, "GP3": vdd, "VG4": 0.0,
+        "PW": level if boot else 0.0, "NW": level if boot else vdd, "VSS": 0.0,
+    }
+
+
+def c_t(kit, series, shunt, cc, corner, level=1.5, ca=C_A, gain=GAIN):
+    """eq. (2) at M and IN with bootstrapped and with fixed wells."""
+    netlist = core(kit, series, shunt, cc)
+    result = {}
+    for boot in (True, False):
+        terms = ct.terms(netlist, "sizing_core", ["M", "IN"], bias(corner.vdd, level, boot),
+                         corner.process, corner.vdd, corner.temp)
+        gains = {"PW": gain, "NW": gain} if boot else {}
+        result["boot" if boot else "fixed"] = c_total(terms, ca, gains)
+    return result
+
+
+def efficiency_db(total, r_source=R_S):
+    """eq. (1) at R_S against its tau = 0 value."""
+    value = efficiency(tau_of(total, r_source), PERIOD, T_ON, r_source)
+    return db(value / efficiency_ideal(PERIOD, T_ON, r_source))
+
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+def report(lines, trials, title):
+    lines.append(f"{title}")
+    for trial in trials:
+        lines.append(f"  {trial.candidate}")
+        for row in dict.fromkeys(figure.row for figure in trial.figures):
+            lines.append("    " + trial.worst(row).describe())
+
+
+def size(kit, corner_list, series_ladder, shunt_ladder, log=print):
+    lines = []
+
+    # Q1 and Q2: ron in both well positions
+    series, series_trials = choose(
+        series_ladder, lambda item: ron(kit, item, corner_list, "series"),
+        ["series_ron_boot", "series_ron_fixed"])
+    report(lines, series_trials, "Q1 and Q2")
+    log("\n".join(lines))
+
+    # Q3: ron, and the nfet dominating its turn-off charge
+    charges = {}
+
+    # The charge grid is run only for a candidate that meets ron.
+    def shunt_figures(item):
+        found = ron(kit, item, corner_list, "shunt")
+        if not Trial(item, found).meets(["shunt_ron_boot", "shunt_ron_fixed"]):
+            return found
+        extra, charges[item] = dominance(kit, item, corner_list)
+        return found + extra
+
+    shunt, shunt_trials = choose(shunt_ladder, shunt_figures,
+                                 ["shunt_ron_boot", "shunt_ron_fixed", "q3_charge"])
+    report(lines, shunt_trials, "Q3")
+    log("\n".join(lines))
+
+    # Cc over every corner's grid
+    merged = {(vdda, ref, corner): value for corner, grid in charges[shunt.candidate].items()
+              for (vdda, ref), value in grid.items()}
+    cc, residuals = injection.cc_for(merged)
+    worst = max(residuals, key=lambda key: abs(residuals[key]))
+    lines.append(f"Cc = {cc * 1e15:.3f} fF, worst residual {residuals[worst] * 1e15:+.3f} fC "
+                 f"at {worst}")
+
+    # leakage of the chosen three, REF from 0 to 3.0 V
+    leak = leakage(kit, series.candidate, shunt.candidate, hot(corner_list))
+    lines.append("Leakage into IN at 125 C, pA")
+    leak_trial = Trial(shunt.candidate, leak)
+    for row in dict.fromkeys(figure.row for figure in leak):
+        lines.append("    " + leak_trial.worst(row).describe())
+
+    # C_T budget and the efficiency row
+    typical = next(corner for corner in corner_list if corner.name == "tt")
+    totals = c_t(kit, series.candidate, shunt.candidate, cc, typical)
+    for position, total in totals.items():
+        value = efficiency_db(total.total)
+        lines.append(f"C_T {position:5s} {total.total * 1e12:7.4f} pF (less C_a "
+                     f"{total.less_ca * 1e15:7.3f} fF), budget {CT_MAX * 1e12:g} pF, margin "
+                     f"{(CT_MAX - total.total) / CT_MAX * 100:5.1f} %; eq. (1) at 1 MOhm "
+                     f"{value:+.4f} dB against {EFFICIENCY:g} dB")
+    return series, shunt, cc, residuals, leak, totals, lines
+
+
+def write_result(path, series, shunt, cc):
+    lines = ["# " + "-" * 78,
+             f"# {Path(path).name:22s} Sizing result, written by python3 -m drosh.sizing",
+             "# " + "-" * 78, ""]
+    for role, candidate in (("series", series), ("shunt", shunt)):
+        lines += [f"[{role}]", f"w            = {candidate.w:g}", f"l            = {candidate.l:g}",
+                  f"nfet_fingers = {candidate.nfet_fingers}",
+                  f"pfet_fingers = {candidate.pfet_fingers}", ""]
+    lines += ["[cc]", f"farads = {cc:.4g}", ""]
+    Path(path).write_text("\n".join(lines))
+
+
+def read_result(path):
+    """Series and shunt candidates and Cc of a sizing result file."""
+    try:
+        table = tomllib.loads(Path(path).read_text())
+        series, shunt = (Candidate(float(table[role]["w"]), int(table[role]["nfet_fingers"]),
+                                   int(table[role]["pfet_fingers"]), float(table[role]["l"]))
+                         for role in ("series", "shunt"))
+        return series, shunt, float(table["cc"]["farads"])
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise SizingError(f"cannot read the sizing result {path}: {error}") from None
+
+
+# Ladders in the order they are tried. The junctions of the nfets on IN and M
+# set leakage_fixed, so the nfet is kept narrow and the pfet widened first.
+SERIES_LADDER = [Candidate(1.0, nfet, pfet) for nfet, pfet in
+                 ((1, 2), (1, 3), (2, 2), (1, 4), (2, 3), (2, 4))] + \
+                [Candidate(w, 2, 4) for w in (1.25, 1.5, 2.0)]
+SHUNT_LADDER  = [Candidate(1.0, nfet, pfet) for nfet, pfet in
+                 ((2, 1), (3, 1), (2, 2), (4, 1), (3, 2), (4, 2), (6, 2), (4, 3), (6, 3))] + \
+                [Candidate(w, 6, 3) for w in (1.25, 1.5, 2.0)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m drosh.sizing")
+    parser.add_argument("--limits", default=str(LIMITS))
+    parser.add_argument("--out", help="file for the report")
+    parser.add_argument("--result", help="TOML file for the chosen sizes and Cc")
+    args = parser.parse_args(argv)
+    try:
+        kit = Kit.find("sky130A")
+        result = size(kit, corners(args.limits), SERIES_LADDER, SHUNT_LADDER,
+                      log=lambda text: print(text, file=sys.stderr))
+    except (SizingError, SimulationError, NetlistError, EquationError, ParameterError,
+            KitError, ValueError) as error:
+        print(f"drosh.sizing: {error}", file=sys.stderr)
+        return 1
+    text = "\n".join(result[-1]) + "\n"
+    print(text, end="")
+    if args.out:
+        Path(args.out).write_text(text)
+    if args.result:
+        series, shunt, cc = result[:3]
+        write_result(args.result, series.candidate, shunt.candidate, cc)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
+
