@@ -7,7 +7,7 @@ BUILD  ?= build
 PARAMS := drosh/cells.toml
 DRAWN  := tests/cases/draw_survivors.toml
 
-.PHONY: all setup layout netlist figures test signoff clean
+.PHONY: all setup layout netlist study figures test signoff clean
 
 all: signoff
 
@@ -25,9 +25,16 @@ layout: setup
 
 netlist: layout
 
-# Committed picture of the switch, for doc/switch.md
+# Switch sizing of doc/study.md, about five minutes on two cores
+study: layout
+	$(PYTHON) -m drosh.sizing --out doc/sizing.txt --result doc/sizing.toml
+
+# Committed pictures of doc/switch.md and doc/study.md
 figures: layout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r doc/figures/requirements.txt
 	PYTHONPATH=. $(PYTHON) doc/figures/layout_png.py $(BUILD)/gds/sw_tg.gds doc/figures/sw_tg.png
+	PYTHONPATH=. $(PYTHON) doc/figures/layout_png.py $(BUILD)/gds/sw_q3.gds doc/figures/sw_q3.png
+	PYTHONPATH=. $(PYTHON) doc/figures/fig4.py > doc/figures/fig4.txt
 
 # ------------------------------------------------------------------------------
 # Checks

@@ -39,11 +39,11 @@ The findings are listed below with their fixes and the test or run that covers e
    * - **R2** Equation rows could not catch a factor of 2. A factor of 2 in the junction term of eq. (2) moved C_T by about 2.5 %, inside the 10 % limit.
      - high
      - ct_error compares C_T less C_a, and eq1_error also runs at R_S = 10 MOhm, where a factor of 2 in C_T moves the efficiency by 2 dB.
-     - Not built yet. eq. (1), eq. (2) and the efficiency bench are pending (``drosh:study:eq1``, ``drosh:study:eq2``, ``chopper:spec:eq1_error*``, ``chopper:spec:ct_error*``).
+     - eq. (1) and eq. (2) are drosh/equations.py. tests/test_eq1_transient.py compares eq. (1) with a transient of three switch cells at R_S = 30 MOhm to 0.05 dB, where 2 C_T and C_T / 2 move it by about 4 dB and 3 dB. tests/test_ct.py and tests/test_junctions.py compare C_T less C_a with an ac run to 2 %, on the schematic and on the extracted cell, and show that doubled junctions or a missing (1 - A) fall outside. The block's eq1_error and ct_error benches are not built yet (``chopper:spec:eq1_error*``, ``chopper:spec:ct_error*``).
    * - **R3** Cc can add to a transmission gate's injection. With the pfet of Q3 dominant at REF = 1.5 V, a Cc sized like C_gd3 raises the spike on M from 2.3 mV to 3.8 mV.
      - medium
      - The nfet of Q3 dominates its injection over the whole range and supply. Cc is sized from a transient of the edge of Q3, and the residual spike is printed against REF and VDDA.
-     - Not built yet. Q3 and Cc are sized in the study, which is pending (``drosh:study:sizing``).
+     - ``python3 -m drosh.sizing`` sizes Q3 (sw_q3, nfet 6 x 1/0.5, pfet 3 x 1/0.5) so that its turn-off charge is negative at every lock corner, REF from 0 to 3.0 V and VDDA of 3.0 and 5.5 V, and chooses Cc = 0.99 fF. The residual spike is printed against REF and VDDA in doc/study.md Section 2.3. tests/test_injection.py holds the charge bench to a hand estimate and shows a pfet-dominated gate giving positive charge. Cc is not drawn yet (``drosh:cell:cc``).
    * - **R4** The well_to_ground patch shorted the pfet junctions. Tying NW to VSS at REF = 1.5 V forward-biases the pfet diffusions by 1.5 V, so the run crashes instead of failing the row.
      - high
      - The patch ties the p-wells to VSS and the n-wells and deep n-well ring to VDDA with BOOT high, which removes only the bootstrap.
@@ -59,7 +59,7 @@ The findings are listed below with their fixes and the test or run that covers e
    * - **R7** eq. (2) could not read device capacitances. signoff renumbers the devices of the extracted netlist, so a deck that prints ``@m.xdut.xq1...[cbd]`` errors at every corner and voids the run.
      - medium
      - The C_T and well benches are command benches that find the devices on M and IN in ``$SIGNOFF_NETLIST``. Their device finder is tested on a small netlist and must fail on a missing net or a garbled line.
-     - The device finder drosh/netlist.py reads the extracted sw_tg and is tested on a small netlist in tests/test_netlist.py, where a garbled line and a missing subcircuit fail. tests/test_junctions.py fails where no device lies on a named port. The C_T and well benches that use it are not built yet (``drosh:study:eq2``).
+     - ``python3 -m drosh.ct`` flattens the netlist, joins wiring pieces through their resistors and finds the devices on M and IN by net. tests/test_ct.py runs it on small netlists in tests/cases, where the right devices are found through hierarchy and wiring, and a missing net, a garbled line, a missing bias and an unreadable kit device fail. tests/test_junctions.py runs it on the extracted sw_tg and matches an ac run to 2 %. The block's C_T and well benches that will use it are not built yet (``chopper:spec:ct_error*``, ``chopper:spec:well_cap_ratio*``).
    * - **R8** Signed figures failed rows with only a maximum. A signed eq. (1) error is negative in about half the runs, and signoff fails a negative figure against a row that has only a maximum.
      - medium
      - eq1_error, ct_error and leakage are printed as magnitudes, with the signed values in the run log.

@@ -185,12 +185,14 @@ def charge(cell_text, cell="sw_tg", corner="tt", temp=27, refs=REFS, supplies=SU
 def cc_for(charges):
     """Cc (F) that minimises the worst |Q + Cc VDDA|, and Q + Cc VDDA by point.
 
+    Each key of `charges` starts with its VDDA, as (vdda, ref) or (vdda, ref, corner).
+
     The worst residual is a convex, piecewise linear function of Cc, so its
     minimum lies where two residual lines cross or one crosses zero.
     """
     if not charges:
         raise ValueError("no charges to cancel")
-    points = [(float(vdda), float(q)) for (vdda, _), q in charges.items()]
+    points = [(float(point[0]), float(q)) for point, q in charges.items()]
     if not all(math.isfinite(vdda) and math.isfinite(q) for vdda, q in points):
         raise ValueError("every VDDA and charge must be finite")
     if any(vdda <= 0 for vdda, _ in points):

@@ -73,21 +73,18 @@ class Candidate:
     nfet_fingers: int = 2
     pfet_fingers: int = 2
     l: float = LENGTH
-
-    @property
-    def width(self):
-        return self.w * (self.nfet_fingers + self.pfet_fingers)
+    pfet_l: float = LENGTH
 
     def cell(self, kit):
         return SwitchCell(kit, nfet=dict(w=self.w, l=self.l, fingers=self.nfet_fingers),
-                          pfet=dict(w=self.w, l=self.l, fingers=self.pfet_fingers))
+                          pfet=dict(w=self.w, l=self.pfet_l, fingers=self.pfet_fingers))
 
     def spice(self, kit, name):
         return self.cell(kit).spice(name)
 
     def __str__(self):
         return (f"nfet {self.nfet_fingers} x {self.w:g}/{self.l:g}, "
-                f"pfet {self.pfet_fingers} x {self.w:g}/{self.l:g}")
+                f"pfet {self.pfet_fingers} x {self.w:g}/{self.pfet_l:g}")
 
 
 @dataclass(frozen=True)
@@ -206,7 +203,8 @@ def _needed(values, name, steps=None):
 def ron(kit, candidate, corner_list, label):
     """Greatest on-resistance over 0 to 3.0 V in both well positions."""
     deck = RON.read_text()
-    cells = [candidate.spice(kit, "sw_tg")]
+    # The bench holds the series and the shunt cell, so the candidate is both.
+    cells = [candidate.spice(kit, "sw_tg"), candidate.spice(kit, "sw_q3")]
     found = []
     runs = _each(lambda corner: _run(deck, cells, corner), corner_list)
     for corner, values in zip(corner_list, runs):
@@ -354,6 +352,31 @@ def size(kit, corner_list, series_ladder, shunt_ladder, log=print):
                      f"{total.less_ca * 1e15:7.3f} fF), budget {CT_MAX * 1e12:g} pF, margin "
                      f"{(CT_MAX - total.total) / CT_MAX * 100:5.1f} %; eq. (1) at 1 MOhm "
                      f"{value:+.4f} dB against {EFFICIENCY:g} dB")
+
+    # residual spike at M, worst corner at each point, bootstrapped C_T
+    lines.append("Residual spike at M after Cc, mV, the worst corner at each point")
+    supplies = sorted({key[0] for key in residuals})
+    refs = sorted({key[1] for key in residuals})
+    lines.append("    REF (V) " + "".join(f"  VDDA {vdda:3.1f}" for vdda in supplies))
+    for ref in refs:
+        cells = []
+        for vdda in supplies:
+            points = [value for key, value in residuals.items() if key[:2] == (vdda, ref)]
+            worst_point = max(points, key=abs)
+            cells.append(f"{worst_point / totals['boot'].total * 1e3:+10.3f}")
+        lines.append(f"    {ref:7.2f} " + "".join(cells))
+
+    # attempts on the one-off-switch budget
+    lines.append("Attempts on the one-off-switch budget, pfet gate length raised")
+    for attempt_series, attempt_shunt in ATTEMPTS:
+        found = (ron(kit, attempt_series, corner_list, "series")
+                 + ron(kit, attempt_shunt, corner_list, "shunt")
+                 + dominance(kit, attempt_shunt, corner_list)[0]
+                 + leakage(kit, attempt_series, attempt_shunt, hot(corner_list)))
+        attempt = Trial(attempt_series, found)
+        lines.append(f"  Q1, Q2 {attempt_series}; Q3 {attempt_shunt}")
+        for row in dict.fromkeys(figure.row for figure in found):
+            lines.append("    " + attempt.worst(row).describe())
     return series, shunt, cc, residuals, leak, totals, lines
 
 
@@ -363,6 +386,7 @@ def write_result(path, series, shunt, cc):
              "# " + "-" * 78, ""]
     for role, candidate in (("series", series), ("shunt", shunt)):
         lines += [f"[{role}]", f"w            = {candidate.w:g}", f"l            = {candidate.l:g}",
+                  f"pfet_l       = {candidate.pfet_l:g}",
                   f"nfet_fingers = {candidate.nfet_fingers}",
                   f"pfet_fingers = {candidate.pfet_fingers}", ""]
     lines += ["[cc]", f"farads = {cc:.4g}", ""]
@@ -374,7 +398,8 @@ def read_result(path):
     try:
         table = tomllib.loads(Path(path).read_text())
         series, shunt = (Candidate(float(table[role]["w"]), int(table[role]["nfet_fingers"]),
-                                   int(table[role]["pfet_fingers"]), float(table[role]["l"]))
+                                   int(table[role]["pfet_fingers"]), float(table[role]["l"]),
+                                   float(table[role]["pfet_l"]))
                          for role in ("series", "shunt"))
         return series, shunt, float(table["cc"]["farads"])
     except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
@@ -389,6 +414,15 @@ SERIES_LADDER = [Candidate(1.0, nfet, pfet) for nfet, pfet in
 SHUNT_LADDER  = [Candidate(1.0, nfet, pfet) for nfet, pfet in
                  ((2, 1), (3, 1), (2, 2), (4, 1), (3, 2), (4, 2), (6, 2), (4, 3), (6, 3))] + \
                 [Candidate(w, 6, 3) for w in (1.25, 1.5, 2.0)]
+
+
+# Designs tried against the one-off-switch budget, which the chosen pair
+# misses at fs, 125 C and REF = 3.0 V where the pfets sit at V_GS = 0
+ATTEMPTS = [
+    (Candidate(1.0, 1, 5, pfet_l=0.6), Candidate(1.0, 6, 4, pfet_l=0.6)),
+    (Candidate(1.0, 1, 5, pfet_l=0.6), Candidate(1.0, 10, 4, pfet_l=0.6)),
+    (Candidate(1.0, 1, 8, pfet_l=0.8), Candidate(1.0, 10, 5, pfet_l=0.8)),
+]
 
 
 def main(argv=None):
@@ -408,7 +442,8 @@ def main(argv=None):
     text = "\n".join(result[-1]) + "\n"
     print(text, end="")
     if args.out:
-        Path(args.out).write_text(text)
+        Path(args.out).write_text(f"# {Path(args.out).name}: written by python3 -m drosh.sizing\n"
+                                  + text)
     if args.result:
         series, shunt, cc = result[:3]
         write_result(args.result, series.candidate, shunt.candidate, cc)

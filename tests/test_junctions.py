@@ -9,8 +9,9 @@ import subprocess
 
 import pytest
 
-from drosh import build, junctions
+from drosh import build, ct, junctions
 from drosh.bench import compose, figures, ngspice
+from drosh.equations import c_total
 from drosh.netlist import NetlistError
 
 TOLERANCE = 0.15
@@ -139,3 +140,45 @@ def test_command_missing_file_fails(tmp_path, capsys):
 def test_values_are_finite(measured):
     for values in measured:
         assert all(math.isfinite(value) for value in values.values())
+
+
+# ------------------------------------------------------------------------------
+# eq. (2) terms on the extracted cell, found by net
+# ------------------------------------------------------------------------------
+
+CT_BIAS = {"A": 1.5, "B": 1.5, "GN": 3.3, "GP": 0, "PW": 0, "NW": 3.3, "VSS": 0}
+
+CT_AC = """\
+* capacitance at A and B of the closed switch from an ac run
+VAC  node 0 dc 1.5 ac 1
+VGN  gn   0 3.3
+VGP  gp   0 0
+VPW  pw   0 0
+VNW  nw   0 3.3
+VSS  vss  0 0
+XDUT node node gn gp pw nw vss sw_tg
+.control
+set num_threads=1
+ac lin 1 1e4 1e4
+let cval = -imag(vac#branch) / (2 * pi * 1e4) * 1e15
+echo "cap_node = $&cval"
+.endc
+.end
+"""
+
+
+def test_ct_terms_on_extracted_cell(views, tmp_path):
+    schematic, extracted = (ct.terms(text, "sw_tg", ["A", "B"], CT_BIAS) for text in views)
+    wiring = sum(term.farads for term in extracted if term.kind == "wiring")
+    assert wiring > 0 and not any(term.kind == "wiring" for term in schematic)
+
+    # Junctions agree with the schematic view, and the whole sum with ac
+    junction = [sum(term.farads for term in found if term.kind == "junction")
+                for found in (schematic, extracted)]
+    assert junction[1] == pytest.approx(junction[0], rel=TOLERANCE)
+    ac = figures(ngspice(compose(CT_AC, [views[1]]), tmp_path))["cap_node"][0] * 1e-15
+    total = c_total(extracted, 0.0)
+    print(f"extracted sw_tg: eq. (2) {total.less_ca * 1e15:.4f} fF with "
+          f"{wiring * 1e15:.4f} fF of wiring, ac {ac * 1e15:.4f} fF")
+    assert total.less_ca == pytest.approx(ac, rel=0.02)
+    assert abs((total.less_ca - wiring) / ac - 1) > 0.02

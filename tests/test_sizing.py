@@ -102,3 +102,37 @@ def test_bad_limits_fail(cases, name, message):
 def test_short_bench_output_fails(values, message):
     with pytest.raises(SimulationError, match=message):
         sizing._needed(values, "ron_fixed_kohm", 31)
+
+
+# ------------------------------------------------------------------------------
+# Result file
+# ------------------------------------------------------------------------------
+
+def test_result_round_trip(tmp_path):
+    path = tmp_path / "sizing.toml"
+    shunt = Candidate(1.0, 6, 3, pfet_l=0.6)
+    sizing.write_result(path, NARROW, shunt, 0.99e-15)
+    assert sizing.read_result(path) == (NARROW, shunt, pytest.approx(0.99e-15))
+
+
+@pytest.mark.parametrize("change", [("[shunt]", "[shnut]"), ("farads = ", "farads = x"),
+                                    ("nfet_fingers = 6", "nfet_fingers = six")])
+def test_garbled_result_fails(tmp_path, change):
+    path = tmp_path / "sizing.toml"
+    sizing.write_result(path, NARROW, Candidate(1.0, 6, 3), 1e-15)
+    path.write_text(path.read_text().replace(*change))
+    with pytest.raises(SizingError, match="cannot read the sizing result"):
+        sizing.read_result(path)
+
+
+def test_chosen_cells_match_result(root):
+    import tomllib
+    series, shunt, _ = sizing.read_result(root / "doc" / "sizing.toml")
+    cells = {cell["name"]: cell for cell in
+             tomllib.loads((root / "drosh" / "cells.toml").read_text())["cell"]}
+    for name, candidate in (("sw_tg", series), ("sw_q3", shunt)):
+        cell = cells[name]
+        assert (cell["nfet"]["w"], cell["nfet"]["l"], cell["nfet"]["fingers"]) == \
+            (candidate.w, candidate.l, candidate.nfet_fingers)
+        assert (cell["pfet"]["w"], cell["pfet"]["l"], cell["pfet"]["fingers"]) == \
+            (candidate.w, candidate.pfet_l, candidate.pfet_fingers)

@@ -11,7 +11,9 @@ STEPS = 31
 
 
 def _deck(root, cell):
-    return bench.compose((root / "benches" / "switch_ron.sp").read_text(), [cell])
+    """The bench with `cell` standing in for the series and the shunt switch."""
+    return bench.compose((root / "benches" / "switch_ron.sp").read_text(),
+                         [cell, cell.replace("sw_tg", "sw_q3")])
 
 
 def test_plain_resistor_reads_back(root, tmp_path):
@@ -23,7 +25,7 @@ def test_plain_resistor_reads_back(root, tmp_path):
         ".ends sw_tg",
     ])
     values = figures(ngspice(_deck(root, stand_in), tmp_path))
-    for name in ("ron_boot_kohm", "ron_fixed_kohm"):
+    for name in ("ron_boot_kohm", "ron_fixed_kohm", "q3_ron_boot_kohm", "q3_ron_fixed_kohm"):
         assert len(values[name]) == STEPS
         assert values[name] == pytest.approx([4.7] * STEPS, rel=2e-3)
 
@@ -47,13 +49,15 @@ def test_schematic_against_channel_conductance(root, tmp_path):
     values = figures(ngspice(_deck(root, cell), tmp_path))
     bench = values["ron_boot_kohm"][15]
 
-    # Channel conductance of the four devices at 1.5 V, bodies at the signal
-    devices = [f"@m.xb.xm{kind}{finger}.msky130_fd_pr__{kind}fet_g5v0d10v5[gds]"
-               for kind in ("n", "p") for finger in (0, 1)]
+    # Channel conductance of every finger at 1.5 V, bodies at the signal
+    devices = [f"@m.xb.{line.split()[0].lower()}.msky130_fd_pr__{line[2].lower()}fet_g5v0d10v5[gds]"
+               for line in cell.splitlines() if line.startswith("XM")]
+    assert len(devices) == 5
     deck = _deck(root, cell).replace("dc VCM 0 3.0 0.1", "alter VCM dc=1.5\nop")
     deck = deck.replace("let ron_boot", "\n".join(
         [f"let g{index} = {name}" for index, name in enumerate(devices)]
-        + ["let gsum = g0 + g1 + g2 + g3", 'echo "gsum = $&gsum"', "quit", "let ron_boot"]))
+        + ["let gsum = " + " + ".join(f"g{index}" for index in range(len(devices))),
+           'echo "gsum = $&gsum"', "quit", "let ron_boot"]))
     conductance = figures(ngspice(deck, tmp_path))["gsum"][0]
 
     # gds is the intrinsic channel's and leaves out the diffusion resistance that

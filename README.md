@@ -11,9 +11,11 @@ Both commands install the pinned Python packages of requirements.txt and build e
 | `make signoff` | GDS and SPICE of every cell in build/, then `signoff run signoff/chopper.toml` and the pending list |
 | `make test` | pytest over tests/ |
 
-`make figures` redraws doc/figures/sw_tg.png from the built GDS.
+`make study` runs the switch sizing of doc/study.md (about five minutes on two cores) and writes doc/sizing.txt and doc/sizing.toml. `make figures` redraws the layout pictures of doc/switch.md from the built GDS and the Fig. 4 plots of doc/study.md. It installs matplotlib from doc/figures/requirements.txt, because only the figure scripts plot.
 
 The project needs the machine's `signoff` command. Its last line SIGNOFF PASS alone means signed off, and SIGNOFF OPEN means every failure stands on signoff/pending. It also needs ngspice, Magic, Netgen and KLayout on PATH and the sky130A kit under PDK_ROOT (default /opt/pdk). A bench of signoff/chopper.toml is run alone at one corner with `signoff sim`, for example `signoff sim signoff/chopper.toml switch_ron --corner ss_cold`. Study decks are run through spicelib with `python3 -m drosh.bench DECK --cell CELL.spice --corner ss --temp -40 --vdd 3.0`, which prints the ngspice log.
+
+The eq. (2) terms of a netlist are printed by `python3 -m drosh.ct NETLIST --top CELL --net M --net IN --bias PORT=VOLTS ... --gain PW=0.99 --gain NW=0.99`. Every port takes a bias, and a net given a gain is weighted by (1 - A). The command finds devices by their nets, so it reads an extracted netlist as well as a schematic. The charge that a switch puts on its B terminal when it turns off is printed by `python3 -m drosh.injection NETLIST --cell sw_q3 --corner tt --temp 27`.
 
 ## 2 Cells
 
@@ -21,14 +23,15 @@ The cells of drosh/cells.toml are listed below and signed off in signoff/chopper
 
 | Cell | Contents |
 |------|----------|
-| sw_tg | Transmission-gate switch, nfet in a deep n-well island and pfet in n-well, ports A B GN GP PW NW VSS |
+| sw_tg | Q1 and Q2, transmission gate of nfet 1 x 1/0.5 um in a deep n-well island and pfet 4 x 1/0.5 um in n-well, ports A B GN GP PW NW VSS |
+| sw_q3 | Q3, the same with nfet 6 x 1/0.5 um and pfet 3 x 1/0.5 um, so that the nfet dominates its turn-off charge |
 | nfet5_w2_nf2 | nfet_g5v0d10v5, 2 fingers of 2/0.5 um, in a p-tap guard ring |
 | pfet5_w2_nf2 | pfet_g5v0d10v5, 2 fingers of 2/0.5 um, in an n-tap guard ring and n-well |
 | nfet5_island | nfet_g5v0d10v5 in a deep n-well island with its two rings |
 
 The eight cells of tests/cases/draw_survivors.toml (draw_r02 to draw_r15) are built beside them and signed off in DRC and LVS. They hold parameter sets of a random draw that once failed to build or failed DRC.
 
-The switch is sized in doc/switch.md, and doc/design_review.rst tracks the design review.
+The switches are sized in doc/study.md from eq. (1) and eq. (2) of the reference and the rows, and doc/switch.md gives their results. doc/design_review.rst tracks the design review.
 
 ## 3 Parameter files
 
@@ -47,11 +50,12 @@ Every length lies on the 0.005 um grid.
 ## 4 Layout
 
 ```
-drosh/            library: kit rules, switch, build, bench and junction commands
+drosh/            library: kit rules, switch, build, bench, junction, eq. (1) and (2),
+                  C_T terms, turn-off charge and sizing
 drosh/primitives/ transistor, guard ring and deep n-well island, one module each
 drosh/templates/  jinja2 SPICE templates
 benches/          ngspice decks
 signoff/          configuration, locked limits and the pending list
 tests/            pytest cases, tests/cases for inputs written here
-doc/              sizing, review and figures
+doc/              study, switch results, review and figures
 ```
