@@ -21,6 +21,9 @@ ROOT   = Path(__file__).resolve().parents[2]
 RESULT = ROOT / "doc" / "sizing.toml"
 SWEEP  = np.logspace(4, 8, 161)
 
+# The small-C_a block reaches -6 dB near 2 GOhm, so its sweep runs to 10 GOhm.
+WIDE   = np.logspace(4, 10, 241)
+
 # Section III-A of the reference: C_T of 50 pF without the bootstrap, 36 pF of
 # it on the substrate, A_1 = 0.98, R_a of several 100 MOhm. It gives no chopping
 # period or t_on for Fig. 4, so the 128 Hz of its later experiments and the
@@ -38,29 +41,30 @@ REFERENCE = {
 SMALL_CA = 1e-15
 
 
-def curve(c_total, period, t_on, r_total=math.inf):
+def curve(sweep, c_total, period, t_on, r_total=math.inf):
     reference = efficiency_ideal(period, t_on)
     return np.array([db(efficiency(tau_of(c_total, rs, r_total), period, t_on, rs, r_total)
-                        / reference) for rs in SWEEP])
+                        / reference) for rs in sweep])
 
 
-def case(title, boot, fixed, period, t_on, r_total=math.inf):
+def case(title, boot, fixed, period, t_on, r_total=math.inf, sweep=SWEEP):
     rs_boot = rs_at(-6, boot, period, t_on, r_total)
     rs_fixed = rs_at(-6, fixed, period, t_on, r_total)
     return {
         "title": title, "boot": boot, "fixed": fixed, "period": period, "t_on": t_on,
         "r_total": r_total, "rs_boot": rs_boot, "rs_fixed": rs_fixed,
-        "factor": rs_boot / rs_fixed,
+        "factor": rs_boot / rs_fixed, "sweep": sweep,
     }
 
 
 def plot(item, path, run):
     figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=90)
     for key, style, label in (("boot", "-", "bootstrapped"), ("fixed", "--", "fixed wells")):
-        axes.semilogx(SWEEP, curve(item[key], item["period"], item["t_on"], item["r_total"]),
+        axes.semilogx(item["sweep"], curve(item["sweep"], item[key], item["period"],
+                                           item["t_on"], item["r_total"]),
                       style, color="black", label=f"{label}, C_T = {item[key] * 1e12:.4g} pF")
     axes.axhline(-6, color="gray", linewidth=0.6)
-    axes.set_xlim(SWEEP[0], SWEEP[-1])
+    axes.set_xlim(item["sweep"][0], item["sweep"][-1])
     axes.set_ylim(-30, 1)
     axes.set_xlabel("R_S (Ohm)")
     axes.set_ylabel("efficiency against tau = 0 (dB)")
@@ -98,7 +102,7 @@ def main():
                             sizing.PERIOD, sizing.T_ON)),
         ("fig4_block_small_ca", case(f"Block, C_a = {SMALL_CA * 1e15:g} fF",
                                      small["boot"].total, small["fixed"].total,
-                                     sizing.PERIOD, sizing.T_ON)),
+                                     sizing.PERIOD, sizing.T_ON, sweep=WIDE)),
     ]
     unbounded = case("Reference, R_T open", ct_boot, ref["ct_fixed"], ref["period"], ref["t_on"])
 
@@ -106,8 +110,11 @@ def main():
         plot(item, Path(args.out) / f"{name}.png", run)
 
     print(f"run: {run}")
-    junction = block["fixed"].by_kind(weighted=False).get("junction", 0.0)
-    print(f"block junction capacitance at M and IN, fixed wells: {junction * 1e15:.3f} fF")
+    print("block C_T less C_a by kind at tt, fF, with the (1 - A) weight")
+    for position in ("fixed", "boot"):
+        kinds = block[position].by_kind()
+        print(f"  {position:5s} " + "  ".join(f"{kind} {value * 1e15:.3f}"
+                                             for kind, value in sorted(kinds.items())))
     print(f"{'case':34s} {'C_T boot':>10s} {'C_T fixed':>10s} {'R_S boot':>10s} "
           f"{'R_S fixed':>10s} {'factor':>7s}")
     for _, item in cases + [("", unbounded)]:
