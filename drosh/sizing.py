@@ -23,6 +23,9 @@ LIMITS  = ROOT / "signoff" / "chopper.limits.toml"
 RON     = ROOT / "benches" / "switch_ron.sp"
 LEAKAGE = ROOT / "benches" / "sizing_leakage.sp"
 
+# VDDA points of the turn-off charge grid
+SUPPLIES = (3.0, 3.5, 4.0, 4.5, 5.0, 5.5)
+
 # Timing and loads of the block
 PERIOD  = 100e-6
 T_ON    = 2.34e-6
@@ -234,7 +237,7 @@ def dominance(kit, candidate, corner_list):
     found, charges = [], {}
     cell = candidate.spice(kit, "sw_tg")
     grids = _each(lambda corner: injection.charge(cell, "sw_tg", corner.process, corner.temp,
-                                                  vneg=VNEG), corner_list)
+                                                  supplies=SUPPLIES, vneg=VNEG), corner_list)
     for corner, grid in zip(corner_list, grids):
         charges[corner.name] = grid
         worst = max(grid.values())

@@ -2,6 +2,8 @@
 # tests/test_bad_parameters.py      Parameter files a new user might write
 # ------------------------------------------------------------------------------
 
+import tomllib
+
 import pytest
 
 from drosh import build
@@ -80,4 +82,6 @@ def test_same_name_in_two_files(root, cases, tmp_path, capsys):
 def test_two_files_build_together(root, tmp_path):
     written = build.build([root / "drosh" / "cells.toml", root / "tests" / "cases" / "draw_survivors.toml"],
                           tmp_path)
-    assert len(written) == 2 * 12
+    cells = sum(len(tomllib.loads(path.read_text())["cell"]) for path in
+                (root / "drosh" / "cells.toml", root / "tests" / "cases" / "draw_survivors.toml"))
+    assert len(written) == 2 * cells

@@ -87,7 +87,10 @@ def test_switch_views(root, tmp_path):
 
     spice = (tmp_path / "spice" / "sw_tg.spice").read_text()
     assert ".subckt sw_tg A B GN GP PW NW VSS" in spice
-    assert spice.count("nfet_g5v0d10v5") == 2 and spice.count("pfet_g5v0d10v5") == 2
+    switch = next(cell for cell in tomllib.loads((root / "drosh" / "cells.toml").read_text())["cell"]
+                  if cell["name"] == "sw_tg")
+    assert spice.count("nfet_g5v0d10v5") == switch["nfet"]["fingers"]
+    assert spice.count("pfet_g5v0d10v5") == switch["pfet"]["fingers"]
 
 
 @pytest.mark.parametrize("params", ["drosh/cells.toml", "tests/cases/draw_survivors.toml"])
