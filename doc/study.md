@@ -98,7 +98,7 @@ Q3's nfet dominates its turn-off charge at every point of the grid and every cor
 | 2.5 | +1.932 | +1.423 | -0.657 | -1.501 | -1.907 | -1.603 |
 | 3.0 | +2.678 | +2.598 | +2.269 | +1.642 | +0.809 | +0.667 |
 
-Cc adds most where VDDA is high. Without it the charge at REF = 2.0 V and VDDA = 5.5 V is -7.3 fC (the residual of -1.87 fC less 0.99 fF x 5.5 V), so Cc cuts the worst spike from at least 7.2 mV to 2.7 mV. The charge of Q3 varies by several femtocoulombs over the range, and one Cc on a full-swing Vg4 cannot follow that. The spike is at twice the chopping frequency and is removed by the selective amplifier and the demodulator, so what remains for the offset row is its part at the chopping frequency, which the offset bench of the block must show. Cc = 0.99 fF is below one cap_mim_m3_1 unit and is not drawn yet (``drosh:cell:cc`` in signoff/pending).
+Cc adds most where VDDA is high. Without it the charge at REF = 2.0 V and VDDA = 5.5 V is -7.3 fC (the residual of -1.87 fC less 0.99 fF x 5.5 V), so Cc cuts the worst spike from at least 7.2 mV to 2.7 mV. The charge of Q3 varies by several femtocoulombs over the range, and one Cc on a full-swing Vg4 cannot follow that. The spike is at twice the chopping frequency and is removed by the selective amplifier and the demodulator, so what remains for the offset row is its part at the chopping frequency, which the offset bench of the block must show. Cc = 0.99 fF is below one cap_mim_m3_1 unit and is not drawn yet, which the pending row of the block layout (``drosh:layout:chopper``) records.
 
 ### 2.4 The one-off-switch budget
 
@@ -110,7 +110,7 @@ With BOOT high at fs, 125 C, VDDA = 3.0 V and REF = 3.0 V, the pfets sit at V_GS
 | 2 | 5 x 1.0/0.6 | 10 x 1.0/0.5, 4 x 1.0/0.6 | 14.1 pA | 51.8 pA | -0.79 fC | 8.81 kOhm | leakage_fixed missed |
 | 3 | 8 x 1.0/0.8 | 10 x 1.0/0.5, 5 x 1.0/0.8 | 8.0 pA | 50.8 pA | +1.94 fC | 8.97 kOhm | Q3 charge positive, leakage_fixed missed |
 
-A longer pfet gate leaks less at V_GS = 0, but it needs more pfet fingers for the same on-resistance, and Q3 then needs more nfet to keep its charge negative. The added n+ on M then carries leakage_fixed past its row. The chosen design keeps both leakage rows met, 33.2 pA and 43.9 pA against 50 pA, and misses only the budget that splits the row between its parts. The follower's 5 mV error budget adds about 10 pA at 125 C to the BOOT-high figure, which still leaves it inside 50 pA. The budget stays open on signoff/pending (``drosh:budget:off_switch``) with its best figure of 19.8 pA, until the block's own leakage bench shows the rows.
+A longer pfet gate leaks less at V_GS = 0, but it needs more pfet fingers for the same on-resistance, and Q3 then needs more nfet to keep its charge negative. The added n+ on M then carries leakage_fixed past its row. The chosen design keeps both leakage rows met, 33.2 pA and 43.9 pA against 50 pA, and misses only the budget that splits the row between its parts. The follower's 5 mV error budget adds about 10 pA at 125 C to the BOOT-high figure, which still leaves it inside 50 pA. The miss is written, with its best figure of 19.8 pA, on the pending row of the leakage rows (``chopper:spec:leakage*``), until the block's own leakage bench shows them.
 
 ## 3 Fig. 4
 

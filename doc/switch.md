@@ -92,7 +92,7 @@ A single corner of the bench is run alone on the extracted cell with `signoff si
 
 ## 4 Junctions
 
-Every transistor line of the schematic carries the area and perimeter of its drawn drain and source (ad, as, pd, ps). Each diffusion column is 0.29 um wide, and its perimeter includes the gate edge, as Magic extracts it. A column shared by two fingers is split equally between them. With an even finger count the outer columns lie on A and the shared ones alternate, so B, which the block puts on IN and M, holds only shared columns. The single nfet finger of sw_tg has one column on each terminal.
+Every transistor line of the schematic carries the area and perimeter of its drawn drain and source (ad, as, pd, ps). Each diffusion column is 0.29 um wide, and its perimeter includes the gate edge, as Magic extracts it. A column shared by two fingers is split equally between them. With an even finger count the outer columns lie on A and the shared ones alternate, so B, which the block puts on IN and M, holds only shared columns. An odd count puts one outer column on B, as in the pfet of sw_q3, and the single nfet finger of sw_tg has one column on each terminal.
 
 The junctions of the schematic and of the extracted cells were compared by `python3 -m drosh.junctions build/spice/sw_tg.spice build/extracted/sw_tg.spice`, and by the same command with `--cell sw_q3` on sw_q3, at tt and 125 C, with both devices off, A and B at 1.5 V, PW at VSS and NW at VDDA = 3.3 V. The capacitance is the sum of the devices' junction capacitances (capbd, capbs) on each terminal, and the leakage the sum of the sizes of their junction currents. Both views gave the same values to four digits, which are listed in the following table.
 
@@ -108,4 +108,4 @@ tests/test_junctions.py holds the two views of sw_tg to 15 %, and shows that a f
 
 ## 5 Bench
 
-Each run of benches/switch_ron.sp sweeps both copies of the switch in one dc analysis. A run on the extracted cell at ss_cold took 0.45 to 0.50 s of wall time on one core in three repeats (ngspice -b on the run.sp that signoff wrote for parasitics = "rc"), model load included. The measurement was compared with a 4.7 kOhm resistor in place of the switch, and with the summed g_ds of the five schematic devices of sw_tg at 1.5 V, in tests/test_switch_bench.py.
+Each run of benches/switch_ron.sp sweeps two copies of each switch cell, one in each well position, in one dc analysis. A run on the extracted cells at ss_cold took 0.32 to 0.36 s of wall time on one core in three repeats (ngspice -b on the run.sp that signoff wrote for parasitics = "rc"), model load included. The measurement was compared with a 4.7 kOhm resistor in place of the switch, and with the summed g_ds of the five schematic devices of sw_tg at 1.5 V, in tests/test_switch_bench.py.
