@@ -168,11 +168,16 @@ def terms(netlist, top, nets, bias, corner="tt", vdd=3.3, temp=27, folder=None):
         leaf, pins = fets[index]
         amount = -read(index, intrinsic) + sum(read(index, quantity) for quantity in extra)
         name = f"{'.'.join(leaf.path)}:{near}-{far}"
-        if amount < -NOISE:
-            raise NetlistError(f"{name} reads {amount:.3g} F; a conducting device has only one "
-                               "side in the net set")
-        found.append(Term(name, max(amount, 0.0), pins[far], kind))
+        found.append(Term(name, settled(name, amount), pins[far], kind))
     return found
+
+
+def settled(name, farads):
+    """A pair's capacitance, with a negative reading inside NOISE taken as zero."""
+    if farads < -NOISE:
+        raise NetlistError(f"{name} reads {farads:.3g} F; a conducting device has only one "
+                           "side in the net set")
+    return max(farads, 0.0)
 
 
 # ------------------------------------------------------------------------------

@@ -218,17 +218,21 @@ def ron(kit, candidate, corner_list, label):
 
 
 def leakage(kit, series, shunt, corner_list):
-    """Greatest current into IN with Q1 closed and open, in both well positions."""
+    """Greatest current into IN with Q1 closed and open, and through each off
+    switch alone, in both well positions."""
     deck = LEAKAGE.read_text().replace("vneg=-0.3", f"vneg={VNEG}")
     cells = [series.spice(kit, "sw_series"), shunt.spice(kit, "sw_shunt")]
     found = []
     runs = _each(lambda corner: _run(deck, cells, corner), corner_list)
     for corner, values in zip(corner_list, runs):
         for position, row in (("boot", "leakage"), ("fixed", "leakage_fixed")):
-            closed = max(_needed(values, f"leak_closed_{position}_pa", 31))
-            opened = max(_needed(values, f"leak_open_{position}_pa", 31))
-            found.append(Figure(row, corner.name, max(closed, opened), LEAK_MAX))
-            found.append(Figure(f"one_off_switch_{position}", corner.name, opened, SWITCH_MAX))
+            def worst(name):
+                return max(_needed(values, f"leak_{name}_{position}_pa", 31))
+
+            found.append(Figure(row, corner.name, max(worst("closed"), worst("open")), LEAK_MAX))
+            found.append(Figure(f"series_off_{position}", corner.name,
+                                max(worst("open"), worst("q2")), SWITCH_MAX))
+            found.append(Figure(f"shunt_off_{position}", corner.name, worst("q3"), SWITCH_MAX))
     return found
 
 
@@ -305,30 +309,44 @@ def report(lines, trials, title):
             lines.append("    " + trial.worst(row).describe())
 
 
+def _only(found, prefix):
+    return [figure for figure in found if figure.row.startswith(prefix)]
+
+
 def size(kit, corner_list, series_ladder, shunt_ladder, log=print):
     lines = []
+    hot_list = hot(corner_list)
+    series_rows = ["series_ron_boot", "series_ron_fixed", "series_off_boot", "series_off_fixed"]
+    shunt_rows = ["shunt_ron_boot", "shunt_ron_fixed", "q3_charge", "shunt_off_boot",
+                  "shunt_off_fixed", "leakage", "leakage_fixed"]
 
-    # Q1 and Q2: ron in both well positions
-    series, series_trials = choose(
-        series_ladder, lambda item: ron(kit, item, corner_list, "series"),
-        ["series_ron_boot", "series_ron_fixed"])
+    # Each stage stops at the first row a candidate misses, so the slower
+    # benches run only for candidates that meet ron.
+    def series_figures(item):
+        found = ron(kit, item, corner_list, "series")
+        if not Trial(item, found).meets(series_rows[:2]):
+            return found
+        return found + _only(leakage(kit, item, item, hot_list), "series_off")
+
+    series, series_trials = choose(series_ladder, series_figures, series_rows)
     report(lines, series_trials, "Q1 and Q2")
     log("\n".join(lines))
 
-    # Q3: ron, and the nfet dominating its turn-off charge
     charges = {}
 
-    # The charge grid is run only for a candidate that meets ron.
     def shunt_figures(item):
         found = ron(kit, item, corner_list, "shunt")
-        if not Trial(item, found).meets(["shunt_ron_boot", "shunt_ron_fixed"]):
+        if not Trial(item, found).meets(shunt_rows[:2]):
             return found
         extra, charges[item] = dominance(kit, item, corner_list)
-        return found + extra
+        found += extra
+        if not Trial(item, found).meets(shunt_rows[:3]):
+            return found
+        leak = leakage(kit, series.candidate, item, hot_list)
+        return found + [figure for figure in leak if not figure.row.startswith("series")]
 
-    shunt, shunt_trials = choose(shunt_ladder, shunt_figures,
-                                 ["shunt_ron_boot", "shunt_ron_fixed", "q3_charge"])
-    report(lines, shunt_trials, "Q3")
+    shunt, shunt_trials = choose(shunt_ladder, shunt_figures, shunt_rows)
+    report(lines, shunt_trials, "Q3, with the chosen Q1 and Q2")
     log("\n".join(lines))
 
     # Cc over every corner's grid
@@ -336,15 +354,10 @@ def size(kit, corner_list, series_ladder, shunt_ladder, log=print):
               for (vdda, ref), value in grid.items()}
     cc, residuals = injection.cc_for(merged)
     worst = max(residuals, key=lambda key: abs(residuals[key]))
+    uncompensated = min(merged, key=lambda key: merged[key])
     lines.append(f"Cc = {cc * 1e15:.3f} fF, worst residual {residuals[worst] * 1e15:+.3f} fC "
-                 f"at {worst}")
-
-    # leakage of the chosen three, REF from 0 to 3.0 V
-    leak = leakage(kit, series.candidate, shunt.candidate, hot(corner_list))
-    lines.append("Leakage into IN at 125 C, pA")
-    leak_trial = Trial(shunt.candidate, leak)
-    for row in dict.fromkeys(figure.row for figure in leak):
-        lines.append("    " + leak_trial.worst(row).describe())
+                 f"at {worst}; without Cc {merged[uncompensated] * 1e15:+.3f} fC at "
+                 f"{uncompensated}")
 
     # C_T budget and the efficiency row
     typical = next(corner for corner in corner_list if corner.name == "tt")
@@ -368,19 +381,7 @@ def size(kit, corner_list, series_ladder, shunt_ladder, log=print):
             worst_point = max(points, key=abs)
             cells.append(f"{worst_point / totals['boot'].total * 1e3:+10.3f}")
         lines.append(f"    {ref:7.2f} " + "".join(cells))
-
-    # attempts on the one-off-switch budget
-    lines.append("Attempts on the one-off-switch budget, pfet gate length raised")
-    for attempt_series, attempt_shunt in ATTEMPTS:
-        found = (ron(kit, attempt_series, corner_list, "series")
-                 + ron(kit, attempt_shunt, corner_list, "shunt")
-                 + dominance(kit, attempt_shunt, corner_list)[0]
-                 + leakage(kit, attempt_series, attempt_shunt, hot(corner_list)))
-        attempt = Trial(attempt_series, found)
-        lines.append(f"  Q1, Q2 {attempt_series}; Q3 {attempt_shunt}")
-        for row in dict.fromkeys(figure.row for figure in found):
-            lines.append("    " + attempt.worst(row).describe())
-    return series, shunt, cc, residuals, leak, totals, lines
+    return series, shunt, cc, residuals, totals, lines
 
 
 def write_result(path, series, shunt, cc):
@@ -410,22 +411,16 @@ def read_result(path):
 
 
 # Ladders in the order they are tried. The junctions of the nfets on IN and M
-# set leakage_fixed, so the nfet is kept narrow and the pfet widened first.
-SERIES_LADDER = [Candidate(1.0, nfet, pfet) for nfet, pfet in
-                 ((1, 2), (1, 3), (2, 2), (1, 4), (2, 3), (2, 4))] + \
-                [Candidate(w, 2, 4) for w in (1.25, 1.5, 2.0)]
-SHUNT_LADDER  = [Candidate(1.0, nfet, pfet) for nfet, pfet in
-                 ((2, 1), (3, 1), (2, 2), (4, 1), (3, 2), (4, 2), (6, 2), (4, 3), (6, 3))] + \
-                [Candidate(w, 6, 3) for w in (1.25, 1.5, 2.0)]
-
-
-# Designs tried against the one-off-switch budget, which the chosen pair
-# misses at fs, 125 C and REF = 3.0 V where the pfets sit at V_GS = 0
-ATTEMPTS = [
-    (Candidate(1.0, 1, 5, pfet_l=0.6), Candidate(1.0, 6, 4, pfet_l=0.6)),
-    (Candidate(1.0, 1, 5, pfet_l=0.6), Candidate(1.0, 10, 4, pfet_l=0.6)),
-    (Candidate(1.0, 1, 8, pfet_l=0.8), Candidate(1.0, 10, 5, pfet_l=0.8)),
-]
+# set leakage_fixed, so the nfet is kept narrow and the pfet widened first. A
+# pfet at V_GS = 0 at the top of the range sets the off-switch budget, so its
+# gate is lengthened next, with more fingers to hold ron.
+SERIES_LADDER = [Candidate(1.0, nfet, pfet, pfet_l=length) for nfet, pfet, length in (
+    (1, 2, 0.5), (1, 3, 0.5), (1, 4, 0.5), (1, 5, 0.6), (1, 6, 0.6), (1, 7, 0.8), (1, 8, 0.8),
+    (2, 4, 0.5), (2, 6, 0.6), (2, 8, 0.8))]
+SHUNT_LADDER  = [Candidate(1.0, nfet, pfet, pfet_l=length) for nfet, pfet, length in (
+    (2, 1, 0.5), (2, 2, 0.5), (6, 2, 0.5), (4, 3, 0.5), (6, 3, 0.5), (8, 3, 0.5),
+    (6, 4, 0.6), (8, 4, 0.6), (10, 4, 0.6), (12, 4, 0.6), (10, 5, 0.8), (12, 5, 0.8),
+    (14, 5, 0.8))]
 
 
 def main(argv=None):

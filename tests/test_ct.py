@@ -82,6 +82,16 @@ def test_garbled_netlist_fails(small, change, message):
         ct.terms(small.replace(*change), "pair", ["M", "IN"], SMALL_BIAS)
 
 
+@pytest.mark.parametrize("farads, expected", [(-0.9e-18, 0.0), (0.0, 0.0), (2e-15, 2e-15)])
+def test_noise_reads_as_zero(farads, expected):
+    assert ct.settled("x1:d-s", farads) == expected
+
+
+def test_negative_past_noise_fails():
+    with pytest.raises(NetlistError, match="only one side"):
+        ct.settled("x1:d-s", -1.1e-18)
+
+
 def test_unreadable_device_on_the_net_fails(cases):
     text = (cases / "ct_mim.spice").read_text()
     with pytest.raises(NetlistError, match="cannot be read"):

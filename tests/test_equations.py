@@ -113,7 +113,7 @@ def test_gain_zero_and_one():
     ([WELL], -1e-12, {}, "C_a must be"),
     ([], 1e-12, {}, "no capacitance terms"),
     ([WELL, WELL], 1e-12, {}, "appears twice"),
-    ([WELL], 1e-12, {"PW": 1.05}, "above 1"),
+    ([WELL], 1e-12, {"PW": 1.001}, "above 1"),
     ([WELL], 1e-12, {"PW": -0.1}, "gain of PW must be"),
     ([("q1:d-b", 1e-15)], 1e-12, {}, "not a Term"),
 ])
