@@ -46,22 +46,42 @@ VOF  in  inof 0
 X1OF ref inof vneg vdda vss vdda vss sw_series
 
 * ------------------------------------------------------------------------------
-* Q2 and Q3 alone, open, as they stand on M with Q1 closed
+* Each off switch alone, and a twin with no voltage across it
 * ------------------------------------------------------------------------------
 
+* The twin's current is B's junction alone, so the difference is the
+* channel's. Q1 stands as with Q1 open, Q2 and Q3 as on M with Q1 closed.
 EWS  ws  0    in 0 1
 
-V2B  in  in2b 0
-X2SB ref in2b vneg vdda ws ws vss sw_series
+V1B  in  in1b  0
+X1SB ref in1b  vneg vdda ref ref vss sw_series
+V1BZ in  in1bz 0
+X1ZB in  in1bz vneg vdda ref ref vss sw_series
 
-V2F  in  in2f 0
-X2SF ref in2f vneg vdda vss vdda vss sw_series
+V1F  in  in1f  0
+X1SF ref in1f  vneg vdda vss vdda vss sw_series
+V1FZ in  in1fz 0
+X1ZF in  in1fz vneg vdda vss vdda vss sw_series
 
-V3B  in  in3b 0
-X3SB ref in3b vneg vdda ws ws vss sw_shunt
+V2B  in  in2b  0
+X2SB ref in2b  vneg vdda ws ws vss sw_series
+V2BZ in  in2bz 0
+X2ZB in  in2bz vneg vdda ws ws vss sw_series
 
-V3F  in  in3f 0
-X3SF ref in3f vneg vdda vss vdda vss sw_shunt
+V2F  in  in2f  0
+X2SF ref in2f  vneg vdda vss vdda vss sw_series
+V2FZ in  in2fz 0
+X2ZF in  in2fz vneg vdda vss vdda vss sw_series
+
+V3B  in  in3b  0
+X3SB ref in3b  vneg vdda ws ws vss sw_shunt
+V3BZ in  in3bz 0
+X3ZB in  in3bz vneg vdda ws ws vss sw_shunt
+
+V3F  in  in3f  0
+X3SF ref in3f  vneg vdda vss vdda vss sw_shunt
+V3FZ in  in3fz 0
+X3ZF in  in3fz vneg vdda vss vdda vss sw_shunt
 
 .option gmin=1e-15
 
@@ -72,10 +92,12 @@ let closed_boot = abs(i(VCB)) * 1e12
 let closed_fixed = abs(i(VCF)) * 1e12
 let open_boot = abs(i(VOB)) * 1e12
 let open_fixed = abs(i(VOF)) * 1e12
-let q2_boot = abs(i(V2B)) * 1e12
-let q2_fixed = abs(i(V2F)) * 1e12
-let q3_boot = abs(i(V3B)) * 1e12
-let q3_fixed = abs(i(V3F)) * 1e12
+let q1_boot = abs(i(V1B) - i(V1BZ)) * 1e12
+let q1_fixed = abs(i(V1F) - i(V1FZ)) * 1e12
+let q2_boot = abs(i(V2B) - i(V2BZ)) * 1e12
+let q2_fixed = abs(i(V2F) - i(V2FZ)) * 1e12
+let q3_boot = abs(i(V3B) - i(V3BZ)) * 1e12
+let q3_fixed = abs(i(V3F) - i(V3FZ)) * 1e12
 let k = 0
 while k < length(closed_boot)
   let a = closed_boot[k]
@@ -86,14 +108,18 @@ while k < length(closed_boot)
   echo "leak_closed_fixed_pa = $&b"
   echo "leak_open_boot_pa = $&c"
   echo "leak_open_fixed_pa = $&d"
+  let a = q1_boot[k]
+  let b = q1_fixed[k]
+  echo "channel_q1_boot_pa = $&a"
+  echo "channel_q1_fixed_pa = $&b"
   let a = q2_boot[k]
   let b = q2_fixed[k]
-  let c = q3_boot[k]
-  let d = q3_fixed[k]
-  echo "leak_q2_boot_pa = $&a"
-  echo "leak_q2_fixed_pa = $&b"
-  echo "leak_q3_boot_pa = $&c"
-  echo "leak_q3_fixed_pa = $&d"
+  echo "channel_q2_boot_pa = $&a"
+  echo "channel_q2_fixed_pa = $&b"
+  let a = q3_boot[k]
+  let b = q3_fixed[k]
+  echo "channel_q3_boot_pa = $&a"
+  echo "channel_q3_fixed_pa = $&b"
   let k = k + 1
 end
 .endc

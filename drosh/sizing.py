@@ -58,7 +58,9 @@ WORKERS = 2
 
 
 class SizingError(Exception):
-    pass
+    def __init__(self, message, trials=()):
+        super().__init__(message)
+        self.trials = list(trials)
 
 
 def _each(function, items):
@@ -179,7 +181,7 @@ def choose(candidates, measure, rows):
         trials.append(trial)
         if trial.meets(rows):
             return trial, trials
-    raise SizingError(f"no candidate of {len(trials)} meets {', '.join(rows)}")
+    raise SizingError(f"no candidate of {len(trials)} meets {', '.join(rows)}", trials)
 
 
 # ------------------------------------------------------------------------------
@@ -218,21 +220,22 @@ def ron(kit, candidate, corner_list, label):
 
 
 def leakage(kit, series, shunt, corner_list):
-    """Greatest current into IN with Q1 closed and open, and through each off
-    switch alone, in both well positions."""
+    """Greatest current into IN with Q1 closed and open, and the channel current
+    of each off switch alone, in both well positions."""
     deck = LEAKAGE.read_text().replace("vneg=-0.3", f"vneg={VNEG}")
     cells = [series.spice(kit, "sw_series"), shunt.spice(kit, "sw_shunt")]
     found = []
     runs = _each(lambda corner: _run(deck, cells, corner), corner_list)
     for corner, values in zip(corner_list, runs):
         for position, row in (("boot", "leakage"), ("fixed", "leakage_fixed")):
-            def worst(name):
-                return max(_needed(values, f"leak_{name}_{position}_pa", 31))
+            def worst(name, kind="leak"):
+                return max(_needed(values, f"{kind}_{name}_{position}_pa", 31))
 
             found.append(Figure(row, corner.name, max(worst("closed"), worst("open")), LEAK_MAX))
             found.append(Figure(f"series_off_{position}", corner.name,
-                                max(worst("open"), worst("q2")), SWITCH_MAX))
-            found.append(Figure(f"shunt_off_{position}", corner.name, worst("q3"), SWITCH_MAX))
+                                max(worst("q1", "channel"), worst("q2", "channel")), SWITCH_MAX))
+            found.append(Figure(f"shunt_off_{position}", corner.name, worst("q3", "channel"),
+                                SWITCH_MAX))
     return found
 
 
@@ -328,7 +331,12 @@ def size(kit, corner_list, series_ladder, shunt_ladder, log=print):
             return found
         return found + _only(leakage(kit, item, item, hot_list), "series_off")
 
-    series, series_trials = choose(series_ladder, series_figures, series_rows)
+    try:
+        series, series_trials = choose(series_ladder, series_figures, series_rows)
+    except SizingError as error:
+        report(lines, error.trials, "Q1 and Q2")
+        log("\n".join(lines))
+        raise
     report(lines, series_trials, "Q1 and Q2")
     log("\n".join(lines))
 
@@ -345,7 +353,12 @@ def size(kit, corner_list, series_ladder, shunt_ladder, log=print):
         leak = leakage(kit, series.candidate, item, hot_list)
         return found + [figure for figure in leak if not figure.row.startswith("series")]
 
-    shunt, shunt_trials = choose(shunt_ladder, shunt_figures, shunt_rows)
+    try:
+        shunt, shunt_trials = choose(shunt_ladder, shunt_figures, shunt_rows)
+    except SizingError as error:
+        report(lines, error.trials, "Q3, with the chosen Q1 and Q2")
+        log("\n".join(lines))
+        raise
     report(lines, shunt_trials, "Q3, with the chosen Q1 and Q2")
     log("\n".join(lines))
 

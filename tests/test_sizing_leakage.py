@@ -47,14 +47,14 @@ def _fixed_off(ref):
     # wells on the signal: only the channels, and Q1's B 10 mV above its wells
     ("leak_closed_boot_pa", lambda ref: 2.0),
     ("leak_open_boot_pa",   lambda ref: 11.0),
-    ("leak_q2_boot_pa",     lambda ref: 1.0),
-    ("leak_q3_boot_pa",     lambda ref: 1.0),
 
     # wells fixed: Q1's p-well resistor on M and three n-well resistors on IN and M
     ("leak_closed_fixed_pa", lambda ref: abs(4000 * _input(ref) - 3000 * VDDA + 2 * _sign(ref))),
     ("leak_open_fixed_pa",  _fixed_off),
-    ("leak_q2_fixed_pa",    _fixed_off),
-    ("leak_q3_fixed_pa",    _fixed_off),
+
+    # each open switch alone, less its twin, is its channel
+    *[(f"channel_q{switch}_{position}_pa", lambda ref: 1.0)
+      for switch in (1, 2, 3) for position in ("boot", "fixed")],
 ])
 def test_figures_against_hand_values(values, name, hand):
     assert len(values[name]) == STEPS
