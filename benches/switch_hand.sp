@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------------
-* One 1/0.5 um device of each kind, 1 mV across the channel
+* One 1/0.5 um device of each kind and a 1/0.6 um pfet, 1 mV across the channel
 * ------------------------------------------------------------------------------
 
 VG  g  0 3.0
@@ -17,6 +17,9 @@ VSP sp 0 3.0
 VDP dp sp -1m
 VBP bp 0 3.0
 XP  dp gp sp bp sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
+
+VDL dl sp -1m
+XL  dl gp sp bp sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.6
 
 * ------------------------------------------------------------------------------
 * Threshold and channel conductance, body at the source and body fixed
@@ -55,6 +58,9 @@ foreach vs 2.0 1.5 1.0
   let vth = @m.xp.msky130_fd_pr__pfet_g5v0d10v5[vth]
   let gds = @m.xp.msky130_fd_pr__pfet_g5v0d10v5[gds]
   echo "pfet body at 3 V vs $vs vth $&vth gds $&gds"
+  let vth = @m.xl.msky130_fd_pr__pfet_g5v0d10v5[vth]
+  let gds = @m.xl.msky130_fd_pr__pfet_g5v0d10v5[gds]
+  echo "pfet 0.6 um body at 3 V vs $vs vth $&vth gds $&gds"
 end
 .endc
 .end

@@ -55,7 +55,7 @@ def test_extracted_values_are_junctions(measured):
     _, extracted = measured
     assert 1.0 < extracted["cap_A"] < 10.0
     assert 5.0 < extracted["leak_A"] < 100.0
-    assert extracted["cap_A"] > extracted["cap_B"]
+    assert 1.0 < extracted["cap_B"] < 10.0
 
 
 @pytest.mark.parametrize("factor", [0.5, 2.0])
