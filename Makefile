@@ -34,7 +34,7 @@ figures: layout
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r doc/figures/requirements.txt
 	PYTHONPATH=. $(PYTHON) doc/figures/layout_png.py $(BUILD)/gds/sw_tg.gds doc/figures/sw_tg.png
 	PYTHONPATH=. $(PYTHON) doc/figures/layout_png.py $(BUILD)/gds/sw_q3.gds doc/figures/sw_q3.png
-	PYTHONPATH=. $(PYTHON) doc/figures/fig4.py > doc/figures/fig4.txt
+	PYTHONPATH=. $(PYTHON) doc/figures/fig4.py
 
 # ------------------------------------------------------------------------------
 # Checks
