@@ -82,6 +82,9 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "doc" / "figures"))
     args = parser.parse_args()
 
+    # The run is named before any output is written, so that rewriting the
+    # committed outputs does not mark the tree dirty.
+
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip() or "unknown"
     run = f"python3 doc/figures/fig4.py at {commit}"
@@ -109,18 +112,20 @@ def main():
     for name, item in cases:
         plot(item, Path(args.out) / f"{name}.png", run)
 
-    print(f"run: {run}")
-    print("block C_T less C_a by kind at tt, fF, with the (1 - A) weight")
+    lines = [f"run: {run}", "block C_T less C_a by kind at tt, fF, with the (1 - A) weight"]
     for position in ("fixed", "boot"):
         kinds = block[position].by_kind()
-        print(f"  {position:5s} " + "  ".join(f"{kind} {value * 1e15:.3f}"
-                                             for kind, value in sorted(kinds.items())))
-    print(f"{'case':34s} {'C_T boot':>10s} {'C_T fixed':>10s} {'R_S boot':>10s} "
-          f"{'R_S fixed':>10s} {'factor':>7s}")
+        lines.append(f"  {position:5s} " + "  ".join(f"{kind} {value * 1e15:.3f}"
+                                                   for kind, value in sorted(kinds.items())))
+    lines.append(f"{'case':34s} {'C_T boot':>10s} {'C_T fixed':>10s} {'R_S boot':>10s} "
+                 f"{'R_S fixed':>10s} {'factor':>7s}")
     for _, item in cases + [("", unbounded)]:
-        print(f"{item['title']:34s} {item['boot'] * 1e12:8.4g}pF {item['fixed'] * 1e12:8.4g}pF "
-              f"{item['rs_boot'] / 1e6:8.4g}M {item['rs_fixed'] / 1e6:8.4g}M "
-              f"{item['factor']:7.3f}")
+        lines.append(f"{item['title']:34s} {item['boot'] * 1e12:8.4g}pF "
+                     f"{item['fixed'] * 1e12:8.4g}pF {item['rs_boot'] / 1e6:8.4g}M "
+                     f"{item['rs_fixed'] / 1e6:8.4g}M {item['factor']:7.3f}")
+    text = "\n".join(lines) + "\n"
+    (Path(args.out) / "fig4.txt").write_text(text)
+    print(text, end="")
 
 
 if __name__ == "__main__":
