@@ -51,7 +51,7 @@ The findings are listed below with their fixes and the test or run that covers e
    * - **R5** CI time did not add up. About 115 runs at 3 minutes a run came to about 170 minutes on two cores.
      - low
      - Each transient is held to 40 s on one core and starts from a periodic steady state. Dc and ac rows stay dc and ac, the Vg3 fault targets the offset row without Monte Carlo, and one offset run on the first extracted block is timed before more transient rows are added.
-     - The switch bench took 0.32 to 0.36 s a run on the extracted sw_tg and sw_q3 at ss_cold, on one core with wire resistance and model load included (doc/switch.md Section 5). A whole .ci/run on a clean clone took 74 s of wall time on 8 cores, 64 s of it in pytest. No transient row exists yet, so the 40 s transient budget is not measured.
+     - The switch bench took 0.35 to 0.59 s a run on the extracted sw_tg and sw_q3 at ss_cold, on one core with wire resistance and model load included (doc/switch.md Section 5). A whole .ci/run on a clean clone took 74 s of wall time on 8 cores, 64 s of it in pytest. No transient row exists yet, so the 40 s transient budget is not measured.
    * - **R6** Current bench could not finish. About 500 transistors of synthesised logic over 256 clock edges per chop period take about 30 minutes a corner.
      - medium
      - The VDDA current is averaged over one period with the Verilator model. The VDDD current of the logic comes from an eight-tick window at transistor level, which is compared once with a full 128-tick run outside CI.
@@ -91,7 +91,7 @@ The findings are listed below with their fixes and the test or run that covers e
    * - **R15** The lock named no fs corner. The specification binds over tt, ss, ff, sf and fs, so a design that failed only at fs would sign off.
      - high
      - The lock adds fs_hot (fs, VDDA = 3.0 V, 125 C, R and C high).
-     - The lock holds fs_hot. The switch cell's rows switch_ron_boot and switch_ron_fixed in signoff/chopper.toml run at all seven lock corners, and so do switch_q3_ron_boot and switch_q3_ron_fixed of sw_q3. At fs_hot the extracted sw_tg reads at most 4.15 kOhm with bodies at the signal and 6.17 kOhm with fixed bodies, and sw_q3 3.91 and 5.81 kOhm (doc/switch.md Section 3). The block's ron row is not built yet (``chopper:spec:ron*``).
+     - The lock holds fs_hot. The switch cell's rows switch_ron_boot and switch_ron_fixed in signoff/chopper.toml run at all seven lock corners, and so do switch_q3_ron_boot and switch_q3_ron_fixed of sw_q3. At fs_hot the extracted sw_tg reads at most 4.22 kOhm with bodies at the signal and 6.59 kOhm with fixed bodies, and sw_q3 3.91 and 5.81 kOhm (doc/switch.md Section 3). The block's ron row is not built yet (``chopper:spec:ron*``).
    * - **R16** An off nfet at REF = 0 V leaks several times its budget. With its gate at its source, a 4/0.5 um nfet passes 144 pA at sf and 125 C, and two off switches on M exceed the 50 pA row several times over.
      - high
      - The nfet gates are turned off at VNEG (-0.3 V to -0.6 V) from an on-chip charge pump, which cuts the same device's leakage to 2.7 pA at sf. The leakage bench holds REF = 0 V, and no gate sees more than 5.5 V.
@@ -99,11 +99,11 @@ The findings are listed below with their fixes and the test or run that covers e
    * - **R17** The kit's sf and fs are the reverse of the plan's reading. For the thick-oxide devices sf makes the nfet fast, so fs_hot held the nfet that leaks least (7 pA against 144 pA at sf) and no CI corner ran sf hot.
      - high
      - The lock adds sf_hot (sf, VDDA = 3.0 V, 125 C, R and C high) and takes the leakage Monte Carlo at sf_hot and ff_hot. fs_hot stays for the slow nfet at the bottom of the range.
-     - The lock holds sf_hot. The switch rows run at all seven lock corners, and at sf_hot the extracted sw_tg reads at most 3.94 and 5.80 kOhm and sw_q3 4.01 and 5.70 kOhm. The leakage_mismatch row at sf_hot and ff_hot is not built yet (``chopper:spec:leakage*``).
+     - The lock holds sf_hot. The switch rows run at all seven lock corners, and at sf_hot the extracted sw_tg reads at most 3.97 and 6.06 kOhm and sw_q3 4.01 and 5.70 kOhm. The leakage_mismatch row at sf_hot and ff_hot is not built yet (``chopper:spec:leakage*``).
    * - **R18** With BOOT low the junctions alone use up the leakage row. With fixed wells at 125 C and VDDA = 5.5 V, the junctions of Q1, Q2 and Q3 on IN and M add to about 47 pA before channel leakage, and the single leakage row named no BOOT position.
      - high
      - The row is split into leakage (BOOT high) and leakage_fixed (BOOT low), both at 50 pA. The switches put their inner diffusions on the signal nets, and the schematic views carry ad, as, pd and ps. If three recorded attempts leave leakage_fixed out of reach, it stays listed as unmet with its best figure.
-     - The sizing's static bench of Q1 to Q3, with an ideal well drive and VNEG, estimates leakage_fixed at 43.9 pA and leakage at 33.2 pA, both at fs, 3.0 V and 125 C, after the nfet of sw_tg was cut to one finger (doc/study.md Section 2.2). The block's leakage bench is not built yet (``chopper:spec:leakage*``). tests/test_junctions.py holds the junction capacitance and leakage of the schematic sw_tg to those of the extracted cell within 15 % at tt and 125 C with fixed wells (doc/switch.md Section 4).
+     - The sizing's static bench of Q1 to Q3, with an ideal well drive and VNEG, estimates leakage_fixed at 34.6 pA and leakage at 27.1 pA, both at fs, 3.0 V and 125 C, with a single nfet finger in sw_tg and the inner diffusions of Q2 and Q3 on M (doc/study.md Section 2.2). The block's leakage bench is not built yet (``chopper:spec:leakage*``). tests/test_junctions.py holds the junction capacitance and leakage of the schematic sw_tg to those of the extracted cell within 15 % at tt and 125 C with fixed wells (doc/switch.md Section 4).
    * - **R19** eq. (2) counted the follower's bootstrapped gate-source capacitance in full. Two input devices of about 40 um2 put about 130 fF into eq. (2) that the ac run at M does not see, so ct_error would read 65 to 130 %.
      - high
      - eq. (2) weights that term by (1 - A) from the same ac run as the wells.
@@ -120,4 +120,4 @@ The findings are listed below with their fixes and the test or run that covers e
 
 Bodies fixed at VSS and VDDA raise both thresholds by about 0.3 V at mid-range, so a switch sized for 10 kOhm with bootstrapped wells fails with BOOT low. A dc sweep of one 1/0.5 um transmission gate at ss, -40 C and VDDA = 3.0 V (``python3 -m drosh.bench benches/switch_ron.sp --cell benches/case1_tg.spice --corner ss --temp -40 --vdd 3.0``, schematic devices) printed at most 11.0 kOhm with bodies at the signal and at most 24.0 kOhm with fixed bodies over the 31 steps.
 
-The switch cells are sized from the fixed position (doc/study.md Section 2) and signed off with rows of their own in both positions, switch_ron_boot and switch_ron_fixed for sw_tg and switch_q3_ron_boot and switch_q3_ron_fixed for sw_q3, at every corner of the lock after extraction. At ss_cold the fixed-body values are 7.75 and 7.95 kOhm, the largest of the seven lock corners in doc/switch.md Section 3. The block's ron bench is not built yet, and its pending row says that it must print every switch at every step in both BOOT positions.
+The switch cells are sized from the fixed position (doc/study.md Section 2) and signed off with rows of their own in both positions, switch_ron_boot and switch_ron_fixed for sw_tg and switch_q3_ron_boot and switch_q3_ron_fixed for sw_q3, at every corner of the lock after extraction. At ss_cold the fixed-body values are 8.86 and 7.95 kOhm, the largest of the seven lock corners in doc/switch.md Section 3. The block's ron bench is not built yet, and its pending row says that it must print every switch at every step in both BOOT positions.

@@ -2,6 +2,8 @@
 # tests/test_switch_bench.py      On-resistance bench against second calculations
 # ------------------------------------------------------------------------------
 
+import tomllib
+
 import pytest
 
 from drosh import bench, build
@@ -52,7 +54,9 @@ def test_schematic_against_channel_conductance(root, tmp_path):
     # Channel conductance of every finger at 1.5 V, bodies at the signal
     devices = [f"@m.xb.{line.split()[0].lower()}.msky130_fd_pr__{line[2].lower()}fet_g5v0d10v5[gds]"
                for line in cell.splitlines() if line.startswith("XM")]
-    assert len(devices) == 5
+    switch = next(entry for entry in tomllib.loads((root / "drosh" / "cells.toml").read_text())["cell"]
+                  if entry["name"] == "sw_tg")
+    assert len(devices) == switch["nfet"]["fingers"] + switch["pfet"]["fingers"]
     deck = _deck(root, cell).replace("dc VCM 0 3.0 0.1", "alter VCM dc=1.5\nop")
     deck = deck.replace("let ron_boot", "\n".join(
         [f"let g{index} = {name}" for index, name in enumerate(devices)]

@@ -10,7 +10,7 @@ The chopper efficiency is the fundamental of the chopped signal V_o at M over th
 
 with w = 2 pi / T. The fundamental is the complex Fourier coefficient, (1/T) times the integral over one period, so at tau = 0 the efficiency is cos(pi t_on / T) / pi times R_T / (R_S + R_T). At T = 100 us and t_on = 2.34 us that is 0.3175, or -9.97 dB. The efficiency row and Fig. 4 below are given against this tau = 0 value with R_S = 0.
 
-Two tests hold the function. tests/test_equations.py compares it at tau = 5, 20 and 60 us with a numerical Fourier integral of the exponential rise and shows that a factor of 2 in tau, or a rising exponent, falls outside the tolerance. tests/test_eq1_transient.py runs benches/eq1_tran.sp, a transient of three sw_tg cells with ideal pulse phases at R_S = 30 MOhm, tt and 27 C, with fixed wells. The efficiency is the difference of two copies, one with V_S = REF + 0.1 V and one with V_S = REF, so the charge that the switches inject cancels. In the run of that test at 8a1310d the transient read -14.999 dB and eq. (1) with C_T from eq. (2) read -14.997 dB, with C_T = 1015.5 fF. 2 C_T gives -19.05 dB and C_T / 2 gives -12.21 dB, and C_a alone gives -14.92 dB. The test holds the agreement to 0.05 dB, so C_a without the switches fails as well.
+Two tests hold the function. tests/test_equations.py compares it at tau = 5, 20 and 60 us with a numerical Fourier integral of the exponential rise and shows that a factor of 2 in tau, or a rising exponent, falls outside the tolerance. tests/test_eq1_transient.py runs benches/eq1_tran.sp, a transient of three sw_tg cells with ideal pulse phases at R_S = 30 MOhm, tt and 27 C, with fixed wells. The efficiency is the difference of two copies, one with V_S = REF + 0.1 V and one with V_S = REF, so the charge that the switches inject cancels. In the run of that test at f65c33c the transient read -15.017 dB and eq. (1) with C_T from eq. (2) read -15.014 dB, with C_T = 1018.8 fF. 2 C_T gives -19.08 dB and C_T / 2 gives -12.22 dB, and C_a alone gives -14.92 dB. The test holds the agreement to 0.05 dB, so C_a without the switches fails as well.
 
 ### 1.2 Capacitance at M, eq. (2)
 
@@ -31,11 +31,11 @@ The sum over these pairs is exactly the capacitance that an ac run sees at the n
 
 ## 2 Sizing
 
-The switches are sized by `python3 -m drosh.sizing` (`make study`), which wrote doc/sizing.txt and doc/sizing.toml in the run at 8a1310d. It took 8 min 55 s on two cores. The figures of this section are from that run, on the schematic views with their drawn junction geometry.
+The switches are sized by `python3 -m drosh.sizing` (`make study`), which wrote doc/sizing.txt and doc/sizing.toml in the run at e5b87a6. It took 6 min 32 s on two cores. The figures of this section are from that run, on the schematic views with their drawn junction geometry.
 
 ### 2.1 Method
 
-Each switch is chosen from a ladder of candidates in a fixed order, and the first candidate that meets every sizing row at every lock corner is taken. Every finger is 1.0 um wide. The gate length is held at the device's minimum of 0.5 um, because a longer gate needs a wider device for the same on-resistance, and the junctions on IN and M that set leakage_fixed grow with the width. The junctions of the nfets carry most of the fixed-well leakage, so each ladder keeps the nfet narrow and widens the pfet first. The conditions of the runs are given in the following table.
+Each switch is chosen from a ladder of candidates in a fixed order, and the first candidate that meets every sizing row at every lock corner is taken. Every finger is 1.0 um wide, and the nfet gate is 0.5 um long. The junctions of the nfets on IN and M carry most of the fixed-well leakage, so each ladder keeps the nfet narrow and widens the pfet first. A pfet whose gate sits at its source at the top of the range sets the off-switch budget, so the ladder then lengthens the pfet gate to 0.6 and 0.8 um, with more fingers to hold the on-resistance. Q1 and Q2 are sized first, and Q3 with the chosen Q1 and Q2. The conditions of the runs are given in the following table.
 
 | Quantity | Value | Basis |
 |----------|-------|-------|
@@ -53,68 +53,69 @@ The rows and budgets are measured by the benches below.
 |--------|-------|------|
 | ron, both BOOT positions | benches/switch_ron.sp, 0 to 3.0 V in 0.1 V steps | each corner |
 | Q3 turn-off charge | benches/q3_charge.sp through drosh.injection, REF 0 to 3.0 V in 0.5 V steps, VDDA 3.0 to 5.5 V in 0.5 V steps, 20 ns gate edges | each corner |
-| Current into IN | benches/sizing_leakage.sp, Q1 to Q3 static in each phase, IN 10 mV from REF, REF 0 to 3.0 V in 0.1 V steps | each leakage corner |
+| Current into IN, and the channel current of each off switch | benches/sizing_leakage.sp, IN 10 mV from REF, REF 0 to 3.0 V in 0.1 V steps | each leakage corner |
 | C_T and efficiency | `drosh.ct` on Q1 to Q3 and Cc, with eq. (1) at R_S = 1 MOhm | tt |
 
-The leakage bench drives the wells from an ideal copy of M, so that no well current flows from IN through Q1. It estimates the leakage rows with an ideal follower and an ideal VNEG. The block's own leakage bench, with the follower and the charge pump, is still to be built.
+The leakage bench holds Q1 to Q3 static in each phase, with the wells driven from an ideal copy of M so that no well current flows from IN through Q1. It estimates the leakage rows with an ideal follower and an ideal VNEG. The off-switch budget is the channel's share, so each off switch is run alone beside a twin with no voltage across it, and the difference of their currents is the channel current. tests/test_sizing_leakage.py holds every figure of the bench to its hand value with resistors in place of the switches. The block's own leakage bench, with the follower and the charge pump, is still to be built.
 
 ### 2.2 Result
 
-The chosen sizes and the margin on each row at its worst corner are given in the following table. A margin is the fraction of the limit left over.
+The chosen sizes are given in the following table.
 
-| Switch | Cell | nfet | pfet | ron, bodies at signal | ron, fixed bodies |
-|--------|------|------|------|-----------------------|-------------------|
-| Q1, Q2 | sw_tg | 1 x 1.0/0.5 | 4 x 1.0/0.5 | 4.39 kOhm at ss_hot, 51 % | 7.62 kOhm at ss_cold, 15 % |
-| Q3 | sw_q3 | 6 x 1.0/0.5 | 3 x 1.0/0.5 | 4.27 kOhm at ss_hot, 53 % | 7.71 kOhm at ss_cold, 14 % |
+| Switch | Cell | nfet | pfet |
+|--------|------|------|------|
+| Q1, Q2 | sw_tg | 1 x 1.0/0.5 | 5 x 1.0/0.6 |
+| Q3 | sw_q3 | 6 x 1.0/0.5 | 3 x 1.0/0.5 |
+| Cc | not drawn | 0.99 fF | |
 
-The margins above are against the 9.0 kOhm target. The extracted cells read 7.75 and 7.95 kOhm at ss_cold in signoff (doc/switch.md Section 3). The block figures of the chosen switches are listed in the following table.
+The figures of the chosen design and the margin on each row at its worst corner are given in the following table. A margin is the fraction of the limit left over.
 
 | Row or budget | Figure | Worst corner | Limit | Margin |
 |---------------|--------|--------------|-------|--------|
-| leakage (BOOT high) | 33.2 pA | fs, 3.0 V, 125 C | 50 pA | 34 % |
-| leakage_fixed (BOOT low) | 43.9 pA | fs, 3.0 V, 125 C | 50 pA | 12 % |
-| One off switch, BOOT high | 19.8 pA | fs, 3.0 V, 125 C | 15 pA | -32 %, missed |
-| One off switch, BOOT low | 11.1 pA | fs, 3.0 V, 125 C | 15 pA | 26 % |
-| C_T, bootstrapped | 1.0123 pF | tt | 8.7 pF | 88 % |
-| C_T, fixed wells | 1.0175 pF | tt | 8.7 pF | 88 % |
-| efficiency at 1 MOhm, eq. (1) | -0.034 dB | tt | -1 dB | 0.97 dB |
+| Q1, Q2 ron, bodies at signal | 4.44 kOhm | ss_hot | 9.0 kOhm | 51 % |
+| Q1, Q2 ron, fixed bodies | 8.81 kOhm | ss_cold | 9.0 kOhm | 2 % |
+| Q3 ron, bodies at signal | 4.27 kOhm | ss_hot | 9.0 kOhm | 53 % |
+| Q3 ron, fixed bodies | 7.71 kOhm | ss_cold | 9.0 kOhm | 14 % |
+| Q1, Q2 off, channel, BOOT high | 12.9 pA | fs, 3.0 V, 125 C | 15 pA | 14 % |
+| Q1, Q2 off, channel, BOOT low | 12.0 pA | fs, 3.0 V, 125 C | 15 pA | 20 % |
+| Q3 off, channel, BOOT high | 14.5 pA | sf, 5.5 V, 125 C | 15 pA | 3.5 % |
+| Q3 off, channel, BOOT low | 13.6 pA | sf, 5.5 V, 125 C | 15 pA | 9 % |
+| leakage (BOOT high) | 27.1 pA | fs, 3.0 V, 125 C | 50 pA | 46 % |
+| leakage_fixed (BOOT low) | 34.6 pA | fs, 3.0 V, 125 C | 50 pA | 31 % |
 | Q3 turn-off charge | -0.259 fC | fs_hot, VDDA = 3.0 V | below 0 | 0.26 fC |
+| C_T, bootstrapped | 1.0154 pF | tt | 8.7 pF | 88 % |
+| C_T, fixed wells | 1.0209 pF | tt | 8.7 pF | 88 % |
+| efficiency at 1 MOhm, eq. (1) | -0.034 dB | tt | -1 dB | 0.97 dB |
 
-Q1 and Q2 took the fourth candidate of their ladder. Three pfet fingers left 9.50 kOhm at ss_cold, just past the 9.0 kOhm target, and two nfet fingers with two pfet fingers 12.0 kOhm. For Q3, every candidate with a single pfet finger missed ron at over 22 kOhm with fixed bodies, and those with two pfet fingers at 11.4 to 12.0 kOhm. Four nfet fingers with three pfet fingers met ron but left +0.85 fC at ss_hot, so six nfet fingers were needed.
+The ron margins are against the 9.0 kOhm target, and the extracted cells read 8.86 and 7.95 kOhm with fixed bodies at ss_cold in signoff (doc/switch.md Section 3), inside the 10 kOhm row.
 
-C_T is far inside its budget, because C_a alone is 1 pF and the switches add 12 to 17 fF. With such small switches the efficiency row is met by a wide margin, and the sizes are set by ron, the turn-off charge and leakage.
+The ladder of Q1 and Q2 ran as follows. Two and three pfet fingers of 0.5 um left 13.6 and 9.50 kOhm at ss_cold, and two nfet fingers with two pfet fingers 12.0 kOhm. Four pfet fingers of 0.5 um met ron at 7.62 kOhm, but one such switch passed 19.0 pA through its channel at fs, 125 C and REF = 3.0 V, where the pfets sit at V_GS = 0, against its 15 pA budget. Five fingers of 0.6 um met both, with 8.81 kOhm and 12.9 pA. For Q3, a single pfet finger missed ron at 23.1 kOhm with fixed bodies, and two pfet fingers at 11.4 to 12.0 kOhm. Four nfet fingers with three pfet fingers met ron but left +0.85 fC at ss_hot, so six nfet fingers were needed, and they met every row.
+
+C_T is far inside its budget, because C_a alone is 1 pF and the switches add 15 to 21 fF. With such small switches the efficiency row is met by a wide margin, and the sizes are set by ron, the turn-off charge and the off-switch budget. The thinnest margins are Q1's ron with fixed bodies and Q3's channel leakage with BOOT high, where its nfet at VNEG = -0.3 V and REF = 0 V is fast at sf.
 
 ### 2.3 Q3 and Cc
 
-Q3's nfet dominates its turn-off charge at every point of the grid and every corner. The charge comes nearest to zero at the top of the range at VDDA = 3.0 V, where the nfet's gate is hardly above REF plus its threshold and only its overlap charge remains against the pfet's channel charge. Cc couples Vg4, which rises from VSS to VDDA as Q3 turns off, into M. The sizing takes the Cc that minimises the worst |Q + Cc VDDA| over all corners, which is 0.99 fF, and leaves at most 2.71 fC at fs_hot, VDDA = 3.0 V and REF = 3.0 V. The residual spike, that charge over the bootstrapped C_T of 1.012 pF, is given in the following table in mV, at the worst corner of each point.
+Q3's nfet dominates its turn-off charge at every point of the grid and every corner. The charge comes nearest to zero at the top of the range at VDDA = 3.0 V, where the nfet's gate is hardly above REF plus its threshold and only its overlap charge remains against the pfet's channel charge. Cc couples Vg4, which rises from VSS to VDDA as Q3 turns off, into M. The sizing takes the Cc that minimises the worst |Q + Cc VDDA| over all corners, which is 0.99 fF, and leaves at most 2.71 fC at fs_hot, VDDA = 3.0 V and REF = 3.0 V. Without Cc the worst charge is -7.32 fC, at fs_hot, VDDA = 5.5 V and REF = 2.0 V. The residual spike, that charge over the bootstrapped C_T of 1.015 pF, is given in the following table in mV, at the worst corner of each point.
 
 | REF (V) | VDDA 3.0 | VDDA 3.5 | VDDA 4.0 | VDDA 4.5 | VDDA 5.0 | VDDA 5.5 |
 |---------|----------|----------|----------|----------|----------|----------|
-| 0.0 | -1.687 | -1.352 | -1.010 | -0.660 | +0.536 | +1.040 |
-| 0.5 | -2.281 | -1.949 | -1.605 | -1.254 | -0.897 | +0.469 |
-| 1.0 | -2.678 | -2.477 | -2.167 | -1.822 | -1.466 | -0.937 |
-| 1.5 | -2.560 | -2.500 | -2.486 | -2.315 | -2.009 | -1.472 |
-| 2.0 | -0.885 | -1.874 | -2.243 | -2.265 | -2.253 | -1.848 |
-| 2.5 | +1.932 | +1.423 | -0.657 | -1.501 | -1.907 | -1.603 |
-| 3.0 | +2.678 | +2.598 | +2.269 | +1.642 | +0.809 | +0.667 |
+| 0.0 | -1.681 | -1.348 | -1.007 | -0.658 | +0.534 | +1.037 |
+| 0.5 | -2.274 | -1.943 | -1.600 | -1.250 | -0.894 | +0.467 |
+| 1.0 | -2.670 | -2.470 | -2.160 | -1.817 | -1.462 | -0.934 |
+| 1.5 | -2.552 | -2.493 | -2.479 | -2.308 | -2.003 | -1.468 |
+| 2.0 | -0.882 | -1.869 | -2.236 | -2.258 | -2.247 | -1.842 |
+| 2.5 | +1.926 | +1.418 | -0.655 | -1.496 | -1.901 | -1.598 |
+| 3.0 | +2.670 | +2.590 | +2.262 | +1.637 | +0.807 | +0.665 |
 
-Cc adds most where VDDA is high. Without it the charge at REF = 2.0 V and VDDA = 5.5 V is -7.3 fC (the residual of -1.87 fC less 0.99 fF x 5.5 V), so Cc cuts the worst spike from at least 7.2 mV to 2.7 mV. The charge of Q3 varies by several femtocoulombs over the range, and one Cc on a full-swing Vg4 cannot follow that. The spike is at twice the chopping frequency and is removed by the selective amplifier and the demodulator, so what remains for the offset row is its part at the chopping frequency, which the offset bench of the block must show. Cc = 0.99 fF is below one cap_mim_m3_1 unit and is not drawn yet, which the pending row of the block layout (``drosh:layout:chopper``) records.
+Cc cuts the worst spike from 7.2 mV to 2.7 mV. The charge of Q3 varies by several femtocoulombs over the range, and one Cc on a full-swing Vg4 cannot follow that. The spike is at twice the chopping frequency and is removed by the selective amplifier and the demodulator, so what remains for the offset row is its part at the chopping frequency, which the offset bench of the block must show. Cc = 0.99 fF is below one cap_mim_m3_1 unit and is not drawn yet, which the pending row of the block layout (``drosh:layout:chopper``) records.
 
-### 2.4 The one-off-switch budget
+### 2.4 Notes
 
-With BOOT high at fs, 125 C, VDDA = 3.0 V and REF = 3.0 V, the pfets sit at V_GS = 0 with their gates at VDDA, and one off sw_tg passes 19.8 pA against its 15 pA budget. The plan's figure of about 5 pA for a 4/0.5 um pfet there is not borne out in this run. Three further designs that lengthen the pfet gate were run by the same command, with the results in the following table.
-
-| Attempt | Q1, Q2 pfet | Q3 nfet, pfet | One off switch | leakage_fixed | Q3 charge | Q1, Q2 ron fixed | Outcome |
-|---------|-------------|---------------|----------------|---------------|-----------|------------------|---------|
-| 1 | 5 x 1.0/0.6 | 6 x 1.0/0.5, 4 x 1.0/0.6 | 14.1 pA | 42.4 pA | +1.40 fC | 8.81 kOhm | Q3 charge positive |
-| 2 | 5 x 1.0/0.6 | 10 x 1.0/0.5, 4 x 1.0/0.6 | 14.1 pA | 51.8 pA | -0.79 fC | 8.81 kOhm | leakage_fixed missed |
-| 3 | 8 x 1.0/0.8 | 10 x 1.0/0.5, 5 x 1.0/0.8 | 8.0 pA | 50.8 pA | +1.94 fC | 8.97 kOhm | Q3 charge positive, leakage_fixed missed |
-
-A longer pfet gate leaks less at V_GS = 0, but it needs more pfet fingers for the same on-resistance, and Q3 then needs more nfet to keep its charge negative. The added n+ on M then carries leakage_fixed past its row. The chosen design keeps both leakage rows met, 33.2 pA and 43.9 pA against 50 pA, and misses only the budget that splits the row between its parts. The follower's 5 mV error budget adds about 10 pA at 125 C to the BOOT-high figure, which still leaves it inside 50 pA. The miss is written, with its best figure of 19.8 pA, on the pending row of the leakage rows (``chopper:spec:leakage*``), until the block's own leakage bench shows them.
+The plan puts the leakage of a 4/0.5 um pfet at the top of the range, at fs and VDDA = 3.0 V, at about 5 pA. In this run four 1/0.5 um pfet fingers in sw_tg passed 19.0 pA through the channel there, which is why the pfet gate of Q1 and Q2 is 0.6 um long. Q3 keeps 0.5 um pfets, because its three fingers pass 14.5 pA at the worst corner and a longer gate would need more pfet and then more nfet for the charge.
 
 ## 3 Fig. 4
 
-The trend of Fig. 4 of the reference, efficiency against R_S with and without the bootstrap, is reproduced from eq. (1) by doc/figures/fig4.py (`make figures`). The plots and doc/figures/fig4.txt were made in its run at 8f0e82e, and each plot carries that run in its lower corner. The efficiency is given against its tau = 0 value with R_S = 0, and the -6 dB point is where it has halved.
+The trend of Fig. 4 of the reference, efficiency against R_S with and without the bootstrap, is reproduced from eq. (1) by doc/figures/fig4.py (`make figures`). The plots and doc/figures/fig4.txt were made in its run at a5fef58, and each plot carries that run in its lower corner. The efficiency is given against its tau = 0 value with R_S = 0, and the -6 dB point is where it has halved.
 
 ### 3.1 Cases
 
@@ -123,17 +124,17 @@ Three cases are run, with the parameters in the following table.
 | Case | C_T bootstrapped | C_T fixed | T | t_on | R_T |
 |------|------------------|-----------|---|------|-----|
 | Reference, Section III-A | 14.72 pF | 50 pF | 1/128 s | 0.0234 T | 300 MOhm |
-| Block, C_a = 1 pF | 1.0123 pF | 1.0175 pF | 100 us | 2.34 us | open |
-| Block, C_a = 1 fF | 13.33 fF | 18.45 fF | 100 us | 2.34 us | open |
+| Block, C_a = 1 pF | 1.0154 pF | 1.0209 pF | 100 us | 2.34 us | open |
+| Block, C_a = 1 fF | 16.40 fF | 21.88 fF | 100 us | 2.34 us | open |
 
 The reference's C_T is 50 pF without the bootstrap, of which 36 pF lies on the substrate, and A_1 = 0.98 leaves 0.72 pF of that (Section III-A). It gives no chopping period, t_on or exact R_a for Fig. 4, so the 128 Hz of its later experiments, the block's t_on / T and 300 MOhm for its "several 100 MOhm" are taken. The block's C_T is eq. (2) at tt with Q1 closed, from `drosh.ct` on the sized Q1 to Q3 and Cc, with A = 0.99 for the bootstrapped wells. Its parts are listed in the following table, in fF, each weighted by (1 - A). The schematic holds no wiring, so its one plain capacitor, Cc, is listed as wiring.
 
 | Wells | Gate | Junction | Cc | C_T less C_a |
 |-------|------|----------|----|--------------|
-| Fixed | 10.561 | 5.903 | 0.990 | 17.454 |
-| Bootstrapped | 11.246 | 0.090 | 0.990 | 12.326 |
+| Fixed | 12.855 | 7.039 | 0.990 | 20.884 |
+| Bootstrapped | 14.300 | 0.111 | 0.990 | 15.401 |
 
-The bootstrap removes the junctions, but the gate capacitance of the closed Q1 and the overlaps of the open Q2 and Q3 stay at M. The third case takes C_a = 1 fF, well below the 5.9 fF of junctions, so that the bootstrap shows. Its sweep runs to 10 GOhm, because its -6 dB points lie near 2 GOhm.
+The bootstrap removes the junctions, but the gate capacitance of the closed Q1 and the overlaps of the open Q2 and Q3 stay at M. The third case takes C_a = 1 fF, well below the 7.0 fF of junctions, so that the bootstrap shows. Its sweep runs to 10 GOhm, because its -6 dB points lie near 2 GOhm.
 
 ### 3.2 Plots
 
@@ -151,7 +152,7 @@ The R_S at which each curve falls to -6 dB, and their ratio, are given in the fo
 |------|----------------------------|---------------------|--------|-----------|
 | Reference, R_T = 300 MOhm | 137.1 MOhm | 51.35 MOhm | 2.67 | 4 |
 | Reference, R_T open | 194.4 MOhm | 57.24 MOhm | 3.40 | 4 |
-| Block, C_a = 1 pF | 36.19 MOhm | 36.00 MOhm | 1.005 | |
-| Block, C_a = 1 fF | 2749 MOhm | 1985 MOhm | 1.385 | |
+| Block, C_a = 1 pF | 36.08 MOhm | 35.88 MOhm | 1.005 | |
+| Block, C_a = 1 fF | 2234 MOhm | 1674 MOhm | 1.334 | |
 
-With R_T open the -6 dB point falls at one value of tau, so the factor is the ratio of the two C_T, 50 / 14.72 = 3.40, whatever T and t_on are. A finite R_T lowers the bootstrapped curve more, because it lies at the higher R_S, and 300 MOhm brings the factor to 2.67. The reference's factor of 4 is therefore not reached from its own numbers of Section III-A with eq. (1). With R_T open it would need a bootstrapped C_T of 12.5 pF against 50 pF, that is 37.5 pF removed by the bootstrap where Section III-A gives 35.3 pF. At C_a = 1 pF the block's two curves coincide within 0.5 %, since C_a is 98 % of C_T. With C_a well below the junctions the factor is 1.385, limited by the unbootstrapped gate capacitance, and the reference's own statement that the upper R_S is set mostly by C_a holds for the block as well.
+With R_T open the -6 dB point falls at one value of tau, so the factor is the ratio of the two C_T, 50 / 14.72 = 3.40, whatever T and t_on are. A finite R_T lowers the bootstrapped curve more, because it lies at the higher R_S, and 300 MOhm brings the factor to 2.67. The reference's factor of 4 is therefore not reached from its own numbers of Section III-A with eq. (1). With R_T open it would need a bootstrapped C_T of 12.5 pF against 50 pF, that is 37.5 pF removed by the bootstrap where Section III-A gives 35.3 pF. At C_a = 1 pF the block's two curves coincide within 0.5 %, since C_a is 98 % of C_T. With C_a well below the junctions the factor is 1.334, limited by the unbootstrapped gate capacitance, and the reference's own statement that the upper R_S is set mostly by C_a holds for the block as well.

@@ -110,4 +110,4 @@ tests/test_junctions.py holds the two views of sw_tg to 15 %, and shows that a f
 
 ## 5 Bench
 
-Each run of benches/switch_ron.sp sweeps two copies of each switch cell, one in each well position, in one dc analysis. A run on the extracted cells at ss_cold took 0.32 to 0.36 s of wall time on one core in three repeats (ngspice -b on the run.sp that signoff wrote for parasitics = "rc"), model load included. The measurement was compared with a 4.7 kOhm resistor in place of the switch, and with the summed g_ds of the six schematic devices of sw_tg at 1.5 V, in tests/test_switch_bench.py.
+Each run of benches/switch_ron.sp sweeps two copies of each switch cell, one in each well position, in one dc analysis. A run on the extracted cells at ss_cold took 0.35 to 0.59 s of wall time on one core in six repeats (ngspice -b on the run.sp that signoff wrote for parasitics = "rc"), model load included. The measurement was compared with a 4.7 kOhm resistor in place of the switch, and with the summed g_ds of the six schematic devices of sw_tg at 1.5 V, in tests/test_switch_bench.py.
