@@ -15,6 +15,7 @@ from drosh.netlist import NetlistError, subcircuit
 REFS     = (0.0, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0)
 SUPPLIES = (3.0, 5.5)
 GATE_MAX = 5.5
+WELLS    = ("boot", "fixed")
 C_A      = 1e-12
 START    = 50e-9
 SETTLE   = 300e-9
@@ -40,14 +41,15 @@ let last = length(time) - 1
 .end
 """
 
-# Q3 with B on M through the ammeter VM and A on REF, wells on REF; the nfet gate
-# falls from its on level to vneg while the pfet gate rises from 0 to VDDA.
+# Q3 with B on M through the ammeter VM and A on REF, wells on REF or fixed; the
+# nfet gate falls from its on level to vneg while the pfet gate rises from 0 to
+# VDDA.
 COPY = """\
 VDDA{k} vdda{k} 0 {vdda:.10g}
 VREF{k} ref{k} 0 {ref:.10g}
 VGN{k} gn{k} 0 PWL(0 {on:.10g} {start} {on:.10g} {end} {vneg:.10g})
 VGP{k} gp{k} vdda{k} PWL(0 {low:.10g} {start} {low:.10g} {end} 0)
-XQ3{k} ref{k} b{k} gn{k} gp{k} ref{k} ref{k} 0 {cell}
+XQ3{k} ref{k} b{k} gn{k} gp{k} {pw} {nw} 0 {cell}
 VM{k} b{k} m{k} 0
 CA{k} m{k} 0 {c_a}
 """
@@ -128,13 +130,16 @@ def _grid(refs, supplies, vneg, edge):
     return grid
 
 
-def deck(cell, grid, vneg=-0.3, edge=20e-9):
+def deck(cell, grid, vneg=-0.3, edge=20e-9, wells="boot"):
     """The bench deck for every grid point, without models or the cell."""
+    if wells not in WELLS:
+        raise ValueError(f"wells must be one of {', '.join(WELLS)}, not {wells!r}")
     copies, readings = [], []
     for k, (vdda, ref) in enumerate(grid):
+        pw, nw = (f"ref{k}", f"ref{k}") if wells == "boot" else ("0", f"vdda{k}")
         copies.append(COPY.format(k=k, vdda=vdda, ref=ref, on=nfet_on(vdda, vneg), low=-vdda,
                                   vneg=vneg, start=_ns(START), end=_ns(START + edge), cell=cell,
-                                  c_a=f"{C_A * 1e12:g}p"))
+                                  c_a=f"{C_A * 1e12:g}p", pw=pw, nw=nw))
         charge, step = names(vdda, ref)
         readings.append(READING.format(k=k, charge=charge, step=step))
     return DECK.format(cell=cell, copies=_columns("\n".join(copies)),
@@ -165,17 +170,18 @@ def read_charges(log, grid):
 
 
 def charge(cell_text, cell="sw_tg", corner="tt", temp=27, refs=REFS, supplies=SUPPLIES,
-           vneg=-0.3, edge=20e-9, folder=None):
+           vneg=-0.3, edge=20e-9, folder=None, wells="boot"):
     """Charge (C) that the switch puts on M at turn-off, by (VDDA, REF).
 
-    Negative where the nfet dominates.
+    Negative where the nfet dominates. The wells sit on REF, or with wells =
+    "fixed" the p-well on VSS and the n-well on VDDA.
     """
     ports, _ = subcircuit(cell_text, cell)
     if ports != SWITCH_PORTS:
         raise NetlistError(f"{cell} has ports {' '.join(ports)}, not {' '.join(SWITCH_PORTS)}")
     grid = _grid(refs, supplies, vneg, edge)
 
-    text = compose(deck(cell, grid, vneg, edge), [cell_text], corner, max(supplies), temp)
+    text = compose(deck(cell, grid, vneg, edge, wells), [cell_text], corner, max(supplies), temp)
     if folder is not None:
         return read_charges(ngspice(text, folder), grid)
     with tempfile.TemporaryDirectory() as scratch:
@@ -185,7 +191,7 @@ def charge(cell_text, cell="sw_tg", corner="tt", temp=27, refs=REFS, supplies=SU
 def cc_for(charges):
     """Cc (F) that minimises the worst |Q + Cc VDDA|, and Q + Cc VDDA by point.
 
-    Each key of `charges` starts with its VDDA, as (vdda, ref) or (vdda, ref, corner).
+    Each key of `charges` starts with its VDDA, as (vdda, ref) or longer.
 
     The worst residual is a convex, piecewise linear function of Cc, so its
     minimum lies where two residual lines cross or one crosses zero.
@@ -227,13 +233,14 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, default=27)
     parser.add_argument("--vneg", type=float, default=-0.3)
     parser.add_argument("--edge", type=float, default=20e-9)
+    parser.add_argument("--wells", choices=WELLS, default="boot")
     args = parser.parse_args(argv)
     try:
         path = Path(args.netlist)
         if not path.is_file():
             raise NetlistError(f"{path} not found")
         charges = charge(path.read_text(), args.cell, args.corner, args.temp, vneg=args.vneg,
-                         edge=args.edge)
+                         edge=args.edge, wells=args.wells)
         for point, value in charges.items():
             print(f"{names(*point)[0]} = {value * 1e15:.4g}")
         cc, residuals = cc_for(charges)

@@ -240,15 +240,19 @@ def leakage(kit, series, shunt, corner_list):
 
 
 def dominance(kit, candidate, corner_list):
-    """Q3's turn-off charge, which must be negative at every point of the grid."""
+    """Q3's turn-off charge in both well positions, which must be negative at
+    every point of the grid."""
     found, charges = [], {}
     cell = candidate.spice(kit, "sw_tg")
-    grids = _each(lambda corner: injection.charge(cell, "sw_tg", corner.process, corner.temp,
-                                                  supplies=SUPPLIES, vneg=VNEG), corner_list)
-    for corner, grid in zip(corner_list, grids):
-        charges[corner.name] = grid
-        worst = max(grid.values())
-        found.append(Figure("q3_charge", corner.name, worst * 1e15, 0.0))
+    runs = [(corner, wells) for corner in corner_list for wells in injection.WELLS]
+    grids = _each(lambda run: injection.charge(cell, "sw_tg", run[0].process, run[0].temp,
+                                               supplies=SUPPLIES, vneg=VNEG, wells=run[1]),
+                  runs)
+    for (corner, wells), grid in zip(runs, grids):
+        charges.update({(vdda, ref, corner.name, wells): value
+                        for (vdda, ref), value in grid.items()})
+        found.append(Figure("q3_charge", f"{corner.name} {wells}", max(grid.values()) * 1e15,
+                            0.0))
     return found, charges
 
 
@@ -323,6 +327,17 @@ def size(kit, corner_list, series_ladder, shunt_ladder, log=print):
     shunt_rows = ["shunt_ron_boot", "shunt_ron_fixed", "q3_charge", "shunt_off_boot",
                   "shunt_off_fixed", "leakage", "leakage_fixed"]
 
+    def stage(title, ladder, measure, rows):
+        try:
+            chosen, trials = choose(ladder, measure, rows)
+        except SizingError as error:
+            trials, chosen = error.trials, None
+        report(lines, trials, title)
+        log("\n".join(lines))
+        if chosen is None:
+            raise SizingError(f"{title}: no candidate of {len(trials)} meets {', '.join(rows)}")
+        return chosen
+
     # Each stage stops at the first row a candidate misses, so the slower
     # benches run only for candidates that meet ron.
     def series_figures(item):
@@ -331,14 +346,7 @@ def size(kit, corner_list, series_ladder, shunt_ladder, log=print):
             return found
         return found + _only(leakage(kit, item, item, hot_list), "series_off")
 
-    try:
-        series, series_trials = choose(series_ladder, series_figures, series_rows)
-    except SizingError as error:
-        report(lines, error.trials, "Q1 and Q2")
-        log("\n".join(lines))
-        raise
-    report(lines, series_trials, "Q1 and Q2")
-    log("\n".join(lines))
+    series = stage("Q1 and Q2", series_ladder, series_figures, series_rows)
 
     charges = {}
 
@@ -353,21 +361,13 @@ def size(kit, corner_list, series_ladder, shunt_ladder, log=print):
         leak = leakage(kit, series.candidate, item, hot_list)
         return found + [figure for figure in leak if not figure.row.startswith("series")]
 
-    try:
-        shunt, shunt_trials = choose(shunt_ladder, shunt_figures, shunt_rows)
-    except SizingError as error:
-        report(lines, error.trials, "Q3, with the chosen Q1 and Q2")
-        log("\n".join(lines))
-        raise
-    report(lines, shunt_trials, "Q3, with the chosen Q1 and Q2")
-    log("\n".join(lines))
+    shunt = stage("Q3, with the chosen Q1 and Q2", shunt_ladder, shunt_figures, shunt_rows)
 
-    # Cc over every corner's grid
-    merged = {(vdda, ref, corner): value for corner, grid in charges[shunt.candidate].items()
-              for (vdda, ref), value in grid.items()}
+    # Cc over every corner's grid in both well positions
+    merged = charges[shunt.candidate]
     cc, residuals = injection.cc_for(merged)
     worst = max(residuals, key=lambda key: abs(residuals[key]))
-    uncompensated = min(merged, key=lambda key: merged[key])
+    uncompensated = max(merged, key=lambda key: abs(merged[key]))
     lines.append(f"Cc = {cc * 1e15:.3f} fF, worst residual {residuals[worst] * 1e15:+.3f} fC "
                  f"at {worst}; without Cc {merged[uncompensated] * 1e15:+.3f} fC at "
                  f"{uncompensated}")

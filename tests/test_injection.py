@@ -84,6 +84,15 @@ def test_slow_edge_returns_charge_to_ref(cases, abrupt):
     assert slow > 0.6 * abrupt
 
 
+def test_fixed_wells_raise_the_nfet_threshold(cases):
+    # At REF = 2.0 V a p-well on VSS lifts the nfet's threshold, so it holds
+    # less channel charge than with its well on REF.
+    cell = _cell(cases, "nfet_wide")
+    boot = charge(cell, refs=(2.0,), supplies=(3.3,))[(3.3, 2.0)]
+    fixed = charge(cell, refs=(2.0,), supplies=(3.3,), wells="fixed")[(3.3, 2.0)]
+    assert boot < fixed < 0
+
+
 def test_wide_pfet_gives_positive_charge(cases):
     charges = charge(_cell(cases, "pfet_wide"))
     for vdda in (3.0, 5.5):
@@ -195,6 +204,7 @@ def test_command_missing_cell_fails(cases, capsys):
     {"refs": (0.5, 0.5)},
     {"edge": 0.0},
     {"refs": ()},
+    {"wells": "floating"},
 ])
 def test_bad_grid_fails(cases, grid):
     with pytest.raises(ValueError):
