@@ -139,13 +139,13 @@ def c_total(terms, ca, gains=None):
     return Total(ca + sum(weighted), ca, tuple(terms), tuple(weighted))
 
 
-def rs_at(target_db, c_total, period, t_on, r_total=math.inf, low=1e2, high=1e12):
-    """R_S where eq. (1) falls to target_db below its tau = 0, R_S = 0 value."""
+def rs_at(target_db, capacitance, period, t_on, r_total=math.inf, low=1e2, high=1e12):
+    """R_S at which eq. (1) reaches target_db against its value at tau = 0 and R_S = 0."""
     reference = efficiency_ideal(period, t_on)
 
     def gap(log_rs):
         rs = 10 ** log_rs
-        value = efficiency(tau_of(c_total, rs, r_total), period, t_on, rs, r_total)
+        value = efficiency(tau_of(capacitance, rs, r_total), period, t_on, rs, r_total)
         return db(value / reference) - target_db
 
     if gap(math.log10(low)) < 0 or gap(math.log10(high)) > 0:
