@@ -43,7 +43,7 @@ The findings are listed below with their fixes and the test or run that covers e
    * - **R3** Cc can add to a transmission gate's injection. With the pfet of Q3 dominant at REF = 1.5 V, a Cc sized like C_gd3 raises the spike on M from 2.3 mV to 3.8 mV.
      - medium
      - The nfet of Q3 dominates its injection over the whole range and supply. Cc is sized from a transient of the edge of Q3, and the residual spike is printed against REF and VDDA.
-     - ``python3 -m drosh.sizing`` sizes Q3 (sw_q3, nfet 6 x 1/0.5, pfet 3 x 1/0.5) so that its turn-off charge is negative at every lock corner, REF from 0 to 3.0 V and VDDA of 3.0 and 5.5 V, and chooses Cc = 0.99 fF. The residual spike is printed against REF and VDDA in doc/study.md Section 2.3. tests/test_injection.py holds the charge bench to a hand estimate and shows a pfet-dominated gate giving positive charge. Cc is not drawn yet and stands on the pending row of the block layout (``drosh:layout:chopper``).
+     - ``python3 -m drosh.sizing`` sizes Q3 (sw_q3, nfet 6 x 1/0.5, pfet 3 x 1/0.5) so that its turn-off charge is negative at every lock corner, REF from 0 to 3.0 V, VDDA from 3.0 to 5.5 V and both well positions, and chooses Cc = 1.07 fF. The residual spike is printed against REF and VDDA in doc/study.md Section 2.3. tests/test_injection.py holds the charge bench to a hand estimate and shows a pfet-dominated gate giving positive charge. Cc is not drawn yet and stands on the pending row of the block layout (``drosh:layout:chopper``).
    * - **R4** The well_to_ground patch shorted the pfet junctions. Tying NW to VSS at REF = 1.5 V forward-biases the pfet diffusions by 1.5 V, so the run crashes instead of failing the row.
      - high
      - The patch ties the p-wells to VSS and the n-wells and deep n-well ring to VDDA with BOOT high, which removes only the bootstrap.

@@ -31,7 +31,7 @@ The sum over these pairs is exactly the capacitance that an ac run sees at the n
 
 ## 2 Sizing
 
-The switches are sized by `python3 -m drosh.sizing` (`make study`), which wrote doc/sizing.txt and doc/sizing.toml in the run at e5b87a6. It took 6 min 32 s on two cores. The figures of this section are from that run, on the schematic views with their drawn junction geometry.
+The switches are sized by `python3 -m drosh.sizing` (`make study`), which wrote doc/sizing.txt and doc/sizing.toml in the run at ec7a535. It took 5 min 28 s on two cores. The figures of this section are from that run, on the schematic views with their drawn junction geometry.
 
 ### 2.1 Method
 
@@ -52,7 +52,7 @@ The rows and budgets are measured by the benches below.
 | Figure | Bench | Runs |
 |--------|-------|------|
 | ron, both BOOT positions | benches/switch_ron.sp, 0 to 3.0 V in 0.1 V steps | each corner |
-| Q3 turn-off charge | benches/q3_charge.sp through drosh.injection, REF 0 to 3.0 V in 0.5 V steps, VDDA 3.0 to 5.5 V in 0.5 V steps, 20 ns gate edges | each corner |
+| Q3 turn-off charge | benches/q3_charge.sp through drosh.injection, REF 0 to 3.0 V in 0.5 V steps, VDDA 3.0 to 5.5 V in 0.5 V steps, 20 ns gate edges, wells on REF and fixed | each corner |
 | Current into IN, and the channel current of each off switch | benches/sizing_leakage.sp, IN 10 mV from REF, REF 0 to 3.0 V in 0.1 V steps | each leakage corner |
 | C_T and efficiency | `drosh.ct` on Q1 to Q3 and Cc, with eq. (1) at R_S = 1 MOhm | tt |
 
@@ -66,7 +66,7 @@ The chosen sizes are given in the following table.
 |--------|------|------|------|
 | Q1, Q2 | sw_tg | 1 x 1.0/0.5 | 5 x 1.0/0.6 |
 | Q3 | sw_q3 | 6 x 1.0/0.5 | 3 x 1.0/0.5 |
-| Cc | not drawn | 0.99 fF | |
+| Cc | not drawn | 1.07 fF | |
 
 The figures of the chosen design and the margin on each row at its worst corner are given in the following table. A margin is the fraction of the limit left over.
 
@@ -82,9 +82,9 @@ The figures of the chosen design and the margin on each row at its worst corner 
 | Q3 off, channel, BOOT low | 13.6 pA | sf, 5.5 V, 125 C | 15 pA | 9 % |
 | leakage (BOOT high) | 27.1 pA | fs, 3.0 V, 125 C | 50 pA | 46 % |
 | leakage_fixed (BOOT low) | 34.6 pA | fs, 3.0 V, 125 C | 50 pA | 31 % |
-| Q3 turn-off charge | -0.259 fC | fs_hot, VDDA = 3.0 V | below 0 | 0.26 fC |
-| C_T, bootstrapped | 1.0154 pF | tt | 8.7 pF | 88 % |
-| C_T, fixed wells | 1.0209 pF | tt | 8.7 pF | 88 % |
+| Q3 turn-off charge | -0.259 fC | fs_hot, wells on REF, VDDA = 3.0 V | below 0 | 0.26 fC |
+| C_T, bootstrapped | 1.0155 pF | tt | 8.7 pF | 88 % |
+| C_T, fixed wells | 1.0210 pF | tt | 8.7 pF | 88 % |
 | efficiency at 1 MOhm, eq. (1) | -0.034 dB | tt | -1 dB | 0.97 dB |
 
 The ron margins are against the 9.0 kOhm target, and the extracted cells read 8.86 and 7.95 kOhm with fixed bodies at ss_cold in signoff (doc/switch.md Section 3), inside the 10 kOhm row.
@@ -95,19 +95,19 @@ C_T is far inside its budget, because C_a alone is 1 pF and the switches add 15 
 
 ### 2.3 Q3 and Cc
 
-Q3's nfet dominates its turn-off charge at every point of the grid and every corner. The charge comes nearest to zero at the top of the range at VDDA = 3.0 V, where the nfet's gate is hardly above REF plus its threshold and only its overlap charge remains against the pfet's channel charge. Cc couples Vg4, which rises from VSS to VDDA as Q3 turns off, into M. The sizing takes the Cc that minimises the worst |Q + Cc VDDA| over all corners, which is 0.99 fF, and leaves at most 2.71 fC at fs_hot, VDDA = 3.0 V and REF = 3.0 V. Without Cc the worst charge is -7.32 fC, at fs_hot, VDDA = 5.5 V and REF = 2.0 V. The residual spike, that charge over the bootstrapped C_T of 1.015 pF, is given in the following table in mV, at the worst corner of each point.
+Q3's nfet dominates its turn-off charge at every point of the grid, at every corner and in both well positions. The charge comes nearest to zero at the top of the range at VDDA = 3.0 V, where the nfet's gate is hardly above REF plus its threshold and only its overlap charge remains against the pfet's channel charge. Cc couples Vg4, which rises from VSS to VDDA as Q3 turns off, into M. The sizing takes the Cc that minimises the worst |Q + Cc VDDA| over all corners and both well positions, which is 1.07 fF, and leaves at most 2.94 fC at fs_hot, VDDA = 3.0 V and REF = 3.0 V with the wells on REF. Without Cc the worst charge is -8.03 fC, at fs_hot, VDDA = 5.5 V and REF = 2.0 V with fixed wells. The residual spike, that charge over the bootstrapped C_T of 1.016 pF, is given in the following table in mV, at the worst corner and well position of each point.
 
 | REF (V) | VDDA 3.0 | VDDA 3.5 | VDDA 4.0 | VDDA 4.5 | VDDA 5.0 | VDDA 5.5 |
 |---------|----------|----------|----------|----------|----------|----------|
-| 0.0 | -1.681 | -1.348 | -1.007 | -0.658 | +0.534 | +1.037 |
-| 0.5 | -2.274 | -1.943 | -1.600 | -1.250 | -0.894 | +0.467 |
-| 1.0 | -2.670 | -2.470 | -2.160 | -1.817 | -1.462 | -0.934 |
-| 1.5 | -2.552 | -2.493 | -2.479 | -2.308 | -2.003 | -1.468 |
-| 2.0 | -0.882 | -1.869 | -2.236 | -2.258 | -2.247 | -1.842 |
-| 2.5 | +1.926 | +1.418 | -0.655 | -1.496 | -1.901 | -1.598 |
-| 3.0 | +2.670 | +2.590 | +2.262 | +1.637 | +0.807 | +0.665 |
+| 0.0 | -1.460 | -1.090 | -0.711 | +0.469 | +0.905 | +1.446 |
+| 0.5 | -2.262 | -1.891 | -1.510 | -1.124 | -0.731 | +0.873 |
+| 1.0 | -2.891 | -2.605 | -2.235 | -1.850 | -1.458 | -0.885 |
+| 1.5 | -2.693 | -2.851 | -2.808 | -2.519 | -2.144 | -1.554 |
+| 2.0 | +0.720 | -1.967 | -2.506 | -2.696 | -2.647 | -2.134 |
+| 2.5 | +2.147 | +1.677 | +0.850 | -1.753 | -2.279 | -2.029 |
+| 3.0 | +2.891 | +2.848 | +2.557 | +1.969 | +1.175 | +1.070 |
 
-Cc cuts the worst spike from 7.2 mV to 2.7 mV. The charge of Q3 varies by several femtocoulombs over the range, and one Cc on a full-swing Vg4 cannot follow that. The spike is at twice the chopping frequency and is removed by the selective amplifier and the demodulator, so what remains for the offset row is its part at the chopping frequency, which the offset bench of the block must show. Cc = 0.99 fF is below one cap_mim_m3_1 unit and is not drawn yet, which the pending row of the block layout (``drosh:layout:chopper``) records.
+Cc cuts the worst spike from 7.9 mV to 2.9 mV. The charge of Q3 varies by several femtocoulombs over the range, and one Cc on a full-swing Vg4 cannot follow that. The spike is at twice the chopping frequency and is removed by the selective amplifier and the demodulator, so what remains for the offset row is its part at the chopping frequency, which the offset bench of the block must show. Cc = 1.07 fF is below one cap_mim_m3_1 unit and is not drawn yet, which the pending row of the block layout (``drosh:layout:chopper``) records.
 
 ### 2.4 Notes
 
@@ -115,7 +115,7 @@ The plan puts the leakage of a 4/0.5 um pfet at the top of the range, at fs and 
 
 ## 3 Fig. 4
 
-The trend of Fig. 4 of the reference, efficiency against R_S with and without the bootstrap, is reproduced from eq. (1) by doc/figures/fig4.py (`make figures`). The plots and doc/figures/fig4.txt were made in its run at a5fef58, and each plot carries that run in its lower corner. The efficiency is given against its tau = 0 value with R_S = 0, and the -6 dB point is where it has halved.
+The trend of Fig. 4 of the reference, efficiency against R_S with and without the bootstrap, is reproduced from eq. (1) by doc/figures/fig4.py (`make figures`). The plots and doc/figures/fig4.txt were made in its run at 5f205c2, and each plot carries that run in its lower corner. The efficiency is given against its tau = 0 value with R_S = 0, and the -6 dB point is where it has halved.
 
 ### 3.1 Cases
 
@@ -124,15 +124,15 @@ Three cases are run, with the parameters in the following table.
 | Case | C_T bootstrapped | C_T fixed | T | t_on | R_T |
 |------|------------------|-----------|---|------|-----|
 | Reference, Section III-A | 14.72 pF | 50 pF | 1/128 s | 0.0234 T | 300 MOhm |
-| Block, C_a = 1 pF | 1.0154 pF | 1.0209 pF | 100 us | 2.34 us | open |
-| Block, C_a = 1 fF | 16.40 fF | 21.88 fF | 100 us | 2.34 us | open |
+| Block, C_a = 1 pF | 1.0155 pF | 1.0210 pF | 100 us | 2.34 us | open |
+| Block, C_a = 1 fF | 16.48 fF | 21.96 fF | 100 us | 2.34 us | open |
 
 The reference's C_T is 50 pF without the bootstrap, of which 36 pF lies on the substrate, and A_1 = 0.98 leaves 0.72 pF of that (Section III-A). It gives no chopping period, t_on or exact R_a for Fig. 4, so the 128 Hz of its later experiments, the block's t_on / T and 300 MOhm for its "several 100 MOhm" are taken. The block's C_T is eq. (2) at tt with Q1 closed, from `drosh.ct` on the sized Q1 to Q3 and Cc, with A = 0.99 for the bootstrapped wells. Its parts are listed in the following table, in fF, each weighted by (1 - A). The schematic holds no wiring, so its one plain capacitor, Cc, is listed as wiring.
 
 | Wells | Gate | Junction | Cc | C_T less C_a |
 |-------|------|----------|----|--------------|
-| Fixed | 12.855 | 7.039 | 0.990 | 20.884 |
-| Bootstrapped | 14.300 | 0.111 | 0.990 | 15.401 |
+| Fixed | 12.855 | 7.039 | 1.065 | 20.959 |
+| Bootstrapped | 14.300 | 0.111 | 1.065 | 15.476 |
 
 The bootstrap removes the junctions, but the gate capacitance of the closed Q1 and the overlaps of the open Q2 and Q3 stay at M. The third case takes C_a = 1 fF, well below the 7.0 fF of junctions, so that the bootstrap shows. Its sweep runs to 10 GOhm, because its -6 dB points lie near 2 GOhm.
 
@@ -152,7 +152,7 @@ The R_S at which each curve falls to -6 dB, and their ratio, are given in the fo
 |------|----------------------------|---------------------|--------|-----------|
 | Reference, R_T = 300 MOhm | 137.1 MOhm | 51.35 MOhm | 2.67 | 4 |
 | Reference, R_T open | 194.4 MOhm | 57.24 MOhm | 3.40 | 4 |
-| Block, C_a = 1 pF | 36.08 MOhm | 35.88 MOhm | 1.005 | |
-| Block, C_a = 1 fF | 2234 MOhm | 1674 MOhm | 1.334 | |
+| Block, C_a = 1 pF | 36.07 MOhm | 35.88 MOhm | 1.005 | |
+| Block, C_a = 1 fF | 2223 MOhm | 1668 MOhm | 1.333 | |
 
-With R_T open the -6 dB point falls at one value of tau, so the factor is the ratio of the two C_T, 50 / 14.72 = 3.40, whatever T and t_on are. A finite R_T lowers the bootstrapped curve more, because it lies at the higher R_S, and 300 MOhm brings the factor to 2.67. The reference's factor of 4 is therefore not reached from its own numbers of Section III-A with eq. (1). With R_T open it would need a bootstrapped C_T of 12.5 pF against 50 pF, that is 37.5 pF removed by the bootstrap where Section III-A gives 35.3 pF. At C_a = 1 pF the block's two curves coincide within 0.5 %, since C_a is 98 % of C_T. With C_a well below the junctions the factor is 1.334, limited by the unbootstrapped gate capacitance, and the reference's own statement that the upper R_S is set mostly by C_a holds for the block as well.
+With R_T open the -6 dB point falls at one value of tau, so the factor is the ratio of the two C_T, 50 / 14.72 = 3.40, whatever T and t_on are. A finite R_T lowers the bootstrapped curve more, because it lies at the higher R_S, and 300 MOhm brings the factor to 2.67. The reference's factor of 4 is therefore not reached from its own numbers of Section III-A with eq. (1). With R_T open it would need a bootstrapped C_T of 12.5 pF against 50 pF, that is 37.5 pF removed by the bootstrap where Section III-A gives 35.3 pF. At C_a = 1 pF the block's two curves coincide within 0.5 %, since C_a is 98 % of C_T. With C_a well below the junctions the factor is 1.333, limited by the unbootstrapped gate capacitance, and the reference's own statement that the upper R_S is set mostly by C_a holds for the block as well.
