@@ -47,9 +47,9 @@ SWITCH_MAX   = 15.0
 CT_MAX       = 8.7e-12
 EFFICIENCY   = -1.0
 
-# Gate length is held at the device's minimum: a longer gate needs a wider
-# device for the same ron, and the junctions that set leakage_fixed grow with
-# the width.
+# Gate length of every nfet, and of a pfet until the off-switch budget needs
+# more. A longer gate needs a wider device for the same ron, and the junctions
+# that set leakage_fixed grow with the width.
 LENGTH  = 0.5
 
 
@@ -188,10 +188,8 @@ def choose(candidates, measure, rows):
 # Benches
 # ------------------------------------------------------------------------------
 
-def _run(deck, cells, corner, folder=None):
+def _run(deck, cells, corner):
     text = compose(deck, cells, corner.process, corner.vdd, corner.temp)
-    if folder is not None:
-        return figures(ngspice(text, folder))
     with tempfile.TemporaryDirectory() as scratch:
         return figures(ngspice(text, scratch))
 

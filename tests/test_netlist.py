@@ -4,7 +4,7 @@
 
 import pytest
 
-from drosh.netlist import NetlistError, on_port, subcircuit
+from drosh.netlist import NetlistError, flatten, on_port, subcircuit
 
 
 @pytest.fixture
@@ -43,3 +43,33 @@ def test_garbled_netlist_fails(small, change, message):
 def test_missing_subcircuit_fails(small):
     with pytest.raises(NetlistError, match="no subcircuit sw_tg"):
         subcircuit(small, "sw_tg")
+
+
+# ------------------------------------------------------------------------------
+# Hierarchy
+# ------------------------------------------------------------------------------
+
+LOOP = """\
+.subckt outer A B
+X1 A B outer
+.ends outer
+"""
+
+
+@pytest.mark.parametrize("text, message", [
+    (LOOP, "instantiates itself"),
+    (".ends outer\n", "outside a subcircuit"),
+    (".subckt outer A B\nC1 A B 1f\n.ends outer\n.subckt outer A B\n.ends outer\n", "defined twice"),
+    (".subckt outer A B\n.subckt inner C\n.ends inner\n.ends outer\n", "inside outer"),
+])
+def test_bad_hierarchy_fails(text, message):
+    with pytest.raises(NetlistError, match=message):
+        flatten(text, "outer")
+
+
+def test_ground_and_values_flatten(cases):
+    text = ".subckt outer A B\nC1 A 0 2.5f\nR1 A gnd 1meg\nC2 A B 3p\n.ends outer\n"
+    _, leaves = flatten(text, "outer")
+    assert [(leaf.kind, leaf.nets, leaf.value) for leaf in leaves] == [
+        ("c", ["A", "0"], pytest.approx(2.5e-15)), ("r", ["A", "0"], pytest.approx(1e6)),
+        ("c", ["A", "B"], pytest.approx(3e-12))]
