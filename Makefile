@@ -25,7 +25,7 @@ layout: setup
 
 netlist: layout
 
-# Switch sizing of doc/study.md, about five minutes on two cores
+# Switch sizing of doc/study.md, about five minutes with two ngspice runs at a time
 study: layout
 	$(PYTHON) -m drosh.sizing --out doc/sizing.txt --result doc/sizing.toml
 

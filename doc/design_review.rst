@@ -51,7 +51,7 @@ The findings are listed below with their fixes and the test or run that covers e
    * - **R5** CI time did not add up. About 115 runs at 3 minutes a run came to about 170 minutes on two cores.
      - low
      - Each transient is held to 40 s on one core and starts from a periodic steady state. Dc and ac rows stay dc and ac, the Vg3 fault targets the offset row without Monte Carlo, and one offset run on the first extracted block is timed before more transient rows are added.
-     - The switch bench took 0.35 to 0.59 s a run on the extracted sw_tg and sw_q3 at ss_cold, on one core with wire resistance and model load included (doc/switch.md Section 5). A whole .ci/run on a clean clone took 74 s of wall time on 8 cores, 64 s of it in pytest. No transient row exists yet, so the 40 s transient budget is not measured.
+     - The switch bench took 0.35 to 0.59 s a run on the extracted sw_tg and sw_q3 at ss_cold, on one core with wire resistance and model load included (doc/switch.md Section 5). A whole .ci/run on a clean clone took 159 s of wall time, 150 s of it in pytest, at b674444 with 307 tests. The sizing study (`make study`, 5 min 28 s with two ngspice runs at a time) stays outside CI. No transient row exists yet, so the 40 s transient budget is not measured.
    * - **R6** Current bench could not finish. About 500 transistors of synthesised logic over 256 clock edges per chop period take about 30 minutes a corner.
      - medium
      - The VDDA current is averaged over one period with the Verilator model. The VDDD current of the logic comes from an eight-tick window at transistor level, which is compared once with a full 128-tick run outside CI.

@@ -11,7 +11,7 @@ Both commands install the pinned Python packages of requirements.txt and build e
 | `make signoff` | GDS and SPICE of every cell in build/, then `signoff run signoff/chopper.toml` and the pending list |
 | `make test` | pytest over tests/ |
 
-`make study` runs the switch sizing of doc/study.md (about five minutes on two cores) and writes doc/sizing.txt and doc/sizing.toml. `make figures` redraws the layout pictures of doc/switch.md from the built GDS and the Fig. 4 plots of doc/study.md. It installs matplotlib from doc/figures/requirements.txt, because only the figure scripts plot.
+`make study` runs the switch sizing of doc/study.md (about five minutes, two ngspice runs at a time) and writes doc/sizing.txt and doc/sizing.toml. `make figures` redraws the layout pictures of doc/switch.md from the built GDS and the Fig. 4 plots of doc/study.md. It installs matplotlib from doc/figures/requirements.txt, because only the figure scripts plot.
 
 The project needs the machine's `signoff` command. Its last line SIGNOFF PASS alone means signed off, and SIGNOFF OPEN means every failure stands on signoff/pending. It also needs ngspice, Magic, Netgen and KLayout on PATH and the sky130A kit under PDK_ROOT (default /opt/pdk). A bench of signoff/chopper.toml is run alone at one corner with `signoff sim`, for example `signoff sim signoff/chopper.toml switch_ron --corner ss_cold`. Study decks are run through spicelib with `python3 -m drosh.bench DECK --cell CELL.spice --corner ss --temp -40 --vdd 3.0`, which prints the ngspice log.
 

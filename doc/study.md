@@ -31,7 +31,7 @@ The sum over these pairs is exactly the capacitance that an ac run sees at the n
 
 ## 2 Sizing
 
-The switches are sized by `python3 -m drosh.sizing` (`make study`), which wrote doc/sizing.txt and doc/sizing.toml in the run at ec7a535. It took 5 min 28 s on two cores. The figures of this section are from that run, on the schematic views with their drawn junction geometry.
+The switches are sized by `python3 -m drosh.sizing` (`make study`), which wrote doc/sizing.txt and doc/sizing.toml in the run at ec7a535. It took 5 min 28 s with two ngspice runs at a time. The figures of this section are from that run, on the schematic views with their drawn junction geometry.
 
 ### 2.1 Method
 
