@@ -27,7 +27,7 @@ The terms come from an operating point. `python3 -m drosh.ct` flattens the netli
 | source to bulk | -csb + capbs | junction |
 | gate to source, drain, bulk | -cgs + cgso, -cgd + cgdo, -cgb + cgbo | gate |
 
-The sum over these pairs is exactly the capacitance that an ac run sees at the node when the far nets are held or driven at gain A. tests/test_ct.py compares the two on sw_tg with fixed wells and with A = 0.99, and tests/test_junctions.py does the same on the extracted sw_tg, wiring included. A device that conducts across the edge of the node gives a negative pair and stops the command, and so does a kit device whose capacitance it cannot read.
+The sum over these pairs equals the capacitance that an ac run sees at the node when the far nets are held or driven at gain A. tests/test_ct.py compares the two on sw_tg with fixed wells and with A = 0.99, and tests/test_junctions.py does the same on the extracted sw_tg, wiring included. A device that conducts across the edge of the node gives a negative pair and stops the command, and so does a kit device whose capacitance it cannot read.
 
 ## 2 Sizing
 
