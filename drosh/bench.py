@@ -74,8 +74,11 @@ def figures(log):
     return found
 
 
-def ngspice(deck, folder, timeout=120):
-    """Runs a composed deck in folder and returns the ngspice log."""
+def ngspice(deck, folder=None, timeout=120):
+    """Runs a composed deck in folder, or in a scratch folder, and returns the log."""
+    if folder is None:
+        with tempfile.TemporaryDirectory() as scratch:
+            return ngspice(deck, scratch, timeout)
     folder = Path(folder).resolve()
     path = folder / "deck.sp"
     console, log = path.with_suffix(".exe.log"), path.with_suffix(".log")
@@ -136,8 +139,7 @@ def main(argv=None):
                 raise SimulationError(f"{path} not found")
         cells = [path.read_text() for path in paths[1:]]
         deck = compose(paths[0].read_text(), cells, args.corner, args.vdd, args.temp)
-        with tempfile.TemporaryDirectory() as folder:
-            log = ngspice(deck, folder)
+        log = ngspice(deck)
     except (SimulationError, KitError) as error:
         print(f"drosh.bench: {error}", file=sys.stderr)
         return 1

@@ -5,7 +5,6 @@
 import argparse
 import re
 import sys
-import tempfile
 from pathlib import Path
 
 from drosh.bench import SimulationError, compose, figures, ngspice
@@ -151,12 +150,7 @@ def terms(netlist, top, nets, bias, corner="tt", vdd=3.3, temp=27, folder=None):
     deck = compose(DECK.format(top=top, nets=" ".join(sorted(inside)), sources=sources,
                                ports=" ".join(ports), probes="\n".join(probes)),
                    [netlist], corner, vdd, temp)
-    if folder is None:
-        with tempfile.TemporaryDirectory() as scratch:
-            log = ngspice(deck, scratch)
-    else:
-        log = ngspice(deck, folder)
-    values = figures(log)
+    values = figures(ngspice(deck, folder))
 
     def read(index, quantity):
         name = _probe_name(index, quantity)

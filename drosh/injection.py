@@ -5,7 +5,6 @@
 import argparse
 import math
 import sys
-import tempfile
 from pathlib import Path
 
 from drosh.bench import SimulationError, compose, figures, ngspice
@@ -182,10 +181,7 @@ def charge(cell_text, cell="sw_tg", corner="tt", temp=27, refs=REFS, supplies=SU
     grid = _grid(refs, supplies, vneg, edge)
 
     text = compose(deck(cell, grid, vneg, edge, wells), [cell_text], corner, max(supplies), temp)
-    if folder is not None:
-        return read_charges(ngspice(text, folder), grid)
-    with tempfile.TemporaryDirectory() as scratch:
-        return read_charges(ngspice(text, scratch), grid)
+    return read_charges(ngspice(text, folder), grid)
 
 
 def cc_for(charges):

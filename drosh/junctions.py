@@ -4,7 +4,6 @@
 
 import argparse
 import sys
-import tempfile
 from pathlib import Path
 
 from drosh.bench import SimulationError, compose, figures, ngspice
@@ -66,8 +65,7 @@ def measure(netlist, cell="sw_tg", corner="tt", vdd=3.3, temp=125, signal=1.5):
 
     deck = compose(DECK.format(cell=cell, signal=signal, probes=_probes(fets)), [netlist],
                    corner, vdd, temp)
-    with tempfile.TemporaryDirectory() as folder:
-        values = figures(ngspice(deck, folder))
+    values = figures(ngspice(deck))
 
     result = {f"{quantity}_{port}": 0.0 for quantity in ("cap", "leak") for port in "AB"}
     for index, device in enumerate(fets):

@@ -4,7 +4,6 @@
 
 import argparse
 import sys
-import tempfile
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -189,9 +188,7 @@ def choose(candidates, measure, rows):
 # ------------------------------------------------------------------------------
 
 def _run(deck, cells, corner):
-    text = compose(deck, cells, corner.process, corner.vdd, corner.temp)
-    with tempfile.TemporaryDirectory() as scratch:
-        return figures(ngspice(text, scratch))
+    return figures(ngspice(compose(deck, cells, corner.process, corner.vdd, corner.temp)))
 
 
 def _needed(values, name, steps=None):

@@ -2,8 +2,6 @@
 # tests/test_ct.py      eq. (2) terms from the device finder
 # ------------------------------------------------------------------------------
 
-import tempfile
-
 import pytest
 
 from drosh import build, ct
@@ -139,8 +137,7 @@ echo "cap_ff = $&capf"
 
 def _ac(switch, gain):
     deck = compose(AC.format(gain=gain, offset=1.5 * (1 - gain)), [switch], "tt", 3.3, 27)
-    with tempfile.TemporaryDirectory() as folder:
-        return figures(ngspice(deck, folder))["cap_ff"][0] * 1e-15
+    return figures(ngspice(deck))["cap_ff"][0] * 1e-15
 
 
 @pytest.fixture(scope="module")
