@@ -10,7 +10,7 @@ from pathlib import Path
 
 from drosh.draw import Box, GridError
 from drosh.kit import Kit, KitError
-from drosh.primitives import DnwIsland, GuardRing, ParameterError, Transistor
+from drosh.primitives import DnwIsland, GuardRing, ParameterError, SwitchPair, Transistor
 from drosh.primitives.common import length, on_grid
 from drosh.switch import SwitchCell
 
@@ -34,6 +34,7 @@ KINDS = {
     "guard_ring": {"tap", "inner", "width", "net"},
     "dnw_island": {"inner", "nfet", "width", "pwell", "nwell"},
     "switch":     {"nfet", "pfet"},
+    "switch_pair": {"nfet", "pfet"},
 }
 
 NEEDS = {
@@ -41,6 +42,7 @@ NEEDS = {
     "guard_ring": {"tap", "inner"},
     "dnw_island": set(),
     "switch":     {"nfet", "pfet"},
+    "switch_pair": {"nfet", "pfet"},
 }
 
 NETS = ("net", "pwell", "nwell")
@@ -96,7 +98,10 @@ def make(kit, kind, name, values):
                     raise ParameterError(f"nfet {error}") from None
                 return DnwIsland(kit, content=content, **values)
             return DnwIsland(kit, inner=_inner(name, values), **values)
-        return SwitchCell(kit, **{side: _device(name, side, values[side]) for side in values})
+        devices = {side: _device(name, side, values[side]) for side in values}
+        if kind == "switch_pair":
+            return SwitchPair(kit, **devices)
+        return SwitchCell(kit, **devices)
     except (ParameterError, GridError) as error:
         raise BuildError(f"{name}: {error}") from None
 

@@ -5,7 +5,10 @@
 from drosh.primitives.common import MAXIMUM, ParameterError
 from drosh.primitives.dnw_island import DnwIsland
 from drosh.primitives.guard_ring import RING_WIDTH, GuardRing
+from drosh.primitives.pair_row import PairRow
+from drosh.primitives.switch_pair import SwitchPair
 from drosh.primitives.transistor import Transistor, bus, bus_heights
 
-__all__ = ["MAXIMUM", "ParameterError", "DnwIsland", "RING_WIDTH", "GuardRing", "Transistor",
+__all__ = ["MAXIMUM", "ParameterError", "DnwIsland", "RING_WIDTH", "GuardRing", "PairRow",
+           "SwitchPair", "Transistor",
            "bus", "bus_heights"]
