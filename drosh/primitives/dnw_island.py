@@ -38,6 +38,9 @@ class DnwIsland:
     def draw(self, canvas):
         self.pw_ring.draw(canvas)
         self.nw_ring.draw(canvas)
+        return self.draw_wells(canvas)
+
+    def draw_wells(self, canvas):
         canvas.box("dnwell", self.dnwell)
         inner = self.nwell_inner
         canvas.ring("nwell", inner, self.nwell_outer.x2 - inner.x2)
