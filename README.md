@@ -23,8 +23,9 @@ The cells of drosh/cells.toml are listed below and signed off in signoff/chopper
 
 | Cell | Contents |
 |------|----------|
-| sw_tg | Q1 and Q2, transmission gate of nfet 1 x 1/0.5 um in a deep n-well island and pfet 4 x 1/0.5 um in n-well, ports A B GN GP PW NW VSS |
+| sw_tg | Q1 and Q2, transmission gate of nfet 1 x 1/0.5 um in a deep n-well island and pfet 5 x 1/0.6 um in n-well, ports A B GN GP PW NW VSS |
 | sw_q3 | Q3, the same with nfet 6 x 1/0.5 um and pfet 3 x 1/0.5 um, so that the nfet dominates its turn-off charge |
+| sw_pair | Q1 and Q2 at the size of sw_tg, interleaved in one island with a dummy finger at each end of both rows, ports IN M RC G1N G1P G2N G2P PW NW VSS |
 | nfet5_w2_nf2 | nfet_g5v0d10v5, 2 fingers of 2/0.5 um, in a p-tap guard ring |
 | pfet5_w2_nf2 | pfet_g5v0d10v5, 2 fingers of 2/0.5 um, in an n-tap guard ring and n-well |
 | nfet5_island | nfet_g5v0d10v5 in a deep n-well island with its two rings |
