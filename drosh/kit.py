@@ -105,6 +105,8 @@ RULES = {
     "m2_space":             (0.14,  "met2.2"),
     "m2_over_via":          (0.055, "m2.4"),
     "m2_over_via_dir":      (0.085, "m2.5"),
+    "m3_space":             (0.3,   "met3.2"),
+    "m4_space":             (0.3,   "met4.2"),
     "hvi_width":            (0.6,   "hvi.1"),
     "hvi_space":            (0.7,   "hvi.2a"),
     "hvntm_width":          (0.7,   "hvntm.1"),
