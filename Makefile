@@ -7,7 +7,7 @@ BUILD  ?= build
 PARAMS := drosh/cells.toml
 DRAWN  := tests/cases/draw_survivors.toml
 
-.PHONY: all setup layout netlist study figures test signoff clean
+.PHONY: all setup layout netlist study figures test layout-rules signoff clean
 
 all: signoff
 
@@ -42,6 +42,10 @@ figures: layout
 
 test: layout
 	$(PYTHON) -m pytest -q tests
+
+# Island rings and shielded nets, which the kit's DRC deck cannot see
+layout-rules: layout
+	$(PYTHON) -m drosh.layout_rules drosh/layout_rules.toml
 
 signoff: layout
 	signoff run signoff/chopper.toml
