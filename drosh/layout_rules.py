@@ -262,7 +262,8 @@ class Nets:
         top.flatten(True)
         self.top = top
         self.l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(self.layout, top, []))
-        self.layers = {key: self.l2n.make_layer(_index(self.layout, key), key) for key in CONDUCTORS}
+        self.layers = {key: self.l2n.make_layer(_index(self.layout, key), key)
+                       for key in CONDUCTORS}
         self.layers["sd"] = self.layers["diff"] - self.layers["poly"]
         self.l2n.register(self.layers["sd"], "sd")
         for key in ("poly", "sd", "tap", "li", "met1", "met2", "met3", "met4"):
@@ -348,7 +349,7 @@ def unshielded(wire, exempt, shields, width, gap):
         for piece in pieces.each():
             start, end = sorted((along(piece.p1), along(piece.p2)))
             for low, high in _uncovered(start, end, covered):
-                yield [(edge.p1.x + ux * t, edge.p1.y + uy * t) for t in (low, high)]
+                yield sorted((edge.p1.x + ux * t, edge.p1.y + uy * t) for t in (low, high))
 
 
 def shielding(layout, cell, nets, item):
@@ -433,6 +434,10 @@ def main(argv=None):
             found, summary = check(entry)
         except RuleError as error:
             print(f"drosh.layout_rules: {error}", file=sys.stderr)
+            failed = True
+            continue
+        except RuntimeError as error:
+            print(f"drosh.layout_rules: {entry.name}: cannot be checked: {error}", file=sys.stderr)
             failed = True
             continue
         for line in found:

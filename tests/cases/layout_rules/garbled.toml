@@ -1,0 +1,4 @@
+# Configuration that is not TOML
+[[cell]
+name = "route
+gds  = route.gds

@@ -1,0 +1,279 @@
+# ------------------------------------------------------------------------------
+# tests/test_layout_rules.py      Island rings and shielded nets in drawn GDS
+# ------------------------------------------------------------------------------
+
+import tomllib
+
+import klayout.db as kdb
+import pytest
+
+from drosh import build, layout_rules
+from drosh.draw import Box, Canvas
+from drosh.kit import LAYERS
+
+RULES = "layout_rules"
+
+
+def _run(config, capsys):
+    status = layout_rules.main([str(config)])
+    out = capsys.readouterr()
+    return status, out.out, out.err
+
+
+# ------------------------------------------------------------------------------
+# Drawn islands
+# ------------------------------------------------------------------------------
+
+def _ring(canvas, key, inner, width, gap=0.0):
+    """Closed ring, or one whose right side stops `gap` short of the top."""
+    outer = inner.grow(width)
+    canvas.rect(key, outer.x1, outer.y1, outer.x2, inner.y1)
+    canvas.rect(key, outer.x1, inner.y2, outer.x2, outer.y2)
+    canvas.rect(key, outer.x1, inner.y1, inner.x1, inner.y2)
+    canvas.rect(key, inner.x2, inner.y1, outer.x2, inner.y2 - gap)
+    return outer
+
+
+def _island(path, ptap=True, ptap_gap=0.0, ntap_gap=0.0, stray=False):
+    canvas = Canvas("island")
+    width, implant = 0.29, 0.125
+    inner = Box(0, 0, 2, 2)
+    canvas.rect("diff", 0.5, 0.5, 1.5, 1.5)
+    canvas.rect("nsdm", 0.375, 0.375, 1.625, 1.625)
+    if ptap:
+        _ring(canvas, "tap", inner, width, ptap_gap)
+        canvas.ring("psdm", inner.grow(-implant), width + 2 * implant)
+    if stray:
+        canvas.rect("diff", -0.8, 0.5, -0.5, 1.5)
+    ptap_outer = inner.grow(width)
+    ntap_inner = ptap_outer.grow(0.76)
+    _ring(canvas, "tap", ntap_inner, width, ntap_gap)
+    canvas.ring("nsdm", ntap_inner.grow(-implant), width + 2 * implant)
+    canvas.box("dnwell", ptap_outer.grow(0.13 + 1.03))
+    canvas.write(path)
+
+
+def test_closed_island_passes(cases, tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    _island(tmp_path / "island.gds")
+    status, out, _ = _run(cases / RULES / "island.toml", capsys)
+    assert status == 0
+    assert out.strip() == "island: clean, 1 deep n-well island, no sensitive net"
+
+
+@pytest.mark.parametrize("change, ring", [
+    ({"ptap_gap": 0.005}, "p-tap ring open"),
+    ({"ntap_gap": 0.005}, "n-tap ring open"),
+    ({"ptap": False}, "p-tap ring open"),
+    ({"stray": True}, "p-tap ring open: diffusion at (-0.800, 0.500; -0.500, 1.500) um"),
+])
+def test_open_island_fails(cases, tmp_path, monkeypatch, capsys, change, ring):
+    monkeypatch.chdir(tmp_path)
+    _island(tmp_path / "island.gds", **change)
+    status, out, _ = _run(cases / RULES / "island.toml", capsys)
+    assert status == 1
+    lines = [line for line in out.splitlines() if "island not closed" in line]
+    assert lines and all("cell island" in line and " um" in line for line in lines)
+    assert any(ring in line for line in lines)
+
+
+# ------------------------------------------------------------------------------
+# Drawn shielded route
+# ------------------------------------------------------------------------------
+
+def _route(path, top="route", below=(1.14, 10.0), beside=(0.0, 10.0), spacing=0.3,
+           shield="B", signal=True, pieces=None):
+    """Metal3 signal D from a metal2 pad in a child cell, shielded by net B.
+
+    The pad's window, grown by the metal2 spacing, ends at x = 1.14 um.
+    """
+    layout = kdb.Layout()
+    pad = Canvas("pad", layout)
+    pad.rect("met2", 0, 0, 1, 1)
+    pad.label("met2", "D", Box(0.4, 0.4, 0.6, 0.6))
+
+    canvas = Canvas(top, layout)
+    canvas.cell.insert(kdb.CellInstArray(pad.cell.cell_index(), kdb.Trans()))
+    if signal:
+        canvas.rect("via2", 0.4, 0.4, 0.6, 0.6)
+        canvas.rect("met3", 0.2, 0.25, 10.0, 0.75)
+
+    # shield below on metal2
+    canvas.rect("met2", below[0], 0.0, below[1], 1.0)
+    canvas.label("met2", shield, Box(5.0, 0.4, 5.2, 0.6))
+
+    # shields beside on metal3
+    low = canvas.rect("met3", beside[0], -0.35, beside[1], -0.05)
+    canvas.label("met3", shield, low)
+    for x1, x2, y1, y2 in pieces or [(beside[0], beside[1], 0.75 + spacing, 1.05 + spacing)]:
+        canvas.label("met3", shield, canvas.rect("met3", x1, y1, x2, y2))
+    if shield != "B":
+        canvas.label("met1", "B", canvas.rect("met1", 20, 0, 21, 1))
+    canvas.write(path)
+
+
+def test_shielded_route_passes(cases, tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    _route(tmp_path / "route.gds")
+    status, out, err = _run(cases / RULES / "route.toml", capsys)
+    assert status == 0, out + err
+    assert out.strip() == ("route: clean, 0 deep n-well islands, net D on met3 with gap 0.6 um "
+                           "(default gap, twice the met3 spacing)")
+
+
+@pytest.mark.parametrize("change, side", [
+    ({"below": (1.14, 9.995)}, "below, (9.995, 0.250; 10.000, 0.750) um"),
+    ({"below": (1.145, 10.0)}, "below, (1.140, 0.250; 1.145, 0.750) um"),
+    ({"pieces": [(0.0, 9.995, 1.05, 1.35)]}, "beside, side from (9.995, 0.750) to (10.000, 0.750) um"),
+    ({"spacing": 0.605}, "within 0.6 um (default gap, twice the met3 spacing)"),
+    ({"shield": "C"}, "below"),
+])
+def test_unshielded_route_fails(cases, tmp_path, monkeypatch, capsys, change, side):
+    monkeypatch.chdir(tmp_path)
+    _route(tmp_path / "route.gds", **change)
+    status, out, _ = _run(cases / RULES / "route.toml", capsys)
+    assert status == 1
+    lines = [line for line in out.splitlines() if "not shielded" in line]
+    assert lines and all(line.startswith("not shielded: cell route, net D, met3, ")
+                         for line in lines)
+    assert any(side in line for line in lines), out
+
+
+def test_shield_at_exactly_the_gap_passes(cases, tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    _route(tmp_path / "route.gds", spacing=0.6)
+    assert _run(cases / RULES / "route.toml", capsys)[0] == 0
+
+
+@pytest.mark.parametrize("config, status", [("route_gap.toml", 0), ("route_gap_short.toml", 1)])
+def test_gap_of_the_entry(cases, tmp_path, monkeypatch, capsys, config, status):
+    monkeypatch.chdir(tmp_path)
+    _route(tmp_path / "route.gds")
+    result, out, _ = _run(cases / RULES / config, capsys)
+    assert result == status
+    assert "gap of the entry" in out
+
+
+def test_wire_end_past_the_width_fails(cases, tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    _route(tmp_path / "route.gds")
+    status, out, _ = _run(cases / RULES / "route_narrow.toml", capsys)
+    assert status == 1
+    assert "beside, side from (10.000, 0.250) to (10.000, 0.750) um" in out
+
+
+# Two shield pieces at unequal spacings, drawn in both orders, overlap in
+# their reach along the side or leave one grid step between them.
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("start, status", [(6.0, 0), (6.005, 1)])
+def test_shield_in_two_pieces(cases, tmp_path, monkeypatch, capsys, order, start, status):
+    monkeypatch.chdir(tmp_path)
+    pieces = [(0.0, 6.0, 1.05, 1.15), (start, 10.0, 1.3, 1.6)][::order]
+    _route(tmp_path / "route.gds", pieces=pieces)
+    result, out, _ = _run(cases / RULES / "route.toml", capsys)
+    assert result == status, out
+    if status:
+        assert "beside, side from (6.000, 0.750) to (6.005, 0.750) um" in out
+
+
+# ------------------------------------------------------------------------------
+# Inputs that leave nothing to decide
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("config, draw, message", [
+    ("route.toml", None, "route.gds not found"),
+    ("route.toml", "text", "is not a GDS file"),
+    ("route.toml", "truncated", "cannot be read"),
+    ("route.toml", {"top": "other"}, "no cell route"),
+    ("route.toml", {"signal": False}, "no metal wire drawn in the top cell"),
+    ("unknown_net.toml", {}, "sensitive net Q is named by no label"),
+    ("unknown_shield.toml", {}, "shield net Q is named by no label"),
+    ("garbled.toml", {}, "cannot be read"),
+    ("unknown_key.toml", {}, "unknown key 'spacing'"),
+    ("same_cell.toml", {}, "listed twice"),
+    ("own_shield.toml", {}, "its own shield"),
+    ("zero_width.toml", {}, "positive length"),
+    ("absent.toml", {}, "not found"),
+])
+def test_undecidable_input_fails(cases, tmp_path, monkeypatch, capsys, config, draw, message):
+    monkeypatch.chdir(tmp_path)
+    if isinstance(draw, dict):
+        _route(tmp_path / "route.gds", **draw)
+    elif draw == "text":
+        (tmp_path / "route.gds").write_text("route D B\n")
+    elif draw == "truncated":
+        _route(tmp_path / "route.gds")
+        data = (tmp_path / "route.gds").read_bytes()
+        (tmp_path / "route.gds").write_bytes(data[:len(data) // 2])
+    status, out, err = _run(cases / RULES / config, capsys)
+    assert status == 2
+    assert message in err
+    assert "clean" not in out
+
+
+# ------------------------------------------------------------------------------
+# Configuration and built cells
+# ------------------------------------------------------------------------------
+
+def test_every_cell_is_listed(root):
+    listed = tomllib.loads((root / "drosh" / "layout_rules.toml").read_text())["cell"]
+    names = {entry["name"]: entry["gds"] for entry in listed}
+    for params in ("drosh/cells.toml", "tests/cases/draw_survivors.toml"):
+        for cell in tomllib.loads((root / params).read_text())["cell"]:
+            assert names.get(cell["name"]) == f"build/gds/{cell['name']}.gds", cell["name"]
+    layout_rules.load(root / "drosh" / "layout_rules.toml")
+
+
+ISLANDS = ["nfet5_island", "sw_tg", "sw_q3"]
+
+
+@pytest.fixture(scope="module")
+def built(root, tmp_path_factory):
+    out = tmp_path_factory.mktemp("built")
+    build.build(root / "drosh" / "cells.toml", out, only=ISLANDS)
+    return out / "gds"
+
+
+def _config(path, cells):
+    lines = []
+    for name, gds in cells:
+        lines += ["[[cell]]", f'name = "{name}"', f'gds = "{gds}"', ""]
+    path.write_text("\n".join(lines))
+    return path
+
+
+def test_built_islands_pass(built, tmp_path, capsys):
+    config = _config(tmp_path / "built.toml", [(name, built / f"{name}.gds") for name in ISLANDS])
+    status, out, err = _run(config, capsys)
+    assert status == 0, out + err
+    assert out.splitlines() == [f"{name}: clean, 1 deep n-well island, no sensitive net"
+                                for name in ISLANDS]
+
+
+def _strip_ptap_ring(source, target, name):
+    layout = kdb.Layout()
+    layout.read(str(source))
+    cell = layout.cell(name)
+    index = {key: layout.layer(*LAYERS[key]) for key in ("dnwell", "tap", "psdm")}
+    dnwell = kdb.Region(cell.shapes(index["dnwell"])).merged()
+    psdm = kdb.Region(cell.shapes(index["psdm"])).merged()
+    for key in ("tap", "psdm"):
+        doomed = []
+        for shape in cell.shapes(index[key]).each():
+            piece = kdb.Region(shape.polygon)
+            if not piece.inside(dnwell).is_empty() and not piece.interacting(psdm).is_empty():
+                doomed.append(shape)
+        assert doomed
+        for shape in doomed:
+            cell.shapes(index[key]).erase(shape)
+    layout.write(str(target))
+
+
+@pytest.mark.parametrize("name", ISLANDS)
+def test_built_island_without_ptap_ring_fails(built, tmp_path, capsys, name):
+    stripped = tmp_path / f"{name}.gds"
+    _strip_ptap_ring(built / f"{name}.gds", stripped, name)
+    status, out, _ = _run(_config(tmp_path / "stripped.toml", [(name, stripped)]), capsys)
+    assert status == 1
+    assert f"island not closed: cell {name}, deep n-well at (" in out
+    assert "p-tap ring open" in out
