@@ -10,6 +10,9 @@ Both commands install the pinned Python packages of requirements.txt and build e
 |---------|--------|
 | `make signoff` | GDS and SPICE of every cell in build/, then `signoff run signoff/chopper.toml` and the pending list |
 | `make test` | pytest over tests/ |
+| `make layout-rules` | GDS of every cell, then the island and shielding rules of drosh/layout_rules.toml |
+
+`make layout-rules` checks what the kit's DRC deck cannot know. Every deep n-well island must be closed by its p-tap ring and its n-tap ring, and every net that drosh/layout_rules.toml names as sensitive must run over and between shapes of its shield nets. It exits with 1 on a violation and with 2 on an input that it cannot check.
 
 `make study` runs the switch sizing of doc/study.md (about five minutes, two ngspice runs at a time) and writes doc/sizing.txt and doc/sizing.toml. `make figures` redraws the layout pictures of doc/switch.md from the built GDS and the Fig. 4 plots of doc/study.md. It installs matplotlib from doc/figures/requirements.txt, because only the figure scripts plot.
 
