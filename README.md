@@ -4,7 +4,7 @@ Drosh is a Python library of SKY130 layout primitives for precision switching. I
 
 ## 1 Commands
 
-Both commands install the pinned Python packages of requirements.txt and build every view they need from source.
+Each command installs the pinned Python packages of requirements.txt and builds every view it needs from source.
 
 | Command | Result |
 |---------|--------|
