@@ -25,6 +25,9 @@ class GuardRing:
         self.inner = inner
         self.net = net
         self.outer = inner.grow(self.width)
+        across = (self.width - kit.rule("licon")) / 2
+        self.metal_inner = inner.grow(across - kit.rule("m1_over_mcon"))
+        self.metal_width = kit.rule("li_width") + 2 * kit.rule("m1_over_mcon")
 
     def draw(self, canvas):
         kit, width, inner = self.kit, self.width, self.inner
@@ -63,16 +66,14 @@ class GuardRing:
             strip = Box(x1, inner.y1 + across + gap, x1 + width, inner.y2 - across - gap)
             contacts(canvas, "mcon", strip, mcon, mpitch, "y")
 
-        metal = li + 2 * kit.rule("m1_over_mcon")
-        self.metal_inner = inner.grow(across - kit.rule("m1_over_mcon"))
-        self.metal = canvas.ring("met1", self.metal_inner, metal)
+        canvas.ring("met1", self.metal_inner, self.metal_width)
         return self.outer
 
     def label_box(self):
         """A piece of the ring's metal1 on its lower side, for a port label."""
         metal = self.metal_inner
         x = down(metal.centre[0])
-        return Box(x - 0.1, self.metal.y1, x + 0.1, metal.y1)
+        return Box(x - 0.1, metal.y1 - self.metal_width, x + 0.1, metal.y1)
 
     def spice(self, name):
         return render("guard_ring.spice.j2", name=name, net=self.net)
