@@ -10,6 +10,9 @@ from drosh.kit import LAYERS
 
 DBU = 0.001
 
+# Layers that mark a region rather than draw it, left out of a cell's extent
+MARKERS = ("hvi", "boundary")
+
 
 class GridError(ValueError):
     pass
@@ -63,13 +66,16 @@ class Box:
 
 
 class Canvas:
-    """One flat cell; every coordinate in um, checked against the grid."""
+    """One cell with its child instances; every coordinate in um, on the grid."""
 
     def __init__(self, name, layout=None):
         self.layout = layout or kdb.Layout()
         self.layout.dbu = DBU
+        if self.layout.has_cell(name):
+            raise ValueError(f"cell {name} is drawn twice in one layout")
         self.cell = self.layout.create_cell(name)
         self.name = name
+        self.labels = []
 
     def _layer(self, key):
         number, datatype = LAYERS[key]
@@ -99,14 +105,58 @@ class Canvas:
         number, datatype = LAYERS[f"{metal}_label"]
         layer = self.layout.layer(number, datatype)
         self.cell.shapes(layer).insert(kdb.DText(text, trans))
+        self.labels.append((metal, text, box))
+
+    # --------------------------------------------------------------------------
+    # Hierarchy
+    # --------------------------------------------------------------------------
+
+    def place(self, child, x=0.0, y=0.0):
+        """Instance of another canvas's cell, its origin at (x, y) um."""
+        if child.layout is not self.layout:
+            raise ValueError(f"cell {child.name} is drawn in another layout than {self.name}")
+        index = self.cell.cell_index()
+        if child.cell.cell_index() == index or index in child.cell.called_cells():
+            raise ValueError(f"placing {child.name} in {self.name} would make a loop")
+        trans = kdb.DTrans(snap(x), snap(y))
+        self.cell.insert(kdb.DCellInstArray(child.cell.cell_index(), trans))
+        return child.bbox().moved(trans.disp.x, trans.disp.y)
+
+    def repeat_labels(self, child, x=0.0, y=0.0, skip=()):
+        """The child's port labels again in this cell, where a port must be labelled."""
+        for metal, text, box in child.labels:
+            if text not in skip:
+                self.label(metal, text, box.moved(x, y))
+
+    # --------------------------------------------------------------------------
+    # Extent and output
+    # --------------------------------------------------------------------------
 
     def bbox(self):
         box = self.cell.dbbox()
         return Box(box.left, box.bottom, box.right, box.top)
 
+    def extent(self, layers=None):
+        """Bounding box of the drawn layers, marker layers left out."""
+        keys = layers or [key for key in LAYERS if key not in MARKERS]
+        found = None
+        for key in keys:
+            index = self.layout.find_layer(*LAYERS[key])
+            if index is None:
+                continue
+            box = self.cell.dbbox(index)
+            if box.empty():
+                continue
+            box = Box(box.left, box.bottom, box.right, box.top)
+            found = box if found is None else found.union(box)
+        return found
+
     def write(self, path):
+        """This cell and its children, with this cell the only top cell."""
         path.parent.mkdir(parents=True, exist_ok=True)
-        self.layout.write(str(path))
+        options = kdb.SaveLayoutOptions()
+        options.select_cell(self.cell.cell_index())
+        self.layout.write(str(path), options)
 
 
 def row(start, stop, size, pitch):

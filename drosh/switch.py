@@ -91,7 +91,7 @@ class SwitchCell:
     def spice(self, name):
         return render("switch.spice.j2", name=name, nfet=self.nfet, pfet=self.pfet)
 
-    def layout(self, name):
-        canvas = Canvas(name)
+    def layout(self, name, layout=None):
+        canvas = Canvas(name, layout)
         self.draw(canvas)
         return canvas

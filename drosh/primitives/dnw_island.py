@@ -47,11 +47,12 @@ class DnwIsland:
         return render("dnw_island.spice.j2", name=name, pwell=self.pwell, nwell=self.nwell,
                       device=self.content)
 
-    def layout(self, name):
-        canvas = Canvas(name)
+    def layout(self, name, layout=None):
+        canvas = Canvas(name, layout)
         if self.content is not None:
             self.content.draw(canvas)
         self.draw(canvas)
+        self.rings = {self.pwell: self.pw_ring, self.nwell: self.nw_ring}
         canvas.box("hvi", canvas.bbox().grow(self.kit.rule("hvi_over_tap")))
         canvas.label("met1", self.pwell, self.pw_ring.label_box())
         canvas.label("met1", self.nwell, self.nw_ring.label_box())

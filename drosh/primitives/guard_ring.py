@@ -77,9 +77,10 @@ class GuardRing:
     def spice(self, name):
         return render("guard_ring.spice.j2", name=name, net=self.net)
 
-    def layout(self, name):
-        canvas = Canvas(name)
+    def layout(self, name, layout=None):
+        canvas = Canvas(name, layout)
         self.draw(canvas)
+        self.rings = {self.net: self}
         if self.kind == "ntap":
             canvas.box("nwell", self.outer.grow(self.kit.rule("nwell_over_mvntap")))
         canvas.box("hvi", canvas.bbox().grow(self.kit.rule("hvi_over_tap")))

@@ -133,14 +133,15 @@ class Transistor:
     def spice(self, name):
         return render("transistor.spice.j2", name=name, device=self)
 
-    def layout(self, name):
+    def layout(self, name, layout=None):
         kit = self.kit
         self.check_ports()
-        canvas = Canvas(name)
+        canvas = Canvas(name, layout)
         keepout = self.draw(canvas)
         kind = "ptap" if self.kind == "nfet" else "ntap"
         ring = GuardRing(kit, kind, keepout, net="B")
         ring.draw(canvas)
+        self.rings = {"B": ring}
         if self.kind == "pfet":
             canvas.box("nwell", ring.outer.grow(kit.rule("nwell_over_mvntap")))
         canvas.box("hvi", canvas.bbox().grow(kit.rule("hvi_over_tap")))
