@@ -10,7 +10,7 @@ from pathlib import Path
 
 from drosh.draw import Box, GridError
 from drosh.kit import Kit, KitError
-from drosh.primitives import DnwIsland, GuardRing, ParameterError, Transistor
+from drosh.primitives import DnwIsland, GuardRing, ParameterError, RingAround, Transistor
 from drosh.primitives.common import length, on_grid
 from drosh.switch import SwitchCell
 
@@ -31,14 +31,14 @@ DEVICE_NEEDS = {"w", "l"}
 
 KINDS = {
     "transistor": {"device", "w", "l", "fingers"},
-    "guard_ring": {"tap", "inner", "width", "net"},
+    "guard_ring": {"tap", "inner", "around", "width", "net"},
     "dnw_island": {"inner", "nfet", "width", "pwell", "nwell"},
     "switch":     {"nfet", "pfet"},
 }
 
 NEEDS = {
     "transistor": {"device", "w", "l"},
-    "guard_ring": {"tap", "inner"},
+    "guard_ring": {"tap"},
     "dnw_island": set(),
     "switch":     {"nfet", "pfet"},
 }
@@ -65,8 +65,19 @@ def _inner(name, values):
     return Box(0, 0, *sides)
 
 
-def make(kit, kind, name, values):
-    """One cell object from its parameter table, every value checked."""
+def _earlier(name, key, values, cells):
+    """A cell defined before this one, named by parameter `key`."""
+    other = values.pop(key)
+    if not isinstance(other, str) or other not in (cells or {}):
+        raise BuildError(f"{name}: {key} = {other!r} names no cell defined before it")
+    return other, cells[other]
+
+
+def make(kit, kind, name, values, cells=None):
+    """One cell object from its parameter table, every value checked.
+
+    `cells` holds the cells made so far by name, for those that place one.
+    """
     values = dict(values)
     if kind not in KINDS:
         raise BuildError(f"{name}: unknown cell kind {kind!r}")
@@ -84,6 +95,11 @@ def make(kit, kind, name, values):
             device.check_ports()
             return device
         if kind == "guard_ring":
+            if ("inner" in values) == ("around" in values):
+                raise BuildError(f"{name}: a guard ring takes inner or around, one of them")
+            if "around" in values:
+                other, content = _earlier(name, "around", values, cells)
+                return RingAround(kit, content, other, values.pop("tap"), **values)
             return GuardRing(kit, values.pop("tap", None), inner=_inner(name, values), **values)
         if kind == "dnw_island":
             if "nfet" in values and "inner" in values:
@@ -135,7 +151,7 @@ def _name(entry, seen):
 def build(params, out, only=None):
     """Both views of every cell of one or more parameter files."""
     paths = [params] if isinstance(params, (str, Path)) else list(params)
-    seen, views = set(), []
+    seen, views, cells = set(), [], {}
     for path in paths:
         data = load(path)
         kit = Kit.find(data["kit"])
@@ -147,7 +163,8 @@ def build(params, out, only=None):
             kind = entry.pop("kind", None)
             if not kind:
                 raise BuildError(f"{name}: missing parameter kind")
-            cell = make(kit, kind, name, entry)
+            cell = make(kit, kind, name, entry, cells)
+            cells[name] = cell
             if only and name not in only:
                 continue
             try:

@@ -2,7 +2,8 @@
 # drosh/primitives/guard_ring.py      Closed tap ring on a named net
 # ------------------------------------------------------------------------------
 
-from drosh.draw import Box, Canvas, down
+from drosh.draw import Box, Canvas, down, up
+from drosh.netlist import subcircuit
 from drosh.primitives.common import ParameterError, contacts, length
 from drosh.spice import render
 
@@ -86,3 +87,65 @@ class GuardRing:
         canvas.box("hvi", canvas.bbox().grow(self.kit.rule("hvi_over_tap")))
         canvas.label("met1", self.net, self.label_box())
         return canvas
+
+
+class RingAround:
+    """P-tap ring around another drawn cell, which is placed as a child."""
+
+    def __init__(self, kit, content, content_name, kind="ptap", width=RING_WIDTH, net="VSS"):
+        if kind != "ptap":
+            raise ParameterError(f"a ring around a cell must be a ptap ring, got {kind!r}; an ntap "
+                                 "ring there would need its own n-well, spaced from the content's")
+        GuardRing(kit, kind, Box(0, 0, 1, 1), width, net)
+        self.kit = kit
+        self.content, self.content_name = content, content_name
+        self.width, self.net = width, net
+
+    def clearance(self, child):
+        """Ring's distance from the content's drawn extent, over every spacing it must keep."""
+        kit = self.kit
+        needed = [kit.rule("mvndiff_ptap_space")]
+
+        # An n-well holds its n-tap at least diff/tap.19 inside its edge, and the
+        # p-tap keeps diff/tap.20 from that n-tap.
+        if child.extent(["nwell", "dnwell"]) is not None:
+            needed.append(kit.rule("ptap_nwell_space"))
+            needed.append(kit.rule("nwell_mvdiff_ptap_space") - kit.rule("nwell_over_mvntap"))
+        return up(max(needed))
+
+    def layout(self, name, layout=None):
+        kit = self.kit
+        canvas = Canvas(name, layout)
+        child = self.content.layout(self.content_name, canvas.layout)
+        canvas.place(child)
+
+        # The ring's hvi covers the content, so the content must be thick-oxide
+        # already: a thin device under it would turn into another device.
+        diffusion, marker = child.extent(["diff", "tap"]), child.extent(["hvi"])
+        if diffusion is not None and (marker is None or not _inside(diffusion, marker)):
+            raise ParameterError(f"{self.content_name} has diffusion outside hvi, "
+                                 "and a ring around it would cover that with hvi")
+
+        ring = GuardRing(kit, "ptap", child.extent().grow(self.clearance(child)), self.width, self.net)
+        ring.draw(canvas)
+        self.ring = ring
+        self.rings = {**getattr(self.content, "rings", {}), self.net: ring}
+        canvas.box("hvi", ring.outer.grow(kit.rule("hvi_over_tap")).union(child.bbox()))
+        canvas.repeat_labels(child)
+        canvas.label("met1", self.net, ring.label_box())
+        return canvas
+
+    def ports(self):
+        inner = subcircuit(self.content.spice(self.content_name), self.content_name)[0]
+        return inner, inner + ([self.net] if self.net not in inner else [])
+
+    def spice(self, name):
+        inner, ports = self.ports()
+        return render("parent.spice.j2", name=name, about=f"{self.net} ring around {self.content_name}",
+                      ports=ports, child=self.content_name, child_ports=inner,
+                      content=self.content.spice(self.content_name))
+
+
+def _inside(box, outer):
+    return (box.x1 >= outer.x1 - 1e-9 and box.y1 >= outer.y1 - 1e-9
+            and box.x2 <= outer.x2 + 1e-9 and box.y2 <= outer.y2 + 1e-9)
