@@ -10,7 +10,8 @@ from pathlib import Path
 
 from drosh.draw import Box, GridError
 from drosh.kit import Kit, KitError
-from drosh.primitives import DnwIsland, GuardRing, ParameterError, RingAround, Transistor
+from drosh.primitives import (DnwIsland, GuardRing, ParameterError, RingAround, RoutedCell,
+                              Transistor)
 from drosh.primitives.common import length, on_grid
 from drosh.switch import SwitchCell
 
@@ -30,20 +31,22 @@ DEVICE_KEYS  = {"w", "l", "fingers"}
 DEVICE_NEEDS = {"w", "l"}
 
 KINDS = {
-    "transistor": {"device", "w", "l", "fingers"},
-    "guard_ring": {"tap", "inner", "around", "width", "net"},
-    "dnw_island": {"inner", "nfet", "width", "pwell", "nwell"},
-    "switch":     {"nfet", "pfet"},
+    "transistor":     {"device", "w", "l", "fingers"},
+    "guard_ring":     {"tap", "inner", "around", "width", "net"},
+    "dnw_island":     {"inner", "nfet", "width", "pwell", "nwell"},
+    "switch":         {"nfet", "pfet"},
+    "shielded_route": {"on", "path", "net", "shield", "layer", "width", "shield_width", "gap"},
 }
 
 NEEDS = {
-    "transistor": {"device", "w", "l"},
-    "guard_ring": {"tap"},
-    "dnw_island": set(),
-    "switch":     {"nfet", "pfet"},
+    "transistor":     {"device", "w", "l"},
+    "guard_ring":     {"tap"},
+    "dnw_island":     set(),
+    "switch":         {"nfet", "pfet"},
+    "shielded_route": {"on", "path", "net", "shield"},
 }
 
-NETS = ("net", "pwell", "nwell")
+NETS = ("net", "pwell", "nwell", "shield")
 
 
 def _device(name, key, values):
@@ -112,6 +115,9 @@ def make(kit, kind, name, values, cells=None):
                     raise ParameterError(f"nfet {error}") from None
                 return DnwIsland(kit, content=content, **values)
             return DnwIsland(kit, inner=_inner(name, values), **values)
+        if kind == "shielded_route":
+            other, content = _earlier(name, "on", values, cells)
+            return RoutedCell(kit, content, other, **values)
         return SwitchCell(kit, **{side: _device(name, side, values[side]) for side in values})
     except (ParameterError, GridError) as error:
         raise BuildError(f"{name}: {error}") from None

@@ -90,6 +90,17 @@ class Canvas:
     def rect(self, key, x1, y1, x2, y2):
         return self.box(key, Box(x1, y1, x2, y2))
 
+    def region(self, key, region):
+        """Polygons of a klayout.db Region, whose coordinates are in database units."""
+        step = round(0.005 / DBU)
+        for polygon in region.each_merged():
+            for point in polygon.each_point_hull():
+                if point.x % step or point.y % step:
+                    raise GridError(f"({point.x * DBU:.4f}, {point.y * DBU:.4f}) um is off the "
+                                    "0.005 um grid")
+        self.cell.shapes(self._layer(key)).insert(region.merged())
+        return region
+
     def ring(self, key, inner, width):
         outer = inner.grow(width)
         self.rect(key, outer.x1, outer.y1, outer.x2, inner.y1)

@@ -26,6 +26,9 @@ MAXIMUM = {
     "finger count":  64,
     "ring width":    5.0,
     "inner side":    1000.0,
+    "signal width":  3.0,
+    "shield width":  3.0,
+    "route length":  2000.0,
 }
 
 
@@ -33,7 +36,7 @@ MAXIMUM = {
 # Checks
 # ------------------------------------------------------------------------------
 
-def length(name, value, minimum, unit="um"):
+def length(name, value, minimum, unit="um", maximum=None):
     """A finite length in um between its minimum and its bound."""
     if isinstance(value, bool) or not isinstance(value, numbers.Real):
         raise ParameterError(f"{name} must be a number, got {value!r}")
@@ -41,7 +44,7 @@ def length(name, value, minimum, unit="um"):
         raise ParameterError(f"{name} = {value} is not a finite number")
     if value < minimum - 1e-9:
         raise ParameterError(f"{name} = {value} {unit} is below the minimum of {minimum} {unit}")
-    maximum = MAXIMUM[name]
+    maximum = MAXIMUM[name] if maximum is None else maximum
     if value > maximum + 1e-9:
         raise ParameterError(f"{name} = {value} {unit} is above the maximum of {maximum} {unit}")
     return float(value)
