@@ -1,0 +1,292 @@
+# ------------------------------------------------------------------------------
+# tests/test_shielded_route.py      Shielded route limits and geometry
+# ------------------------------------------------------------------------------
+
+import tomllib
+
+import klayout.db as kdb
+import pytest
+
+from drosh.draw import Box, Canvas
+from drosh.kit import LAYERS, Kit
+from drosh.primitives import ParameterError, RoutedCell, ShieldedRoute, Transistor
+
+PATH = [[0.0, 0.0], [0.0, 10.0], [10.0, 10.0]]
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit.find("sky130A")
+
+
+@pytest.fixture(scope="module")
+def routed(kit):
+    nfet = Transistor(kit, "nfet", 2.0, 0.5, 2)
+    cell = RoutedCell(kit, nfet, "nfet_a", PATH, net="D", shield="B")
+    canvas = cell.layout("route_a")
+    return cell, canvas
+
+
+def region(canvas, key, deep=True):
+    index = canvas.layout.layer(*LAYERS[key])
+    shapes = canvas.cell.begin_shapes_rec(index) if deep else canvas.cell.shapes(index)
+    return kdb.Region(shapes).merged()
+
+
+def um(value):
+    return round(value * 1000)
+
+
+# ------------------------------------------------------------------------------
+# Sizes just past their minimum, and at it
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("layer, floors", [("met3", (0.3, 0.3, 0.3)), ("met2", (0.14, 0.14, 0.14))])
+def test_sizes_at_their_floor(kit, layer, floors):
+    route = ShieldedRoute(kit, PATH, layer=layer)
+    assert (route.width, route.shield_width, route.gap) == pytest.approx(floors)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("width",        0.29,  "signal width = 0.29 um is below the minimum of 0.3 um"),
+    ("shield_width", 0.295, "shield width = 0.295 um is below the minimum of 0.3 um"),
+    ("gap",          0.295, "shield gap = 0.295 um is below the minimum of 0.3 um"),
+    ("gap",          0.605, "shield gap = 0.605 um is above the maximum of 0.6 um"),
+    ("width",        0.305, "signal width = 0.305 um must be a multiple of 0.01 um"),
+    ("shield_width", 0.3025, "shield width = 0.3025 um is off the 0.005 um grid"),
+    ("width",        "0.3", "signal width must be a number"),
+    ("gap",          float("nan"), "shield gap = nan is not a finite number"),
+])
+def test_bad_size(kit, key, value, message):
+    with pytest.raises(ParameterError, match=message):
+        ShieldedRoute(kit, PATH, **{key: value})
+
+
+def test_met2_floor_past(kit):
+    with pytest.raises(ParameterError, match="shield gap = 0.135 um is below the minimum of 0.14"):
+        ShieldedRoute(kit, PATH, layer="met2", gap=0.135)
+
+
+def test_plate_past_wide_metal(kit):
+    ShieldedRoute(kit, PATH, width=1.0, gap=0.6, shield_width=0.4)
+    with pytest.raises(ParameterError, match="plate would be 3.010 um wide, above 3.0 um"):
+        ShieldedRoute(kit, PATH, width=1.0, gap=0.6, shield_width=0.405)
+
+
+def test_unknown_layer(kit):
+    with pytest.raises(ParameterError, match="route layer must be one of met3, met2, got 'met4'"):
+        ShieldedRoute(kit, PATH, layer="met4")
+
+
+# ------------------------------------------------------------------------------
+# Paths that must fail
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("path, message", [
+    ([[0.0, 0.0], [5.0, 5.0]], "route segment 1 from \\[0.0, 0.0\\] to \\[5.0, 5.0\\] is neither"),
+    ([[0.0, 0.0]], "route path needs two points or more, got 1"),
+    ([], "route path needs two points or more, got 0"),
+    ("0 0 10 0", "route path must be a list of \\[x, y\\] points"),
+    ([[0.0, 0.0, 0.0], [5.0, 0.0]], "route path must be a list of \\[x, y\\] points"),
+    ([[0.0, 0.0], ["a", 0.0]], "route point \\['a', 0.0\\] must hold two finite numbers"),
+    ([[0.0, 0.0], [float("inf"), 0.0]], "must hold two finite numbers"),
+    ([[0.0, 0.0], [5.0, 0.0], [5.0, 0.0]], "route point 3 repeats point 2"),
+    ([[0.0, 0.0], [5.0, 0.0], [2.0, 0.0]], "route segment 2 turns back"),
+    ([[0.0, 0.0], [5.0025, 0.0]], "route point = 5.0025 um is off the 0.005 um grid"),
+    ([[0.0, 0.0], [0.0, 5.0], [5.0, 5.0], [5.0, 0.5], [-5.0, 0.5]],
+     "route segments 1 and 4 come within"),
+    ([[0.0, 0.0], [2001.0, 0.0]], "route length = 2001.000 um is above the maximum of 2000.0 um"),
+])
+def test_bad_path(kit, path, message):
+    with pytest.raises(ParameterError, match=message):
+        ShieldedRoute(kit, path)
+
+
+def test_segment_just_past_its_minimum(kit):
+    route = ShieldedRoute(kit, PATH)
+    least = round(route.segment_min, 3)
+    ShieldedRoute(kit, [[0.0, 0.0], [0.0, least], [5.0, least]])
+    with pytest.raises(ParameterError, match=f"route segment 1 is {least - 0.005:.3f} um long"):
+        ShieldedRoute(kit, [[0.0, 0.0], [0.0, least - 0.005], [5.0, least - 0.005]])
+
+
+def test_straight_runs_are_joined(kit):
+    route = ShieldedRoute(kit, [[0.0, 0.0], [0.0, 4.0], [0.0, 10.0], [10.0, 10.0]])
+    assert route.points == [(0.0, 0.0), (0.0, 10.0), (10.0, 10.0)]
+
+
+# ------------------------------------------------------------------------------
+# Sizes picked as the greater of two
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("shield_width, reach, pads", [(0.3, 0.755, True), (0.5, 0.95, False)])
+def test_plate_reach_and_tie_pads(kit, shield_width, reach, pads):
+    route = ShieldedRoute(kit, PATH, shield_width=shield_width)
+    assert route.reach == pytest.approx(reach)
+    assert bool(route.ties()[1]) is pads
+
+
+@pytest.mark.parametrize("gap, start", [(0.3, 0.465), (0.35, -0.15)])
+def test_shields_clear_the_landing_pad(kit, gap, start):
+    landing = Box(-0.5, -0.2, 0.5, 0.2)
+    route = ShieldedRoute(kit, PATH, gap=gap, landing=landing)
+    firsts = [t1 for (_, _, _, t1, _, _), k in zip(route.shields, range(2))]
+    assert firsts == pytest.approx([start, start])
+
+
+# ------------------------------------------------------------------------------
+# Geometry of route_a
+# ------------------------------------------------------------------------------
+
+def test_plate_covers_the_wire_to_its_far_end(routed):
+    cell, canvas = routed
+    route = cell.route
+    wire = route.wire_region
+    plate = region(canvas, "met2") & route.plate
+    assert (wire - route.window - plate).is_empty()
+    far = route.far_end()
+    assert plate.bbox().right == um(far.x2) == wire.bbox().right
+
+
+def test_plate_stops_at_the_spacing_from_the_landing(routed, kit):
+    cell, canvas = routed
+    route = cell.route
+    landing = region(canvas, "met2").interacting(kdb.Region(kdb.Box(um(0.93), um(1.49),
+                                                                    um(0.94), um(1.51))))
+    space = um(kit.rule("m2_space"))
+    assert (route.plate & landing.sized(space, space, 2)).is_empty()
+    assert not (route.plate & landing.sized(space + 5, space + 5, 2)).is_empty()
+
+    # Under the wire the plate begins right at that spacing.
+    column = kdb.Region(kdb.Box(um(0.785), 0, um(1.085), um(5.0)))
+    assert (route.plate & column).bbox().bottom == landing.bbox().top + space
+
+
+def test_shields_run_beside_the_whole_wire(routed, kit):
+    cell, canvas = routed
+    route = cell.route
+    metal = region(canvas, "met3", deep=False)
+    wire = metal.interacting(route.wire_region)
+    shields = metal.not_interacting(route.wire_region)
+    assert shields.count() == 2
+
+    gap = um(2 * kit.rule("m3_space"))
+    edges = wire.edges().outside_part(route.window).with_length(um(route.width) + 1, None)
+    assert edges.outside_part(shields.sized(gap, gap, 2)).is_empty()
+
+    # Both shields reach the wire's far end, and stand at the drawn gap.
+    far = um(route.far_end().x2)
+    for shield in shields.each():
+        assert shield.bbox().right >= far
+    near = um(route.gap)
+    assert (shields & route.wire_region.sized(near - 1, near - 1, 2)).is_empty()
+
+
+def test_shields_are_tied_to_the_plate_and_the_ring(routed):
+    cell, canvas = routed
+    route = cell.route
+    cuts = region(canvas, "via2", deep=False)
+    shields = region(canvas, "met3", deep=False).not_interacting(route.wire_region)
+    assert shields.count() == 2
+    assert shields.not_interacting(cuts).is_empty()
+    ring = cell.content.rings["B"]
+    ring_metal = kdb.Region(kdb.DBox(ring.metal.x1, ring.metal.y1, ring.metal.x2,
+                                     ring.metal.y2).to_itype(0.001))
+    vias = region(canvas, "via", deep=False)
+    assert not (vias & ring_metal & route.plate).is_empty()
+
+
+def test_ports_of_the_routed_cell(routed):
+    cell, canvas = routed
+    assert sorted(text for _, text, _ in canvas.labels) == ["B", "D", "G", "S"]
+    metal, _, box = next(label for label in canvas.labels if label[1] == "D")
+    assert metal == "met3"
+    assert (box.x2, box.y2) == pytest.approx((10.935 + 0.15, 11.5 + 0.15))
+    spice = cell.spice("route_a")
+    assert ".subckt route_a D G S B\nXnfet_a D G S B nfet_a\n.ends route_a" in spice
+
+
+def test_met2_route_lands_on_metal1(kit):
+    canvas = Canvas("met2_a")
+    landing = Box(-0.5, -0.2, 0.5, 0.2)
+    canvas.box("met1", landing)
+    route = ShieldedRoute(kit, PATH, layer="met2", landing=landing)
+    route.draw(canvas)
+    space = um(kit.rule("m1_space"))
+    own = kdb.Region(kdb.Box(um(-0.5), um(-0.2), um(0.5), um(0.2))) + _pad(route)
+    assert (route.plate & own.merged().sized(space, space, 2)).is_empty()
+    assert not (route.plate & own.merged().sized(space + 5, space + 5, 2)).is_empty()
+    assert (route.wire_region - route.window - route.plate).is_empty()
+    assert not region(canvas, "via", deep=False).is_empty()
+
+
+def _pad(route):
+    box = dict(route.pads)[route.below]
+    return kdb.Region(kdb.DBox(box.x1, box.y1, box.x2, box.y2).to_itype(0.001))
+
+
+# ------------------------------------------------------------------------------
+# Routed cells that must fail
+# ------------------------------------------------------------------------------
+
+def test_route_over_other_metal_fails(kit):
+    nfet = Transistor(kit, "nfet", 2.0, 0.5, 2)
+    cell = RoutedCell(kit, nfet, "nfet_a", [[0.0, 0.0], [0.0, -10.0]])
+    with pytest.raises(ParameterError, match="comes closer than 0.14 um to other met2 of nfet_a"):
+        cell.layout("route_a")
+
+
+def test_port_not_below_the_route_fails(kit):
+    nfet = Transistor(kit, "nfet", 2.0, 0.5, 2)
+    cell = RoutedCell(kit, nfet, "nfet_a", PATH, net="G")
+    with pytest.raises(ParameterError, match="nfet_a has no G port on met2"):
+        cell.layout("route_a")
+
+
+def test_shield_without_ring_fails(kit):
+    nfet = Transistor(kit, "nfet", 2.0, 0.5, 2)
+    cell = RoutedCell(kit, nfet, "nfet_a", PATH, shield="VSS")
+    with pytest.raises(ParameterError, match="nfet_a has no guard ring on VSS"):
+        cell.layout("route_a")
+
+
+def test_shield_on_the_signal_net_fails(kit):
+    nfet = Transistor(kit, "nfet", 2.0, 0.5, 2)
+    with pytest.raises(ParameterError, match="shield net must differ from the signal net D"):
+        RoutedCell(kit, nfet, "nfet_a", PATH, net="D", shield="D")
+
+
+# ------------------------------------------------------------------------------
+# Parameter files: one line and no file
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("change, message", [
+    ({"width": 0.29}, "route_a: signal width = 0.29 um is below the minimum"),
+    ({"shield_width": 0.295}, "route_a: shield width = 0.295 um is below the minimum"),
+    ({"gap": 0.295}, "route_a: shield gap = 0.295 um is below the minimum"),
+    ({"path": [[0.0, 0.0], [3.0, 4.0]]}, "route_a: route segment 1 from"),
+    ({"path": [[0.0, 0.0]]}, "route_a: route path needs two points or more"),
+    ({"path": [[0.0, 0.0], [0.0, float("nan")]]}, "route_a: route point [0.0, nan] must hold"),
+    ({"width": "wide"}, "route_a: signal width must be a number"),
+    ({"on": "nfet_b"}, "route_a: on = 'nfet_b' names no cell defined before it"),
+    ({"on": "route_a"}, "route_a: on = 'route_a' names no cell defined before it"),
+    ({"shield": "V SS"}, "route_a: shield = 'V SS' is not a net name"),
+    ({"shield": "VSS"}, "route_a: nfet_a has no guard ring on VSS"),
+    ({"layer": "met2", "width": 0.14, "shield_width": 0.14, "gap": 0.14},
+     "route_a: nfet_a has no D port on met1"),
+])
+def test_bad_route_writes_nothing(cases, run_case, change, message):
+    data = tomllib.loads((cases / "placed_min.toml").read_text())
+    data["cell"][3].update(change)
+    status, error, out = run_case(data)
+    assert status == 1
+    assert error.count("\n") == 1 and message in error
+    assert not out.exists()
+
+
+def test_route_on_a_later_cell_fails(cases, run_case):
+    data = tomllib.loads((cases / "placed_min.toml").read_text())
+    data["cell"] = [data["cell"][3], *data["cell"][:3]]
+    status, error, out = run_case(data)
+    assert status == 1 and "on = 'nfet_a' names no cell defined before it" in error
+    assert not out.exists()
