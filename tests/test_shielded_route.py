@@ -9,7 +9,7 @@ import pytest
 
 from drosh.draw import Box, Canvas
 from drosh.kit import LAYERS, Kit
-from drosh.primitives import ParameterError, RoutedCell, ShieldedRoute, Transistor
+from drosh.primitives import GuardRing, ParameterError, RoutedCell, ShieldedRoute, Transistor
 
 PATH = [[0.0, 0.0], [0.0, 10.0], [10.0, 10.0]]
 
@@ -113,6 +113,22 @@ def test_segment_just_past_its_minimum(kit):
 def test_straight_runs_are_joined(kit):
     route = ShieldedRoute(kit, [[0.0, 0.0], [0.0, 4.0], [0.0, 10.0], [10.0, 10.0]])
     assert route.points == [(0.0, 0.0), (0.0, 10.0), (10.0, 10.0)]
+
+
+@pytest.mark.parametrize("path, landing, message", [
+    ([[0.0, 0.0], [1.0, 0.0]], [(-0.2, -0.2, 0.2, 0.2)], "route segment 1 is 1.000 um long"),
+    ([[1.0, 0.0], [1.0, 2.0]], [(-0.2, -0.2, 0.2, 0.2)], "first point \\[1.0, 0.0\\] is not on the met2"),
+    ([[0.0, 0.0], [0.0, 10.0]], [(-0.2, -0.2, 0.2, 0.2), (-2.0, 3.0, 2.0, 3.5)],
+     "the landing met2 cuts the shield plate in pieces"),
+    ([[0.0, 0.0], [0.0, 2.0]], [(-2.0, -0.2, 2.0, 1.9)], "cannot cover the wire beside the landing"),
+    ([[0.0, 0.0], [0.0, 1.81]], [(-2.0, -0.2, 2.0, 1.0)], "a shield has no room for a tie via"),
+])
+def test_bad_landing(kit, path, landing, message):
+    metal = kdb.Region()
+    for box in landing:
+        metal += kdb.Region(kdb.DBox(*box).to_itype(0.001))
+    with pytest.raises(ParameterError, match=message):
+        ShieldedRoute(kit, path, landing=metal)
 
 
 # ------------------------------------------------------------------------------
@@ -247,6 +263,39 @@ def test_shield_without_ring_fails(kit):
     nfet = Transistor(kit, "nfet", 2.0, 0.5, 2)
     cell = RoutedCell(kit, nfet, "nfet_a", PATH, shield="VSS")
     with pytest.raises(ParameterError, match="nfet_a has no guard ring on VSS"):
+        cell.layout("route_a")
+
+
+def test_met2_route_ties_by_overlapping_the_ring(kit):
+    nfet = Transistor(kit, "nfet", 2.0, 0.5, 1)
+    cell = RoutedCell(kit, nfet, "nfet_b", [[0.0, 0.0], [5.0, 0.0]], layer="met2",
+                      width=0.14, shield_width=0.14, gap=0.14)
+    canvas = cell.layout("route_b")
+    ring = nfet.rings["B"]
+    side = kdb.Region(kdb.DBox(ring.metal_inner.x2, ring.metal_inner.y1, ring.metal.x2,
+                               ring.metal_inner.y2).to_itype(0.001))
+    assert not (cell.route.plate & side).is_empty()
+    assert sorted(text for _, text, _ in canvas.labels) == ["B", "D", "G", "S"]
+
+
+class FarRing:
+    """A port on `metal` and a guard ring on B that no route near it crosses."""
+
+    def __init__(self, kit, metal):
+        self.metal = metal
+        self.rings = {"B": GuardRing(kit, "ptap", Box(50.0, 50.0, 52.0, 52.0), net="B")}
+
+    def layout(self, name, layout=None):
+        canvas = Canvas(name, layout)
+        canvas.label(self.metal, "D", canvas.rect(self.metal, -0.5, -0.5, 0.5, 0.5))
+        self.rings["B"].draw(canvas)
+        return canvas
+
+
+@pytest.mark.parametrize("layer, metal", [("met3", "met2"), ("met2", "met1")])
+def test_plate_away_from_the_ring_fails(kit, layer, metal):
+    cell = RoutedCell(kit, FarRing(kit, metal), "far_a", PATH, layer=layer)
+    with pytest.raises(ParameterError, match="does not cross the B ring of far_a"):
         cell.layout("route_a")
 
 

@@ -129,6 +129,7 @@ class ShieldedRoute:
 
         # Along the path
         self.points, self.directions = _points(path)
+        self.runs = [abs(b[0] - a[0]) + abs(b[1] - a[1]) for a, b in zip(self.points, self.points[1:])]
         self.segment_min = 2 * self.reach + max(space, self.below_space)
         self._check_path()
         self.landing = None if landing is None else (
@@ -142,8 +143,7 @@ class ShieldedRoute:
     def _check_path(self):
         total = 0.0
         spans = []
-        for k, (a, b) in enumerate(zip(self.points, self.points[1:]), 1):
-            run = abs(b[0] - a[0]) + abs(b[1] - a[1])
+        for k, (a, b, run) in enumerate(zip(self.points, self.points[1:], self.runs), 1):
             total += run
             if run < self.segment_min - 1e-9:
                 raise ParameterError(f"route segment {k} is {run:.3f} um long, below the minimum of "
@@ -172,9 +172,7 @@ class ShieldedRoute:
     def _plan(self):
         half, last = self.width / 2, len(self.directions) - 1
         self.wire, plate, self.shields = [], [], []
-        for k, (start, direction) in enumerate(zip(self.points, self.directions)):
-            end = self.points[k + 1]
-            run = abs(end[0] - start[0]) + abs(end[1] - start[1])
+        for k, (start, direction, run) in enumerate(zip(self.points, self.directions, self.runs)):
             head = half if k == 0 else self.reach
             tail = half if k == last else self.reach
             self.wire.append(_box(start, direction, -half, run + half, -half, half))
@@ -231,11 +229,21 @@ class ShieldedRoute:
         plate = band - self.window
         half_step = round(self.below_width / 2 / DBU)
         plate = plate.sized(-half_step, -half_step, 2).sized(half_step, half_step, 2).merged() & plate
+        if not (self.wire_region - self.window - plate).is_empty():
+            raise ParameterError("the shield plate cannot cover the wire beside the landing "
+                                 f"{self.below}")
         if plate.count() != 1:
             raise ParameterError(f"the landing {self.below} cuts the shield plate in pieces")
-        if not (self.wire_region - self.window - plate).is_empty():
-            raise ParameterError(f"the shield plate cannot cover the wire beside the landing {self.below}")
         self.plate = plate.merged()
+
+        self.tie_cuts, self.tie_pads = self.ties()
+        shields, tied = kdb.Region(), kdb.Region()
+        for *_, box in self.shields:
+            shields += _region(box)
+        for box in self.tie_cuts:
+            tied += _region(box)
+        if shields.merged().not_interacting(tied).count():
+            raise ParameterError("a shield has no room for a tie via; lengthen the path's segments")
 
     def _first_shield_start(self):
         """Along the first segment, where the shields may start."""
@@ -259,7 +267,7 @@ class ShieldedRoute:
         last = len(self.directions) - 1
         for k, (start, direction, side, t1, t2, _) in enumerate(self.shields):
             segment = k // 2
-            run = abs(self.points[segment + 1][0] - start[0]) + abs(self.points[segment + 1][1] - start[1])
+            run = self.runs[segment]
             low, high = t1 + inset, t2 - inset
             if bumps and segment > 0:
                 low = max(low, clear)
@@ -290,18 +298,9 @@ class ShieldedRoute:
         for *_, box in self.shields:
             canvas.box(self.layer, box)
         canvas.region(self.below, self.plate)
-        cuts, pads = self.ties()
-        shields = kdb.Region()
-        for *_, box in self.shields:
-            shields += _region(box)
-        tied = kdb.Region()
-        for box in cuts:
-            tied += _region(box)
-        if shields.merged().not_interacting(tied).count():
-            raise ParameterError("a shield has no room for a tie via; lengthen the path's segments")
-        for box in cuts:
+        for box in self.tie_cuts:
             canvas.box(self.via, box)
-        for box in pads:
+        for box in self.tie_pads:
             canvas.box(self.layer, box)
         if self.landing is not None:
             canvas.box(self.via, self.landing_cut)
@@ -344,6 +343,11 @@ class RoutedCell:
         child = self.content.layout(self.content_name, canvas.layout)
         canvas.place(child)
 
+        ring = getattr(self.content, "rings", {}).get(self.shield)
+        if ring is None:
+            raise ParameterError(f"{self.content_name} has no guard ring on {self.shield} "
+                                 "to tie the shields to")
+
         # Landing metal: the child's shapes below the route that touch the port's label
         below = STACK[self.sizes["layer"]]["below"]
         port = [box for metal, text, box in child.labels if text == self.net and metal == below]
@@ -357,19 +361,17 @@ class RoutedCell:
         path = [(x + px, y + py) for px, py in self.path]
         route = ShieldedRoute(kit, path, landing=landing, **self.sizes)
 
+        # A plate on metal1 ties to the ring by overlapping it.
         others = metal - landing
+        if below == "met1":
+            others = others.not_interacting(_region(ring.metal) - _region(ring.metal_inner))
         step = round(route.below_space / DBU) - 1
         if not (route.plate & others.sized(step, step, 2)).is_empty():
             raise ParameterError(f"the route's shield plate comes closer than {route.below_space} um "
                                  f"to other {below} of {self.content_name}")
         route.draw(canvas)
-        self.route = route
-
-        ring = getattr(self.content, "rings", {}).get(self.shield)
-        if ring is None:
-            raise ParameterError(f"{self.content_name} has no guard ring on {self.shield} "
-                                 "to tie the shields to")
         self._tie(canvas, route, ring)
+        self.route = route
 
         canvas.repeat_labels(child, skip=(self.net,))
         canvas.label(route.layer, self.net, route.far_end())
@@ -379,8 +381,9 @@ class RoutedCell:
         """Plate down to the ring's metal1 wherever it crosses a side of it."""
         kit = self.kit
         if route.below == "met1":
-            if (route.plate & _region(ring.metal) - _region(ring.metal_inner)).is_empty():
-                raise ParameterError(f"the shield plate does not cross the {self.shield} ring")
+            if (route.plate & (_region(ring.metal) - _region(ring.metal_inner))).is_empty():
+                raise ParameterError(f"the shield plate does not cross the {self.shield} ring of "
+                                     f"{self.content_name}, so the shields cannot be tied to it")
             return
 
         cut, pitch = kit.rule("via"), kit.rule("via") + kit.rule("via_space")

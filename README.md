@@ -28,6 +28,8 @@ The cells of drosh/cells.toml are listed below and signed off in signoff/chopper
 | nfet5_w2_nf2 | nfet_g5v0d10v5, 2 fingers of 2/0.5 um, in a p-tap guard ring |
 | pfet5_w2_nf2 | pfet_g5v0d10v5, 2 fingers of 2/0.5 um, in an n-tap guard ring and n-well |
 | nfet5_island | nfet_g5v0d10v5 in a deep n-well island with its two rings |
+| ring_pfet | pfet5_w2_nf2 placed as a child, in a p-tap ring on VSS, ports D G S B VSS |
+| route_nfet | nfet5_w2_nf2 placed as a child, its D carried 20 um on met3 with shields on B beside it and a met2 plate below |
 
 The eight cells of tests/cases/draw_survivors.toml (draw_r02 to draw_r15) are built beside them and signed off in DRC and LVS. They hold parameter sets of a random draw that once failed to build or failed DRC.
 
@@ -35,7 +37,9 @@ The switches are sized in doc/study.md from eq. (1) and eq. (2) of the reference
 
 ## 3 Parameter files
 
-A parameter file names the kit and lists one [[cell]] table for each cell, with its name, its kind (transistor, guard_ring, dnw_island or switch) and its parameters. A cell name starts with a letter and holds only letters, digits and underscores, because it becomes a file name and a subcircuit name. `python3 -m drosh.build FILE ... --out build` takes several files at once, and a cell name must be unique across all of them. The build checks and draws every cell before it writes the first file, so a file with one bad cell writes nothing, and it stops with one line naming the cell and the parameter. The bounds of the drawn parameters are given in the following table.
+A parameter file names the kit and lists one [[cell]] table for each cell, with its name, its kind (transistor, guard_ring, dnw_island, switch or shielded_route) and its parameters. A cell name starts with a letter and holds only letters, digits and underscores, because it becomes a file name and a subcircuit name. `python3 -m drosh.build FILE ... --out build` takes several files at once, and a cell name must be unique across all of them. The build checks and draws every cell before it writes the first file, so a file with one bad cell writes nothing, and it stops with one line naming the cell and the parameter. A guard ring takes either `inner = [width, height]` or `around = "CELL"`, and a shielded route takes `on = "CELL"`, where CELL is a cell defined earlier in the same build. That cell is placed as a child instance, and its subcircuit is written ahead of the new one. A ring around a cell is a p-tap ring, set off from the child's drawn extent (hvi left out) by the largest spacing it must keep: 0.43 um from an n-well, whose n-tap lies 0.33 um inside it and must stay 0.76 um from the p-tap, and 0.37 um from n-diffusion otherwise.
+
+A shielded route carries port `net` of the child from the centre of its label on the layer below (`layer`, met3 or met2), along `path`, a list of Manhattan points in um from that centre. A shield wire runs beside the signal on each side and a plate runs below it to its far end, all on `shield`, which must be the net of a guard ring of the child. The plate stops at exactly the metal spacing from the landing metal, and vias tie the shields to the plate and the plate to the ring. The plate may be at most 3 um wide, below the wide-metal spacing, and a segment must be at least the plate width plus the metal spacing long. The bounds of the drawn parameters are given in the following table.
 
 | Parameter | Least | Greatest | Unit |
 |-----------|-------|----------|------|
@@ -44,6 +48,10 @@ A parameter file names the kit and lists one [[cell]] table for each cell, with 
 | finger count | 1 | 64 | |
 | ring width | 0.29, in steps of 0.01 | 5 | um |
 | inner side of a ring or island | 0.005 | 1000 | um |
+| signal width of a route | 0.3 on met3, 0.14 on met2, in steps of 0.01 | 3 | um |
+| shield width | 0.3 on met3, 0.14 on met2 | 3 | um |
+| shield gap | 0.3 on met3, 0.14 on met2 | twice the least | um |
+| route length | | 2000 | um |
 
 Every length lies on the 0.005 um grid.
 
@@ -52,7 +60,7 @@ Every length lies on the 0.005 um grid.
 ```
 drosh/            library: kit rules, switch, build, bench, junction, eq. (1) and (2),
                   C_T terms, turn-off charge and sizing
-drosh/primitives/ transistor, guard ring and deep n-well island, one module each
+drosh/primitives/ transistor, guard ring, deep n-well island and shielded route, one module each
 drosh/templates/  jinja2 SPICE templates
 benches/          ngspice decks
 signoff/          configuration, locked limits and the pending list
