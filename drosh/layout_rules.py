@@ -319,12 +319,44 @@ def _uncovered(start, end, covered):
         yield position, end
 
 
+def corners(wire, shields, gap):
+    """Squares of side `gap` in the wire's inner corners that a shield turns.
+
+    Square off the sides, no shield can face the last `gap` of either side
+    at an inner corner, because the other arm of the wire is there; a shield
+    that runs round the corner inside the square counts for both.
+    """
+    squares = kdb.Region()
+    for polygon in wire.each():
+        points = list(polygon.each_point_hull())
+        turn = sum(a.x * b.y - b.x * a.y for a, b in zip(points, points[1:] + points[:1]))
+        for k, corner in enumerate(points):
+            before, after = points[k - 1], points[(k + 1) % len(points)]
+            cross = ((corner.x - before.x) * (after.y - corner.y)
+                     - (corner.y - before.y) * (after.x - corner.x))
+            if cross * turn >= 0:
+                continue
+            back = (before.x - corner.x, before.y - corner.y)
+            on = (after.x - corner.x, after.y - corner.y)
+            dx = (_sign(back[0]) + _sign(on[0])) * gap
+            dy = (_sign(back[1]) + _sign(on[1])) * gap
+            square = kdb.Region(kdb.Box(corner, kdb.Point(corner.x + dx, corner.y + dy)))
+            if not (square & shields).is_empty():
+                squares += square
+    return squares.sized(1)
+
+
+def _sign(value):
+    return (value > 0) - (value < 0)
+
+
 def unshielded(wire, exempt, shields, width, gap):
     """Pieces of the wire's sides with no shield within `gap` square off the side.
 
     Lengths are in database units. The band reaches one unit past the gap so
     that a shield at exactly the gap counts.
     """
+    exempt = exempt + corners(wire, shields, gap)
     for edge in wire.edges().each():
         if edge.length() <= width:
             continue

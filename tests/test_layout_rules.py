@@ -176,6 +176,47 @@ def test_shield_in_two_pieces(cases, tmp_path, monkeypatch, capsys, order, start
         assert "beside, side from (6.000, 0.750) to (6.005, 0.750) um" in out
 
 
+def _bend(path, inner="turns"):
+    """Metal3 signal D up and then right, its shields beside and a plate below.
+
+    The inner shield turns the corner, stops one grid step short of it on
+    both arms, or stops at the corner square's edge on one arm only.
+    """
+    layout = kdb.Layout()
+    canvas = Canvas("bend", layout)
+    canvas.rect("met3", 0.0, 0.0, 0.5, 10.5)
+    canvas.rect("met3", 0.0, 10.0, 10.0, 10.5)
+    canvas.label("met3", "D", Box(0.1, 5.0, 0.4, 5.3))
+    canvas.rect("met2", -1.0, -0.5, 1.5, 11.5)
+    canvas.rect("met2", -1.0, 9.0, 10.0, 11.5)
+
+    # outer shield round the corner
+    canvas.label("met3", "B", canvas.rect("met3", -0.6, 0.0, -0.3, 11.1))
+    canvas.rect("met3", -0.6, 10.8, 10.0, 11.1)
+
+    # inner shield
+    stop = {"turns": 0.0, "short": 0.005, "one_arm": 0.0}[inner]
+    canvas.label("met3", "B", canvas.rect("met3", 0.8, 0.0, 1.1, 9.7 - stop))
+    if inner == "turns":
+        canvas.rect("met3", 0.8, 9.4, 10.0, 9.7)
+    elif inner == "short":
+        canvas.label("met3", "B", canvas.rect("met3", 1.1 + stop, 9.4, 10.0, 9.7))
+    else:
+        canvas.label("met3", "B", canvas.rect("met3", 1.4, 9.4, 10.0, 9.7))
+    canvas.label("met2", "B", Box(-0.9, 5.0, -0.7, 5.2))
+    canvas.write(path)
+
+
+@pytest.mark.parametrize("inner, status", [("turns", 0), ("short", 1), ("one_arm", 1)])
+def test_inner_corner_of_a_bend(cases, tmp_path, monkeypatch, capsys, inner, status):
+    monkeypatch.chdir(tmp_path)
+    _bend(tmp_path / "bend.gds", inner)
+    result, out, err = _run(cases / RULES / "bend.toml", capsys)
+    assert result == status, out + err
+    if status:
+        assert "beside" in out
+
+
 # ------------------------------------------------------------------------------
 # Inputs that leave nothing to decide
 # ------------------------------------------------------------------------------
