@@ -10,7 +10,7 @@ from pathlib import Path
 
 from drosh.draw import Box, GridError
 from drosh.kit import Kit, KitError
-from drosh.primitives import DnwIsland, GuardRing, ParameterError, Transistor
+from drosh.primitives import DnwIsland, GuardRing, MimArray, ParameterError, Transistor
 from drosh.primitives.common import length, on_grid
 from drosh.switch import SwitchCell
 
@@ -34,6 +34,7 @@ KINDS = {
     "guard_ring": {"tap", "inner", "width", "net"},
     "dnw_island": {"inner", "nfet", "width", "pwell", "nwell"},
     "switch":     {"nfet", "pfet"},
+    "mim_array":  {"w", "l", "counts", "nets", "bottom"},
 }
 
 NEEDS = {
@@ -41,9 +42,10 @@ NEEDS = {
     "guard_ring": {"tap", "inner"},
     "dnw_island": set(),
     "switch":     {"nfet", "pfet"},
+    "mim_array":  {"w", "l", "counts"},
 }
 
-NETS = ("net", "pwell", "nwell")
+NETS = ("net", "pwell", "nwell", "bottom")
 
 
 def _device(name, key, values):
@@ -78,6 +80,10 @@ def make(kit, kind, name, values):
     for key in NETS:
         if key in values and not (isinstance(values[key], str) and NAME.fullmatch(values[key])):
             raise BuildError(f"{name}: {key} = {values[key]!r} is not a net name")
+    nets = values.get("nets")
+    for net in nets if isinstance(nets, list) else []:
+        if not (isinstance(net, str) and NAME.fullmatch(net)):
+            raise BuildError(f"{name}: nets entry {net!r} is not a net name")
     try:
         if kind == "transistor":
             device = Transistor(kit, values.pop("device", None), **values)
@@ -96,6 +102,8 @@ def make(kit, kind, name, values):
                     raise ParameterError(f"nfet {error}") from None
                 return DnwIsland(kit, content=content, **values)
             return DnwIsland(kit, inner=_inner(name, values), **values)
+        if kind == "mim_array":
+            return MimArray(kit, **values)
         return SwitchCell(kit, **{side: _device(name, side, values[side]) for side in values})
     except (ParameterError, GridError) as error:
         raise BuildError(f"{name}: {error}") from None

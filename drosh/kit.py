@@ -108,11 +108,28 @@ RULES = {
     "hvi_width":            (0.6,   "hvi.1"),
     "hvi_space":            (0.7,   "hvi.2a"),
     "hvntm_width":          (0.7,   "hvntm.1"),
+    "m3_width":             (0.3,   "met3.1"),
+    "m3_space":             (0.3,   "met3.2"),
+    "m3_wide_space":        (0.4,   "met3.3d"),
+    "via3":                 (0.2,   "via3.1_a"),
+    "via3_space":           (0.2,   "via3.2"),
+    "m3_over_via3_dir":     (0.09,  "via3.5"),
+    "m4_over_via3":         (0.065, "m4.3"),
+    "m4_width":             (0.3,   "met4.1"),
+    "m4_wide_space":        (0.4,   "met4.5b"),
+    "capm_width":           (1.0,   "capm.1"),
+    "capm_space":           (0.84,  "capm.2a"),
+    "m3_over_capm":         (0.14,  "capm.3"),
+    "capm_over_via3":       (0.14,  "capm.4"),
+    "capm_via3_space":      (0.14,  "capm.5"),
+    "capm_m3_space":        (1.34,  "capm.11"),
 }
 
 # Values that no deck prints as one number. The implant and marker margins are
 # those the kit's Magic device generator draws, npc's is Magic's own grow around
 # poly contacts, and the gate limits are the smallest bin of the kit's models.
+# The least MIM side is that of the kit's Magic device generator, since the
+# cap_mim_m3_1 model itself takes any size.
 DERIVED = {
     "implant_over_diff":    0.125,
     "hvntm_over_ndiff":     0.185,
@@ -120,6 +137,7 @@ DERIVED = {
     "npc_over_pcon":        0.1,
     "gate_length_min":      0.5,
     "gate_width_min":       0.42,
+    "mim_side_min":         2.0,
 }
 
 SUPPORTED = ("sky130A",)
@@ -128,6 +146,8 @@ DEVICES = {
     "nfet": "sky130_fd_pr__nfet_g5v0d10v5",
     "pfet": "sky130_fd_pr__pfet_g5v0d10v5",
 }
+
+MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 
 @dataclass(frozen=True)

@@ -19,13 +19,18 @@ class ParameterError(ValueError):
 # ------------------------------------------------------------------------------
 
 # The bounds are ten times or more what the chopper's switches need, and keep a
-# mistyped value from writing a cell of several millimetres.
+# mistyped value from writing a cell of several millimetres. A MIM unit's side
+# is bounded by the kit's device generator instead.
 MAXIMUM = {
-    "finger width":  100.0,
-    "gate length":   20.0,
-    "finger count":  64,
-    "ring width":    5.0,
-    "inner side":    1000.0,
+    "finger width":   100.0,
+    "gate length":    20.0,
+    "finger count":   64,
+    "ring width":     5.0,
+    "inner side":     1000.0,
+    "unit width":     30.0,
+    "unit length":    30.0,
+    "unit count":     64,
+    "capacitor count": 8,
 }
 
 
