@@ -15,6 +15,11 @@ TRACK = 0.33
 # Metal3 trunk height: one via3 and its metal3 enclosure in one direction
 TRUNK = 0.38
 
+# The trunks of different capacitors run side by side, so they stand 1.2 um
+# apart rather than met3.2's 0.3 um; in Magic's extraction of mim_a2_b6 that
+# takes the coupling between its two capacitors from 1.9 to 1.3 fF.
+TRUNK_SPACE = 1.2
+
 # Metal4 port stub above the last trunk
 PORT = 0.5
 
@@ -167,12 +172,14 @@ class MimArray:
         self.pitch = TRACK + kit.rule("m4_wide_space")
 
         # Each column's units leave to the right. Slot 0 of a gap holds the
-        # dummies' ties to the sheet, and slot j the track of the column's
-        # j-th run from the top, so that no stub crosses a track.
+        # dummies' ties to the sheet, and slot 2j + 1 the track of the
+        # column's run j from the top, so that no stub crosses a track. Slot
+        # 2j + 2 holds a shield on the bottom net, so that two capacitors'
+        # tracks are never neighbours.
         columns = len(self.pattern[0])
         self.runs = [self._runs(c) for c in range(columns)]
-        slots = max(len(runs) for runs in self.runs)
-        self.gap = max(kit.rule("capm_space"), (slots + 1) * self.pitch)
+        slots = 2 * max(len(runs) for runs in self.runs) + 1
+        self.gap = max(kit.rule("capm_space"), slots * self.pitch)
         self.row_gap = kit.rule("capm_space")
 
         self.units = {}
@@ -181,7 +188,7 @@ class MimArray:
                 x, y = c * (self.w + self.gap), r * (self.l + self.row_gap)
                 self.units[(r, c)] = Box(x, y, x + self.w, y + self.l)
         top = self.units[(len(self.pattern) - 1, 0)].y2
-        self.trunk_y = [top + kit.rule("capm_m3_space") + k * (TRUNK + kit.rule("m3_space"))
+        self.trunk_y = [top + kit.rule("capm_m3_space") + k * (TRUNK + TRUNK_SPACE)
                         for k in range(len(self.nets))]
         self.top = self.trunk_y[-1] + TRUNK + PORT
 
@@ -217,19 +224,23 @@ class MimArray:
                 canvas.rect("met4", patch.x2, y - half, x + half, y + half)
                 self._via3(canvas, x, y)
 
-        # Tracks from each run to its trunk
+        # Tracks from each run to its trunk, each with a shield on its right
         tracks = {k: [] for k in range(len(self.nets))}
         for c, runs in enumerate(self.runs):
-            for j, (k, places) in enumerate(runs, 1):
-                x = self.slot(c, j)
+            for j, (k, places) in enumerate(runs):
+                x, low = self.slot(c, 2 * j + 1), self.stub_y(places[-1])
                 for r in places:
                     y = self.stub_y(r)
                     canvas.rect("met4", self.units[(r, c)].x2 - self.inset, y - half,
                                 x + half, y + half)
-                tracks[k].append((x, self.stub_y(places[-1])))
+                tracks[k].append((x, low))
+                beside = [k] + [runs[j + 1][0]] if j + 1 < len(runs) else [k]
+                x, high = self.slot(c, 2 * j + 2), self.trunk_y[max(beside)] + TRUNK / 2 + half
+                canvas.rect("met4", x - half, low - half, x + half, high)
+                self._via3(canvas, x, low)
 
         # Trunks above the array, and one port stub each
-        reach = kit.rule("m3_over_via3_dir") + via / 2
+        overhang = kit.rule("m3_over_via3_dir") + via / 2
         self.ports = {}
         for k, net in enumerate(self.nets):
             y = self.trunk_y[k] + TRUNK / 2
@@ -237,7 +248,7 @@ class MimArray:
                 canvas.rect("met4", x - half, low - half, x + half, y + half)
                 self._via3(canvas, x, y)
             xs = [x for x, _ in tracks[k]]
-            canvas.rect("met3", min(xs) - reach, self.trunk_y[k], max(xs) + reach,
+            canvas.rect("met3", min(xs) - overhang, self.trunk_y[k], max(xs) + overhang,
                         self.trunk_y[k] + TRUNK)
             x = min(xs)
             canvas.rect("met4", x - half, y, x + half, self.top)
@@ -247,7 +258,7 @@ class MimArray:
         first, last = self.units[(0, 0)], self.units[(len(self.pattern) - 1, len(self.pattern[0]) - 1)]
         edge = kit.rule("m3_over_capm")
         sheet = Box(first.x1 - edge, first.y1 - edge,
-                    self.slot(len(self.pattern[0]) - 1, 0) + reach, last.y2 + edge)
+                    self.slot(len(self.pattern[0]) - 1, 0) + overhang, last.y2 + edge)
         canvas.box("met3", sheet)
         self.ports[self.bottom] = canvas.rect("met3", sheet.x1, sheet.y1 - PORT,
                                               sheet.x1 + PORT, sheet.y1)
