@@ -111,6 +111,7 @@ RULES = {
     "m3_width":             (0.3,   "met3.1"),
     "m3_space":             (0.3,   "met3.2"),
     "m3_wide_space":        (0.4,   "met3.3d"),
+    "m3_area":              (0.24,  "m3.6"),
     "via3":                 (0.2,   "via3.1_a"),
     "via3_space":           (0.2,   "via3.2"),
     "m3_over_via3_dir":     (0.09,  "via3.5"),

@@ -4,7 +4,7 @@
 
 import math
 
-from drosh.draw import Box, Canvas, down, row
+from drosh.draw import Box, Canvas, down, row, up
 from drosh.kit import MIM
 from drosh.primitives.common import ParameterError, count, length, on_grid
 from drosh.spice import render
@@ -248,7 +248,8 @@ class MimArray:
                 canvas.rect("met4", x - half, low - half, x + half, y + half)
                 self._via3(canvas, x, y)
             xs = [x for x, _ in tracks[k]]
-            canvas.rect("met3", min(xs) - overhang, self.trunk_y[k], max(xs) + overhang,
+            length = max(max(xs) - min(xs) + 2 * overhang, up(kit.rule("m3_area") / TRUNK))
+            canvas.rect("met3", min(xs) - overhang, self.trunk_y[k], min(xs) - overhang + length,
                         self.trunk_y[k] + TRUNK)
             x = min(xs)
             canvas.rect("met4", x - half, y, x + half, self.top)
