@@ -1,0 +1,9 @@
+# A MIM array with every parameter at its minimum
+kit = "sky130A"
+
+[[cell]]
+name   = "mim_min"
+kind   = "mim_array"
+w      = 2.0
+l      = 2.0
+counts = [1, 2]

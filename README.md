@@ -28,6 +28,7 @@ The cells of drosh/cells.toml are listed below and signed off in signoff/chopper
 | nfet5_w2_nf2 | nfet_g5v0d10v5, 2 fingers of 2/0.5 um, in a p-tap guard ring |
 | pfet5_w2_nf2 | pfet_g5v0d10v5, 2 fingers of 2/0.5 um, in an n-tap guard ring and n-well |
 | nfet5_island | nfet_g5v0d10v5 in a deep n-well island with its two rings |
+| mim_a2_b6 | cap_mim_m3_1 units of 4 x 4 um, 2 on A and 6 on B in a common-centroid grid with a ring of 16 dummies, bottom plates on BOT, ports A B BOT |
 
 The eight cells of tests/cases/draw_survivors.toml (draw_r02 to draw_r15) are built beside them and signed off in DRC and LVS. They hold parameter sets of a random draw that once failed to build or failed DRC.
 
@@ -35,7 +36,7 @@ The switches are sized in doc/study.md from eq. (1) and eq. (2) of the reference
 
 ## 3 Parameter files
 
-A parameter file names the kit and lists one [[cell]] table for each cell, with its name, its kind (transistor, guard_ring, dnw_island or switch) and its parameters. A cell name starts with a letter and holds only letters, digits and underscores, because it becomes a file name and a subcircuit name. `python3 -m drosh.build FILE ... --out build` takes several files at once, and a cell name must be unique across all of them. The build checks and draws every cell before it writes the first file, so a file with one bad cell writes nothing, and it stops with one line naming the cell and the parameter. The bounds of the drawn parameters are given in the following table.
+A parameter file names the kit and lists one [[cell]] table for each cell, with its name, its kind (transistor, guard_ring, dnw_island, switch or mim_array) and its parameters. A cell name starts with a letter and holds only letters, digits and underscores, because it becomes a file name and a subcircuit name. `python3 -m drosh.build FILE ... --out build` takes several files at once, and a cell name must be unique across all of them. The build checks and draws every cell before it writes the first file, so a file with one bad cell writes nothing, and it stops with one line naming the cell and the parameter. The bounds of the drawn parameters are given in the following table.
 
 | Parameter | Least | Greatest | Unit |
 |-----------|-------|----------|------|
@@ -44,15 +45,20 @@ A parameter file names the kit and lists one [[cell]] table for each cell, with 
 | finger count | 1 | 64 | |
 | ring width | 0.29, in steps of 0.01 | 5 | um |
 | inner side of a ring or island | 0.005 | 1000 | um |
+| MIM unit width and length | 2 | 30 | um |
+| MIM unit count of a capacitor | 1 | 64 | |
+| capacitors of a MIM array | 2 | 8 | |
 
 Every length lies on the 0.005 um grid.
+
+A mim_array cell takes the width w and length l of one unit, counts with one unit count for each capacitor, and optionally nets (the top plates, A, B and so on by default) and bottom (the shared bottom plate, BOT by default). Its units stand in pairs that are point-symmetric about the array's centre, so that every capacitor's centroid is that centre; only the centre place is unpaired, so at most one count may be odd, and the build stops on two odd counts.
 
 ## 4 Layout
 
 ```
 drosh/            library: kit rules, switch, build, bench, junction, eq. (1) and (2),
                   C_T terms, turn-off charge and sizing
-drosh/primitives/ transistor, guard ring and deep n-well island, one module each
+drosh/primitives/ transistor, guard ring, deep n-well island and MIM array, one module each
 drosh/templates/  jinja2 SPICE templates
 benches/          ngspice decks
 signoff/          configuration, locked limits and the pending list
