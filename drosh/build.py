@@ -10,8 +10,8 @@ from pathlib import Path
 
 from drosh.draw import Box, GridError
 from drosh.kit import Kit, KitError
-from drosh.primitives import (DnwIsland, GuardRing, ParameterError, RingAround, RoutedCell,
-                              SwitchPair, Transistor)
+from drosh.primitives import (DnwIsland, GuardRing, MimArray, ParameterError, RingAround,
+                              RoutedCell, SwitchPair, Transistor)
 from drosh.primitives.common import length, on_grid
 from drosh.switch import SwitchCell
 
@@ -37,6 +37,7 @@ KINDS = {
     "switch":         {"nfet", "pfet"},
     "switch_pair":    {"nfet", "pfet"},
     "shielded_route": {"on", "path", "net", "shield", "layer", "width", "shield_width", "gap"},
+    "mim_array":      {"w", "l", "counts", "nets", "bottom"},
 }
 
 NEEDS = {
@@ -46,9 +47,10 @@ NEEDS = {
     "switch":         {"nfet", "pfet"},
     "switch_pair":    {"nfet", "pfet"},
     "shielded_route": {"on", "path", "net", "shield"},
+    "mim_array":      {"w", "l", "counts"},
 }
 
-NETS = ("net", "pwell", "nwell", "shield")
+NETS = ("net", "pwell", "nwell", "shield", "bottom")
 
 
 def _device(name, key, values):
@@ -94,6 +96,10 @@ def make(kit, kind, name, values, cells=None):
     for key in NETS:
         if key in values and not (isinstance(values[key], str) and NAME.fullmatch(values[key])):
             raise BuildError(f"{name}: {key} = {values[key]!r} is not a net name")
+    nets = values.get("nets")
+    for net in nets if isinstance(nets, list) else []:
+        if not (isinstance(net, str) and NAME.fullmatch(net)):
+            raise BuildError(f"{name}: nets entry {net!r} is not a net name")
     try:
         if kind == "transistor":
             device = Transistor(kit, values.pop("device", None), **values)
@@ -120,6 +126,8 @@ def make(kit, kind, name, values, cells=None):
         if kind == "shielded_route":
             other, content = _earlier(name, "on", values, cells)
             return RoutedCell(kit, content, other, **values)
+        if kind == "mim_array":
+            return MimArray(kit, **values)
         devices = {side: _device(name, side, values[side]) for side in values}
         if kind == "switch_pair":
             return SwitchPair(kit, **devices)
