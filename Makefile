@@ -34,6 +34,10 @@ figures: layout
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r doc/figures/requirements.txt
 	PYTHONPATH=. $(PYTHON) doc/figures/layout_png.py $(BUILD)/gds/sw_tg.gds doc/figures/sw_tg.png
 	PYTHONPATH=. $(PYTHON) doc/figures/layout_png.py $(BUILD)/gds/sw_q3.gds doc/figures/sw_q3.png
+	PYTHONPATH=. $(PYTHON) doc/figures/layout_png.py $(BUILD)/gds/sw_pair.gds doc/figures/sw_pair.png
+	PYTHONPATH=. $(PYTHON) doc/figures/layout_png.py $(BUILD)/gds/mim_a2_b6.gds doc/figures/mim_a2_b6.png
+	PYTHONPATH=. $(PYTHON) doc/figures/layout_png.py $(BUILD)/gds/ring_pfet.gds doc/figures/ring_pfet.png
+	PYTHONPATH=. $(PYTHON) doc/figures/layout_png.py $(BUILD)/gds/route_nfet.gds doc/figures/route_nfet.png
 	PYTHONPATH=. $(PYTHON) doc/figures/fig4.py
 
 # ------------------------------------------------------------------------------

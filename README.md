@@ -14,7 +14,7 @@ Each command installs the pinned Python packages of requirements.txt and builds 
 
 `make layout-rules` checks what the kit's DRC deck cannot know. Every deep n-well island must be closed by its p-tap ring and its n-tap ring, and every net that drosh/layout_rules.toml names as sensitive must run over and between shapes of its shield nets. It exits with 1 on a violation and with 2 on an input that it cannot check.
 
-`make study` runs the switch sizing of doc/study.md (about five minutes, two ngspice runs at a time) and writes doc/sizing.txt and doc/sizing.toml. `make figures` redraws the layout pictures of doc/switch.md from the built GDS and the Fig. 4 plots of doc/study.md. It installs matplotlib from doc/figures/requirements.txt, because only the figure scripts plot.
+`make study` runs the switch sizing of doc/study.md (about five minutes, two ngspice runs at a time) and writes doc/sizing.txt and doc/sizing.toml. `make figures` redraws the layout pictures of doc/switch.md and doc/primitives.md from the built GDS and the Fig. 4 plots of doc/study.md. It installs matplotlib from doc/figures/requirements.txt, because only the figure scripts plot.
 
 The project needs the machine's `signoff` command. Its last line SIGNOFF PASS alone means signed off, and SIGNOFF OPEN means every failure stands on signoff/pending. It also needs ngspice, Magic, Netgen and KLayout on PATH and the sky130A kit under PDK_ROOT (default /opt/pdk). A bench of signoff/chopper.toml is run alone at one corner with `signoff sim`, for example `signoff sim signoff/chopper.toml switch_ron --corner ss_cold`. Study decks are run through spicelib with `python3 -m drosh.bench DECK --cell CELL.spice --corner ss --temp -40 --vdd 3.0`, which prints the ngspice log.
 
@@ -38,13 +38,13 @@ The cells of drosh/cells.toml are listed below and signed off in signoff/chopper
 
 The eight cells of tests/cases/draw_survivors.toml (draw_r02 to draw_r15) are built beside them and signed off in DRC and LVS. They hold parameter sets of a random draw that once failed to build or failed DRC.
 
-The switches are sized in doc/study.md from eq. (1) and eq. (2) of the reference and the rows, and doc/switch.md gives their results. doc/design_review.rst tracks the design review.
+The switches are sized in doc/study.md from eq. (1) and eq. (2) of the reference and the rows, and doc/switch.md gives their results. doc/primitives.md describes the switch pair, the MIM array, the guard ring, the shielded route and the layout rules. doc/design_review.rst tracks the design review.
 
 ## 3 Parameter files
 
 A parameter file names the kit and lists one [[cell]] table for each cell, with its name, its kind (transistor, guard_ring, dnw_island, switch, switch_pair, shielded_route or mim_array) and its parameters. A cell name starts with a letter and holds only letters, digits and underscores, because it becomes a file name and a subcircuit name. `python3 -m drosh.build FILE ... --out build` takes several files at once, and a cell name must be unique across all of them. The build checks and draws every cell before it writes the first file, so a file with one bad cell writes nothing, and it stops with one line naming the cell and the parameter. A guard ring takes either `inner = [width, height]` or `around = "CELL"`, and a shielded route takes `on = "CELL"`, where CELL is a cell defined earlier in the same build. That cell is placed as a child instance, and its subcircuit is written ahead of the new one. A ring around a cell is a p-tap ring, set off from the child's drawn extent (hvi left out) by the largest spacing it must keep: 0.43 um from an n-well, whose n-tap lies 0.33 um inside it and must stay 0.76 um from the p-tap, and 0.37 um from n-diffusion otherwise.
 
-A shielded route carries port `net` of the child from the centre of its label on the layer below (`layer`, met3 or met2), along `path`, a list of Manhattan points in um from that centre. A shield wire runs beside the signal on each side and a plate runs below it to its far end, all on `shield`, which must be the net of a guard ring of the child. The plate stops at exactly the metal spacing from the landing metal, and vias tie the shields to the plate and the plate to the ring. The plate may be at most 3 um wide, below the wide-metal spacing, and a segment must be at least the plate width plus the metal spacing long. The bounds of the drawn parameters are given in the following table.
+A shielded route carries port `net` of the child from the centre of its label on the layer below (`layer`, met3 or met2), along `path`, a list of Manhattan points in um from that centre. A shield wire runs beside the signal on each side and a plate runs below it to its far end, all on `shield`, which must be the net of a guard ring of the child. The plate stops at exactly the metal spacing from the landing metal, and vias tie the shields to the plate and the plate to the ring. The wire is as wide as the landing via's pad by default (0.33 um on met3), so that the shields beside it run on to its end. The plate may be at most 3 um wide, below the wide-metal spacing, and a segment must be at least the plate width plus the metal spacing long. The bounds of the drawn parameters are given in the following table.
 
 | Parameter | Least | Greatest | Unit |
 |-----------|-------|----------|------|
@@ -63,18 +63,20 @@ A shielded route carries port `net` of the child from the centre of its label on
 
 Every length lies on the 0.005 um grid.
 
+A switch_pair cell takes nfet and pfet tables of w, l and fingers like a switch, where fingers counts the fingers of each of Q1 and Q2, and both rows need the same finger width.
+
 A mim_array cell takes the width w and length l of one unit, counts with one unit count for each capacitor, and optionally nets (the top plates, A, B and so on by default) and bottom (the shared bottom plate, BOT by default). Its units stand in pairs that are point-symmetric about the array's centre, so that every capacitor's centroid is that centre; only the centre place is unpaired, so at most one count may be odd, and the build stops on two odd counts.
 
 ## 4 Layout
 
 ```
 drosh/            library: kit rules, switch, build, bench, junction, eq. (1) and (2),
-                  C_T terms, turn-off charge and sizing
+                  C_T terms, turn-off charge, sizing and the layout-rule script
 drosh/primitives/ transistor, guard ring, deep n-well island, pair row, switch pair,
                   shielded route and MIM array, one module each
 drosh/templates/  jinja2 SPICE templates
 benches/          ngspice decks
 signoff/          configuration, locked limits and the pending list
 tests/            pytest cases, tests/cases for inputs written here
-doc/              study, switch results, review and figures
+doc/              study, switch results, primitives, review and figures
 ```
