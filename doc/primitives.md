@@ -1,0 +1,116 @@
+# Drosh Layout Primitives
+
+The chopper is assembled from a small set of primitives, each a class under drosh/primitives/ that draws with klayout.db and writes its own SPICE from a jinja2 template. Each is signed off as a cell of its own in signoff/chopper.toml at a representative size. The figures below come from `signoff run signoff/chopper.toml` at commit 28d4dab, where every cell named here passed DRC, LVS and PEX, unless a section names another run.
+
+## 1 Switch pair
+
+### 1.1 Design
+
+The series switches Q1 (IN to M) and Q2 (M to RC) are drawn as one matched pair. The nfets of both switches share one diffusion row inside one deep n-well island, and the pfets share one row in an n-well that merges with the island's n-well ring. A substrate ring on VSS surrounds both. Each row is a PairRow: every finger lies between a column of its own outer terminal (IN for Q1, RC for Q2) and a column of M, so a finger of Q1 meets a finger of Q2 only on M. The fingers therefore run in the order A B B A A B B A ..., and every column of M is shared by two fingers. One dummy finger stands at each end of both rows. Its drain and source are the column beside it, so it carries no channel current, and its gate goes to the row's body ring (PW for the nfets, NW for the pfets), so it stays off in both well positions.
+
+The gates of Q1 leave on a metal1 bus on the contact row, and those of Q2 on a second bus one level up, reached through li risers. Each gate net leaves the cell on metal2 at the top. The source and drain columns reach three metal2 buses under the rows, M nearest, then IN, then RC, so that M has the shortest strips.
+
+With an even number of fingers for each switch the two centroids coincide. With an odd number n they lie one finger pitch over n apart, 0.18 um for the five pfet fingers of sw_pair and 0.79 um for its single nfet finger.
+
+### 1.2 Cell sw_pair
+
+sw_pair holds Q1 and Q2 at the size of sw_tg from the sizing in doc/study.md: nfet 1 x 1.0/0.5 um and pfet 5 x 1.0/0.6 um for each switch. Its ports are listed in the following table.
+
+| Port | Net |
+|------|-----|
+| IN, M, RC | Q1 from IN to M, Q2 from M to RC |
+| G1N, G1P | Q1's nfet and pfet gates |
+| G2N, G2P | Q2's nfet and pfet gates |
+| PW | isolated p-well (the island's p-tap ring) |
+| NW | n-wells and the island's n-tap ring |
+| VSS | substrate ring |
+
+The signed-off figures of sw_pair are given in the following table. The on-resistance rows pair_ron_boot and pair_ron_fixed run benches/pair_ron.sp on the extracted cell, with both switches on and M held at the common mode, from 0 to 3.0 V in 0.1 V steps.
+
+| Figure | Value | Limit |
+|--------|-------|-------|
+| Area | 213.1 um2 | |
+| Devices matched in LVS | 16 (4 nfet and 12 pfet fingers, 4 of them dummies) | |
+| Worst on-resistance, both bodies at the signal | 4.66 kOhm at ss_hot | 10 kOhm |
+| Worst on-resistance, PW at VSS and NW at VDDA | 8.88 kOhm at ss_cold | 10 kOhm |
+
+The single sw_tg gives 8.86 kOhm at ss_cold with fixed wells, so the shared layout costs Q1 and Q2 no on-resistance.
+
+Sharing the columns of M lowers C_T. `python3 -m drosh.ct` on the extracted netlists at tt, 27 C and 3.3 V, with both switches off (nfet gates at -0.3 V, pfet gates at VDDA), PW at VSS, NW at VDDA and the signal nets at 1.5 V, gave the terms at M in the following table (run at 034b615).
+
+| Term at M | sw_pair | Two sw_tg (twice the B terminal of one) |
+|-----------|---------|--------------------------------------|
+| Junction | 2.18 fF | 2.90 fF |
+| Gate overlap | 2.67 fF | 2.67 fF |
+| Wiring | 5.09 fF | 6.01 fF |
+| Total | 9.94 fF | 11.57 fF |
+
+![sw_pair](figures/sw_pair.png)
+
+## 2 MIM array
+
+### 2.1 Design
+
+A MimArray places units of sky130_fd_pr__cap_mim_m3_1 for two to eight capacitors on one grid. The units stand in pairs that are point-symmetric about the grid's centre, so every capacitor's centroid is that centre whatever its count. The pairs are handed out from the centre outwards, each to the capacitor furthest behind its share, so that a small capacitor gets near and far places alike. Only the centre place has no mate, so at most one count may be odd, and the build stops with a message on two odd counts. A ring of dummy units surrounds the grid, and spare places inside it are dummies too.
+
+All bottom plates lie on one metal3 sheet (the net `bottom`, BOT by default), which also screens the top plates from the substrate. Each capacitor's top plates are joined by metal4 tracks to a metal3 trunk above the array, so a sensitive node is put on a top plate. Each dummy's top plate is tied to the sheet by via3, so no plate floats. A metal4 shield on BOT runs beside every track, and the trunks stand 1.2 um apart.
+
+### 2.2 Cell mim_a2_b6
+
+mim_a2_b6 holds capacitor A of 2 units and B of 6 units of 4 x 4 um, in a 2 x 4 grid inside a ring of 16 dummies, with ports A, B and BOT. Its figures are given in the following table.
+
+| Figure | Value |
+|--------|-------|
+| Area | 983.2 um2 |
+| Devices matched in LVS | 24 (8 units and 16 dummies) |
+| Unit capacitance, area term of the kit's model at tt | 34.445 fF (2.0 fF/um2 x 4.15 um x 4.15 um) |
+| C_A and C_B of the schematic in an ngspice ac run at 1 MHz | 68.89 fF and 206.67 fF |
+| Extracted wiring to BOT | 11.3 fF on A and 27.7 fF on B |
+| Extracted coupling from A to B | 1.3 fF |
+
+The ac run equals the hand figure to four digits. The wiring puts 5.7 fF a unit on A and 4.6 fF a unit on B, so the extracted ratio C_B/C_A is 2.92 rather than 3, 2.6 % low, because the capacitor with fewer units carries more track for each unit.
+
+The chopper's Cc of 1.07 fF (doc/study.md Section 2.3) is below one unit. The smallest unit, 2 x 2 um, is 9.2 fF, so Cc cannot be one unit driven by the full Vg4 swing. It stays undrawn until the block is laid out, as its pending row says.
+
+![mim_a2_b6](figures/mim_a2_b6.png)
+
+## 3 Guard ring
+
+A GuardRing is a closed p-tap or n-tap ring of given inner box, width and net, with contacts, li and metal1 all round. The transistor, island and switch cells draw their own rings with it. A RingAround puts a p-tap ring round any drawn cell, placed as a child instance. Its inner box is the child's drawn extent (without hvi) grown by the largest spacing that the ring must keep: 0.43 um from an n-well, whose n-tap lies 0.33 um inside it and must stay 0.76 um from the p-tap, and 0.37 um from n-diffusion otherwise.
+
+signoff's LVS refuses a cell whose schematic holds no device, so the ring is signed off round a device. ring_pfet places pfet5_w2_nf2 in a p-tap ring on VSS, the usual substrate ring round a pfet in its n-well. Its ports are D, G, S, B and VSS, and its area is 34.4 um2.
+
+![ring_pfet](figures/ring_pfet.png)
+
+## 4 Shielded route
+
+A ShieldedRoute carries a signal along a Manhattan path on met3 (or met2), with a shield wire beside it on each side and a plate on the layer below, all on a shield net that the caller chooses. M and IN can therefore be shielded by the well drive or by VSS. Vias tie the shields to the plate about every 2 um. Where the signal lands through a via on its own metal below, the plate stops exactly at the minimum spacing from that metal, and the wire is as wide as the via's pad (0.33 um on met3) so that the shields run on to its end. At a bend the outer shield runs round the corner and the inner one turns inside it. The plate is kept at 3 um wide or less, below the wide-metal spacing.
+
+route_nfet carries the drain D of nfet5_w2_nf2, placed as a child, for 20 um on met3 with one bend to a port at the far end. The shields are on B and tied to the transistor's p-tap ring, a grounded shield. The drawn sizes are given in the following table.
+
+| Part | Size |
+|------|------|
+| Signal, met3 | 0.33 um |
+| Shields beside, met3 | 0.30 um wide, 0.30 um from the signal |
+| Plate below, met2 | 1.51 um wide |
+| Ties | via2 about every 2 um, and via1 from the plate to the ring |
+
+Its area is 159.9 um2, and it is clean in DRC, LVS and PEX. Its extraction (`signoff extract` at 034b615) puts 5.79 fF from D to the shield B, 0.46 fF from D to S and 0.20 fF from D to G, the last two inside the transistor.
+
+![route_nfet](figures/route_nfet.png)
+
+## 5 Layout rules
+
+`make layout-rules` runs `python3 -m drosh.layout_rules drosh/layout_rules.toml` over every built cell. It checks two rules that the kit's deck cannot know, and it prints one line for each violation with its place in um.
+
+1. Every deep n-well island is closed. Inside each deep n-well a merged p-tap shape with a hole must hold every diffusion of the isolated p-well, and an n-tap shape with a hole, touching the deep n-well, must hold that p-tap ring. A ring with a gap has no hole, so it counts as missing. The line reads "island not closed".
+2. Every net that the configuration names as sensitive is shielded along its whole length. Each wire of the net drawn in the checked cell itself (not in a child) must lie over shield-net metal on the layer below, apart from a window round its own metal below grown by that layer's spacing. Each side of the wire longer than the wire's width, outside that window, must face shield-net metal on the same layer within a gap (by default twice the layer's spacing), measured square off the side. A square of that gap in an inner corner of the wire counts as covered when a shield lies in it, since no shield can face the last part of a side there. The line reads "not shielded".
+
+It exits with 0 when every cell is clean, 1 on a violation, and 2 on anything it cannot decide: a missing or unreadable GDS, a missing cell, a garbled configuration, or a net that no label names. Of the cells listed in drosh/layout_rules.toml, only route_nfet names a sensitive net now (D, shielded by B). The block's IN, M and RC will be listed once the block is laid out.
+
+The two planted layout faults of signoff/chopper.toml are caught by this script through `make layout-rules`, as listed in the following table.
+
+| Fault | Patch | Caught as |
+|-------|-------|-----------|
+| guard_ring_removed | tests/faults/guard_ring_removed.patch draws sw_pair's island without its p-tap ring | island not closed |
+| shield_removed | tests/faults/shield_removed.patch draws the shielded route without its plate | not shielded |
