@@ -4,12 +4,15 @@ Drosh is a Python library of SKY130 layout primitives for precision switching. I
 
 ## 1 Commands
 
-Both commands install the pinned Python packages of requirements.txt and build every view they need from source.
+Each command installs the pinned Python packages of requirements.txt and builds every view it needs from source.
 
 | Command | Result |
 |---------|--------|
 | `make signoff` | GDS and SPICE of every cell in build/, then `signoff run signoff/chopper.toml` and the pending list |
 | `make test` | pytest over tests/ |
+| `make layout-rules` | GDS of every cell, then the island and shielding rules of drosh/layout_rules.toml |
+
+`make layout-rules` checks what the kit's DRC deck cannot know. Every deep n-well island must be closed by its p-tap ring and its n-tap ring, and every net that drosh/layout_rules.toml names as sensitive must run over and between shapes of its shield nets. It exits with 1 on a violation and with 2 on an input that it cannot check.
 
 `make study` runs the switch sizing of doc/study.md (about five minutes, two ngspice runs at a time) and writes doc/sizing.txt and doc/sizing.toml. `make figures` redraws the layout pictures of doc/switch.md from the built GDS and the Fig. 4 plots of doc/study.md. It installs matplotlib from doc/figures/requirements.txt, because only the figure scripts plot.
 
@@ -23,8 +26,9 @@ The cells of drosh/cells.toml are listed below and signed off in signoff/chopper
 
 | Cell | Contents |
 |------|----------|
-| sw_tg | Q1 and Q2, transmission gate of nfet 1 x 1/0.5 um in a deep n-well island and pfet 4 x 1/0.5 um in n-well, ports A B GN GP PW NW VSS |
+| sw_tg | Q1 and Q2, transmission gate of nfet 1 x 1/0.5 um in a deep n-well island and pfet 5 x 1/0.6 um in n-well, ports A B GN GP PW NW VSS |
 | sw_q3 | Q3, the same with nfet 6 x 1/0.5 um and pfet 3 x 1/0.5 um, so that the nfet dominates its turn-off charge |
+| sw_pair | Q1 and Q2 at the size of sw_tg, interleaved in one island with a dummy finger at each end of both rows, ports IN M RC G1N G1P G2N G2P PW NW VSS |
 | nfet5_w2_nf2 | nfet_g5v0d10v5, 2 fingers of 2/0.5 um, in a p-tap guard ring |
 | pfet5_w2_nf2 | pfet_g5v0d10v5, 2 fingers of 2/0.5 um, in an n-tap guard ring and n-well |
 | nfet5_island | nfet_g5v0d10v5 in a deep n-well island with its two rings |
