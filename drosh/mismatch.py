@@ -419,14 +419,14 @@ def _rows(result):
 
 
 def _ron_table(result, position):
-    head = "sample      seed" + "".join(f"  Q1 {level:3.1f} V  Q2 {level:3.1f} V  Q1-Q2"
+    head = "sample      seed" + "".join(f"  Q1 {level:3.1f} V  Q2 {level:3.1f} V   Q1-Q2"
                                         for level in LEVELS)
     lines = [head, "-" * len(head)]
     for label, seed, sample in _rows(result):
         cells = []
         for k in range(len(LEVELS)):
             one, two = sample.ron["q1", position][k], sample.ron["q2", position][k]
-            cells.append(f"  {one:8.4f}  {two:8.4f}  {(one - two) * 1e3:+5.1f}")
+            cells.append(f"  {one:8.4f}  {two:8.4f}  {(one - two) * 1e3:+6.1f}")
         lines.append(f"{label:8s} {seed:>9s}" + "".join(cells))
     return lines
 
