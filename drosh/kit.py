@@ -105,16 +105,40 @@ RULES = {
     "m2_space":             (0.14,  "met2.2"),
     "m2_over_via":          (0.055, "m2.4"),
     "m2_over_via_dir":      (0.085, "m2.5"),
+    "via2":                 (0.2,   "via2.1a_a"),
+    "via2_space":           (0.2,   "via2.2"),
+    "m2_over_via2":         (0.04,  "via2.4"),
+    "m2_over_via2_dir":     (0.085, "via2.5"),
+    "m3_width":             (0.3,   "met3.1"),
     "m3_space":             (0.3,   "met3.2"),
+    "m3_over_via2":         (0.065, "m3.4"),
     "m4_space":             (0.3,   "met4.2"),
     "hvi_width":            (0.6,   "hvi.1"),
     "hvi_space":            (0.7,   "hvi.2a"),
     "hvntm_width":          (0.7,   "hvntm.1"),
+    "m3_width":             (0.3,   "met3.1"),
+    "m3_space":             (0.3,   "met3.2"),
+    "m3_wide_space":        (0.4,   "met3.3d"),
+    "m3_area":              (0.24,  "m3.6"),
+    "via3":                 (0.2,   "via3.1_a"),
+    "via3_space":           (0.2,   "via3.2"),
+    "m3_over_via3_dir":     (0.09,  "via3.5"),
+    "m4_over_via3":         (0.065, "m4.3"),
+    "m4_width":             (0.3,   "met4.1"),
+    "m4_wide_space":        (0.4,   "met4.5b"),
+    "capm_width":           (1.0,   "capm.1"),
+    "capm_space":           (0.84,  "capm.2a"),
+    "m3_over_capm":         (0.14,  "capm.3"),
+    "capm_over_via3":       (0.14,  "capm.4"),
+    "capm_via3_space":      (0.14,  "capm.5"),
+    "capm_m3_space":        (1.34,  "capm.11"),
 }
 
 # Values that no deck prints as one number. The implant and marker margins are
 # those the kit's Magic device generator draws, npc's is Magic's own grow around
 # poly contacts, and the gate limits are the smallest bin of the kit's models.
+# The least MIM side is that of the kit's Magic device generator, since the
+# cap_mim_m3_1 model itself takes any size.
 DERIVED = {
     "implant_over_diff":    0.125,
     "hvntm_over_ndiff":     0.185,
@@ -122,6 +146,7 @@ DERIVED = {
     "npc_over_pcon":        0.1,
     "gate_length_min":      0.5,
     "gate_width_min":       0.42,
+    "mim_side_min":         2.0,
 }
 
 SUPPORTED = ("sky130A",)
@@ -130,6 +155,8 @@ DEVICES = {
     "nfet": "sky130_fd_pr__nfet_g5v0d10v5",
     "pfet": "sky130_fd_pr__pfet_g5v0d10v5",
 }
+
+MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 
 @dataclass(frozen=True)

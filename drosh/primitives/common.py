@@ -19,13 +19,21 @@ class ParameterError(ValueError):
 # ------------------------------------------------------------------------------
 
 # The bounds are ten times or more what the chopper's switches need, and keep a
-# mistyped value from writing a cell of several millimetres.
+# mistyped value from writing a cell of several millimetres. A MIM unit's side
+# is bounded by the kit's device generator instead.
 MAXIMUM = {
-    "finger width":  100.0,
-    "gate length":   20.0,
-    "finger count":  64,
-    "ring width":    5.0,
-    "inner side":    1000.0,
+    "finger width":   100.0,
+    "gate length":    20.0,
+    "finger count":   64,
+    "ring width":     5.0,
+    "inner side":     1000.0,
+    "unit width":     30.0,
+    "unit length":    30.0,
+    "unit count":     64,
+    "capacitor count": 8,
+    "signal width":   3.0,
+    "shield width":   3.0,
+    "route length":   2000.0,
 }
 
 
@@ -33,7 +41,7 @@ MAXIMUM = {
 # Checks
 # ------------------------------------------------------------------------------
 
-def length(name, value, minimum, unit="um"):
+def length(name, value, minimum, unit="um", maximum=None):
     """A finite length in um between its minimum and its bound."""
     if isinstance(value, bool) or not isinstance(value, numbers.Real):
         raise ParameterError(f"{name} must be a number, got {value!r}")
@@ -41,7 +49,7 @@ def length(name, value, minimum, unit="um"):
         raise ParameterError(f"{name} = {value} is not a finite number")
     if value < minimum - 1e-9:
         raise ParameterError(f"{name} = {value} {unit} is below the minimum of {minimum} {unit}")
-    maximum = MAXIMUM[name]
+    maximum = MAXIMUM[name] if maximum is None else maximum
     if value > maximum + 1e-9:
         raise ParameterError(f"{name} = {value} {unit} is above the maximum of {maximum} {unit}")
     return float(value)

@@ -112,7 +112,7 @@ class SwitchPair:
         return render("switch_pair.spice.j2", name=name, ports=" ".join(PORTS),
                       rows=(self.nfet, self.pfet))
 
-    def layout(self, name):
-        canvas = Canvas(name)
+    def layout(self, name, layout=None):
+        canvas = Canvas(name, layout)
         self.draw(canvas)
         return canvas
