@@ -156,3 +156,38 @@ The R_S at which each curve falls to -6 dB, and their ratio, are given in the fo
 | Block, C_a = 1 fF | 2223 MOhm | 1668 MOhm | 1.333 | |
 
 With R_T open the -6 dB point falls at one value of tau, so the factor is the ratio of the two C_T, 50 / 14.72 = 3.40, whatever T and t_on are. A finite R_T lowers the bootstrapped curve more, because it lies at the higher R_S, and 300 MOhm brings the factor to 2.67. The reference's factor of 4 is therefore not reached from its own numbers of Section III-A with eq. (1). With R_T open it would need a bootstrapped C_T of 12.5 pF against 50 pF, that is 37.5 pF removed by the bootstrap where Section III-A gives 35.3 pF. At C_a = 1 pF the block's two curves coincide within 0.5 %, since C_a is 98 % of C_T. With C_a well below the junctions the factor is 1.333, limited by the unbootstrapped gate capacitance, and the reference's own statement that the upper R_S is set mostly by C_a holds for the block as well.
+
+## 4 Mismatch of Q1 and Q2
+
+### 4.1 Method
+
+The extracted sw_pair (doc/primitives.md Section 1) was run 30 times with the kit's device mismatch by `python3 -m drosh.mismatch build/extracted/sw_pair.spice --cell sw_pair --samples 30 --seed 1 --out doc/mismatch.txt`, at 3b9b169, which wrote doc/mismatch.txt with every sample. The extracted netlist of that run is the same, byte for byte, as the one at 28d4dab. Each sample is one ngspice run of benches/mismatch.sp at tt, 27 C and VDDA = 3.3 V, in the kit's section tt_mm with seed 1 to 30. That section keeps the global process at tt and moves only each device's threshold, by 8.2 mV um (nfet) or 12 mV um (pfet) over sqrt(W L). The junction, overlap and oxide terms have no mismatch in the kit.
+
+The on-resistance is read with the gates on (nfet at VDDA, pfet at 0 V) and 1 mV from IN and from RC to M, at 0.1, 1.5 and 2.9 V. The capacitance at each switch's outer terminal, IN for Q1 and RC for Q2, is read by an ac run at 10 kHz with both switches off (nfet gates at -0.3 V, pfet gates at VDDA) and IN, M and RC at 1.5 V. The wells are either fixed (PW at VSS, NW at VDDA) or both at the signal's dc level, where they are an ac ground, which is not the bootstrapped case.
+
+### 4.2 Result
+
+The differences Q1 less Q2 over the 30 samples are given in the following table, with ron in Ohm and C in aF. The Pelgrom column is sigma(Vt) = A_vt/sqrt(W L) of each device carried through dG/G = dVt/(Vgs - Vt) at the nominal operating point.
+
+| Difference | Nominal | Mean | Sigma | 3 sigma | Pelgrom sigma |
+|------------|---------|------|-------|---------|---------------|
+| ron, fixed wells, 0.1 V | +33.4 | +32.8 | 14.1 | 42.3 | 14.9 |
+| ron, fixed wells, 1.5 V | +19.1 | +2.8 | 89.1 | 267.3 | 90.5 |
+| ron, fixed wells, 2.9 V | +3.7 | +0.8 | 12.6 | 37.9 | 10.4 |
+| ron, wells at the signal, 0.1 V | +33.4 | +32.9 | 13.8 | 41.4 | 14.6 |
+| ron, wells at the signal, 1.5 V | +10.8 | +6.0 | 25.2 | 75.7 | 26.2 |
+| ron, wells at the signal, 2.9 V | +3.7 | +0.9 | 11.1 | 33.4 | 9.1 |
+| C at IN less C at RC, fixed wells | +787 | +787 | 0.0 | 0.0 | |
+| C at IN less C at RC, wells at the signal | +896 | +897 | 5.8 | 17.4 | |
+
+At 1.5 V, where the nfet and the pfet are both weak, 3 sigma is 6.1 % of Q1's 4.37 kOhm with fixed wells and 3.1 % of its 2.41 kOhm with the wells at the signal. At the ends of the range one device carries the switch and the spread is below 40 Ohm.
+
+### 4.3 Checks
+
+The nominal ron of Q1 at 1.5 V with fixed wells, 4.374 kOhm, equals the pair_ron bench on the same extracted cell (4.375 kOhm) and lies 1.0 % above sw_tg's 4.329 kOhm from `signoff sim signoff/chopper.toml switch_ron --corner tt`. The nominal C at IN, 10.107 fF, equals the sum of `python3 -m drosh.ct` (junction 1.891, gate 2.329 and wiring 5.887 fF), and the junction term equals a hand figure of 1.892 fF from the extracted areas and perimeters with the model's cj, cjsw and cjswg at that bias. The sigma of the ron difference agrees with the Pelgrom estimate within 7 % at 0.1 and 1.5 V and within 20 % at 2.9 V. Thirty samples give sigma to about 13 %.
+
+A hand estimate from the gate-voltage slope of the on-conductance alone gives 1.6 times too little. In BSIM4 a threshold shift also changes the mobility's field term, so the Pelgrom column uses the finite difference of the conductance with delvto.
+
+### 4.4 Systematic difference
+
+The ron difference at 0.1 V, +33 Ohm, and the C difference, +0.79 fF, are systematic. Of the C difference, 0.43 fF is wiring. The IN bus runs between the M and RC buses (doc/primitives.md Section 1.1), so it couples to both, while RC couples to IN alone; that order keeps the strips of M shortest, which favours C_T. The other 0.36 fF is junction, although the drawn columns of IN and RC are equal (0.29 um2 each). Magic reports each end dummy, whose drain and source are one net, with one terminal's area only, and it keeps the outer column at IN and the inner one at RC, so the extracted netlist holds 1.891 fF of junction at IN and 1.532 fF at RC against 2.092 fF drawn at each. That part comes from the extraction's accounting, not from the layout.
