@@ -186,7 +186,7 @@ At 1.5 V, where the nfet and the pfet are both weak, 3 sigma is 6.1 % of Q1's 4.
 
 The nominal ron of Q1 at 1.5 V with fixed wells, 4.374 kOhm, equals the pair_ron bench on the same extracted cell (4.375 kOhm) and lies 1.0 % above sw_tg's 4.329 kOhm from `signoff sim signoff/chopper.toml switch_ron --corner tt`. The nominal C at IN, 10.107 fF, equals the sum of `python3 -m drosh.ct` (junction 1.891, gate 2.329 and wiring 5.887 fF), and the junction term equals a hand figure of 1.892 fF from the extracted areas and perimeters with the model's cj, cjsw and cjswg at that bias. The sigma of the ron difference agrees with the Pelgrom estimate within 7 % at 0.1 and 1.5 V and within 20 % at 2.9 V. Thirty samples give sigma to about 13 %.
 
-A hand estimate from the gate-voltage slope of the on-conductance alone gives 1.6 times too little. In BSIM4 a threshold shift also changes the mobility's field term, so the Pelgrom column uses the finite difference of the conductance with delvto.
+doc/mismatch.txt also gives a second estimate from simulation: the nominal run repeated with each switch device's delvto raised by its own sigma(Vt), the steps added in quadrature. It gives 14.5, 92.7 and 12.1 Ohm with fixed wells, within 4 % of the samples at every level.
 
 ### 4.4 Systematic difference
 
