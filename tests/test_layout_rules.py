@@ -265,13 +265,13 @@ def test_every_cell_is_listed(root):
     layout_rules.load(root / "drosh" / "layout_rules.toml")
 
 
-ISLANDS = ["nfet5_island", "sw_tg", "sw_q3"]
+ISLANDS = ["nfet5_island", "sw_tg", "sw_q3", "sw_pair"]
 
 
 @pytest.fixture(scope="module")
 def built(root, tmp_path_factory):
     out = tmp_path_factory.mktemp("built")
-    build.build(root / "drosh" / "cells.toml", out, only=ISLANDS)
+    build.build(root / "drosh" / "cells.toml", out, only=ISLANDS + ["route_nfet"])
     return out / "gds"
 
 
@@ -318,3 +318,23 @@ def test_built_island_without_ptap_ring_fails(built, tmp_path, capsys, name):
     assert status == 1
     assert f"island not closed: cell {name}, deep n-well at (" in out
     assert "p-tap ring open" in out
+
+
+def _erase(source, target, name, key):
+    layout = kdb.Layout()
+    layout.read(str(source))
+    layout.cell(name).shapes(layout.layer(*LAYERS[key])).clear()
+    layout.write(str(target))
+
+
+@pytest.mark.parametrize("key, status", [(None, 0), ("met2", 1)])
+def test_built_route(built, tmp_path, capsys, key, status):
+    gds = built / "route_nfet.gds"
+    if key:
+        gds = tmp_path / "route_nfet.gds"
+        _erase(built / "route_nfet.gds", gds, "route_nfet", key)
+    config = tmp_path / "route.toml"
+    config.write_text(f'[[cell]]\nname = "route_nfet"\ngds = "{gds}"\n'
+                      'sensitive = [{net = "D", shields = ["B"], width = 0.33}]\n')
+    result, out, err = _run(config, capsys)
+    assert result == status, out + err
