@@ -3,17 +3,9 @@
 # ------------------------------------------------------------------------------
 
 from drosh.draw import Box, Canvas, down
-from drosh.primitives import (RING_WIDTH, DnwIsland, GuardRing, ParameterError, Transistor,
-                              bus, bus_heights)
+from drosh.primitives import DnwIsland, ParameterError, Transistor, bus, bus_heights
+from drosh.primitives.dnw_island import pfet_beside
 from drosh.spice import render
-
-# Substrate ring clearance from the n-wells: diff/tap.20 less diff/tap.19 leaves
-# 0.43 um, taken up to 0.45 um.
-VSS_RING_GAP = 0.45
-
-# The pfet's n-well reaches this far into the island's n-well ring, so the two
-# merge into one well and no deep n-well spacing applies between them.
-NWELL_MERGE = 0.1
 
 GATE_EXIT = 0.5
 PORT = 0.3
@@ -45,21 +37,8 @@ class SwitchCell:
         island = DnwIsland(kit, nfet.draw(canvas))
         island.draw(canvas)
 
-        # pfet in an n-well merged with the island's ring
-        reach = kit.rule("nwell_over_mvntap")
-        ring_x1 = island.nwell_outer.x2 - NWELL_MERGE + reach
-        offset = ring_x1 + RING_WIDTH - pfet.keepout.x1
-        keepout = pfet.draw(canvas, dx=offset)
-        ring = GuardRing(kit, "ntap", keepout, net="NW")
-        ring.draw(canvas)
-        well = ring.outer.grow(reach)
-        canvas.box("nwell", Box(island.nwell_outer.x2 - NWELL_MERGE, well.y1, well.x2, well.y2))
-
-        # substrate ring and high-voltage marker
-        wells = island.nwell_outer.union(well)
-        substrate = GuardRing(kit, "ptap", wells.grow(VSS_RING_GAP), net="VSS")
-        substrate.draw(canvas)
-        canvas.box("hvi", substrate.outer.grow(kit.rule("hvi_over_tap")))
+        # pfet in an n-well merged with the island's ring, substrate ring round both
+        _, keepout, substrate = pfet_beside(canvas, kit, island, pfet)
 
         # source and drain buses
         low, high = bus_heights(nfet.w)

@@ -2,10 +2,18 @@
 # drosh/primitives/dnw_island.py      Isolated p-well in deep n-well
 # ------------------------------------------------------------------------------
 
-from drosh.draw import Canvas
+from drosh.draw import Box, Canvas
 from drosh.primitives.common import ParameterError
 from drosh.primitives.guard_ring import RING_WIDTH, GuardRing
 from drosh.spice import render
+
+# The pfet's n-well reaches this far into the island's n-well ring, so the two
+# merge into one well and no deep n-well spacing applies between them.
+NWELL_MERGE = 0.1
+
+# Substrate ring clearance from the n-wells: diff/tap.20 less diff/tap.19 leaves
+# 0.43 um, taken up to 0.45 um.
+VSS_RING_GAP = 0.45
 
 
 class DnwIsland:
@@ -62,3 +70,23 @@ class DnwIsland:
         if self.content is not None:
             self.content.ports(canvas)
         return canvas
+
+
+def pfet_beside(canvas, kit, island, pfet):
+    """pfet to the right of a drawn island, in an n-well merged with the island's
+    ring, and a substrate ring on VSS round both; returns the pfet's ring and
+    keepout and the substrate ring."""
+    reach = kit.rule("nwell_over_mvntap")
+    ring_x1 = island.nwell_outer.x2 - NWELL_MERGE + reach
+    offset = ring_x1 + RING_WIDTH - pfet.keepout.x1
+    keepout = pfet.draw(canvas, dx=offset)
+    ring = GuardRing(kit, "ntap", keepout, net="NW")
+    ring.draw(canvas)
+    well = ring.outer.grow(reach)
+    canvas.box("nwell", Box(island.nwell_outer.x2 - NWELL_MERGE, well.y1, well.x2, well.y2))
+
+    wells = island.nwell_outer.union(well)
+    substrate = GuardRing(kit, "ptap", wells.grow(VSS_RING_GAP), net="VSS")
+    substrate.draw(canvas)
+    canvas.box("hvi", substrate.outer.grow(kit.rule("hvi_over_tap")))
+    return ring, keepout, substrate

@@ -4,17 +4,9 @@
 
 from drosh.draw import Box, Canvas, down
 from drosh.primitives.common import ParameterError
-from drosh.primitives.dnw_island import DnwIsland
-from drosh.primitives.guard_ring import RING_WIDTH, GuardRing
+from drosh.primitives.dnw_island import DnwIsland, pfet_beside
 from drosh.primitives.pair_row import BUS_HEIGHT, PairRow
 from drosh.spice import render
-
-# Substrate ring clearance from the n-wells, as in the single switch.
-VSS_RING_GAP = 0.45
-
-# The pfet row's n-well reaches into the island's n-well ring, so the two
-# merge into one well.
-NWELL_MERGE = 0.1
 
 GATE_EXIT = 0.5
 PORT      = 0.3
@@ -58,22 +50,9 @@ class SwitchPair:
         island.draw(canvas)
         nfet.tie_dummies(canvas, island.pw_ring)
 
-        # pfet row in an n-well merged with the island's ring
-        reach = kit.rule("nwell_over_mvntap")
-        ring_x1 = island.nwell_outer.x2 - NWELL_MERGE + reach
-        offset = ring_x1 + RING_WIDTH - pfet.keepout.x1
-        keepout = pfet.draw(canvas, dx=offset)
-        ring = GuardRing(kit, "ntap", keepout, net="NW")
-        ring.draw(canvas)
+        # pfet row in an n-well merged with the island's ring, substrate ring round both
+        ring, keepout, substrate = pfet_beside(canvas, kit, island, pfet)
         pfet.tie_dummies(canvas, ring)
-        well = ring.outer.grow(reach)
-        canvas.box("nwell", Box(island.nwell_outer.x2 - NWELL_MERGE, well.y1, well.x2, well.y2))
-
-        # substrate ring and high-voltage marker
-        wells = island.nwell_outer.union(well)
-        substrate = GuardRing(kit, "ptap", wells.grow(VSS_RING_GAP), net="VSS")
-        substrate.draw(canvas)
-        canvas.box("hvi", substrate.outer.grow(kit.rule("hvi_over_tap")))
 
         # source and drain buses across both rows
         via = kit.rule("via")
