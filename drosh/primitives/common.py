@@ -5,7 +5,7 @@
 import math
 import numbers
 
-from drosh.draw import down, row
+from drosh.draw import Box, down, row
 
 GRID = 0.005
 
@@ -89,3 +89,26 @@ def contacts(canvas, key, box, size, pitch, along):
         for y in row(box.y1, box.y2, size, pitch):
             placed.append(canvas.rect(key, x, y, x + size, y + size))
     return placed
+
+
+# ------------------------------------------------------------------------------
+# Finger rows
+# ------------------------------------------------------------------------------
+
+def finger_grid(kit, w, l, count):
+    """Column width, diffusion, gates and contact columns of a row of fingers."""
+    column = kit.rule("licon") + 2 * kit.rule("diff_over_dcon_dir")
+    pitch = l + column
+    diff = Box(0, 0, count * l + (count + 1) * column, w)
+    gates = [Box(column + k * pitch, 0, column + k * pitch + l, w) for k in range(count)]
+    columns = [Box(k * pitch, 0, k * pitch + column, w) for k in range(count + 1)]
+    return column, diff, gates, columns
+
+
+def draw_diffusion(canvas, kit, kind, box):
+    """Diffusion with its implant, and the thick-oxide nfet marker."""
+    canvas.box("diff", box)
+    implant = "nsdm" if kind == "nfet" else "psdm"
+    canvas.box(implant, box.grow(kit.rule("implant_over_diff")))
+    if kind == "nfet":
+        canvas.box("hvntm", box.grow(kit.rule("hvntm_over_ndiff")))

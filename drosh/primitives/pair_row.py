@@ -4,7 +4,8 @@
 
 from drosh.draw import Box, down, up
 from drosh.kit import DEVICES
-from drosh.primitives.common import ParameterError, contacts, count, length, on_grid
+from drosh.primitives.common import (ParameterError, contacts, count, draw_diffusion,
+                                     finger_grid, length, on_grid)
 
 # Metal2 buses under the row, nearest first: shared terminal, then A, then B.
 BUS_HEIGHT = 0.3
@@ -61,13 +62,7 @@ class PairRow:
         self.column_nets = columns
         self.devices = ["dummy"] + order + ["dummy"]
 
-        self.column = kit.rule("licon") + 2 * kit.rule("diff_over_dcon_dir")
-        pitch = l + self.column
-        n = len(self.devices)
-        self.diff = Box(0, 0, n * l + (n + 1) * self.column, w)
-        self.gates = [Box(self.column + k * pitch, 0, self.column + k * pitch + l, w)
-                      for k in range(n)]
-        self.columns = [Box(k * pitch, 0, k * pitch + self.column, w) for k in range(n + 1)]
+        self.column, self.diff, self.gates, self.columns = finger_grid(kit, w, l, len(self.devices))
 
         # gate contacts, then the two gate bus levels
         licon = kit.rule("licon")
@@ -126,11 +121,7 @@ class PairRow:
     def draw(self, canvas, dx=0.0, dy=0.0):
         kit, w = self.kit, self.w
         shift = lambda box: box.moved(dx, dy)
-        canvas.box("diff", shift(self.diff))
-        implant = "nsdm" if self.kind == "nfet" else "psdm"
-        canvas.box(implant, shift(self.diff.grow(kit.rule("implant_over_diff"))))
-        if self.kind == "nfet":
-            canvas.box("hvntm", shift(self.diff.grow(kit.rule("hvntm_over_ndiff"))))
+        draw_diffusion(canvas, kit, self.kind, shift(self.diff))
 
         licon, lpitch = kit.rule("licon"), kit.rule("licon") + kit.rule("licon_space")
         mcon = kit.rule("mcon")

@@ -4,7 +4,8 @@
 
 from drosh.draw import Box, Canvas, down, up
 from drosh.kit import DEVICES
-from drosh.primitives.common import ParameterError, contacts, count, length, on_grid
+from drosh.primitives.common import (ParameterError, contacts, count, draw_diffusion,
+                                     finger_grid, length, on_grid)
 from drosh.primitives.guard_ring import GuardRing
 from drosh.spice import render
 
@@ -29,12 +30,7 @@ class Transistor:
     def _plan(self):
         kit, w, l, n = self.kit, self.w, self.l, self.fingers
         licon = kit.rule("licon")
-        self.column = licon + 2 * kit.rule("diff_over_dcon_dir")
-        pitch = l + self.column
-        self.diff = Box(0, 0, n * l + (n + 1) * self.column, w)
-        self.gates = [Box(self.column + k * pitch, 0, self.column + k * pitch + l, w)
-                      for k in range(n)]
-        self.columns = [Box(k * pitch, 0, k * pitch + self.column, w) for k in range(n + 1)]
+        self.column, self.diff, self.gates, self.columns = finger_grid(kit, w, l, n)
 
         space = kit.rule("pcon_pdiff_space")
         self.pcon_y = w + space
@@ -80,11 +76,7 @@ class Transistor:
     def draw(self, canvas, dx=0.0, dy=0.0):
         kit, w = self.kit, self.w
         shift = lambda box: box.moved(dx, dy)
-        canvas.box("diff", shift(self.diff))
-        implant = "nsdm" if self.kind == "nfet" else "psdm"
-        canvas.box(implant, shift(self.diff.grow(kit.rule("implant_over_diff"))))
-        if self.kind == "nfet":
-            canvas.box("hvntm", shift(self.diff.grow(kit.rule("hvntm_over_ndiff"))))
+        draw_diffusion(canvas, kit, self.kind, shift(self.diff))
 
         endcap = kit.rule("poly_over_gate")
         for gate in self.gates:
