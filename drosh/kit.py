@@ -137,8 +137,6 @@ RULES = {
 # Values that no deck prints as one number. The implant and marker margins are
 # those the kit's Magic device generator draws, npc's is Magic's own grow around
 # poly contacts, and the gate limits are the smallest bin of the kit's models.
-# The least MIM side is that of the kit's Magic device generator, since the
-# cap_mim_m3_1 model itself takes any size.
 DERIVED = {
     "implant_over_diff":    0.125,
     "hvntm_over_ndiff":     0.185,
@@ -146,7 +144,6 @@ DERIVED = {
     "npc_over_pcon":        0.1,
     "gate_length_min":      0.5,
     "gate_width_min":       0.42,
-    "mim_side_min":         2.0,
 }
 
 SUPPORTED = ("sky130A",)

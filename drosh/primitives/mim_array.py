@@ -121,7 +121,7 @@ class MimArray:
 
     def __init__(self, kit, w, l, counts, nets=None, bottom="BOT"):
         self.kit = kit
-        side = kit.rule("mim_side_min")
+        side = kit.rule("capm_width")
         self.w = on_grid("unit width", length("unit width", w, side))
         self.l = on_grid("unit length", length("unit length", l, side))
         if not isinstance(counts, (list, tuple)):

@@ -4,6 +4,6 @@ kit = "sky130A"
 [[cell]]
 name   = "mim_min"
 kind   = "mim_array"
-w      = 2.0
-l      = 2.0
+w      = 1.0
+l      = 1.0
 counts = [1, 2]
