@@ -35,6 +35,7 @@ The cells of drosh/cells.toml are listed below and signed off in signoff/chopper
 | ring_pfet | pfet5_w2_nf2 placed as a child, in a p-tap ring on VSS, ports D G S B VSS |
 | route_nfet | nfet5_w2_nf2 placed as a child, its D carried 20 um on met3 with shields on B beside it and a met2 plate below |
 | mim_a2_b6 | cap_mim_m3_1 units of 4 x 4 um, 2 on A and 6 on B in a common-centroid grid with a ring of 16 dummies, bottom plates on BOT, ports A B BOT |
+| mim_1x1_a1_b2 | cap_mim_m3_1 units of 1 x 1 um, the kit's least side (capm.1), 1 on A and 2 on B in a common-centroid row with a ring of 12 dummies, ports A B BOT |
 
 The eight cells of tests/cases/draw_survivors.toml (draw_r02 to draw_r15) are built beside them and signed off in DRC and LVS. They hold parameter sets of a random draw that once failed to build or failed DRC.
 
@@ -57,7 +58,7 @@ A shielded route carries port `net` of the child from the centre of its label on
 | shield width | 0.3 on met3, 0.14 on met2 | 3 | um |
 | shield gap | 0.3 on met3, 0.14 on met2 | twice the least | um |
 | route length | | 2000 | um |
-| MIM unit width and length | 2 | 30 | um |
+| MIM unit width and length | 1 (capm.1) | 30 | um |
 | MIM unit count of a capacitor | 1 | 64 | |
 | capacitors of a MIM array | 2 | 8 | |
 
