@@ -9,10 +9,28 @@ import tomllib
 import klayout.db as kdb
 import pytest
 
-from drosh import build
-from drosh.kit import LAYERS, MIM, Kit
+from drosh import bench, build
+from drosh.kit import LAYERS, MIM, RULES, Kit
 from drosh.primitives import MimArray, ParameterError
+from drosh.primitives.common import MAXIMUM
 from drosh.primitives.mim_array import centroids, common_centroid, grid_shape
+
+
+# Area figure of cap_mim_m3_1, sw_cap_mim_ca (w + sw_cap_mim_dw) (l + sw_cap_mim_dw), in
+# fF/um2 and um. The kit's ll and hl sections read parameters_cap_low.spice, lh and
+# hh read parameters_cap_high.spice, and tt reads the nominal file.
+KIT_MIM = {
+    "tt": (2.00, 0.150),
+    "ll": (1.78, 0.055),
+    "hl": (1.78, 0.055),
+    "lh": (2.23, 0.245),
+    "hh": (2.23, 0.245),
+}
+
+
+def _unit_ff(corner, w=1.0, l=1.0):
+    area, bias = KIT_MIM[corner]
+    return area * (w + bias) * (l + bias)
 
 
 @pytest.fixture(scope="module")
@@ -57,11 +75,29 @@ def _fails(path, tmp_path, capsys):
 def test_minimum_builds(cases, tmp_path):
     written = build.build(cases / "mim_minimum.toml", tmp_path)
     assert sorted(path.name for path in written) == ["mim_min.gds", "mim_min.spice"]
+    boxes = _capm(tmp_path / "gds" / "mim_min.gds")
+    assert all((box.width(), box.height()) == pytest.approx((1.0, 1.0)) for box in boxes)
+
+
+def test_least_side_is_capm_width(kit):
+    assert RULES["capm_width"] == (1.0, "capm.1")
+    assert MimArray(kit, 1.0, 1.0, [1, 2]).w == kit.rule("capm_width")
+    with pytest.raises(ParameterError, match="below the minimum of 1.0 um"):
+        MimArray(kit, 1.0, 0.995, [1, 2])
+
+
+def test_readme_bounds_row(root):
+    text = (root / "README.md").read_text()
+    rows = [line for line in text.splitlines() if line.startswith("| MIM unit width and length |")]
+    assert len(rows) == 1, "README.md holds no single bounds row of the MIM unit side"
+    least, greatest, unit = [cell.strip() for cell in rows[0].strip("|").split("|")[1:]]
+    assert least == f"{RULES['capm_width'][0]:g} ({RULES['capm_width'][1]})"
+    assert (greatest, unit) == (f"{MAXIMUM['unit width']:g}", "um")
 
 
 @pytest.mark.parametrize("changes, message", [
-    ({"w": 1.995},                      "unit width = 1.995 um is below the minimum of 2.0 um"),
-    ({"l": 1.995},                      "unit length = 1.995 um is below the minimum of 2.0 um"),
+    ({"w": 0.995},                      "unit width = 0.995 um is below the minimum of 1.0 um"),
+    ({"l": 0.995},                      "unit length = 0.995 um is below the minimum of 1.0 um"),
     ({"counts": [0, 2]},                "unit count = 0 is below the minimum of 1"),
     ({"counts": [2]},                   "capacitor count = 1 is below the minimum of 2"),
     ({"w": 30.005},                     "unit width = 30.005 um is above the maximum of 30.0 um"),
@@ -72,7 +108,7 @@ def test_past_a_limit_writes_nothing(cases, tmp_path, capsys, changes, message):
     assert message in _fails(_case(cases, tmp_path, **changes), tmp_path, capsys)
 
 
-@pytest.mark.parametrize("changes", [{"w": 30.0, "l": 2.0}, {"counts": [1, 64]},
+@pytest.mark.parametrize("changes", [{"w": 30.0, "l": 1.0}, {"counts": [1, 64]},
                                      {"counts": [2] * 8}])
 def test_at_a_bound_builds(cases, tmp_path, changes):
     assert len(build.build(_case(cases, tmp_path, **changes), tmp_path / "out")) == 2
@@ -167,7 +203,8 @@ def _capm(path):
 
 @pytest.mark.parametrize("counts, w, l", [([2, 6], 4.0, 4.0), ([6, 2], 4.0, 4.0),
                                           ([3, 4], 5.0, 3.0), ([4, 3], 5.0, 3.0),
-                                          ([2, 4, 6], 2.0, 2.5)])
+                                          ([2, 4, 6], 2.0, 2.5), ([1, 2], 1.0, 1.0),
+                                          ([2, 6], 1.0, 1.0)])
 def test_drawn_centroids_coincide(kit, tmp_path, counts, w, l):
     array = MimArray(kit, w, l, counts)
     path = tmp_path / "array.gds"
@@ -224,3 +261,29 @@ def test_labels(root, tmp_path):
             labels[shape.text.string] = (info.layer, info.datatype)
     assert labels == {"A": LAYERS["met4_label"], "B": LAYERS["met4_label"],
                       "BOT": LAYERS["met3_label"]}
+
+
+# ------------------------------------------------------------------------------
+# Unit capacitance
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner", sorted(KIT_MIM))
+def test_unit_against_the_kit_figure(cases, tmp_path, corner):
+    deck = bench.compose((cases / "mim_unit_ac.sp").read_text(), corner=corner)
+    values = bench.figures(bench.ngspice(deck, tmp_path))
+    assert values["c_unit_ff"] == pytest.approx([_unit_ff(corner)], rel=1e-3)
+
+
+def test_unit_figures_at_tt_and_the_c_corners():
+    assert _unit_ff("tt") == pytest.approx(2.645)
+    assert _unit_ff("ll") == pytest.approx(1.981, abs=5e-4)
+    assert _unit_ff("hh") == pytest.approx(3.457, abs=5e-4)
+
+
+def test_schematic_of_the_least_units(root, cases, tmp_path):
+    build.build(root / "drosh" / "cells.toml", tmp_path, only=["mim_1x1_a1_b2"])
+    cell = (tmp_path / "spice" / "mim_1x1_a1_b2.spice").read_text()
+    deck = bench.compose((cases / "mim_cell_ac.sp").read_text(), [cell])
+    values = bench.figures(bench.ngspice(deck, tmp_path))
+    assert values["c_a_ff"] == pytest.approx([_unit_ff("tt")], rel=1e-3)
+    assert values["c_b_ff"] == pytest.approx([2 * _unit_ff("tt")], rel=1e-3)
