@@ -70,9 +70,26 @@ mim_a2_b6 holds capacitor A of 2 units and B of 6 units of 4 x 4 um, in a 2 x 4 
 
 The ac run equals the hand figure to four digits. The wiring puts 5.7 fF a unit on A and 4.6 fF a unit on B, so the extracted ratio C_B/C_A is 2.92 rather than 3, 2.6 % low, because the capacitor with fewer units carries more track for each unit.
 
-The chopper's Cc of 1.07 fF (doc/study.md Section 2.3) is below one unit. The smallest unit, 2 x 2 um, is 9.2 fF, so Cc cannot be one unit driven by the full Vg4 swing. It stays undrawn until the block is laid out, as its pending row says.
-
 ![mim_a2_b6](figures/mim_a2_b6.png)
+
+### 2.3 Cell mim_1x1_a1_b2
+
+The least unit side is the kit's capm.1 rule, 1 um. mim_1x1_a1_b2 holds capacitor A of 1 unit and B of 2 units of 1 x 1 um in one row (B, A, B) inside a ring of 12 dummies, with ports A, B and BOT. Its area is 130.7 um2, and LVS matches 15 units. Its figures at 1 MHz are given in the following table.
+
+| Figure | Value |
+|--------|-------|
+| Unit, area term of the kit's model at tt | 2.645 fF (2.0 fF/um2 x 1.15 um x 1.15 um) |
+| Unit in an ngspice ac run, tt | 2.645 fF |
+| Unit in an ngspice ac run, ll and hl (parameters_cap_low) | 1.981 fF |
+| Unit in an ngspice ac run, lh and hh (parameters_cap_high) | 3.457 fF |
+| C_A and C_B of the schematic, tt | 2.645 fF and 5.290 fF |
+| C_A and C_B of the extracted cell, tt | 4.452 fF and 9.394 fF |
+| Extracted wiring to BOT | 1.47 fF on A and 3.18 fF on B |
+| Extracted coupling from A to B | 0.18 fF |
+
+The units of the extraction are those of the schematic, so the difference is wiring alone. At this size the tracks, trunks and shields add 68 % to C_A and 78 % to C_B, and the ratio C_B/C_A is 2.11 rather than 2. tests/test_mim_array.py holds the ac run of one unit against the area term at each corner, and the schematic's C_A and C_B against one and two units.
+
+The chopper's Cc of 1.07 fF (doc/study.md Section 2.3) is below one unit even at the least side, since a unit of 1 x 1 um is 2.645 fF at tt, so Cc cannot be one unit driven by the full Vg4 swing. It stays undrawn until the block is laid out, as its pending row says.
 
 ## 3 Guard ring
 
