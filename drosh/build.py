@@ -26,6 +26,7 @@ class BuildError(Exception):
 
 # A name becomes a file name and a subcircuit name, so it takes no path parts.
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]{0,63}")
+KIT_PREFIX = "sky130_"
 
 DEVICE_KEYS  = {"w", "l", "fingers"}
 DEVICE_NEEDS = {"w", "l"}
@@ -141,7 +142,12 @@ def load(path):
     if not path.is_file():
         raise BuildError(f"parameter file {path} not found")
     try:
-        data = tomllib.loads(path.read_text())
+        text = path.read_bytes().decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise BuildError(f"parameter file {path} is not UTF-8 text: byte "
+                         f"{error.object[error.start]:#04x} at offset {error.start}") from None
+    try:
+        data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise BuildError(f"parameter file {path} cannot be read: {error}") from None
     if "kit" not in data or not isinstance(data.get("cell"), list) or not data["cell"]:
@@ -152,14 +158,26 @@ def load(path):
     return data
 
 
-def _name(entry, seen):
+def _name(entry, seen, path, kit):
     name = entry.pop("name", None)
     if not isinstance(name, str) or not NAME.fullmatch(name):
-        raise BuildError(f"cell name {name!r} must start with a letter and hold only letters, "
-                         "digits and underscores, 64 at most")
+        raise BuildError(f"cell name {name!r} in {path} must start with a letter and hold only "
+                         "letters, digits and underscores, 64 at most")
+
+    # A subcircuit named as a kit device stands in for it, or calls itself, in
+    # every netlist that loads the kit, and ngspice and Netgen compare names
+    # without case. Every name starting with sky130_ is therefore refused, since
+    # the kit names its devices so, and so is every other name of its library.
+    if name.lower().startswith(KIT_PREFIX):
+        raise BuildError(f"{name}: cell name in {path} starts with {KIT_PREFIX}, "
+                         "which the kit keeps for its own devices")
+    if name.lower() in kit.spice_names:
+        raise BuildError(f"{name}: cell name in {path} is a model or subcircuit of the kit")
+
     if name in seen:
-        raise BuildError(f"{name}: cell name given twice")
-    seen.add(name)
+        where = f"in {path}" if seen[name] == path else f"in {seen[name]} and in {path}"
+        raise BuildError(f"{name}: cell name given twice, {where}")
+    seen[name] = path
     return name
 
 
@@ -170,7 +188,7 @@ def _name(entry, seen):
 def build(params, out, only=None):
     """Both views of every cell of one or more parameter files."""
     paths = [params] if isinstance(params, (str, Path)) else list(params)
-    seen, views, cells = set(), [], {}
+    seen, views, cells = {}, [], {}
     for path in paths:
         data = load(path)
         kit = Kit.find(data["kit"])
@@ -178,7 +196,7 @@ def build(params, out, only=None):
             if not isinstance(entry, dict):
                 raise BuildError(f"{path}: every [[cell]] must be a table")
             entry = dict(entry)
-            name = _name(entry, seen)
+            name = _name(entry, seen, path, kit)
             kind = entry.pop("kind", None)
             if not kind:
                 raise BuildError(f"{name}: missing parameter kind")
@@ -190,7 +208,7 @@ def build(params, out, only=None):
                 views.append((name, cell.layout(name), cell.spice(name)))
             except (ParameterError, GridError) as error:
                 raise BuildError(f"{name}: {error}") from None
-    absent = sorted(set(only or ()) - seen)
+    absent = sorted(set(only or ()) - set(seen))
     if absent:
         raise BuildError(f"{absent[0]}: no such cell in {', '.join(map(str, paths))}")
 

@@ -3,7 +3,9 @@
 # ------------------------------------------------------------------------------
 
 import os
+import re
 from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 
 
@@ -155,6 +157,16 @@ DEVICES = {
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
+SPICE_NAME = re.compile(r"^[ \t]*\.(?:subckt|model)[ \t]+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+@lru_cache(maxsize=None)
+def _spice_names(folder):
+    names = set()
+    for path in sorted(Path(folder).rglob("*.spice")):
+        names.update(name.lower() for name in SPICE_NAME.findall(path.read_text(errors="replace")))
+    return frozenset(names)
+
 
 @dataclass(frozen=True)
 class Kit:
@@ -185,3 +197,11 @@ class Kit:
     @property
     def models(self):
         return self.root / "libs.tech" / "combined" / "sky130.lib.spice"
+
+    @property
+    def spice_names(self):
+        """Every model and subcircuit name of the kit's SPICE library, in lower case."""
+        names = _spice_names(self.models.parent)
+        if not names:
+            raise KitError(f"kit '{self.name}' holds no SPICE models under {self.models.parent}")
+        return names

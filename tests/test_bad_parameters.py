@@ -8,6 +8,7 @@ import pytest
 
 from drosh import build
 from drosh.draw import GridError
+from drosh.kit import DEVICES, MIM, Kit, KitError
 from drosh.switch import SwitchCell
 
 
@@ -70,13 +71,21 @@ def test_unknown_cell_selected(cases, tmp_path, capsys):
     assert _files(tmp_path) == []
 
 
-def test_same_name_in_two_files(root, cases, tmp_path, capsys):
+@pytest.mark.parametrize("first, second", [("drosh/cells.toml", "tests/cases/same_name_later_file.toml"),
+                                           ("tests/cases/same_name_later_file.toml", "drosh/cells.toml")])
+def test_same_name_in_two_files(root, tmp_path, capsys, first, second):
     out = tmp_path / "out"
-    status = build.main([str(root / "drosh" / "cells.toml"), str(cases / "same_name_later_file.toml"),
-                         "--out", str(out)])
+    status = build.main([str(root / first), str(root / second), "--out", str(out)])
+    error = capsys.readouterr().err
     assert status == 1
-    assert "sw_tg: cell name given twice" in capsys.readouterr().err
+    assert error == f"drosh.build: sw_tg: cell name given twice, in {root / first} and in {root / second}\n"
     assert _files(tmp_path) == []
+
+
+def test_same_name_in_one_file(cases, tmp_path, capsys):
+    status, error = _run(cases, tmp_path, "same_name.toml", capsys)
+    assert status == 1
+    assert error == f"drosh.build: twin: cell name given twice, in {cases / 'same_name.toml'}\n"
 
 
 def test_two_files_build_together(root, tmp_path):
@@ -85,3 +94,48 @@ def test_two_files_build_together(root, tmp_path):
     cells = sum(len(tomllib.loads(path.read_text())["cell"]) for path in
                 (root / "drosh" / "cells.toml", root / "tests" / "cases" / "draw_survivors.toml"))
     assert len(written) == 2 * cells
+
+
+# ------------------------------------------------------------------------------
+# One line naming the file, and the cell where there is one
+# ------------------------------------------------------------------------------
+
+def test_file_not_utf8(cases, tmp_path, capsys):
+    path = cases / "not_utf8.toml"
+    with pytest.raises(build.BuildError, match="is not UTF-8 text: byte 0xb5 at offset 39"):
+        build.build(path, tmp_path / "out")
+    status, error = _run(cases, tmp_path, "not_utf8.toml", capsys)
+    assert status == 1
+    assert error.count("\n") == 1 and error.startswith(f"drosh.build: parameter file {path} ")
+    assert _files(tmp_path) == []
+
+
+@pytest.mark.parametrize("case, cell, message", [
+    ("name_kit_model.toml",  "sky130_fd_pr__nfet_g5v0d10v5", "starts with sky130_"),
+    ("name_kit_prefix.toml", "SKY130_chopper",               "starts with sky130_"),
+    ("name_kit_subckt.toml", "short",                        "is a model or subcircuit of the kit"),
+    ("name_kit_diode.toml",  "Ndiode",                       "is a model or subcircuit of the kit"),
+])
+def test_kit_name_refused(cases, tmp_path, capsys, case, cell, message):
+    status, error = _run(cases, tmp_path, case, capsys)
+    assert status == 1
+    assert error.count("\n") == 1
+    assert error.startswith(f"drosh.build: {cell}: cell name in {cases / case} {message}")
+    assert _files(tmp_path) == []
+
+
+def test_name_near_the_kit_prefix_builds(cases, tmp_path, capsys):
+    status, _ = _run(cases, tmp_path, "name_near_kit.toml", capsys)
+    assert status == 0
+    assert [path.name for path in _files(tmp_path)] == ["sky130.gds", "sky130.spice"]
+
+
+def test_kit_library_names():
+    names = Kit.find("sky130A").spice_names
+    assert {*DEVICES.values(), MIM, "short", "ndiode"} <= names
+    assert "sw_tg" not in names
+
+
+def test_kit_without_spice_library_fails(tmp_path):
+    with pytest.raises(KitError, match="holds no SPICE models"):
+        Kit("sky130A", tmp_path).spice_names
