@@ -71,6 +71,7 @@ RULES = {
     "nwell_mvdiff_ptap_space": (0.76, "diff/tap.20 + diff/tap.17,19"),
     "ndiff_nwell_space":    (0.34,  "diff/tap.9"),
     "ptap_nwell_space":     (0.13,  "diff/tap.11"),
+    "psdm_space":           (0.38,  "psdm.1"),
     "nwell_over_mvntap":    (0.33,  "diff/tap.19"),
     "nwell_over_mvpdiff":   (0.33,  "diff/tap.17"),
     "poly_width":           (0.15,  "poly.1a"),

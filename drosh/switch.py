@@ -66,6 +66,7 @@ class SwitchCell:
         canvas.label("met1", "NW", island.nw_ring.label_box())
         canvas.label("met1", "VSS", substrate.label_box())
         self.island, self.substrate = island, substrate
+        self.rings = {"PW": island.pw_ring, "NW": island.nw_ring, "VSS": substrate}
 
     def spice(self, name):
         return render("switch.spice.j2", name=name, nfet=self.nfet, pfet=self.pfet)

@@ -2,7 +2,10 @@
 # drosh/primitives/guard_ring.py      Closed tap ring on a named net
 # ------------------------------------------------------------------------------
 
-from drosh.draw import Box, Canvas, down, up
+import klayout.db as kdb
+
+from drosh.draw import DBU, Box, Canvas, down, up
+from drosh.kit import LAYERS
 from drosh.netlist import subcircuit
 from drosh.primitives.common import ParameterError, contacts, length
 from drosh.spice import render
@@ -113,7 +116,33 @@ class RingAround:
         if child.extent(["nwell", "dnwell"]) is not None:
             needed.append(kit.rule("ptap_nwell_space"))
             needed.append(kit.rule("nwell_mvdiff_ptap_space") - kit.rule("nwell_over_mvntap"))
+
+        # The ring's psdm reaches inside its tap, and must keep psdm.1 from the
+        # child's psdm, which may lie at the child's edge or some way inside it.
+        implant = child.extent(["psdm"])
+        if implant is not None:
+            extent = child.extent()
+            inset = min(implant.x1 - extent.x1, implant.y1 - extent.y1,
+                        extent.x2 - implant.x2, extent.y2 - implant.y2)
+            needed.append(kit.rule("psdm_space") + kit.rule("implant_over_diff") - inset)
         return up(max(needed))
+
+    def substrate_nets(self, child):
+        """Nets of the child's p-tap rings that lie outside every deep n-well."""
+        wells = _shapes(child, "dnwell")
+        nets, known = set(), kdb.Region()
+        for net, ring in _every_ring(self.content):
+            tap = _region(ring.outer) - _region(ring.inner)
+            if ring.kind == "ptap" and not (tap - wells).is_empty():
+                nets.add(net)
+                known += tap
+
+        # A p-tap that no ring of the child accounts for has no known net.
+        taps = _shapes(child, "tap") & _shapes(child, "psdm")
+        if not (taps - wells - known).is_empty():
+            raise ParameterError(f"{self.content_name} has a substrate tap on no known net, "
+                                 f"so a p-tap ring on {self.net} around it could short to it")
+        return nets
 
     def layout(self, name, layout=None):
         kit = self.kit
@@ -127,6 +156,14 @@ class RingAround:
         if diffusion is not None and (marker is None or not _inside(diffusion, marker)):
             raise ParameterError(f"{self.content_name} has diffusion outside hvi, "
                                  "and a ring around it would cover that with hvi")
+
+        # The new ring taps the substrate as well, so any other net there would
+        # be shorted to the child's through it.
+        others = sorted(self.substrate_nets(child) - {self.net})
+        if others:
+            raise ParameterError(f"{self.content_name} taps the substrate on {', '.join(others)}, "
+                                 f"so a p-tap ring on {self.net} around it would short "
+                                 f"{self.net} to {', '.join(others)}")
 
         ring = GuardRing(kit, "ptap", child.extent().grow(self.clearance(child)), self.width, self.net)
         ring.draw(canvas)
@@ -146,6 +183,22 @@ class RingAround:
         return render("parent.spice.j2", name=name, about=f"{self.net} ring around {self.content_name}",
                       ports=ports, child=self.content_name, child_ports=inner,
                       content=self.content.spice(self.content_name))
+
+
+def _every_ring(cell):
+    """Net and ring of every guard ring of a cell and of the cells placed in it."""
+    found = list(getattr(cell, "rings", {}).items())
+    inner = getattr(cell, "content", None)
+    return found + (_every_ring(inner) if inner is not None else [])
+
+
+def _region(box):
+    return kdb.Region(kdb.DBox(box.x1, box.y1, box.x2, box.y2).to_itype(DBU))
+
+
+def _shapes(canvas, key):
+    index = canvas.layout.find_layer(*LAYERS[key])
+    return kdb.Region() if index is None else kdb.Region(canvas.cell.begin_shapes_rec(index))
 
 
 def _inside(box, outer):

@@ -343,7 +343,8 @@ class RoutedCell:
         child = self.content.layout(self.content_name, canvas.layout)
         canvas.place(child)
 
-        ring = getattr(self.content, "rings", {}).get(self.shield)
+        self.rings = getattr(self.content, "rings", {})
+        ring = self.rings.get(self.shield)
         if ring is None:
             raise ParameterError(f"{self.content_name} has no guard ring on {self.shield} "
                                  "to tie the shields to")
