@@ -32,6 +32,8 @@ def _files(folder):
     ("nan_ring.toml",     "island_nan", "ring width"),
     ("many_fingers.toml", "nfet_wide",  "finger count"),
     ("wide_finger.toml",  "pfet_long",  "finger width"),
+    ("latchup_pair.toml", "pair_wide",  "nfet finger width"),
+    ("latchup_switch.toml", "switch_wide", "nfet finger width"),
     ("same_name.toml",    "twin",       "cell name"),
     ("name_space.toml",   "nfet a",     "cell name"),
     ("name_slash.toml",   "sub/nfet_a", "cell name"),

@@ -5,6 +5,7 @@
 import pytest
 
 from drosh import DnwIsland, GuardRing, Kit, KitError, ParameterError, SwitchCell, Transistor
+from drosh import build
 from drosh.draw import Box
 
 
@@ -114,7 +115,7 @@ def test_switch_missing_parameter(kit):
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("key, at, past, message", [
-    ("w",       100.0, 100.005, "finger width"),
+    ("w",       23.98, 23.985, "finger width"),
     ("l",       20.0,  20.005,  "gate length"),
     ("fingers", 64,    65,      "finger count"),
 ])
@@ -123,6 +124,24 @@ def test_transistor_upper_bound(kit, key, at, past, message):
     Transistor(kit, "nfet", **{**values, key: at})
     with pytest.raises(ParameterError, match=f"{message} = .* above the maximum"):
         Transistor(kit, "nfet", **{**values, key: past})
+
+
+def _rows(w):
+    return {"w": w, "l": 0.5, "fingers": 64}
+
+
+@pytest.mark.parametrize("kind, values", [
+    ("transistor",  lambda w: {"device": "nfet", **_rows(w)}),
+    ("transistor",  lambda w: {"device": "pfet", **_rows(w)}),
+    ("dnw_island",  lambda w: {"width": 5.0, "nfet": _rows(w)}),
+    ("switch",      lambda w: {"nfet": _rows(w), "pfet": _rows(w)}),
+    ("switch_pair", lambda w: {"nfet": _rows(w), "pfet": _rows(w)}),
+])
+def test_finger_width_bound_of_every_kind(kit, kind, values):
+    build.make(kit, kind, "cell_a", values(23.98))
+    with pytest.raises(build.BuildError, match="cell_a: (nfet )?finger width = 23.985 um "
+                                               "is above the maximum of 23.98 um"):
+        build.make(kit, kind, "cell_a", values(23.985))
 
 
 def test_ring_width_upper_bound(kit):

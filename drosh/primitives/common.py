@@ -21,8 +21,14 @@ class ParameterError(ValueError):
 # The bounds are ten times or more what the chopper's switches need, and keep a
 # mistyped value from writing a cell of several millimetres. A MIM unit's side
 # is bounded by the kit's device generator instead.
+#
+# The finger width is held to Magic's latch-up rules (LU.2, LU.2.1, LU.3), which
+# want every source and drain within 14.915 um of a tap contact. The middle of a
+# long row sees only the contact rows of its ring above and below it, and the
+# island with a 5 um ring, whose contacts run 2.415 um out from its inner edge,
+# leaves the least width between them.
 MAXIMUM = {
-    "finger width":   100.0,
+    "finger width":   23.98,
     "gate length":    20.0,
     "finger count":   64,
     "ring width":     5.0,
