@@ -1,5 +1,5 @@
-# Eight parameter sets of a random draw, random.Random(20261223), that failed
-# to build or failed the kit's DRC before the primitives were mended
+# Parameter sets of random draws that failed to build or failed the kit's DRC
+# before the primitives were mended, the eight of random.Random(20261223) first
 kit = "sky130A"
 
 [[cell]]
@@ -49,3 +49,44 @@ name  = "draw_r14"
 kind  = "dnw_island"
 width = 0.48
 nfet  = {w = 2.06, l = 2.775, fingers = 4}
+
+# A second draw, random.Random(20261224), put p-tap rings around a cell on the
+# net of its own substrate tap, which broke psdm.1 before the ring kept its
+# spacing. The nfet is the draw's smallest case, and the switch has fingers of
+# the same size.
+[[cell]]
+name    = "draw24_nfet"
+kind    = "transistor"
+device  = "nfet"
+w       = 2.0
+l       = 0.5
+fingers = 2
+
+[[cell]]
+name   = "draw24_ring_nfet"
+kind   = "guard_ring"
+tap    = "ptap"
+net    = "B"
+around = "draw24_nfet"
+
+[[cell]]
+name = "draw24_switch"
+kind = "switch"
+nfet = {w = 2.0, l = 0.5, fingers = 2}
+pfet = {w = 2.0, l = 0.5, fingers = 2}
+
+[[cell]]
+name   = "draw24_ring_switch"
+kind   = "guard_ring"
+tap    = "ptap"
+net    = "VSS"
+width  = 1.49
+around = "draw24_switch"
+
+# The widest finger at the island's widest ring, with the most fingers, so
+# that the middle of the row sees only the contact rows above and below it
+[[cell]]
+name  = "draw24_island_bound"
+kind  = "dnw_island"
+width = 5.0
+nfet  = {w = 23.98, l = 0.5, fingers = 64}
