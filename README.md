@@ -36,19 +36,21 @@ The cells of drosh/cells.toml are listed below and signed off in signoff/chopper
 | route_nfet | nfet5_w2_nf2 placed as a child, its D carried 20 um on met3 with shields on B beside it and a met2 plate below |
 | mim_a2_b6 | cap_mim_m3_1 units of 4 x 4 um, 2 on A and 6 on B in a common-centroid grid with a ring of 16 dummies, bottom plates on BOT, ports A B BOT |
 
-The eight cells of tests/cases/draw_survivors.toml (draw_r02 to draw_r15) are built beside them and signed off in DRC and LVS. They hold parameter sets of a random draw that once failed to build or failed DRC.
+The cells of tests/cases/draw_survivors.toml are built beside them and signed off in DRC and LVS. draw_r02 to draw_r15 hold parameter sets of a first random draw that once failed to build or failed DRC. The draw24 cells hold p-tap rings of a second draw around an nfet and a switch on the net of their own substrate tap, and draw24_island_bound is an island of 64 fingers at the greatest finger width inside its widest ring.
 
 The switches are sized in doc/study.md from eq. (1) and eq. (2) of the reference and the rows, and doc/switch.md gives their results. doc/primitives.md describes the switch pair, the MIM array, the guard ring, the shielded route and the layout rules. doc/design_review.rst tracks the design review.
 
 ## 3 Parameter files
 
-A parameter file names the kit and lists one [[cell]] table for each cell, with its name, its kind (transistor, guard_ring, dnw_island, switch, switch_pair, shielded_route or mim_array) and its parameters. A cell name starts with a letter and holds only letters, digits and underscores, because it becomes a file name and a subcircuit name. `python3 -m drosh.build FILE ... --out build` takes several files at once, and a cell name must be unique across all of them. The build checks and draws every cell before it writes the first file, so a file with one bad cell writes nothing, and it stops with one line naming the cell and the parameter. A guard ring takes either `inner = [width, height]` or `around = "CELL"`, and a shielded route takes `on = "CELL"`, where CELL is a cell defined earlier in the same build. That cell is placed as a child instance, and its subcircuit is written ahead of the new one. A ring around a cell is a p-tap ring, set off from the child's drawn extent (hvi left out) by the largest spacing it must keep: 0.43 um from an n-well, whose n-tap lies 0.33 um inside it and must stay 0.76 um from the p-tap, and 0.37 um from n-diffusion otherwise.
+A parameter file names the kit and lists one [[cell]] table for each cell, with its name, its kind (transistor, guard_ring, dnw_island, switch, switch_pair, shielded_route or mim_array) and its parameters. A cell name starts with a letter and holds only letters, digits and underscores, because it becomes a file name and a subcircuit name. `python3 -m drosh.build FILE ... --out build` takes several files at once, and a cell name must be unique across all of them. The build checks and draws every cell before it writes the first file, so a file with one bad cell writes nothing, and it stops with one line naming the cell and the parameter. A guard ring takes either `inner = [width, height]` or `around = "CELL"`, and a shielded route takes `on = "CELL"`, where CELL is a cell defined earlier in the same build. That cell is placed as a child instance, and its subcircuit is written ahead of the new one. A ring around a cell is a p-tap ring, set off from the child's drawn extent (hvi left out) by the largest spacing it must keep: 0.43 um from an n-well, whose n-tap lies 0.33 um inside it and must stay 0.76 um from the p-tap, 0.505 um from a psdm at the child's edge, so that the two implants stay 0.38 um apart (psdm.1), and 0.37 um from n-diffusion otherwise.
+
+The ring taps the substrate, so it must be on the net of the child's own substrate tap, which is any p-tap ring of the child outside a deep n-well. An nfet's ring (B) and a switch's outer ring (VSS) are such taps, while an island's p-well ring lies in deep n-well and is not. The build stops on a ring on any other net, naming the cell and both nets, because the substrate would short them. A child with no substrate tap, such as a pfet in its n-well, takes a ring on any net.
 
 A shielded route carries port `net` of the child from the centre of its label on the layer below (`layer`, met3 or met2), along `path`, a list of Manhattan points in um from that centre. A shield wire runs beside the signal on each side and a plate runs below it to its far end, all on `shield`, which must be the net of a guard ring of the child. The plate stops at exactly the metal spacing from the landing metal, and vias tie the shields to the plate and the plate to the ring. The wire is as wide as the landing via's pad by default (0.33 um on met3), so that the shields beside it run on to its end. The plate may be at most 3 um wide, below the wide-metal spacing, and a segment must be at least the plate width plus the metal spacing long. The bounds of the drawn parameters are given in the following table.
 
 | Parameter | Least | Greatest | Unit |
 |-----------|-------|----------|------|
-| finger width | 0.42 (1.0 with source and drain buses) | 100 | um |
+| finger width | 0.42 (1.0 with source and drain buses) | 23.98 | um |
 | gate length | 0.5 | 20 | um |
 | finger count | 1 | 64 | |
 | ring width | 0.29, in steps of 0.01 | 5 | um |
@@ -62,6 +64,17 @@ A shielded route carries port `net` of the child from the centre of its label on
 | capacitors of a MIM array | 2 | 8 | |
 
 Every length lies on the 0.005 um grid.
+
+The greatest finger width is set by Magic's latch-up rules in sign-off DRC. LU.2 and LU.2.1 (n-diffusion to a p-tap, outside and inside deep n-well) and LU.3 (p-diffusion to an n-tap) require every source and drain to lie within 15 um of a tap contact. Magic measures 14.915 um as a square grow of the contact cuts that stays out of n-well for a p-tap and inside it for an n-tap. The middle of a long row of fingers is reached only from the contact rows of its ring below and above it, so a finger may be at most 29.83 um less the two gaps from its diffusion to those contact rows. The widest finger that passes in each kind is given in the following table. Each row was built with 64 fingers (32 for each switch of a pair) at that width, which passes signoff's DRC, and at 0.005 um more, which fails it, and the island row at ring widths of 0.29, 2.53 and 5 um.
+
+| Kind | Gaps below and above | Widest finger |
+|------|----------------------|---------------|
+| transistor, nfet and pfet | 0.435 + 0.705 um | 28.69 um |
+| switch | 0.435 + 0.705 um | 28.69 um |
+| switch_pair | 1.61 + 1.07 um | 27.15 um |
+| dnw_island, ring width W | 0.85 um + W | 28.98 um - W |
+
+A ring's contacts run along its centre line, so a wider island ring moves them away from the fingers, and the island with a 5 um ring sets the bound at 23.98 um. At 23.985 um that island gives 35 LU.2.1 markers.
 
 A switch_pair cell takes nfet and pfet tables of w, l and fingers like a switch, where fingers counts the fingers of each of Q1 and Q2, and both rows need the same finger width.
 

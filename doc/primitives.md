@@ -76,7 +76,7 @@ The chopper's Cc of 1.07 fF (doc/study.md Section 2.3) is below one unit. The sm
 
 ## 3 Guard ring
 
-A GuardRing is a closed p-tap or n-tap ring of given inner box, width and net, with contacts, li and metal1 all round. The transistor, island and switch cells draw their own rings with it. A RingAround puts a p-tap ring round any drawn cell, placed as a child instance. Its inner box is the child's drawn extent (without hvi) grown by the largest spacing that the ring must keep: 0.43 um from an n-well, whose n-tap lies 0.33 um inside it and must stay 0.76 um from the p-tap, and 0.37 um from n-diffusion otherwise.
+A GuardRing is a closed p-tap or n-tap ring of given inner box, width and net, with contacts, li and metal1 all round. The transistor, island and switch cells draw their own rings with it. A RingAround puts a p-tap ring round any drawn cell, placed as a child instance. Its inner box is the child's drawn extent (without hvi) grown by the largest spacing that the ring must keep: 0.43 um from an n-well, whose n-tap lies 0.33 um inside it and must stay 0.76 um from the p-tap, 0.505 um from a psdm at the child's edge, and 0.37 um from n-diffusion otherwise. The ring must be on the net of the child's substrate tap, if the child has one outside a deep n-well, because the substrate joins the two.
 
 signoff's LVS refuses a cell whose schematic holds no device, so the ring is signed off round a device. ring_pfet places pfet5_w2_nf2 in a p-tap ring on VSS, the usual substrate ring round a pfet in its n-well. Its ports are D, G, S, B and VSS, and its area is 34.4 um2.
 
