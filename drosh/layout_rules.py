@@ -39,13 +39,15 @@ LABELS = {"li": "li_label", "met1": "met1_label", "met2": "met2_label",
           "met3": "met3_label", "met4": "met4_label"}
 
 CONDUCTORS = ("poly", "diff", "tap", "licon", "li", "mcon", "met1", "via", "met2", "via2",
-              "met3", "via3", "met4")
+              "met3", "via3", "capm", "met4")
 
 # Diffusion conducts as source and drain only, so the gates are cut out of it
-# before it joins its contacts.
+# before it joins its contacts. A via3 on a MIM top plate lands on capm and
+# not on the met3 bottom plate under it, so via3 is split at capm's edge.
 CONNECTIONS = (("licon", "poly"), ("licon", "sd"), ("licon", "tap"), ("licon", "li"),
                ("li", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2"),
-               ("met2", "via2"), ("via2", "met3"), ("met3", "via3"), ("via3", "met4"))
+               ("met2", "via2"), ("via2", "met3"), ("met3", "via3_metal"),
+               ("via3_metal", "met4"), ("capm", "via3_plate"), ("via3_plate", "met4"))
 
 GDS_HEADER = b"\x00\x06\x00\x02"
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]{0,63}")
@@ -264,9 +266,13 @@ class Nets:
         self.l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(self.layout, top, []))
         self.layers = {key: self.l2n.make_layer(_index(self.layout, key), key)
                        for key in CONDUCTORS}
-        self.layers["sd"] = self.layers["diff"] - self.layers["poly"]
-        self.l2n.register(self.layers["sd"], "sd")
-        for key in ("poly", "sd", "tap", "li", "met1", "met2", "met3", "met4"):
+        derived = {"sd":         self.layers["diff"] - self.layers["poly"],
+                   "via3_plate": self.layers["via3"] & self.layers["capm"],
+                   "via3_metal": self.layers["via3"] - self.layers["capm"]}
+        for key, region in derived.items():
+            self.layers[key] = region
+            self.l2n.register(region, key)
+        for key in ("poly", "sd", "tap", "li", "met1", "met2", "met3", "capm", "met4"):
             self.l2n.connect(self.layers[key])
         for first, second in CONNECTIONS:
             self.l2n.connect(self.layers[first], self.layers[second])

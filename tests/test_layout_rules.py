@@ -218,6 +218,37 @@ def test_inner_corner_of_a_bend(cases, tmp_path, monkeypatch, capsys, inner, sta
 
 
 # ------------------------------------------------------------------------------
+# MIM plates and via3
+# ------------------------------------------------------------------------------
+
+def _clusters(canvas, names):
+    nets = layout_rules.Nets(canvas.layout, canvas.cell)
+    return [set(nets.named[name]) for name in names]
+
+
+@pytest.mark.parametrize("capm, joined", [(False, True), (True, False)])
+def test_via3_joins_met4_to_capm_or_met3(capm, joined):
+    canvas = Canvas("stack")
+    canvas.label("met3", "LOW", canvas.rect("met3", 0.0, 0.0, 4.0, 4.0))
+    if capm:
+        canvas.rect("capm", 0.5, 0.5, 3.5, 3.5)
+    canvas.rect("via3", 1.9, 1.9, 2.1, 2.1)
+    canvas.label("met4", "HIGH", canvas.rect("met4", 1.0, 1.0, 3.0, 3.0))
+    low, high = _clusters(canvas, ["LOW", "HIGH"])
+    assert (low == high) is joined
+
+
+def test_mim_plates_are_separate_nets(cases, tmp_path):
+    build.build(cases / "mim_minimum.toml", tmp_path)
+    layout = kdb.Layout()
+    layout.read(str(tmp_path / "gds" / "mim_min.gds"))
+    nets = layout_rules.Nets(layout, layout.cell("mim_min"))
+    plates = [set(nets.named[name]) for name in ("A", "B", "BOT")]
+    assert all(plates)
+    assert not (plates[0] & plates[1] or plates[0] & plates[2] or plates[1] & plates[2])
+
+
+# ------------------------------------------------------------------------------
 # Inputs that leave nothing to decide
 # ------------------------------------------------------------------------------
 
