@@ -189,6 +189,13 @@ def own(layout, cell, key):
     return kdb.Region(cell.shapes(_index(layout, key))).merged()
 
 
+def placed(layout, cell, key):
+    """The shapes of the cell's instances, without its own."""
+    shapes = cell.begin_shapes_rec(_index(layout, key))
+    shapes.min_depth = 1
+    return kdb.Region(shapes).merged()
+
+
 def um(layout, box):
     box = box.to_dtype(layout.dbu)
     return f"({box.left:.3f}, {box.bottom:.3f}; {box.right:.3f}, {box.top:.3f}) um"
@@ -400,11 +407,18 @@ def shielding(layout, cell, nets, item):
     found, checked = [], []
 
     for metal in METALS:
-        wire = (own(layout, cell, metal) & nets.shapes(item.net, metal)).merged()
+        # The top cell's metal on or next to the net's own metal in a child is
+        # the port's landing, not wire, because a child's wires are not
+        # checked. A via's pad on the port overhangs it by the via's enclosure
+        # at most, which is less than the metal spacing.
+        drawn = nets.shapes(item.net, metal)
+        step = round(SPACING[metal] / dbu)
+        port = (placed(layout, cell, metal) & drawn).sized(step)
+        wire = (own(layout, cell, metal) & drawn - port).merged()
         if wire.is_empty():
             continue
         below = BELOW[metal]
-        exempt = nets.shapes(item.net, below).sized(round(SPACING[below] / dbu))
+        exempt = nets.shapes(item.net, below).sized(round(SPACING[below] / dbu)) + port
         under, beside = kdb.Region(), kdb.Region()
         for shield in item.shields:
             under += nets.shapes(shield, below)

@@ -2,6 +2,7 @@
 # tests/test_layout_rules.py      Island rings and shielded nets in drawn GDS
 # ------------------------------------------------------------------------------
 
+import shutil
 import tomllib
 
 import klayout.db as kdb
@@ -217,6 +218,39 @@ def test_inner_corner_of_a_bend(cases, tmp_path, monkeypatch, capsys, inner, sta
         assert "beside" in out
 
 
+def _landing(path, plate=1.3, shield=1.3):
+    """Metal3 signal D drawn from a metal3 pad of D in a child cell.
+
+    The pad, grown by the metal3 spacing, ends at x = 1.3 um, and the plate
+    and shields start at `plate` and `shield`.
+    """
+    layout = kdb.Layout()
+    pad = Canvas("pad", layout)
+    pad.label("met3", "D", pad.rect("met3", 0, 0, 1, 1))
+
+    canvas = Canvas("route", layout)
+    canvas.cell.insert(kdb.CellInstArray(pad.cell.cell_index(), kdb.Trans()))
+    canvas.rect("met3", 0.5, 0.25, 10.0, 0.75)
+    canvas.label("met2", "B", canvas.rect("met2", plate, 0.0, 10.0, 1.0))
+    canvas.label("met3", "B", canvas.rect("met3", shield, -0.35, 10.0, -0.05))
+    canvas.label("met3", "B", canvas.rect("met3", shield, 1.05, 10.0, 1.35))
+    canvas.write(path)
+
+
+@pytest.mark.parametrize("change, side", [
+    ({}, None),
+    ({"plate": 1.305}, "below, (1.300, 0.250; 1.305, 0.750) um"),
+    ({"shield": 1.305}, "beside, side from (1.300, 0.250) to (1.305, 0.250) um"),
+])
+def test_wire_from_the_port_metal(cases, tmp_path, monkeypatch, capsys, change, side):
+    monkeypatch.chdir(tmp_path)
+    _landing(tmp_path / "route.gds", **change)
+    status, out, err = _run(cases / RULES / "route.toml", capsys)
+    assert status == (1 if side else 0), out + err
+    if side:
+        assert side in out
+
+
 # ------------------------------------------------------------------------------
 # MIM plates and via3
 # ------------------------------------------------------------------------------
@@ -369,3 +403,62 @@ def test_built_route(built, tmp_path, capsys, key, status):
                       'sensitive = [{net = "D", shields = ["B"], width = 0.33}]\n')
     result, out, err = _run(config, capsys)
     assert result == status, out + err
+
+
+# ------------------------------------------------------------------------------
+# Route landing at the middle of a drain bus
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def route_pad(cases, tmp_path_factory):
+    out = tmp_path_factory.mktemp("route_pad")
+    build.build(cases / RULES / "route_pad.toml", out)
+    return out
+
+
+def _without(path, key, pick):
+    """The top cell of route_pad with one merged piece of a layer taken out."""
+    layout = kdb.Layout()
+    layout.read(str(path))
+    cell = layout.cell("route_pad")
+    shapes = cell.shapes(layout.layer(*LAYERS[key]))
+    pieces = list(kdb.Region(shapes).merged().each())
+    doomed = pick(cell, layout, pieces)
+    shapes.clear()
+    shapes.insert(kdb.Region([piece for piece in pieces if piece != doomed]))
+    layout.write(str(path))
+
+
+def _plate(cell, layout, pieces):
+    return max(pieces, key=lambda piece: piece.area())
+
+
+def _shield(cell, layout, pieces):
+    texts = cell.shapes(layout.layer(*LAYERS["met3_label"])).each()
+    far = next(shape.text for shape in texts if shape.is_text() and shape.text.string == "D")
+    point = kdb.Point(far.x, far.y)
+    return min((piece for piece in pieces if not piece.inside(point)),
+               key=lambda piece: piece.bbox().bottom)
+
+
+@pytest.mark.parametrize("fault, key, pick, found", [
+    (None, None, None, None),
+    ("plate", "met2", _plate, "below"),
+    ("shield", "met3", _shield, "beside"),
+])
+def test_route_on_a_drain_bus(cases, route_pad, tmp_path, monkeypatch, capsys, fault, key, pick,
+                              found):
+    shutil.copytree(route_pad / "gds", tmp_path / "gds")
+    monkeypatch.chdir(tmp_path)
+    if fault:
+        _without(tmp_path / "gds" / "route_pad.gds", key, pick)
+    status, out, err = _run(cases / RULES / "route_pad_rules.toml", capsys)
+    if not fault:
+        assert status == 0, out + err
+        assert out.startswith("route_pad: clean, ")
+        return
+    assert status == 1, out + err
+    lines = out.splitlines()[:-1]
+    assert lines and all(line.startswith("not shielded: cell route_pad, net D, met3, ")
+                         for line in lines), out
+    assert any(f", met3, {found}, " in line for line in lines)
