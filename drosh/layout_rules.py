@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# drosh/layout_rules.py      Island rings and net shielding in the GDS
+# drosh/layout_rules.py      Islands, guard rings and net shielding in the GDS
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -52,7 +52,7 @@ CONNECTIONS = (("licon", "poly"), ("licon", "sd"), ("licon", "tap"), ("licon", "
 GDS_HEADER = b"\x00\x06\x00\x02"
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]{0,63}")
 
-CELL_KEYS      = {"name", "gds", "sensitive"}
+CELL_KEYS      = {"name", "gds", "rings", "sensitive"}
 CELL_NEEDS     = {"name", "gds"}
 SENSITIVE_KEYS = {"net", "shields", "width", "gap"}
 SENSITIVE_NEED = {"net", "shields", "width"}
@@ -75,6 +75,7 @@ class Entry:
     name: str
     gds: Path
     sensitive: list = field(default_factory=list)
+    rings: list = field(default_factory=list)
 
 
 def _keys(where, table, allowed, needed):
@@ -98,6 +99,15 @@ def _net(where, value):
     if not isinstance(value, str) or not value:
         raise RuleError(f"{where}: {value!r} is not a net name")
     return value
+
+
+def _rings(where, value):
+    if not isinstance(value, list) or not value:
+        raise RuleError(f"{where}: rings must be a list of one or more net names")
+    names = [_net(where, name) for name in value]
+    if len(set(names)) != len(names):
+        raise RuleError(f"{where}: a ring net is listed twice")
+    return names
 
 
 def _sensitive(where, table):
@@ -148,7 +158,8 @@ def load(path):
         names = [item.net for item in nets]
         if len(set(names)) != len(names):
             raise RuleError(f"{name}: a sensitive net is listed twice")
-        entries.append(Entry(name, Path(table["gds"]), nets))
+        rings = _rings(f"{name}: rings", table["rings"]) if "rings" in table else []
+        entries.append(Entry(name, Path(table["gds"]), nets, rings))
     return entries
 
 
@@ -449,6 +460,62 @@ def shielding(layout, cell, nets, item):
 
 
 # ------------------------------------------------------------------------------
+# Rule 3: named guard rings closed round the diffusion
+# ------------------------------------------------------------------------------
+
+def _suits_well(piece, nwell, psdm, nsdm):
+    """A p-tap wholly outside n-well or an n-tap wholly inside it."""
+    ptap = (piece - psdm).is_empty() and (piece & nwell).is_empty()
+    ntap = (piece - nsdm).is_empty() and (piece - nwell).is_empty()
+    return ptap or ntap
+
+
+def guard_rings(layout, cell, nets, names):
+    """One line per named guard ring that is missing or open.
+
+    A ring is every tap of its net, found through the label on its metal. Each
+    piece must be closed, suit its well and hold diffusion other than its own,
+    and every diffusion of the cell must lie in one of the named rings.
+    """
+    nwell = flat(layout, cell, "nwell")
+    psdm, nsdm = flat(layout, cell, "psdm"), flat(layout, cell, "nsdm")
+    diff, tap = flat(layout, cell, "diff"), flat(layout, cell, "tap")
+    found, guarded = [], kdb.Region()
+
+    for name in names:
+        head = f"guard ring open: cell {cell.name}, net {name}"
+        rings = nets.shapes(name, "tap") if name in nets.named else kdb.Region()
+        if rings.is_empty():
+            found.append(f"{head}, no tap is connected to a label of {name}")
+            continue
+        others = (diff + (tap - rings)).merged()
+        for ring in rings.each():
+            place = um(layout, ring.bbox())
+            piece = kdb.Region(ring)
+            if not ring.holes():
+                found.append(f"{head}, tap at {place} is not closed")
+                continue
+            if not _suits_well(piece, nwell, psdm, nsdm):
+                found.append(f"{head}, tap ring at {place} is neither a p-tap outside n-well "
+                             "nor an n-tap inside n-well")
+                continue
+            inner = holes(ring)
+            if others.inside(inner).is_empty():
+                found.append(f"{head}, tap ring at {place} holds no other diffusion")
+                continue
+            guarded += inner
+
+    for shape in diff.not_inside(guarded.merged()).each():
+        found.append(f"guard ring open: cell {cell.name}, diffusion at {um(layout, shape.bbox())} "
+                     f"lies in no closed ring of {_listed(names)}")
+    return found
+
+
+def _listed(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+# ------------------------------------------------------------------------------
 # Command
 # ------------------------------------------------------------------------------
 
@@ -457,8 +524,14 @@ def check(entry):
     layout, cell = read(entry)
     count, found = islands(layout, cell)
     parts = [f"{count} deep n-well island" + ("" if count == 1 else "s")]
+    nets = Nets(layout, cell) if entry.rings or entry.sensitive else None
+    if entry.rings:
+        found += guard_rings(layout, cell, nets, entry.rings)
+        parts.append(("guard ring " if len(entry.rings) == 1 else "guard rings ")
+                     + _listed(entry.rings))
+    else:
+        parts.append("no guard ring")
     if entry.sensitive:
-        nets = Nets(layout, cell)
         for item in entry.sensitive:
             checked, lines = shielding(layout, cell, nets, item)
             found += lines

@@ -1,9 +1,13 @@
 # ------------------------------------------------------------------------------
-# tests/test_layout_rules.py      Island rings and shielded nets in drawn GDS
+# tests/test_layout_rules.py      Guard rings, islands and shielded nets in GDS
 # ------------------------------------------------------------------------------
 
 import shutil
+import subprocess
+import sys
 import tomllib
+
+from pathlib import Path
 
 import klayout.db as kdb
 import pytest
@@ -59,7 +63,7 @@ def test_closed_island_passes(cases, tmp_path, monkeypatch, capsys):
     _island(tmp_path / "island.gds")
     status, out, _ = _run(cases / RULES / "island.toml", capsys)
     assert status == 0
-    assert out.strip() == "island: clean, 1 deep n-well island, no sensitive net"
+    assert out.strip() == "island: clean, 1 deep n-well island, no guard ring, no sensitive net"
 
 
 @pytest.mark.parametrize("change, ring", [
@@ -118,8 +122,8 @@ def test_shielded_route_passes(cases, tmp_path, monkeypatch, capsys):
     _route(tmp_path / "route.gds")
     status, out, err = _run(cases / RULES / "route.toml", capsys)
     assert status == 0, out + err
-    assert out.strip() == ("route: clean, 0 deep n-well islands, net D on met3 with gap 0.6 um "
-                           "(default gap, twice the met3 spacing)")
+    assert out.strip() == ("route: clean, 0 deep n-well islands, no guard ring, net D on met3 "
+                           "with gap 0.6 um (default gap, twice the met3 spacing)")
 
 
 @pytest.mark.parametrize("change, side", [
@@ -252,6 +256,106 @@ def test_wire_from_the_port_metal(cases, tmp_path, monkeypatch, capsys, change, 
 
 
 # ------------------------------------------------------------------------------
+# Drawn guard rings
+# ------------------------------------------------------------------------------
+
+GAPS = {
+    "left":   Box(-0.29, 1.5, 0.0, 1.505),
+    "right":  Box(3.0, 1.5, 3.29, 1.505),
+    "bottom": Box(1.5, -0.29, 1.505, 0.0),
+    "top":    Box(1.5, 3.0, 1.505, 3.29),
+}
+
+
+def _guarded(path, gap=None, implant="psdm", well=False, tap=True, device=(1.0, 1.0)):
+    """Diffusion in a tap ring on VSS, the ring cut by a gap of one grid step.
+
+    The ring's contacts sit in its lower left corner, which no gap reaches.
+    """
+    layout = kdb.Layout()
+    canvas = Canvas("ring", layout)
+    x, y = device
+    canvas.rect("diff", x, y, x + 1.0, y + 1.0)
+    canvas.rect("nsdm", x - 0.125, y - 0.125, x + 1.125, y + 1.125)
+
+    inner, width = Box(0, 0, 3, 3), 0.29
+    if tap:
+        ring = kdb.Region()
+        for box in (Box(-0.29, -0.29, 3.29, 0.0), Box(-0.29, 3.0, 3.29, 3.29),
+                    Box(-0.29, 0.0, 0.0, 3.0), Box(3.0, 0.0, 3.29, 3.0)):
+            ring += kdb.Region(kdb.DBox(box.x1, box.y1, box.x2, box.y2).to_itype(0.001))
+        if gap:
+            cut = GAPS[gap]
+            ring -= kdb.Region(kdb.DBox(cut.x1, cut.y1, cut.x2, cut.y2).to_itype(0.001))
+        canvas.region("tap", ring)
+        canvas.ring(implant, inner.grow(-0.125), width + 0.25)
+    if well:
+        canvas.box("nwell", inner.grow(width + 0.33))
+
+    canvas.rect("licon", -0.23, -0.23, -0.06, -0.06)
+    canvas.rect("li", -0.29, -0.29, 0.0, 0.0)
+    canvas.rect("mcon", -0.23, -0.23, -0.06, -0.06)
+    canvas.label("met1", "VSS", canvas.rect("met1", -0.29, -0.29, 0.0, 0.0))
+    canvas.write(path)
+
+
+def test_closed_ring_passes(cases, tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    _guarded(tmp_path / "ring.gds")
+    status, out, err = _run(cases / RULES / "ring.toml", capsys)
+    assert status == 0, out + err
+    assert out.strip() == "ring: clean, 0 deep n-well islands, guard ring VSS, no sensitive net"
+
+
+@pytest.mark.parametrize("gap", GAPS)
+def test_gap_in_a_ring_side_fails(cases, tmp_path, monkeypatch, capsys, gap):
+    monkeypatch.chdir(tmp_path)
+    _guarded(tmp_path / "ring.gds", gap=gap)
+    status, out, _ = _run(cases / RULES / "ring.toml", capsys)
+    assert status == 1
+    assert out.splitlines()[:2] == [
+        "guard ring open: cell ring, net VSS, tap at (-0.290, -0.290; 3.290, 3.290) um "
+        "is not closed",
+        "guard ring open: cell ring, diffusion at (1.000, 1.000; 2.000, 2.000) um lies in "
+        "no closed ring of VSS"]
+
+
+# A p-tap must lie outside n-well and an n-tap inside it, in either order of
+# implant and well.
+@pytest.mark.parametrize("implant, well, status", [
+    ("psdm", False, 0), ("nsdm", True, 0), ("nsdm", False, 1), ("psdm", True, 1)])
+def test_ring_implant_suits_its_well(cases, tmp_path, monkeypatch, capsys, implant, well, status):
+    monkeypatch.chdir(tmp_path)
+    _guarded(tmp_path / "ring.gds", implant=implant, well=well)
+    result, out, err = _run(cases / RULES / "ring.toml", capsys)
+    assert result == status, out + err
+    if status:
+        assert "is neither a p-tap outside n-well nor an n-tap inside n-well" in out
+
+
+OUTSIDE = "guard ring open: cell ring, diffusion at ({}) um lies in no closed ring of {}"
+
+
+@pytest.mark.parametrize("config, draw, lines", [
+    ("ring.toml", {"tap": False},
+     ["guard ring open: cell ring, net VSS, no tap is connected to a label of VSS",
+      OUTSIDE.format("1.000, 1.000; 2.000, 2.000", "VSS")]),
+    ("ring_unknown_net.toml", {},
+     ["guard ring open: cell ring, net B, no tap is connected to a label of B"]),
+    ("ring.toml", {"device": (4.0, 1.0)},
+     ["guard ring open: cell ring, net VSS, tap ring at (-0.290, -0.290; 3.290, 3.290) um "
+      "holds no other diffusion",
+      OUTSIDE.format("4.000, 1.000; 5.000, 2.000", "VSS")]),
+])
+def test_missing_ring_fails(cases, tmp_path, monkeypatch, capsys, config, draw, lines):
+    monkeypatch.chdir(tmp_path)
+    _guarded(tmp_path / "ring.gds", **draw)
+    status, out, _ = _run(cases / RULES / config, capsys)
+    assert status == 1
+    assert out.splitlines()[:-1] == lines
+
+
+# ------------------------------------------------------------------------------
 # MIM plates and via3
 # ------------------------------------------------------------------------------
 
@@ -300,6 +404,11 @@ def test_mim_plates_are_separate_nets(cases, tmp_path):
     ("own_shield.toml", {}, "its own shield"),
     ("zero_width.toml", {}, "positive length"),
     ("absent.toml", {}, "not found"),
+    ("ring_key.toml", {}, "unknown key 'ring'"),
+    ("rings_string.toml", {}, "rings must be a list of one or more net names"),
+    ("rings_empty.toml", {}, "rings must be a list of one or more net names"),
+    ("rings_number.toml", {}, "1 is not a net name"),
+    ("rings_twice.toml", {}, "a ring net is listed twice"),
 ])
 def test_undecidable_input_fails(cases, tmp_path, monkeypatch, capsys, config, draw, message):
     monkeypatch.chdir(tmp_path)
@@ -352,8 +461,8 @@ def test_built_islands_pass(built, tmp_path, capsys):
     config = _config(tmp_path / "built.toml", [(name, built / f"{name}.gds") for name in ISLANDS])
     status, out, err = _run(config, capsys)
     assert status == 0, out + err
-    assert out.splitlines() == [f"{name}: clean, 1 deep n-well island, no sensitive net"
-                                for name in ISLANDS]
+    assert out.splitlines() == [f"{name}: clean, 1 deep n-well island, no guard ring, "
+                                "no sensitive net" for name in ISLANDS]
 
 
 def _strip_ptap_ring(source, target, name):
@@ -462,3 +571,89 @@ def test_route_on_a_drain_bus(cases, route_pad, tmp_path, monkeypatch, capsys, f
     assert lines and all(line.startswith("not shielded: cell route_pad, net D, met3, ")
                          for line in lines), out
     assert any(f", met3, {found}, " in line for line in lines)
+
+
+# ------------------------------------------------------------------------------
+# Guard rings of every listed cell
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def fresh(root, tmp_path_factory):
+    out = tmp_path_factory.mktemp("fresh")
+    build.build([root / "drosh" / "cells.toml", root / "tests" / "cases" / "draw_survivors.toml"],
+                out)
+    listed = tomllib.loads((root / "drosh" / "layout_rules.toml").read_text())["cell"]
+    return out / "gds", listed
+
+
+def _entry(path, cell, gds):
+    rings = ", ".join(f'"{net}"' for net in cell.get("rings", []))
+    lines = ["[[cell]]", f'name = "{cell["name"]}"', f'gds = "{gds}"']
+    if rings:
+        lines.append(f"rings = [{rings}]")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_listed_cells_pass_on_a_fresh_build(root, fresh, tmp_path, capsys):
+    gds, _ = fresh
+    text = (root / "drosh" / "layout_rules.toml").read_text().replace('"build/gds/', f'"{gds}/')
+    config = tmp_path / "layout_rules.toml"
+    config.write_text(text)
+    status, out, err = _run(config, capsys)
+    assert status == 0, out + err
+    assert all(": clean, " in line for line in out.splitlines())
+
+
+def _cut(source, target, name, net):
+    """A flat copy of the cell with 1 um cut out of the left side of the net's ring."""
+    layout = kdb.Layout()
+    layout.read(str(source))
+    cell = layout.cell(name)
+    nets = layout_rules.Nets(layout, cell)
+    ring = next(nets.shapes(net, "tap").each())
+    hole = layout_rules.holes(ring).bbox()
+    middle = hole.center().y
+    gap = kdb.Box(ring.bbox().left, middle - 500, hole.left, middle + 500)
+    cell.flatten(True)
+    shapes = cell.shapes(layout.layer(*LAYERS["tap"]))
+    left = kdb.Region(shapes) - kdb.Region(gap)
+    shapes.clear()
+    shapes.insert(left)
+    layout.write(str(target))
+
+
+def _rings(root):
+    listed = tomllib.loads((root / "drosh" / "layout_rules.toml").read_text())["cell"]
+    return [(cell["name"], net) for cell in listed for net in cell.get("rings", [])]
+
+
+@pytest.mark.parametrize("name, net", _rings(Path(__file__).resolve().parents[1]))
+def test_gap_in_every_listed_ring_fails(fresh, tmp_path, capsys, name, net):
+    gds, listed = fresh
+    cut = tmp_path / f"{name}.gds"
+    _cut(gds / f"{name}.gds", cut, name, net)
+    cell = next(cell for cell in listed if cell["name"] == name)
+    status, out, _ = _run(_entry(tmp_path / "cut.toml", cell, cut), capsys)
+    assert status == 1
+    assert f"guard ring open: cell {name}, net {net}, tap at (" in out
+    assert "is not closed" in out
+
+
+@pytest.mark.parametrize("patch, status", [(None, 0), ("ring_gap.patch", 1)])
+def test_ring_gap_patch(root, tmp_path, patch, status):
+    copy = tmp_path / "copy"
+    shutil.copytree(root / "drosh", copy / "drosh", ignore=shutil.ignore_patterns("__pycache__"))
+    if patch:
+        subprocess.run(["patch", "-p1", "-i", str(root / "tests" / "faults" / patch)], cwd=copy,
+                       check=True, capture_output=True)
+    subprocess.run([sys.executable, "-m", "drosh.build", "drosh/cells.toml", "--cell", "ring_pfet",
+                    "--out", "build"], cwd=copy, check=True, capture_output=True)
+    listed = tomllib.loads((root / "drosh" / "layout_rules.toml").read_text())["cell"]
+    cell = next(cell for cell in listed if cell["name"] == "ring_pfet")
+    _entry(copy / "rules.toml", cell, "build/gds/ring_pfet.gds")
+    result = subprocess.run([sys.executable, "-m", "drosh.layout_rules", "rules.toml"], cwd=copy,
+                            capture_output=True, text=True)
+    assert result.returncode == status, result.stdout + result.stderr
+    if patch:
+        assert "guard ring open: cell ring_pfet, net VSS, tap at (" in result.stdout

@@ -2,4 +2,5 @@
 [[cell]]
 name      = "route_pad"
 gds       = "gds/route_pad.gds"
+rings     = ["B"]
 sensitive = [{net = "D", shields = ["B"], width = 0.33}]

@@ -1,0 +1,5 @@
+# Diffusion in a guard ring on VSS
+[[cell]]
+name  = "ring"
+gds   = "ring.gds"
+rings = ["VSS"]

@@ -1,0 +1,5 @@
+# Ring key the script lacks
+[[cell]]
+name = "ring"
+gds  = "ring.gds"
+ring = ["VSS"]

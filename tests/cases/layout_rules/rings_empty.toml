@@ -1,0 +1,5 @@
+# Empty list of ring nets
+[[cell]]
+name  = "ring"
+gds   = "ring.gds"
+rings = []
