@@ -47,7 +47,7 @@ figures: layout
 test: layout
 	$(PYTHON) -m pytest -q tests
 
-# Island rings and shielded nets, which the kit's DRC deck cannot see
+# Island rings, guard rings and shielded nets, which the kit's DRC deck cannot see
 layout-rules: layout
 	$(PYTHON) -m drosh.layout_rules drosh/layout_rules.toml
 

@@ -101,12 +101,13 @@ Its area is 159.9 um2, and it is clean in DRC, LVS and PEX. Its extraction (`sig
 
 ## 5 Layout rules
 
-`make layout-rules` runs `python3 -m drosh.layout_rules drosh/layout_rules.toml` over every built cell. It checks two rules that the kit's deck cannot know, and it prints one line for each violation with its place in um.
+`make layout-rules` runs `python3 -m drosh.layout_rules drosh/layout_rules.toml` over every built cell. It checks three rules that the kit's deck cannot know, and it prints one line for each violation with its place in um. Nets are traced through the GDS from the labels on li and metal. The MIM layer capm is traced as a conductor of its own, so a via3 inside capm joins a MIM top plate to met4, and only a via3 outside capm joins met3 to met4.
 
 1. Every deep n-well island is closed. Inside each deep n-well a merged p-tap shape with a hole must hold every diffusion of the isolated p-well, and an n-tap shape with a hole, touching the deep n-well, must hold that p-tap ring. A ring with a gap has no hole, so it counts as missing. The line reads "island not closed".
-2. Every net that the configuration names as sensitive is shielded along its whole length. Each wire of the net drawn in the checked cell itself (not in a child) must lie over shield-net metal on the layer below, apart from a window round its own metal below grown by that layer's spacing. Each side of the wire longer than the wire's width, outside that window, must face shield-net metal on the same layer within a gap (by default twice the layer's spacing), measured square off the side. A square of that gap in an inner corner of the wire counts as covered when a shield lies in it, since no shield can face the last part of a side there. The line reads "not shielded".
+2. Every net that the configuration names as sensitive is shielded along its whole length. Each wire of the net drawn in the checked cell itself (not in a child) must lie over shield-net metal on the layer below, apart from a window round its own metal below grown by that layer's spacing. Each side of the wire longer than the wire's width, outside that window, must face shield-net metal on the same layer within a gap (by default twice the layer's spacing), measured square off the side. A square of that gap in an inner corner of the wire counts as covered when a shield lies in it, since no shield can face the last part of a side there. Metal within one spacing of the net's own metal on the same layer in a child is the landing on that port, not wire, because a via's pad on the port overhangs it by no more than the via's enclosure. The line reads "not shielded".
+3. Every guard ring that a cell's entry names in `rings` is closed round the diffusion. The ring of a net is every tap joined to a label of that net. Each piece must have a hole, must be a p-tap outside n-well or an n-tap inside it, and must hold diffusion other than its own, and every diffusion of the cell must lie in the hole of one of the named rings. A net with no tap counts as a missing ring. The line reads "guard ring open".
 
-It exits with 0 when every cell is clean, 1 on a violation, and 2 on anything it cannot decide: a missing or unreadable GDS, a missing cell, a garbled configuration, or a net that no label names. Of the cells listed in drosh/layout_rules.toml, only route_nfet names a sensitive net now (D, shielded by B). The block's IN, M and RC will be listed once the block is laid out.
+It exits with 0 when every cell is clean, 1 on a violation, and 2 on anything it cannot decide: a missing or unreadable GDS, a missing cell, a garbled configuration, or a sensitive or shield net that no label names. Of the cells listed in drosh/layout_rules.toml, every cell with diffusion names its guard rings, and only route_nfet names a sensitive net now (D, shielded by B). The block's IN, M and RC will be listed once the block is laid out.
 
 The two planted layout faults of signoff/chopper.toml are caught by this script through `make layout-rules`, as listed in the following table.
 
@@ -114,3 +115,5 @@ The two planted layout faults of signoff/chopper.toml are caught by this script 
 |-------|-------|-----------|
 | guard_ring_removed | tests/faults/guard_ring_removed.patch draws sw_pair's island without its p-tap ring | island not closed |
 | shield_removed | tests/faults/shield_removed.patch draws the shielded route without its plate | not shielded |
+
+tests/faults/ring_gap.patch cuts a 1 um gap into the tap of ring_pfet's outer ring. It is not a fault of signoff/chopper.toml, and tests/test_layout_rules.py applies it to a copy, where the ring is reported as guard ring open.
