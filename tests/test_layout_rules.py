@@ -267,6 +267,10 @@ GAPS = {
 }
 
 
+def _region(box):
+    return kdb.Region(kdb.DBox(box.x1, box.y1, box.x2, box.y2).to_itype(0.001))
+
+
 def _guarded(path, gap=None, implant="psdm", well=False, tap=True, device=(1.0, 1.0)):
     """Diffusion in a tap ring on VSS, the ring cut by a gap of one grid step.
 
@@ -280,13 +284,9 @@ def _guarded(path, gap=None, implant="psdm", well=False, tap=True, device=(1.0, 
 
     inner, width = Box(0, 0, 3, 3), 0.29
     if tap:
-        ring = kdb.Region()
-        for box in (Box(-0.29, -0.29, 3.29, 0.0), Box(-0.29, 3.0, 3.29, 3.29),
-                    Box(-0.29, 0.0, 0.0, 3.0), Box(3.0, 0.0, 3.29, 3.0)):
-            ring += kdb.Region(kdb.DBox(box.x1, box.y1, box.x2, box.y2).to_itype(0.001))
+        ring = _region(inner.grow(width)) - _region(inner)
         if gap:
-            cut = GAPS[gap]
-            ring -= kdb.Region(kdb.DBox(cut.x1, cut.y1, cut.x2, cut.y2).to_itype(0.001))
+            ring -= _region(GAPS[gap])
         canvas.region("tap", ring)
         canvas.ring(implant, inner.grow(-0.125), width + 0.25)
     if well:
