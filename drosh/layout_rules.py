@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# drosh/layout_rules.py      Island rings and net shielding in the GDS
+# drosh/layout_rules.py      Islands, guard rings and net shielding in the GDS
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -39,18 +39,20 @@ LABELS = {"li": "li_label", "met1": "met1_label", "met2": "met2_label",
           "met3": "met3_label", "met4": "met4_label"}
 
 CONDUCTORS = ("poly", "diff", "tap", "licon", "li", "mcon", "met1", "via", "met2", "via2",
-              "met3", "via3", "met4")
+              "met3", "via3", "capm", "met4")
 
 # Diffusion conducts as source and drain only, so the gates are cut out of it
-# before it joins its contacts.
+# before it joins its contacts. A via3 on a MIM top plate lands on capm and
+# not on the met3 bottom plate under it, so via3 is split at capm's edge.
 CONNECTIONS = (("licon", "poly"), ("licon", "sd"), ("licon", "tap"), ("licon", "li"),
                ("li", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2"),
-               ("met2", "via2"), ("via2", "met3"), ("met3", "via3"), ("via3", "met4"))
+               ("met2", "via2"), ("via2", "met3"), ("met3", "via3_metal"),
+               ("via3_metal", "met4"), ("capm", "via3_plate"), ("via3_plate", "met4"))
 
 GDS_HEADER = b"\x00\x06\x00\x02"
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]{0,63}")
 
-CELL_KEYS      = {"name", "gds", "sensitive"}
+CELL_KEYS      = {"name", "gds", "rings", "sensitive"}
 CELL_NEEDS     = {"name", "gds"}
 SENSITIVE_KEYS = {"net", "shields", "width", "gap"}
 SENSITIVE_NEED = {"net", "shields", "width"}
@@ -73,6 +75,7 @@ class Entry:
     name: str
     gds: Path
     sensitive: list = field(default_factory=list)
+    rings: list = field(default_factory=list)
 
 
 def _keys(where, table, allowed, needed):
@@ -96,6 +99,15 @@ def _net(where, value):
     if not isinstance(value, str) or not value:
         raise RuleError(f"{where}: {value!r} is not a net name")
     return value
+
+
+def _rings(where, value):
+    if not isinstance(value, list) or not value:
+        raise RuleError(f"{where}: rings must be a list of one or more net names")
+    names = [_net(where, name) for name in value]
+    if len(set(names)) != len(names):
+        raise RuleError(f"{where}: a ring net is listed twice")
+    return names
 
 
 def _sensitive(where, table):
@@ -146,7 +158,8 @@ def load(path):
         names = [item.net for item in nets]
         if len(set(names)) != len(names):
             raise RuleError(f"{name}: a sensitive net is listed twice")
-        entries.append(Entry(name, Path(table["gds"]), nets))
+        rings = _rings(f"{name}: rings", table["rings"]) if "rings" in table else []
+        entries.append(Entry(name, Path(table["gds"]), nets, rings))
     return entries
 
 
@@ -185,6 +198,13 @@ def flat(layout, cell, key):
 def own(layout, cell, key):
     """The shapes drawn in the cell itself, without its instances."""
     return kdb.Region(cell.shapes(_index(layout, key))).merged()
+
+
+def placed(layout, cell, key):
+    """The shapes of the cell's instances, without its own."""
+    shapes = cell.begin_shapes_rec(_index(layout, key))
+    shapes.min_depth = 1
+    return kdb.Region(shapes).merged()
 
 
 def um(layout, box):
@@ -264,9 +284,13 @@ class Nets:
         self.l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(self.layout, top, []))
         self.layers = {key: self.l2n.make_layer(_index(self.layout, key), key)
                        for key in CONDUCTORS}
-        self.layers["sd"] = self.layers["diff"] - self.layers["poly"]
-        self.l2n.register(self.layers["sd"], "sd")
-        for key in ("poly", "sd", "tap", "li", "met1", "met2", "met3", "met4"):
+        derived = {"sd":         self.layers["diff"] - self.layers["poly"],
+                   "via3_plate": self.layers["via3"] & self.layers["capm"],
+                   "via3_metal": self.layers["via3"] - self.layers["capm"]}
+        for key, region in derived.items():
+            self.layers[key] = region
+            self.l2n.register(region, key)
+        for key in ("poly", "sd", "tap", "li", "met1", "met2", "met3", "capm", "met4"):
             self.l2n.connect(self.layers[key])
         for first, second in CONNECTIONS:
             self.l2n.connect(self.layers[first], self.layers[second])
@@ -394,11 +418,18 @@ def shielding(layout, cell, nets, item):
     found, checked = [], []
 
     for metal in METALS:
-        wire = (own(layout, cell, metal) & nets.shapes(item.net, metal)).merged()
+        # The top cell's metal on or next to the net's own metal in a child is
+        # the port's landing, not wire, because a child's wires are not
+        # checked. A via's pad on the port overhangs it by the via's enclosure
+        # at most, which is less than the metal spacing.
+        drawn = nets.shapes(item.net, metal)
+        step = round(SPACING[metal] / dbu)
+        port = (placed(layout, cell, metal) & drawn).sized(step)
+        wire = (own(layout, cell, metal) & drawn - port).merged()
         if wire.is_empty():
             continue
         below = BELOW[metal]
-        exempt = nets.shapes(item.net, below).sized(round(SPACING[below] / dbu))
+        exempt = nets.shapes(item.net, below).sized(round(SPACING[below] / dbu)) + port
         under, beside = kdb.Region(), kdb.Region()
         for shield in item.shields:
             under += nets.shapes(shield, below)
@@ -429,6 +460,62 @@ def shielding(layout, cell, nets, item):
 
 
 # ------------------------------------------------------------------------------
+# Rule 3: named guard rings closed round the diffusion
+# ------------------------------------------------------------------------------
+
+def _suits_well(piece, nwell, psdm, nsdm):
+    """A p-tap wholly outside n-well or an n-tap wholly inside it."""
+    ptap = (piece - psdm).is_empty() and (piece & nwell).is_empty()
+    ntap = (piece - nsdm).is_empty() and (piece - nwell).is_empty()
+    return ptap or ntap
+
+
+def guard_rings(layout, cell, nets, names):
+    """One line per named guard ring that is missing or open.
+
+    A ring is every tap of its net, found through the label on its metal. Each
+    piece must be closed, suit its well and hold diffusion other than its own,
+    and every diffusion of the cell must lie in one of the named rings.
+    """
+    nwell = flat(layout, cell, "nwell")
+    psdm, nsdm = flat(layout, cell, "psdm"), flat(layout, cell, "nsdm")
+    diff, tap = flat(layout, cell, "diff"), flat(layout, cell, "tap")
+    found, guarded = [], kdb.Region()
+
+    for name in names:
+        head = f"guard ring open: cell {cell.name}, net {name}"
+        rings = nets.shapes(name, "tap") if name in nets.named else kdb.Region()
+        if rings.is_empty():
+            found.append(f"{head}, no tap is connected to a label of {name}")
+            continue
+        others = (diff + (tap - rings)).merged()
+        for ring in rings.each():
+            place = um(layout, ring.bbox())
+            piece = kdb.Region(ring)
+            if not ring.holes():
+                found.append(f"{head}, tap at {place} is not closed")
+                continue
+            if not _suits_well(piece, nwell, psdm, nsdm):
+                found.append(f"{head}, tap ring at {place} is neither a p-tap outside n-well "
+                             "nor an n-tap inside n-well")
+                continue
+            inner = holes(ring)
+            if others.inside(inner).is_empty():
+                found.append(f"{head}, tap ring at {place} holds no other diffusion")
+                continue
+            guarded += inner
+
+    for shape in diff.not_inside(guarded.merged()).each():
+        found.append(f"guard ring open: cell {cell.name}, diffusion at {um(layout, shape.bbox())} "
+                     f"lies in no closed ring of {_listed(names)}")
+    return found
+
+
+def _listed(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+# ------------------------------------------------------------------------------
 # Command
 # ------------------------------------------------------------------------------
 
@@ -437,8 +524,14 @@ def check(entry):
     layout, cell = read(entry)
     count, found = islands(layout, cell)
     parts = [f"{count} deep n-well island" + ("" if count == 1 else "s")]
+    nets = Nets(layout, cell) if entry.rings or entry.sensitive else None
+    if entry.rings:
+        found += guard_rings(layout, cell, nets, entry.rings)
+        parts.append(("guard ring " if len(entry.rings) == 1 else "guard rings ")
+                     + _listed(entry.rings))
+    else:
+        parts.append("no guard ring")
     if entry.sensitive:
-        nets = Nets(layout, cell)
         for item in entry.sensitive:
             checked, lines = shielding(layout, cell, nets, item)
             found += lines

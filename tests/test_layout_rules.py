@@ -1,8 +1,13 @@
 # ------------------------------------------------------------------------------
-# tests/test_layout_rules.py      Island rings and shielded nets in drawn GDS
+# tests/test_layout_rules.py      Guard rings, islands and shielded nets in GDS
 # ------------------------------------------------------------------------------
 
+import shutil
+import subprocess
+import sys
 import tomllib
+
+from pathlib import Path
 
 import klayout.db as kdb
 import pytest
@@ -58,7 +63,7 @@ def test_closed_island_passes(cases, tmp_path, monkeypatch, capsys):
     _island(tmp_path / "island.gds")
     status, out, _ = _run(cases / RULES / "island.toml", capsys)
     assert status == 0
-    assert out.strip() == "island: clean, 1 deep n-well island, no sensitive net"
+    assert out.strip() == "island: clean, 1 deep n-well island, no guard ring, no sensitive net"
 
 
 @pytest.mark.parametrize("change, ring", [
@@ -117,8 +122,8 @@ def test_shielded_route_passes(cases, tmp_path, monkeypatch, capsys):
     _route(tmp_path / "route.gds")
     status, out, err = _run(cases / RULES / "route.toml", capsys)
     assert status == 0, out + err
-    assert out.strip() == ("route: clean, 0 deep n-well islands, net D on met3 with gap 0.6 um "
-                           "(default gap, twice the met3 spacing)")
+    assert out.strip() == ("route: clean, 0 deep n-well islands, no guard ring, net D on met3 "
+                           "with gap 0.6 um (default gap, twice the met3 spacing)")
 
 
 @pytest.mark.parametrize("change, side", [
@@ -217,6 +222,170 @@ def test_inner_corner_of_a_bend(cases, tmp_path, monkeypatch, capsys, inner, sta
         assert "beside" in out
 
 
+def _landing(path, plate=1.3, shield=1.3):
+    """Metal3 signal D drawn from a metal3 pad of D in a child cell.
+
+    The pad, grown by the metal3 spacing, ends at x = 1.3 um, and the plate
+    and shields start at `plate` and `shield`.
+    """
+    layout = kdb.Layout()
+    pad = Canvas("pad", layout)
+    pad.label("met3", "D", pad.rect("met3", 0, 0, 1, 1))
+
+    canvas = Canvas("route", layout)
+    canvas.cell.insert(kdb.CellInstArray(pad.cell.cell_index(), kdb.Trans()))
+    canvas.rect("met3", 0.5, 0.25, 10.0, 0.75)
+    canvas.label("met2", "B", canvas.rect("met2", plate, 0.0, 10.0, 1.0))
+    canvas.label("met3", "B", canvas.rect("met3", shield, -0.35, 10.0, -0.05))
+    canvas.label("met3", "B", canvas.rect("met3", shield, 1.05, 10.0, 1.35))
+    canvas.write(path)
+
+
+@pytest.mark.parametrize("change, side", [
+    ({}, None),
+    ({"plate": 1.305}, "below, (1.300, 0.250; 1.305, 0.750) um"),
+    ({"shield": 1.305}, "beside, side from (1.300, 0.250) to (1.305, 0.250) um"),
+])
+def test_wire_from_the_port_metal(cases, tmp_path, monkeypatch, capsys, change, side):
+    monkeypatch.chdir(tmp_path)
+    _landing(tmp_path / "route.gds", **change)
+    status, out, err = _run(cases / RULES / "route.toml", capsys)
+    assert status == (1 if side else 0), out + err
+    if side:
+        assert side in out
+
+
+# ------------------------------------------------------------------------------
+# Drawn guard rings
+# ------------------------------------------------------------------------------
+
+GAPS = {
+    "left":   Box(-0.29, 1.5, 0.0, 1.505),
+    "right":  Box(3.0, 1.5, 3.29, 1.505),
+    "bottom": Box(1.5, -0.29, 1.505, 0.0),
+    "top":    Box(1.5, 3.0, 1.505, 3.29),
+}
+
+
+def _region(box):
+    return kdb.Region(kdb.DBox(box.x1, box.y1, box.x2, box.y2).to_itype(0.001))
+
+
+def _guarded(path, gap=None, implant="psdm", well=False, tap=True, device=(1.0, 1.0)):
+    """Diffusion in a tap ring on VSS, the ring cut by a gap of one grid step.
+
+    The ring's contacts sit in its lower left corner, which no gap reaches.
+    """
+    layout = kdb.Layout()
+    canvas = Canvas("ring", layout)
+    x, y = device
+    canvas.rect("diff", x, y, x + 1.0, y + 1.0)
+    canvas.rect("nsdm", x - 0.125, y - 0.125, x + 1.125, y + 1.125)
+
+    inner, width = Box(0, 0, 3, 3), 0.29
+    if tap:
+        ring = _region(inner.grow(width)) - _region(inner)
+        if gap:
+            ring -= _region(GAPS[gap])
+        canvas.region("tap", ring)
+        canvas.ring(implant, inner.grow(-0.125), width + 0.25)
+    if well:
+        canvas.box("nwell", inner.grow(width + 0.33))
+
+    canvas.rect("licon", -0.23, -0.23, -0.06, -0.06)
+    canvas.rect("li", -0.29, -0.29, 0.0, 0.0)
+    canvas.rect("mcon", -0.23, -0.23, -0.06, -0.06)
+    canvas.label("met1", "VSS", canvas.rect("met1", -0.29, -0.29, 0.0, 0.0))
+    canvas.write(path)
+
+
+def test_closed_ring_passes(cases, tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    _guarded(tmp_path / "ring.gds")
+    status, out, err = _run(cases / RULES / "ring.toml", capsys)
+    assert status == 0, out + err
+    assert out.strip() == "ring: clean, 0 deep n-well islands, guard ring VSS, no sensitive net"
+
+
+@pytest.mark.parametrize("gap", GAPS)
+def test_gap_in_a_ring_side_fails(cases, tmp_path, monkeypatch, capsys, gap):
+    monkeypatch.chdir(tmp_path)
+    _guarded(tmp_path / "ring.gds", gap=gap)
+    status, out, _ = _run(cases / RULES / "ring.toml", capsys)
+    assert status == 1
+    assert out.splitlines()[:2] == [
+        "guard ring open: cell ring, net VSS, tap at (-0.290, -0.290; 3.290, 3.290) um "
+        "is not closed",
+        "guard ring open: cell ring, diffusion at (1.000, 1.000; 2.000, 2.000) um lies in "
+        "no closed ring of VSS"]
+
+
+# A p-tap must lie outside n-well and an n-tap inside it, in either order of
+# implant and well.
+@pytest.mark.parametrize("implant, well, status", [
+    ("psdm", False, 0), ("nsdm", True, 0), ("nsdm", False, 1), ("psdm", True, 1)])
+def test_ring_implant_suits_its_well(cases, tmp_path, monkeypatch, capsys, implant, well, status):
+    monkeypatch.chdir(tmp_path)
+    _guarded(tmp_path / "ring.gds", implant=implant, well=well)
+    result, out, err = _run(cases / RULES / "ring.toml", capsys)
+    assert result == status, out + err
+    if status:
+        assert "is neither a p-tap outside n-well nor an n-tap inside n-well" in out
+
+
+OUTSIDE = "guard ring open: cell ring, diffusion at ({}) um lies in no closed ring of {}"
+
+
+@pytest.mark.parametrize("config, draw, lines", [
+    ("ring.toml", {"tap": False},
+     ["guard ring open: cell ring, net VSS, no tap is connected to a label of VSS",
+      OUTSIDE.format("1.000, 1.000; 2.000, 2.000", "VSS")]),
+    ("ring_unknown_net.toml", {},
+     ["guard ring open: cell ring, net B, no tap is connected to a label of B"]),
+    ("ring.toml", {"device": (4.0, 1.0)},
+     ["guard ring open: cell ring, net VSS, tap ring at (-0.290, -0.290; 3.290, 3.290) um "
+      "holds no other diffusion",
+      OUTSIDE.format("4.000, 1.000; 5.000, 2.000", "VSS")]),
+])
+def test_missing_ring_fails(cases, tmp_path, monkeypatch, capsys, config, draw, lines):
+    monkeypatch.chdir(tmp_path)
+    _guarded(tmp_path / "ring.gds", **draw)
+    status, out, _ = _run(cases / RULES / config, capsys)
+    assert status == 1
+    assert out.splitlines()[:-1] == lines
+
+
+# ------------------------------------------------------------------------------
+# MIM plates and via3
+# ------------------------------------------------------------------------------
+
+def _clusters(canvas, names):
+    nets = layout_rules.Nets(canvas.layout, canvas.cell)
+    return [set(nets.named[name]) for name in names]
+
+
+@pytest.mark.parametrize("capm, joined", [(False, True), (True, False)])
+def test_via3_joins_met4_to_capm_or_met3(capm, joined):
+    canvas = Canvas("stack")
+    canvas.label("met3", "LOW", canvas.rect("met3", 0.0, 0.0, 4.0, 4.0))
+    if capm:
+        canvas.rect("capm", 0.5, 0.5, 3.5, 3.5)
+    canvas.rect("via3", 1.9, 1.9, 2.1, 2.1)
+    canvas.label("met4", "HIGH", canvas.rect("met4", 1.0, 1.0, 3.0, 3.0))
+    low, high = _clusters(canvas, ["LOW", "HIGH"])
+    assert (low == high) is joined
+
+
+def test_mim_plates_are_separate_nets(cases, tmp_path):
+    build.build(cases / "mim_minimum.toml", tmp_path)
+    layout = kdb.Layout()
+    layout.read(str(tmp_path / "gds" / "mim_min.gds"))
+    nets = layout_rules.Nets(layout, layout.cell("mim_min"))
+    plates = [set(nets.named[name]) for name in ("A", "B", "BOT")]
+    assert all(plates)
+    assert not (plates[0] & plates[1] or plates[0] & plates[2] or plates[1] & plates[2])
+
+
 # ------------------------------------------------------------------------------
 # Inputs that leave nothing to decide
 # ------------------------------------------------------------------------------
@@ -235,6 +404,11 @@ def test_inner_corner_of_a_bend(cases, tmp_path, monkeypatch, capsys, inner, sta
     ("own_shield.toml", {}, "its own shield"),
     ("zero_width.toml", {}, "positive length"),
     ("absent.toml", {}, "not found"),
+    ("ring_key.toml", {}, "unknown key 'ring'"),
+    ("rings_string.toml", {}, "rings must be a list of one or more net names"),
+    ("rings_empty.toml", {}, "rings must be a list of one or more net names"),
+    ("rings_number.toml", {}, "1 is not a net name"),
+    ("rings_twice.toml", {}, "a ring net is listed twice"),
 ])
 def test_undecidable_input_fails(cases, tmp_path, monkeypatch, capsys, config, draw, message):
     monkeypatch.chdir(tmp_path)
@@ -287,8 +461,8 @@ def test_built_islands_pass(built, tmp_path, capsys):
     config = _config(tmp_path / "built.toml", [(name, built / f"{name}.gds") for name in ISLANDS])
     status, out, err = _run(config, capsys)
     assert status == 0, out + err
-    assert out.splitlines() == [f"{name}: clean, 1 deep n-well island, no sensitive net"
-                                for name in ISLANDS]
+    assert out.splitlines() == [f"{name}: clean, 1 deep n-well island, no guard ring, "
+                                "no sensitive net" for name in ISLANDS]
 
 
 def _strip_ptap_ring(source, target, name):
@@ -338,3 +512,148 @@ def test_built_route(built, tmp_path, capsys, key, status):
                       'sensitive = [{net = "D", shields = ["B"], width = 0.33}]\n')
     result, out, err = _run(config, capsys)
     assert result == status, out + err
+
+
+# ------------------------------------------------------------------------------
+# Route landing at the middle of a drain bus
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def route_pad(cases, tmp_path_factory):
+    out = tmp_path_factory.mktemp("route_pad")
+    build.build(cases / RULES / "route_pad.toml", out)
+    return out
+
+
+def _without(path, key, pick):
+    """The top cell of route_pad with one merged piece of a layer taken out."""
+    layout = kdb.Layout()
+    layout.read(str(path))
+    cell = layout.cell("route_pad")
+    shapes = cell.shapes(layout.layer(*LAYERS[key]))
+    pieces = list(kdb.Region(shapes).merged().each())
+    doomed = pick(cell, layout, pieces)
+    shapes.clear()
+    shapes.insert(kdb.Region([piece for piece in pieces if piece != doomed]))
+    layout.write(str(path))
+
+
+def _plate(cell, layout, pieces):
+    return max(pieces, key=lambda piece: piece.area())
+
+
+def _shield(cell, layout, pieces):
+    texts = cell.shapes(layout.layer(*LAYERS["met3_label"])).each()
+    far = next(shape.text for shape in texts if shape.is_text() and shape.text.string == "D")
+    point = kdb.Point(far.x, far.y)
+    return min((piece for piece in pieces if not piece.inside(point)),
+               key=lambda piece: piece.bbox().bottom)
+
+
+@pytest.mark.parametrize("fault, key, pick, found", [
+    (None, None, None, None),
+    ("plate", "met2", _plate, "below"),
+    ("shield", "met3", _shield, "beside"),
+])
+def test_route_on_a_drain_bus(cases, route_pad, tmp_path, monkeypatch, capsys, fault, key, pick,
+                              found):
+    shutil.copytree(route_pad / "gds", tmp_path / "gds")
+    monkeypatch.chdir(tmp_path)
+    if fault:
+        _without(tmp_path / "gds" / "route_pad.gds", key, pick)
+    status, out, err = _run(cases / RULES / "route_pad_rules.toml", capsys)
+    if not fault:
+        assert status == 0, out + err
+        assert out.startswith("route_pad: clean, ")
+        return
+    assert status == 1, out + err
+    lines = out.splitlines()[:-1]
+    assert lines and all(line.startswith("not shielded: cell route_pad, net D, met3, ")
+                         for line in lines), out
+    assert any(f", met3, {found}, " in line for line in lines)
+
+
+# ------------------------------------------------------------------------------
+# Guard rings of every listed cell
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def fresh(root, tmp_path_factory):
+    out = tmp_path_factory.mktemp("fresh")
+    build.build([root / "drosh" / "cells.toml", root / "tests" / "cases" / "draw_survivors.toml"],
+                out)
+    listed = tomllib.loads((root / "drosh" / "layout_rules.toml").read_text())["cell"]
+    return out / "gds", listed
+
+
+def _entry(path, cell, gds):
+    rings = ", ".join(f'"{net}"' for net in cell.get("rings", []))
+    lines = ["[[cell]]", f'name = "{cell["name"]}"', f'gds = "{gds}"']
+    if rings:
+        lines.append(f"rings = [{rings}]")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_listed_cells_pass_on_a_fresh_build(root, fresh, tmp_path, capsys):
+    gds, _ = fresh
+    text = (root / "drosh" / "layout_rules.toml").read_text().replace('"build/gds/', f'"{gds}/')
+    config = tmp_path / "layout_rules.toml"
+    config.write_text(text)
+    status, out, err = _run(config, capsys)
+    assert status == 0, out + err
+    assert all(": clean, " in line for line in out.splitlines())
+
+
+def _cut(source, target, name, net):
+    """A flat copy of the cell with 1 um cut out of the left side of the net's ring."""
+    layout = kdb.Layout()
+    layout.read(str(source))
+    cell = layout.cell(name)
+    nets = layout_rules.Nets(layout, cell)
+    ring = next(nets.shapes(net, "tap").each())
+    hole = layout_rules.holes(ring).bbox()
+    middle = hole.center().y
+    gap = kdb.Box(ring.bbox().left, middle - 500, hole.left, middle + 500)
+    cell.flatten(True)
+    shapes = cell.shapes(layout.layer(*LAYERS["tap"]))
+    left = kdb.Region(shapes) - kdb.Region(gap)
+    shapes.clear()
+    shapes.insert(left)
+    layout.write(str(target))
+
+
+def _rings(root):
+    listed = tomllib.loads((root / "drosh" / "layout_rules.toml").read_text())["cell"]
+    return [(cell["name"], net) for cell in listed for net in cell.get("rings", [])]
+
+
+@pytest.mark.parametrize("name, net", _rings(Path(__file__).resolve().parents[1]))
+def test_gap_in_every_listed_ring_fails(fresh, tmp_path, capsys, name, net):
+    gds, listed = fresh
+    cut = tmp_path / f"{name}.gds"
+    _cut(gds / f"{name}.gds", cut, name, net)
+    cell = next(cell for cell in listed if cell["name"] == name)
+    status, out, _ = _run(_entry(tmp_path / "cut.toml", cell, cut), capsys)
+    assert status == 1
+    assert f"guard ring open: cell {name}, net {net}, tap at (" in out
+    assert "is not closed" in out
+
+
+@pytest.mark.parametrize("patch, status", [(None, 0), ("ring_gap.patch", 1)])
+def test_ring_gap_patch(root, tmp_path, patch, status):
+    copy = tmp_path / "copy"
+    shutil.copytree(root / "drosh", copy / "drosh", ignore=shutil.ignore_patterns("__pycache__"))
+    if patch:
+        subprocess.run(["patch", "-p1", "-i", str(root / "tests" / "faults" / patch)], cwd=copy,
+                       check=True, capture_output=True)
+    subprocess.run([sys.executable, "-m", "drosh.build", "drosh/cells.toml", "--cell", "ring_pfet",
+                    "--out", "build"], cwd=copy, check=True, capture_output=True)
+    listed = tomllib.loads((root / "drosh" / "layout_rules.toml").read_text())["cell"]
+    cell = next(cell for cell in listed if cell["name"] == "ring_pfet")
+    _entry(copy / "rules.toml", cell, "build/gds/ring_pfet.gds")
+    result = subprocess.run([sys.executable, "-m", "drosh.layout_rules", "rules.toml"], cwd=copy,
+                            capture_output=True, text=True)
+    assert result.returncode == status, result.stdout + result.stderr
+    if patch:
+        assert "guard ring open: cell ring_pfet, net VSS, tap at (" in result.stdout
