@@ -174,9 +174,12 @@ def _name(entry, seen, path, kit):
     if name.lower() in kit.spice_names:
         raise BuildError(f"{name}: cell name in {path} is a model or subcircuit of the kit")
 
-    if name in seen:
-        where = f"in {path}" if seen[name] == path else f"in {seen[name]} and in {path}"
-        raise BuildError(f"{name}: cell name given twice, {where}")
+    # Names differing only in case are one subcircuit to ngspice and Netgen.
+    twin = next((other for other in seen if other.lower() == name.lower()), None)
+    if twin is not None:
+        where = f"in {path}" if seen[twin] == path else f"in {seen[twin]} and in {path}"
+        names = name if twin == name else f"{twin} and {name}"
+        raise BuildError(f"{names}: cell name given twice, {where}")
     seen[name] = path
     return name
 

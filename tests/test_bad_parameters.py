@@ -90,6 +90,13 @@ def test_same_name_in_one_file(cases, tmp_path, capsys):
     assert error == f"drosh.build: twin: cell name given twice, in {cases / 'same_name.toml'}\n"
 
 
+def test_same_name_in_another_case(cases, tmp_path, capsys):
+    status, error = _run(cases, tmp_path, "same_name_case.toml", capsys)
+    assert status == 1
+    assert error == f"drosh.build: twin and TWIN: cell name given twice, in {cases / 'same_name_case.toml'}\n"
+    assert _files(tmp_path) == []
+
+
 def test_two_files_build_together(root, tmp_path):
     written = build.build([root / "drosh" / "cells.toml", root / "tests" / "cases" / "draw_survivors.toml"],
                           tmp_path)

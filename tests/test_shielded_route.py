@@ -132,6 +132,84 @@ def test_bad_landing(kit, path, landing, message):
 
 
 # ------------------------------------------------------------------------------
+# Wide wires at the landing
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("layer, width, landed, head", [
+    ("met3", 0.33, True,  0.165),
+    ("met3", 0.34, True,  0.165),
+    ("met3", 0.34, False, 0.17),
+    ("met2", 0.32, True,  0.16),
+    ("met2", 0.33, True,  0.16),
+])
+def test_wire_stops_at_the_landing_pad(kit, layer, width, landed, head):
+    landing = Box(-2.0, -0.15, 2.0, 0.15) if landed else None
+    route = ShieldedRoute(kit, PATH, layer=layer, width=width, landing=landing)
+    assert route.head == pytest.approx(head)
+    assert route.wire_region.bbox().bottom == um(-head)
+    assert min(t1 for _, _, _, t1, _, _ in route.shields[:2]) == pytest.approx(-head)
+
+
+@pytest.mark.parametrize("layer, sizes, bar, path", [
+    ("met3", (0.89, 0.345, 0.525), Box(-3.0, -0.15, 3.0, 0.15),
+     [[0.0, 0.0], [0.0, 3.245], [26.98, 3.245]]),
+    ("met2", (0.72, 0.755, 0.22), Box(-0.7, -0.13, 0.7, 0.13),
+     [[0.0, 0.0], [0.0, 16.28], [-8.51, 16.28]]),
+])
+def test_wide_wire_on_a_landing_bar(kit, layer, sizes, bar, path):
+    width, shield_width, gap = sizes
+    route = ShieldedRoute(kit, path, layer=layer, width=width, shield_width=shield_width,
+                          gap=gap, landing=bar)
+    assert route.plate.count() == 1
+    assert (route.wire_region - route.window - route.plate).is_empty()
+    space = um(route.below_space)
+    own = (kdb.Region(kdb.DBox(bar.x1, bar.y1, bar.x2, bar.y2).to_itype(0.001)) + _pad(route))
+    assert (route.plate & own.merged().sized(space, space, 2)).is_empty()
+    assert route.plate.bbox().bottom >= route.wire_region.bbox().bottom
+
+
+@pytest.mark.parametrize("gap, count", [(0.49, 21), (0.495, 22)])
+def test_tie_cuts_keep_their_spacing_at_a_bend(kit, gap, count):
+    route = ShieldedRoute(kit, PATH, shield_width=0.33, gap=gap)
+    cuts = route.tie_cuts
+    space = kit.rule("via2_space")
+    assert len(cuts) == count
+    for k, first in enumerate(cuts):
+        for second in cuts[k + 1:]:
+            assert max(second.x1 - first.x2, first.x1 - second.x2,
+                       second.y1 - first.y2, first.y1 - second.y2) >= space - 1e-9
+
+
+@pytest.mark.parametrize("apart, joined", [(0.135, True), (0.14, False)])
+def test_plate_joins_shield_metal_closer_than_the_spacing(kit, apart, joined):
+    route = ShieldedRoute(kit, [[0.0, 0.0], [0.0, 10.0]], layer="met2")
+    before = route.plate.dup()
+    edge = route.reach + apart
+    metal = kdb.Region(kdb.DBox(edge, 2.0, edge + 1.0, 5.0).to_itype(0.001))
+    plate = route.join(metal)
+    assert ((plate + metal).merged().count() == 1) is joined
+    assert (plate ^ before).is_empty() is not joined
+    assert (plate + metal).merged().space_check(um(kit.rule("m1_space"))).is_empty()
+
+
+def test_met2_route_on_a_gate_bar(kit):
+    nfet = Transistor(kit, "nfet", 2.0, 0.5, 2)
+    cell = RoutedCell(kit, nfet, "nfet_c", [[0.0, 0.0], [0.0, 16.28], [-8.51, 16.28]],
+                      net="G", shield="B", layer="met2", width=0.72, shield_width=0.755, gap=0.22)
+    canvas = cell.layout("route_c")
+    route = cell.route
+    ring = nfet.rings["B"]
+    ring_metal = (kdb.Region(kdb.DBox(ring.metal.x1, ring.metal.y1, ring.metal.x2,
+                                      ring.metal.y2).to_itype(0.001))
+                  - kdb.Region(kdb.DBox(ring.metal_inner.x1, ring.metal_inner.y1,
+                                        ring.metal_inner.x2, ring.metal_inner.y2).to_itype(0.001)))
+    space = um(kit.rule("m1_space"))
+    assert (route.plate + ring_metal).merged().space_check(space).is_empty()
+    assert region(canvas, "met1").space_check(space).is_empty()
+    assert (route.wire_region - route.window - route.plate).is_empty()
+
+
+# ------------------------------------------------------------------------------
 # Sizes picked as the greater of two
 # ------------------------------------------------------------------------------
 

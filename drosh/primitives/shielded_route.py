@@ -47,6 +47,12 @@ def _box(start, direction, t1, t2, s1, s2):
                x + ux * t2 + nx * s2, y + uy * t2 + ny * s2)
 
 
+def _apart(first, second):
+    """Greatest of the x and y gaps between two boxes, below zero on overlap."""
+    return max(second.x1 - first.x2, first.x1 - second.x2,
+               second.y1 - first.y2, first.y1 - second.y2)
+
+
 def _points(path):
     """Corner points of a Manhattan path, straight runs joined."""
     if (not isinstance(path, (list, tuple))
@@ -134,6 +140,7 @@ class ShieldedRoute:
         self._check_path()
         self.landing = None if landing is None else (
             _region(landing) if isinstance(landing, Box) else landing.dup()).merged()
+        self.head = self._head()
         self._plan()
 
     # --------------------------------------------------------------------------
@@ -173,9 +180,10 @@ class ShieldedRoute:
         half, last = self.width / 2, len(self.directions) - 1
         self.wire, plate, self.shields = [], [], []
         for k, (start, direction, run) in enumerate(zip(self.points, self.directions, self.runs)):
-            head = half if k == 0 else self.reach
+            head = self.head if k == 0 else self.reach
             tail = half if k == last else self.reach
-            self.wire.append(_box(start, direction, -half, run + half, -half, half))
+            self.wire.append(_box(start, direction, -head if k == 0 else -half, run + half,
+                                  -half, half))
             plate.append(_box(start, direction, -head, run + tail, -self.reach, self.reach))
 
             # Shields end flush with the wire at the path's ends; at a bend the
@@ -245,21 +253,43 @@ class ShieldedRoute:
         if shields.merged().not_interacting(tied).count():
             raise ParameterError("a shield has no room for a tie via; lengthen the path's segments")
 
-    def _first_shield_start(self):
-        """Along the first segment, where the shields may start."""
+    def _head(self):
+        """How far the wire and plate reach back from the path's first point."""
         half = self.width / 2
         if self.landing is None:
-            return -half
+            return half
+
+        # A wire wider than the landing pad stops at the pad's back edge. Any
+        # wire behind it would lie over the plate's window round the landing,
+        # or over a strip of plate too narrow to draw.
+        return min(half, self.cut / 2 + self.over_dir)
+
+    def _first_shield_start(self):
+        """Along the first segment, where the shields may start."""
+        if self.landing is None:
+            return -self.head
         pad = self.cut / 2 + self.over
         if self.inner - pad >= self.space - 1e-9:
-            return -half
+            return -self.head
         return self.cut / 2 + self.over_dir + self.space
+
+    def join(self, metal):
+        """Plate widened to meet `metal` of the shield net across any gap below the spacing."""
+        # Closing by just under half the spacing fills every gap below it and
+        # leaves a gap of exactly the spacing open.
+        step = (round(self.below_space / DBU) - 1) // 2
+        both = (self.plate + metal).merged()
+        closed = both.sized(step, step, 2).sized(-step, -step, 2)
+        fill = (closed - both - self.window).merged().interacting(self.plate)
+        self.plate = (self.plate + fill).merged()
+        return self.plate
 
     def ties(self):
         """Via cuts from each shield down to the plate, with the shields' pads."""
         cuts, pads = [], []
         bumps = self.tie_metal > self.shield_width + 1e-9
         inset = max(self.over_dir, self.under_dir)
+        cut_space = self.kit.rule(f"{self.via}_space")
 
         # A pad wider than its shield juts out of it, so pads keep the spacing
         # from the shield of the next segment at a bend.
@@ -280,6 +310,11 @@ class ShieldedRoute:
                 enclosed = _box(start, direction, t - self.under_dir, t + self.cut + self.under_dir,
                                 lateral[0] - self.under, lateral[1] + self.under)
                 if not (_region(enclosed) - self.plate).is_empty():
+                    continue
+
+                # At a bend the shields of both segments cover the corner square,
+                # so a cut there may meet one placed from the other segment.
+                if any(_apart(cut, other) < cut_space - 1e-9 for other in cuts):
                     continue
                 cuts.append(cut)
                 if bumps:
@@ -362,10 +397,13 @@ class RoutedCell:
         path = [(x + px, y + py) for px, py in self.path]
         route = ShieldedRoute(kit, path, landing=landing, **self.sizes)
 
-        # A plate on metal1 ties to the ring by overlapping it.
+        # A plate on metal1 ties to the ring by overlapping it. Where it runs
+        # beside a side of the ring closer than the spacing, the gap is filled.
         others = metal - landing
         if below == "met1":
-            others = others.not_interacting(_region(ring.metal) - _region(ring.metal_inner))
+            ring_metal = _region(ring.metal) - _region(ring.metal_inner)
+            others = others.not_interacting(ring_metal)
+            route.join(ring_metal)
         step = round(route.below_space / DBU) - 1
         if not (route.plate & others.sized(step, step, 2)).is_empty():
             raise ParameterError(f"the route's shield plate comes closer than {route.below_space} um "
@@ -390,22 +428,23 @@ class RoutedCell:
         cut, pitch = kit.rule("via"), kit.rule("via") + kit.rule("via_space")
         over, over_dir = kit.rule("m1_over_via"), kit.rule("m1_over_via_dir")
         under, under_dir = kit.rule("m2_over_via"), kit.rule("m2_over_via_dir")
+        # The cuts' metal1 is wider than the ring's, so it is set flush with
+        # the ring's inner edge and juts outwards. Pads jutting inwards on two
+        # sides would leave a notch below the spacing at an inner corner.
         outer, inner = ring.metal, ring.metal_inner
-        sides = [(Box(outer.x1, outer.y1, outer.x2, inner.y1), "x"),
-                 (Box(outer.x1, inner.y2, outer.x2, outer.y2), "x"),
-                 (Box(outer.x1, inner.y1, inner.x1, inner.y2), "y"),
-                 (Box(inner.x2, inner.y1, outer.x2, inner.y2), "y")]
+        sides = [(Box(outer.x1, outer.y1, outer.x2, inner.y1), "x", inner.y1 - over - cut),
+                 (Box(outer.x1, inner.y2, outer.x2, outer.y2), "x", inner.y2 + over),
+                 (Box(outer.x1, inner.y1, inner.x1, inner.y2), "y", inner.x1 - over - cut),
+                 (Box(inner.x2, inner.y1, outer.x2, inner.y2), "y", inner.x2 + over)]
         tied = 0
-        for side, along in sides:
+        for side, along, middle in sides:
             for piece in (route.plate & _region(side)).each_merged():
                 box = piece.bbox().to_dtype(DBU)
                 if along == "x":
-                    middle = down(side.centre[1] - cut / 2)
                     places = [(x, middle) for x in
                               row(box.left + under_dir, box.right - under_dir, cut, pitch)]
                     grow = (under_dir, under)
                 else:
-                    middle = down(side.centre[0] - cut / 2)
                     places = [(middle, y) for y in
                               row(box.bottom + under_dir, box.top - under_dir, cut, pitch)]
                     grow = (under, under_dir)

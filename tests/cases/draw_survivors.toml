@@ -90,3 +90,37 @@ name  = "draw24_island_bound"
 kind  = "dnw_island"
 width = 5.0
 nfet  = {w = 23.98, l = 0.5, fingers = 64}
+
+# Two shielded routes of random.Random(20261224) whose wire is wider than its
+# landing pad, on met3 over a pfet's drain and on met2 over the nfet's gate
+[[cell]]
+name    = "draw24_pfet"
+kind    = "transistor"
+device  = "pfet"
+w       = 20.825
+l       = 2.725
+fingers = 4
+
+[[cell]]
+name         = "draw24_route_m3"
+kind         = "shielded_route"
+on           = "draw24_pfet"
+net          = "D"
+shield       = "B"
+layer        = "met3"
+width        = 0.89
+shield_width = 0.345
+gap          = 0.525
+path         = [[0.0, 0.0], [0.0, 3.245], [26.98, 3.245]]
+
+[[cell]]
+name         = "draw24_route_m2"
+kind         = "shielded_route"
+on           = "draw24_nfet"
+net          = "G"
+shield       = "B"
+layer        = "met2"
+width        = 0.72
+shield_width = 0.755
+gap          = 0.22
+path         = [[0.0, 0.0], [0.0, 16.28], [-8.51, 16.28]]
