@@ -5,7 +5,7 @@ Chopper Design Review Table
 1 Findings
 ==========
 
-The chopper's plan was read against its specification in the plan's design review, which gave findings R1 to R13. R14 came from a second review of the plan, where it was case 1. R15 came from reading the lock against the specification, and R16 to R19 from reading the changed well-drive, leakage and corner sections against it. The fixes are written into the plan, and those that change a row or a corner are in the lock (signoff/chopper.limits.toml). A finding whose part is not built yet names the key of its rows in signoff/pending.
+The chopper's plan was read against its specification in the plan's design review, which gave findings R1 to R13. R14 came from a second review of the plan, where it was case 1. R15 came from reading the lock against the specification, and R16 to R19 from reading the changed well-drive, leakage and corner sections against it. R21 and R25 came from a later review of the changed plan and of the primitives; R20, R22 to R24 and R26 to R28 of that review are not in this table yet. The fixes are written into the plan, and those that change a row or a corner are in the lock (signoff/chopper.limits.toml). A finding whose part is not built yet names the key of its rows in signoff/pending.
 
 Each finding is given one of the three severities below.
 
@@ -108,6 +108,14 @@ The findings are listed below with their fixes and the test or run that covers e
      - high
      - eq. (2) weights that term by (1 - A) from the same ac run as the wells.
      - drosh.equations.c_total() weights every term on a net given a gain by (1 - A), and ``drosh.ct`` tags a gate-to-source term of a device whose gate lies on M with its source net, so the follower's term takes the gain of the well net. tests/test_equations.py checks the weight at A = 0 and A = 1. The follower is not built yet (``drosh:cell:follower``, ``chopper:spec:ct_error*``).
+   * - **R21** Cc could not be built. The sizing asked for 1.07 fF on a full VDDA swing, below the least MIM unit of 2 x 2 um (9.2 fF), and that least side of 2 um was the width of Magic's device generator, not a rule of the kit.
+     - medium
+     - The least side of a MIM unit is the kit's capm.1 rule, 1.0 um. By the plan, Cc is one 1 x 1 um unit on a VDDD swing.
+     - drosh/kit.py takes the least side from capm.1. mim_1x1_a1_b2 (units of 1 x 1 um, 1 on A and 2 on B) is signed off in DRC, LVS and PEX. tests/test_mim_array.py builds a unit at 1.0 um, refuses 0.995 um, and holds an ac run of the kit's device against the area term: 2.645 fF at tt, 1.981 fF at the low C corners and 3.457 fF at the high ones (doc/primitives.md Section 2.3). The resizing of Cc on a VDDD swing and its drawing in the block are not done yet (``drosh:layout:chopper``).
+   * - **R25** The layout-rule tracer joined the two plates of a MIM capacitor. With met3, via3 and met4 connected and no capm, a via3 on a top plate touched the met3 bottom plate, and the nets A, B and BOT of mim_a2_b6 traced as one. Cc's top plate on M would then fail the shield rule on a correct block.
+     - medium
+     - capm is a conductor of its own. A via3 inside capm joins capm to met4 only, and a via3 outside capm joins met3 to met4.
+     - tests/test_layout_rules.py: test_via3_joins_met4_to_capm_or_met3 (a via3 inside and outside capm) and test_mim_plates_are_separate_nets, which traces A, B and BOT of a built MIM array (tests/cases/mim_minimum.toml) as three nets.
    * - .. _Second review, case 1:
 
        **Second review, case 1** On-resistance with BOOT low is not tested. Fixed bodies raise both thresholds by about 0.3 V at mid-range, so a switch sized for 10 kOhm with bootstrapped wells fails with BOOT low. This case is R14.
@@ -121,3 +129,41 @@ The findings are listed below with their fixes and the test or run that covers e
 Bodies fixed at VSS and VDDA raise both thresholds by about 0.3 V at mid-range, so a switch sized for 10 kOhm with bootstrapped wells fails with BOOT low. A dc sweep of one 1/0.5 um transmission gate at ss, -40 C and VDDA = 3.0 V (``python3 -m drosh.bench benches/switch_ron.sp --cell benches/case1_tg.spice --corner ss --temp -40 --vdd 3.0``, schematic devices) printed at most 11.0 kOhm with bodies at the signal and at most 24.0 kOhm with fixed bodies over the 31 steps.
 
 The switch cells are sized from the fixed position (doc/study.md Section 2) and signed off with rows of their own in both positions, switch_ron_boot and switch_ron_fixed for sw_tg and switch_q3_ron_boot and switch_q3_ron_fixed for sw_q3, at every corner of the lock after extraction. At ss_cold the fixed-body values are 8.86 and 7.95 kOhm, the largest of the seven lock corners in doc/switch.md Section 3. The block's ron bench is not built yet, and its pending row says that it must print every switch at every step in both BOOT positions.
+
+3 Primitive repairs
+===================
+
+A random draw of 24 parameter sets over the seven primitive kinds (seed 20261224) and a set of 41 bad inputs, run outside CI, found the faults below. Each repair that changes how a primitive is drawn or what it refuses is listed in the following table with the case that covers it. The cases of tests/cases/draw_survivors.toml are built by ``make layout`` and signed off in DRC, LVS and PEX by ``signoff run signoff/chopper.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 32 32
+
+   * - Fault
+     - Severity
+     - Repair
+     - Covered by
+   * - **P1** A p-tap ring around a cell whose outer ring is also a p-tap broke psdm.1 (0.305 um between the implants), and a ring on another net than the child's substrate tap shorted the two nets through the substrate.
+     - high
+     - A ring around a cell keeps 0.505 um from a psdm at the child's edge. The build stops with one line on a ring whose net differs from the net of the child's substrate tap.
+     - draw24_ring_nfet (ring on B around a 2 x 2.0/0.5 um nfet) and draw24_ring_switch (width 1.49 um on VSS around a switch) in DRC, LVS and PEX. tests/cases/ring_short_nfet.toml and ring_short_switch.toml stop the build, and tests/test_guard_ring_around.py checks the implant spacing and the refusal.
+   * - **P2** Finger widths inside the stated bound broke Magic's latch-up rules LU.2.1 and LU.3 (80.475 um in a switch pair, 48.715 um in a switch).
+     - high
+     - The greatest finger width is 23.98 um, the widest that passes with 64 fingers in an island with a 5 um ring. The README gives the bound of each kind and its reason.
+     - draw24_island_bound (64 fingers of 23.98/0.5 um, 5 um ring) in DRC, LVS and PEX. tests/cases/latchup_pair.toml and latchup_switch.toml stop the build with one line (tests/test_bad_parameters.py), and tests/test_primitives.py holds the bound for every kind.
+   * - **P3** Shielded routes with a signal width inside the stated bounds were refused, because the shield plate could not cover a wire wider than its landing pad.
+     - medium
+     - A wire wider than the landing pad stops at the pad's back edge. A met1 plate closer than the spacing to the child's ring is filled out to it, and a tie via at a bend is left out where it would break the via spacing.
+     - draw24_route_m3 (0.89 um on met3 over the drain of a 4 x 20.825/2.725 um pfet) and draw24_route_m2 (0.72 um on met2 over the gate of draw24_nfet) in DRC, LVS and PEX, and clean in the layout rules with their nets listed as sensitive. tests/test_shielded_route.py checks the wire's end, the fill to the ring and the via spacing at a bend, each just past its limit.
+   * - **P4** The layout rules reported a landing pad of a built route as unshielded wire, because the pad lay over a gate and not over its own net's metal.
+     - medium
+     - Metal of the checked cell within one metal spacing of the same net's metal in a child, on the same layer, is the landing on that port and is not checked as wire.
+     - tests/test_layout_rules.py: test_route_on_a_drain_bus builds tests/cases/route_pad.toml and checks it with route_pad_rules.toml, clean as drawn and not shielded with its plate or a shield taken out. test_wire_from_the_port_metal reports wire 0.005 um past the landing.
+   * - **P5** A gap in any guard ring other than an island's went unseen.
+     - high
+     - Every ring that a cell's entry in drosh/layout_rules.toml names must be closed round the diffusion, of the right tap for its well, and every diffusion must lie in a named ring.
+     - tests/test_layout_rules.py: a gap in each side of a ring, a wrong implant, a missing ring, and a gap in every listed ring of the built cells. The fault ring_gap of signoff/chopper.toml cuts 1 um from the rings around ring_pfet, draw24_ring_nfet and draw24_ring_switch and is caught as guard ring open.
+   * - **P6** Bad inputs ended in a traceback or were accepted: a file that is not UTF-8, a cell named like a kit model, and names given twice without the files named.
+     - medium
+     - Each stops with one line naming the file and the cell. Names starting with sky130\_, names of the kit's library and names that differ only in case from another cell are refused.
+     - tests/test_bad_parameters.py with tests/cases/not_utf8.toml, name_kit_model.toml, name_kit_prefix.toml, name_kit_subckt.toml, name_kit_diode.toml, same_name.toml, same_name_later_file.toml and same_name_case.toml.

@@ -37,7 +37,7 @@ The cells of drosh/cells.toml are listed below and signed off in signoff/chopper
 | mim_a2_b6 | cap_mim_m3_1 units of 4 x 4 um, 2 on A and 6 on B in a common-centroid grid with a ring of 16 dummies, bottom plates on BOT, ports A B BOT |
 | mim_1x1_a1_b2 | cap_mim_m3_1 units of 1 x 1 um, the kit's least side (capm.1), 1 on A and 2 on B in a common-centroid row with a ring of 12 dummies, ports A B BOT |
 
-The cells of tests/cases/draw_survivors.toml are built beside them and signed off in DRC and LVS. draw_r02 to draw_r15 hold parameter sets of a first random draw that once failed to build or failed DRC. The draw24 cells hold p-tap rings of a second draw around an nfet and a switch on the net of their own substrate tap, and draw24_island_bound is an island of 64 fingers at the greatest finger width inside its widest ring.
+The cells of tests/cases/draw_survivors.toml are built beside them and signed off in DRC and LVS. draw_r02 to draw_r15 hold parameter sets of a first random draw that once failed to build or failed DRC. The draw24 cells hold cases of a second draw: p-tap rings around an nfet and a switch on the net of their own substrate tap, draw24_island_bound, an island of 64 fingers at the greatest finger width inside its widest ring, and draw24_route_m3 and draw24_route_m2, shielded routes whose wire is wider than its landing pad, on met3 over the drain of draw24_pfet (4 x 20.825/2.725 um) and on met2 over the gate of draw24_nfet.
 
 The switches are sized in doc/study.md from eq. (1) and eq. (2) of the reference and the rows, and doc/switch.md gives their results. doc/primitives.md describes the switch pair, the MIM array, the guard ring, the shielded route and the layout rules. doc/design_review.rst tracks the design review.
 
@@ -47,7 +47,7 @@ A parameter file names the kit and lists one [[cell]] table for each cell, with 
 
 The ring taps the substrate, so it must be on the net of the child's own substrate tap, which is any p-tap ring of the child outside a deep n-well. An nfet's ring (B) and a switch's outer ring (VSS) are such taps, while an island's p-well ring lies in deep n-well and is not. The build stops on a ring on any other net, naming the cell and both nets, because the substrate would short them. A child with no substrate tap, such as a pfet in its n-well, takes a ring on any net.
 
-A shielded route carries port `net` of the child from the centre of its label on the layer below (`layer`, met3 or met2), along `path`, a list of Manhattan points in um from that centre. A shield wire runs beside the signal on each side and a plate runs below it to its far end, all on `shield`, which must be the net of a guard ring of the child. The plate stops at exactly the metal spacing from the landing metal, and vias tie the shields to the plate and the plate to the ring. The wire is as wide as the landing via's pad by default (0.33 um on met3), so that the shields beside it run on to its end. The plate may be at most 3 um wide, below the wide-metal spacing, and a segment must be at least the plate width plus the metal spacing long. The bounds of the drawn parameters are given in the following table.
+A shielded route carries port `net` of the child from the centre of its label on the layer below (`layer`, met3 or met2), along `path`, a list of Manhattan points in um from that centre. A shield wire runs beside the signal on each side and a plate runs below it to its far end, all on `shield`, which must be the net of a guard ring of the child. The plate stops at exactly the metal spacing from the landing metal, and vias tie the shields to the plate and the plate to the ring. The wire is as wide as the landing via's pad by default (0.33 um on met3), so that the shields beside it run on to its end. A wider wire stops at the pad's back edge, because any wire behind it would lie over the plate's window round the landing. On met2 the plate is met1, and where it runs closer than the metal spacing to the child's ring on `shield` the gap is filled, so the two become one shape. At a bend a tie via of one segment is left out where it would come within the via spacing of one of the other segment. The plate may be at most 3 um wide, below the wide-metal spacing, and a segment must be at least the plate width plus the metal spacing long. The bounds of the drawn parameters are given in the following table.
 
 | Parameter | Least | Greatest | Unit |
 |-----------|-------|----------|------|

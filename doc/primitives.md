@@ -101,7 +101,7 @@ signoff's LVS refuses a cell whose schematic holds no device, so the ring is sig
 
 ## 4 Shielded route
 
-A ShieldedRoute carries a signal along a Manhattan path on met3 (or met2), with a shield wire beside it on each side and a plate on the layer below, all on a shield net that the caller chooses. M and IN can therefore be shielded by the well drive or by VSS. Vias tie the shields to the plate about every 2 um. Where the signal lands through a via on its own metal below, the plate stops exactly at the minimum spacing from that metal, and the wire is as wide as the via's pad (0.33 um on met3) so that the shields run on to its end. At a bend the outer shield runs round the corner and the inner one turns inside it. The plate is kept at 3 um wide or less, below the wide-metal spacing.
+A ShieldedRoute carries a signal along a Manhattan path on met3 (or met2), with a shield wire beside it on each side and a plate on the layer below, all on a shield net that the caller chooses. M and IN can therefore be shielded by the well drive or by VSS. Vias tie the shields to the plate about every 2 um. Where the signal lands through a via on its own metal below, the plate stops exactly at the minimum spacing from that metal, and the wire is as wide as the via's pad (0.33 um on met3) so that the shields run on to its end. A wider wire stops at the pad's back edge, so that no wire lies over the plate's window round the landing. A met1 plate closer to the child's ring than the metal spacing is filled out to the ring. At a bend the outer shield runs round the corner and the inner one turns inside it. The plate is kept at 3 um wide or less, below the wide-metal spacing.
 
 route_nfet carries the drain D of nfet5_w2_nf2, placed as a child, for 20 um on met3 with one bend to a port at the far end. The shields are on B and tied to the transistor's p-tap ring, a grounded shield. The drawn sizes are given in the following table.
 
@@ -124,13 +124,14 @@ Its area is 159.9 um2, and it is clean in DRC, LVS and PEX. Its extraction (`sig
 2. Every net that the configuration names as sensitive is shielded along its whole length. Each wire of the net drawn in the checked cell itself (not in a child) must lie over shield-net metal on the layer below, apart from a window round its own metal below grown by that layer's spacing. Each side of the wire longer than the wire's width, outside that window, must face shield-net metal on the same layer within a gap (by default twice the layer's spacing), measured square off the side. A square of that gap in an inner corner of the wire counts as covered when a shield lies in it, since no shield can face the last part of a side there. Metal within one spacing of the net's own metal on the same layer in a child is the landing on that port, not wire, because a via's pad on the port overhangs it by no more than the via's enclosure. The line reads "not shielded".
 3. Every guard ring that a cell's entry names in `rings` is closed round the diffusion. The ring of a net is every tap joined to a label of that net. Each piece must have a hole, must be a p-tap outside n-well or an n-tap inside it, and must hold diffusion other than its own, and every diffusion of the cell must lie in the hole of one of the named rings. A net with no tap counts as a missing ring. The line reads "guard ring open".
 
-It exits with 0 when every cell is clean, 1 on a violation, and 2 on anything it cannot decide: a missing or unreadable GDS, a missing cell, a garbled configuration, or a sensitive or shield net that no label names. Of the cells listed in drosh/layout_rules.toml, every cell with diffusion names its guard rings, and only route_nfet names a sensitive net now (D, shielded by B). The block's IN, M and RC will be listed once the block is laid out.
+It exits with 0 when every cell is clean, 1 on a violation, and 2 on anything it cannot decide: a missing or unreadable GDS, a missing cell, a garbled configuration, or a sensitive or shield net that no label names. Of the cells listed in drosh/layout_rules.toml, every cell with diffusion names its guard rings, and route_nfet, draw24_route_m3 and draw24_route_m2 name a sensitive net now (D, D and G, each shielded by B). The block's IN, M and RC will be listed once the block is laid out.
 
-The two planted layout faults of signoff/chopper.toml are caught by this script through `make layout-rules`, as listed in the following table.
+The three planted layout faults of signoff/chopper.toml are caught by this script through `make layout-rules`, as listed in the following table.
 
 | Fault | Patch | Caught as |
 |-------|-------|-----------|
 | guard_ring_removed | tests/faults/guard_ring_removed.patch draws sw_pair's island without its p-tap ring | island not closed |
 | shield_removed | tests/faults/shield_removed.patch draws the shielded route without its plate | not shielded |
+| ring_gap | tests/faults/ring_gap.patch cuts a 1 um gap into the left side of every p-tap ring drawn around a cell (ring_pfet, draw24_ring_nfet, draw24_ring_switch) | guard ring open |
 
-tests/faults/ring_gap.patch cuts a 1 um gap into the tap of ring_pfet's outer ring. It is not a fault of signoff/chopper.toml, and tests/test_layout_rules.py applies it to a copy, where the ring is reported as guard ring open.
+tests/test_layout_rules.py also applies ring_gap.patch to a copy and builds ring_pfet alone, where the ring is reported as guard ring open.
