@@ -4,7 +4,7 @@
 
 from drosh.draw import Box, Canvas, down
 from drosh.primitives import DnwIsland, ParameterError, Transistor, bus, bus_heights
-from drosh.primitives.dnw_island import pfet_beside
+from drosh.primitives.dnw_island import label_rings, pfet_beside
 from drosh.spice import render
 
 GATE_EXIT = 0.5
@@ -62,11 +62,8 @@ class SwitchCell:
         canvas.label("met2", "B", Box(middle - PORT / 2, bus_b.y1, middle + PORT / 2, bus_b.y2))
         for port, box in gates.items():
             canvas.label("met2", port, box)
-        canvas.label("met1", "PW", island.pw_ring.label_box())
-        canvas.label("met1", "NW", island.nw_ring.label_box())
-        canvas.label("met1", "VSS", substrate.label_box())
         self.island, self.substrate = island, substrate
-        self.rings = {"PW": island.pw_ring, "NW": island.nw_ring, "VSS": substrate}
+        self.rings = label_rings(canvas, island, substrate)
 
     def spice(self, name):
         return render("switch.spice.j2", name=name, nfet=self.nfet, pfet=self.pfet)

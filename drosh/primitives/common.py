@@ -67,6 +67,13 @@ def on_grid(name, value, grid=GRID):
     return value
 
 
+def finger_sizes(kit, w, l, fingers):
+    """Finger width, gate length and finger count, each within its bounds and on grid."""
+    w = on_grid("finger width", length("finger width", w, kit.rule("gate_width_min")))
+    l = on_grid("gate length", length("gate length", l, kit.rule("gate_length_min")))
+    return w, l, count("finger count", fingers)
+
+
 def count(name, value, minimum=1):
     """A whole number between its minimum and its bound."""
     if isinstance(value, bool) or not isinstance(value, numbers.Integral):

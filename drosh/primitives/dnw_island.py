@@ -90,3 +90,11 @@ def pfet_beside(canvas, kit, island, pfet):
     substrate.draw(canvas)
     canvas.box("hvi", substrate.outer.grow(kit.rule("hvi_over_tap")))
     return ring, keepout, substrate
+
+
+def label_rings(canvas, island, substrate):
+    """Labels PW, NW and VSS on the island's rings and the substrate ring; returns the rings by net."""
+    rings = {"PW": island.pw_ring, "NW": island.nw_ring, "VSS": substrate}
+    for net, ring in rings.items():
+        canvas.label("met1", net, ring.label_box())
+    return rings

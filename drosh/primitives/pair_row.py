@@ -4,8 +4,8 @@
 
 from drosh.draw import Box, down, up
 from drosh.kit import DEVICES
-from drosh.primitives.common import (ParameterError, contacts, count, draw_diffusion,
-                                     finger_grid, length, on_grid)
+from drosh.primitives.common import (ParameterError, contacts, draw_diffusion, finger_grid,
+                                     finger_sizes)
 
 # Metal2 buses under the row, nearest first: shared terminal, then A, then B.
 BUS_HEIGHT = 0.3
@@ -38,9 +38,7 @@ class PairRow:
         if missing:
             raise ParameterError(f"pair row needs a net for {missing[0]}")
         self.kit, self.kind, self.model, self.nets = kit, kind, DEVICES[kind], dict(nets)
-        self.w = on_grid("finger width", length("finger width", w, kit.rule("gate_width_min")))
-        self.l = on_grid("gate length", length("gate length", l, kit.rule("gate_length_min")))
-        self.count = count("finger count", fingers)
+        self.w, self.l, self.count = finger_sizes(kit, w, l, fingers)
         self._plan()
 
     # --------------------------------------------------------------------------

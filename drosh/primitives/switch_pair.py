@@ -4,7 +4,7 @@
 
 from drosh.draw import Box, Canvas, down
 from drosh.primitives.common import ParameterError
-from drosh.primitives.dnw_island import DnwIsland, pfet_beside
+from drosh.primitives.dnw_island import DnwIsland, label_rings, pfet_beside
 from drosh.primitives.pair_row import BUS_HEIGHT, PairRow
 from drosh.spice import render
 
@@ -82,11 +82,8 @@ class SwitchPair:
             canvas.label("met2", net, Box(middle - PORT / 2, bus.y1, middle + PORT / 2, bus.y2))
         for net, box in gates.items():
             canvas.label("met2", net, box)
-        canvas.label("met1", "PW", island.pw_ring.label_box())
-        canvas.label("met1", "NW", island.nw_ring.label_box())
-        canvas.label("met1", "VSS", substrate.label_box())
         self.island, self.substrate = island, substrate
-        self.rings = {"PW": island.pw_ring, "NW": island.nw_ring, "VSS": substrate}
+        self.rings = label_rings(canvas, island, substrate)
 
     def spice(self, name):
         return render("switch_pair.spice.j2", name=name, ports=" ".join(PORTS),

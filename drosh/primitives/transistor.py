@@ -4,8 +4,8 @@
 
 from drosh.draw import Box, Canvas, down, up
 from drosh.kit import DEVICES
-from drosh.primitives.common import (ParameterError, contacts, count, draw_diffusion,
-                                     finger_grid, length, on_grid)
+from drosh.primitives.common import (ParameterError, contacts, draw_diffusion, finger_grid,
+                                     finger_sizes)
 from drosh.primitives.guard_ring import GuardRing
 from drosh.spice import render
 
@@ -22,9 +22,7 @@ class Transistor:
         self.kit = kit
         self.kind = kind
         self.model = DEVICES[kind]
-        self.w = on_grid("finger width", length("finger width", w, kit.rule("gate_width_min")))
-        self.l = on_grid("gate length", length("gate length", l, kit.rule("gate_length_min")))
-        self.fingers = count("finger count", fingers)
+        self.w, self.l, self.fingers = finger_sizes(kit, w, l, fingers)
         self._plan()
 
     def _plan(self):
