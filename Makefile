@@ -27,7 +27,7 @@ netlist: layout
 
 # Switch sizing of doc/study.md, about five minutes with two ngspice runs at a time
 study: layout
-	$(PYTHON) -m drosh.sizing --out doc/sizing.txt --result doc/sizing.toml
+	$(PYTHON) -m drosh.analysis.sizing --out doc/sizing.txt --result doc/sizing.toml
 
 # Committed pictures of doc/switch.md and doc/study.md
 figures: layout

@@ -39,11 +39,11 @@ The findings are listed below with their fixes and the test or run that covers e
    * - **R2** Equation rows could not catch a factor of 2. A factor of 2 in the junction term of eq. (2) moved C_T by about 2.5 %, inside the 10 % limit.
      - high
      - ct_error compares C_T less C_a, and eq1_error also runs at R_S = 10 MOhm, where a factor of 2 in C_T moves the efficiency by 2 dB.
-     - eq. (1) and eq. (2) are drosh/equations.py. tests/test_eq1_transient.py compares eq. (1) with a transient of three switch cells at R_S = 30 MOhm to 0.05 dB, where 2 C_T and C_T / 2 move it by about 4 dB and 3 dB. tests/test_ct.py and tests/test_junctions.py compare C_T less C_a with an ac run to 2 %, on the schematic and on the extracted cell, and show that doubled junctions or a missing (1 - A) fall outside. The block's eq1_error and ct_error benches are not built yet (``chopper:spec:eq1_error*``, ``chopper:spec:ct_error*``).
+     - eq. (1) and eq. (2) are drosh/analysis/equations.py. tests/test_eq1_transient.py compares eq. (1) with a transient of three switch cells at R_S = 30 MOhm to 0.05 dB, where 2 C_T and C_T / 2 move it by about 4 dB and 3 dB. tests/test_ct.py and tests/test_junctions.py compare C_T less C_a with an ac run to 2 %, on the schematic and on the extracted cell, and show that doubled junctions or a missing (1 - A) fall outside. The block's eq1_error and ct_error benches are not built yet (``chopper:spec:eq1_error*``, ``chopper:spec:ct_error*``).
    * - **R3** Cc can add to a transmission gate's injection. With the pfet of Q3 dominant at REF = 1.5 V, a Cc sized like C_gd3 raises the spike on M from 2.3 mV to 3.8 mV.
      - medium
      - The nfet of Q3 dominates its injection over the whole range and supply. Cc is sized from a transient of the edge of Q3, and the residual spike is printed against REF and VDDA.
-     - ``python3 -m drosh.sizing`` sizes Q3 (sw_q3, nfet 6 x 1/0.5, pfet 3 x 1/0.5) so that its turn-off charge is negative at every lock corner, REF from 0 to 3.0 V, VDDA from 3.0 to 5.5 V and both well positions, and chooses Cc = 1.07 fF. The residual spike is printed against REF and VDDA in doc/study.md Section 2.3. tests/test_injection.py holds the charge bench to a hand estimate and shows a pfet-dominated gate giving positive charge. Cc is not drawn yet and stands on the pending row of the block layout (``drosh:layout:chopper``).
+     - ``python3 -m drosh.analysis.sizing`` sizes Q3 (sw_q3, nfet 6 x 1/0.5, pfet 3 x 1/0.5) so that its turn-off charge is negative at every lock corner, REF from 0 to 3.0 V, VDDA from 3.0 to 5.5 V and both well positions, and chooses Cc = 1.07 fF. The residual spike is printed against REF and VDDA in doc/study.md Section 2.3. tests/test_injection.py holds the charge bench to a hand estimate and shows a pfet-dominated gate giving positive charge. Cc is not drawn yet and stands on the pending row of the block layout (``drosh:layout:chopper``).
    * - **R4** The well_to_ground patch shorted the pfet junctions. Tying NW to VSS at REF = 1.5 V forward-biases the pfet diffusions by 1.5 V, so the run crashes instead of failing the row.
      - high
      - The patch ties the p-wells to VSS and the n-wells and deep n-well ring to VDDA with BOOT high, which removes only the bootstrap.
@@ -59,7 +59,7 @@ The findings are listed below with their fixes and the test or run that covers e
    * - **R7** eq. (2) could not read device capacitances. signoff renumbers the devices of the extracted netlist, so a deck that prints ``@m.xdut.xq1...[cbd]`` errors at every corner and voids the run.
      - medium
      - The C_T and well benches are command benches that find the devices on M and IN in ``$SIGNOFF_NETLIST``. Their device finder is tested on a small netlist and must fail on a missing net or a garbled line.
-     - ``python3 -m drosh.ct`` flattens the netlist, joins wiring pieces through their resistors and finds the devices on M and IN by net. tests/test_ct.py runs it on small netlists in tests/cases, where the right devices are found through hierarchy and wiring, and a missing net, a garbled line, a missing bias and an unreadable kit device fail. tests/test_junctions.py runs it on the extracted sw_tg and matches an ac run to 2 %. The block's C_T and well benches that will use it are not built yet (``chopper:spec:ct_error*``, ``chopper:spec:well_cap_ratio*``).
+     - ``python3 -m drosh.analysis.ct`` flattens the netlist, joins wiring pieces through their resistors and finds the devices on M and IN by net. tests/test_ct.py runs it on small netlists in tests/cases, where the right devices are found through hierarchy and wiring, and a missing net, a garbled line, a missing bias and an unreadable kit device fail. tests/test_junctions.py runs it on the extracted sw_tg and matches an ac run to 2 %. The block's C_T and well benches that will use it are not built yet (``chopper:spec:ct_error*``, ``chopper:spec:well_cap_ratio*``).
    * - **R8** Signed figures failed rows with only a maximum. A signed eq. (1) error is negative in about half the runs, and signoff fails a negative figure against a row that has only a maximum.
      - medium
      - eq1_error, ct_error and leakage are printed as magnitudes, with the signed values in the run log.
@@ -107,7 +107,7 @@ The findings are listed below with their fixes and the test or run that covers e
    * - **R19** eq. (2) counted the follower's bootstrapped gate-source capacitance in full. Two input devices of about 40 um2 put about 130 fF into eq. (2) that the ac run at M does not see, so ct_error would read 65 to 130 %.
      - high
      - eq. (2) weights that term by (1 - A) from the same ac run as the wells.
-     - drosh.equations.c_total() weights every term on a net given a gain by (1 - A), and ``drosh.ct`` tags a gate-to-source term of a device whose gate lies on M with its source net, so the follower's term takes the gain of the well net. tests/test_equations.py checks the weight at A = 0 and A = 1. The follower is not built yet (``drosh:cell:follower``, ``chopper:spec:ct_error*``).
+     - drosh.analysis.equations.c_total() weights every term on a net given a gain by (1 - A), and ``drosh.analysis.ct`` tags a gate-to-source term of a device whose gate lies on M with its source net, so the follower's term takes the gain of the well net. tests/test_equations.py checks the weight at A = 0 and A = 1. The follower is not built yet (``drosh:cell:follower``, ``chopper:spec:ct_error*``).
    * - **R21** Cc could not be built. The sizing asked for 1.07 fF on a full VDDA swing, below the least MIM unit of 2 x 2 um (9.2 fF), and that least side of 2 um was the width of Magic's device generator, not a rule of the kit.
      - medium
      - The least side of a MIM unit is the kit's capm.1 rule, 1.0 um. By the plan, Cc is one 1 x 1 um unit on a VDDD swing.

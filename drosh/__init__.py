@@ -4,7 +4,7 @@
 
 from drosh.kit import Kit, KitError
 from drosh.primitives import GuardRing, DnwIsland, Transistor, ParameterError
-from drosh.switch import SwitchCell
+from drosh.cells.switch import SwitchCell
 
 __all__ = ["Kit", "KitError", "GuardRing", "DnwIsland", "Transistor",
            "SwitchCell", "ParameterError"]

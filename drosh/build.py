@@ -13,7 +13,7 @@ from drosh.kit import Kit, KitError
 from drosh.primitives import (DnwIsland, GuardRing, MimArray, ParameterError, RingAround,
                               RoutedCell, SwitchPair, Transistor)
 from drosh.primitives.common import length, on_grid
-from drosh.switch import SwitchCell
+from drosh.cells.switch import SwitchCell
 
 
 class BuildError(Exception):

@@ -9,7 +9,7 @@ import pytest
 from drosh import build
 from drosh.draw import GridError
 from drosh.kit import DEVICES, MIM, Kit, KitError
-from drosh.switch import SwitchCell
+from drosh.cells.switch import SwitchCell
 
 
 def _run(cases, tmp_path, case, capsys):

@@ -4,9 +4,10 @@
 
 import pytest
 
-from drosh import build, ct
+from drosh import build
+from drosh.analysis import ct
 from drosh.bench import SimulationError, compose, figures, ngspice
-from drosh.equations import Term, c_total
+from drosh.analysis.equations import Term, c_total
 from drosh.netlist import NetlistError
 
 SMALL_BIAS = {"IN": 1.5, "M": 1.5, "REF": 1.5, "G1": 3.3, "G3": 0, "PW": 0, "VSS": 0}
@@ -39,7 +40,7 @@ def test_finds_devices_through_hierarchy_and_wiring(small_terms):
 
 
 def test_wiring_reaches_pieces_joined_by_resistors(small_terms):
-    assert small_terms["c0"].net == "PW" and small_terms["c0"].farads == pytest.approx(0.4e-15)
+    assert small_terms["c0"].net == "PW" and small_terms["c0"].farads == pytest.approx(0.4e-15, rel=1e-6, abs=0)
     assert small_terms["c1"].net == "VSS"
 
 
@@ -149,7 +150,7 @@ def test_fixed_wells_match_ac(switch, switch_terms):
     ac = _ac(switch, 0.0)
     total = c_total(switch_terms, 0.0)
     print(f"fixed wells: eq. (2) {total.less_ca * 1e15:.4f} fF, ac {ac * 1e15:.4f} fF")
-    assert total.less_ca == pytest.approx(ac, rel=0.02)
+    assert total.less_ca == pytest.approx(ac, rel=0.02, abs=0)
 
     doubled = [Term(term.name, term.farads * (2 if term.kind == "junction" else 1), term.net,
                     term.kind) for term in switch_terms]
@@ -160,7 +161,7 @@ def test_bootstrapped_wells_match_ac(switch, switch_terms):
     ac = _ac(switch, 0.99)
     total = c_total(switch_terms, 0.0, {"PW": 0.99, "NW": 0.99})
     print(f"A = 0.99: eq. (2) {total.less_ca * 1e15:.4f} fF, ac {ac * 1e15:.4f} fF")
-    assert total.less_ca == pytest.approx(ac, rel=0.02)
+    assert total.less_ca == pytest.approx(ac, rel=0.02, abs=0)
     assert abs(c_total(switch_terms, 0.0).less_ca / ac - 1) > 0.1
 
 

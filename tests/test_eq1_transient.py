@@ -4,9 +4,10 @@
 
 import pytest
 
-from drosh import bench, build, ct
+from drosh import bench, build
+from drosh.analysis import ct
 from drosh.bench import figures, ngspice
-from drosh.equations import c_total, db, efficiency, tau_of
+from drosh.analysis.equations import c_total, db, efficiency, tau_of
 
 PERIOD = 100e-6
 T_ON   = 2.34e-6

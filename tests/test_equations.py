@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from drosh.equations import (EquationError, Term, c_total, db, efficiency, efficiency_ideal,
+from drosh.analysis.equations import (EquationError, Term, c_total, db, efficiency, efficiency_ideal,
                              rs_at, tau_of)
 
 PERIOD = 100e-6
@@ -30,14 +30,14 @@ def fourier(tau, sign=-1.0, period=PERIOD, t_on=T_ON, points=400001):
 def test_tau_zero_is_square_wave(r_source, r_total):
     hand = math.cos(math.pi * T_ON / PERIOD) / math.pi * (
         1.0 if math.isinf(r_total) else r_total / (r_source + r_total))
-    assert efficiency(0.0, PERIOD, T_ON, r_source, r_total) == pytest.approx(hand, rel=1e-12)
-    assert efficiency_ideal(PERIOD, T_ON, r_source, r_total) == pytest.approx(hand, rel=1e-12)
+    assert efficiency(0.0, PERIOD, T_ON, r_source, r_total) == pytest.approx(hand, rel=1e-12, abs=0)
+    assert efficiency_ideal(PERIOD, T_ON, r_source, r_total) == pytest.approx(hand, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("tau", [5e-6, 20e-6, 60e-6])
 def test_against_fourier_integral(tau):
     numeric = fourier(tau)
-    assert efficiency(tau, PERIOD, T_ON) == pytest.approx(numeric, rel=1e-4)
+    assert efficiency(tau, PERIOD, T_ON) == pytest.approx(numeric, rel=1e-4, abs=0)
 
     # factor of 2 in tau, and a rising exponent in place of a falling one
     assert abs(efficiency(2 * tau, PERIOD, T_ON) / numeric - 1) > 0.01
@@ -52,14 +52,14 @@ def test_falls_with_tau():
 
 def test_budget_of_the_plan():
     # 8.7 pF is the C_T at which eq. (1) is 1 dB down at R_S = 1 MOhm
-    assert rs_at(-1.0, 8.7e-12, PERIOD, T_ON) == pytest.approx(1e6, rel=0.02)
+    assert rs_at(-1.0, 8.7e-12, PERIOD, T_ON) == pytest.approx(1e6, rel=0.02, abs=0)
     efficiency_1m = efficiency(tau_of(8.7e-12, 1e6), PERIOD, T_ON, 1e6)
     assert db(efficiency_1m / efficiency_ideal(PERIOD, T_ON)) == pytest.approx(-1.0, abs=0.02)
 
 
 def test_rs_at_scales_with_ct():
     small, large = rs_at(-6, 1e-12, PERIOD, T_ON), rs_at(-6, 4e-12, PERIOD, T_ON)
-    assert small / large == pytest.approx(4.0, rel=1e-6)
+    assert small / large == pytest.approx(4.0, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("arguments, message", [
@@ -92,17 +92,17 @@ WIRE  = Term("c0", 0.5e-15, "NW", "wiring")
 @pytest.mark.parametrize("terms", [[WELL, GATE, WIRE], [WIRE, GATE, WELL]])
 def test_sum_in_both_orders(terms):
     total = c_total(terms, 1e-12, {"PW": 0.9, "NW": 0.5})
-    assert total.total == pytest.approx(1e-12 + 3e-15 + 2e-15 + 0.25e-15, rel=1e-12)
-    assert total.less_ca == pytest.approx(5.25e-15, rel=1e-12)
-    assert total.by_kind()["junction"] == pytest.approx(3e-15, rel=1e-12)
-    assert total.by_kind(weighted=False)["junction"] == pytest.approx(30e-15, rel=1e-12)
+    assert total.total == pytest.approx(1e-12 + 3e-15 + 2e-15 + 0.25e-15, rel=1e-12, abs=0)
+    assert total.less_ca == pytest.approx(5.25e-15, rel=1e-12, abs=0)
+    assert total.by_kind()["junction"] == pytest.approx(3e-15, rel=1e-12, abs=0)
+    assert total.by_kind(weighted=False)["junction"] == pytest.approx(30e-15, rel=1e-12, abs=0)
 
 
 def test_gain_zero_and_one():
     terms = [WELL, GATE, WIRE]
-    assert c_total(terms, 1e-12, {"PW": 0.0, "NW": 0.0}).less_ca == pytest.approx(32.5e-15)
-    assert c_total(terms, 1e-12).less_ca == pytest.approx(32.5e-15)
-    assert c_total(terms, 1e-12, {"PW": 1.0, "NW": 1.0}).less_ca == pytest.approx(2e-15)
+    assert c_total(terms, 1e-12, {"PW": 0.0, "NW": 0.0}).less_ca == pytest.approx(32.5e-15, rel=1e-6, abs=0)
+    assert c_total(terms, 1e-12).less_ca == pytest.approx(32.5e-15, rel=1e-6, abs=0)
+    assert c_total(terms, 1e-12, {"PW": 1.0, "NW": 1.0}).less_ca == pytest.approx(2e-15, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("terms, ca, gains, message", [

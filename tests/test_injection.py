@@ -5,9 +5,9 @@
 import numpy as np
 import pytest
 
-from drosh import injection
+from drosh.analysis import injection
 from drosh.bench import SimulationError, compose, figures, ngspice
-from drosh.injection import cc_for, charge, read_charges
+from drosh.analysis.injection import cc_for, charge, read_charges
 from drosh.netlist import NetlistError
 
 FC = 1e-15
@@ -20,9 +20,10 @@ def _cell(cases, name):
     return (cases / f"injection_{name}.spice").read_text()
 
 
-def _caps_charge(vdda, vneg=-0.3):
+def _caps_charge(vdda, vneg=-0.3, vpos=None):
     swing = injection.nfet_on(vdda, vneg) - vneg
-    return C_A * (C_GP * vdda - C_GN * swing) / (C_A + C_GN + C_GP)
+    rise = vdda if vpos is None else vpos
+    return C_A * (C_GP * rise - C_GN * swing) / (C_A + C_GN + C_GP)
 
 
 @pytest.fixture(scope="module")
@@ -38,16 +39,26 @@ def test_capacitors_read_back(cases, tmp_path):
     charges = charge(_cell(cases, "caps"), refs=(0.0, 3.0), folder=tmp_path)
     assert set(charges) == {(vdda, ref) for vdda in (3.0, 5.5) for ref in (0.0, 3.0)}
     for (vdda, _), value in charges.items():
-        assert value == pytest.approx(_caps_charge(vdda), rel=1e-3)
+        assert value == pytest.approx(_caps_charge(vdda), rel=1e-3, abs=0)
     assert (tmp_path / "deck.sp").read_text().startswith("* q3_charge.sp")
+
+
+@pytest.mark.parametrize("vneg, vpos", [(-0.4, 3.3), (-0.6, 5.5)])
+def test_capacitors_read_back_with_rails(cases, tmp_path, vneg, vpos):
+    # The pfet gate rises to VPOS whatever VDDA is, above it at 3.0 V
+    charges = charge(_cell(cases, "caps"), refs=(0.0,), vneg=vneg, vpos=vpos, folder=tmp_path)
+    for (vdda, _), value in charges.items():
+        assert value == pytest.approx(_caps_charge(vdda, vneg, vpos), rel=1e-3, abs=0)
+        if abs(vdda - vpos) > 0.1:
+            assert value != pytest.approx(_caps_charge(vdda, vneg), rel=1e-2, abs=0)
 
 
 def test_bench_deck_reads_back(root, cases, tmp_path):
     deck = compose((root / "benches" / "q3_charge.sp").read_text(), [_cell(cases, "caps")],
                    vdd=5.5)
     values = figures(ngspice(deck, tmp_path))
-    assert values["q3_charge_fc"][0] * FC == pytest.approx(_caps_charge(5.5), rel=1e-3)
-    assert values["q3_step_mv"][0] * 1e-3 * C_A == pytest.approx(_caps_charge(5.5), rel=1e-3)
+    assert values["q3_charge_fc"][0] * FC == pytest.approx(_caps_charge(5.5), rel=1e-3, abs=0)
+    assert values["q3_step_mv"][0] * 1e-3 * C_A == pytest.approx(_caps_charge(5.5), rel=1e-3, abs=0)
 
 
 def test_command_prints_grid_and_cc(cases, tmp_path, capsys):
@@ -56,11 +67,11 @@ def test_command_prints_grid_and_cc(cases, tmp_path, capsys):
     assert injection.main([str(path), "--cell", "sw_tg", "--corner", "tt", "--temp", "27"]) == 0
     values = figures(capsys.readouterr().out)
     assert len([name for name in values if name.startswith("q3_charge_fc_")]) == 14
-    assert values["q3_charge_fc_5p5_1p5"][0] * FC == pytest.approx(_caps_charge(5.5), rel=1e-3)
+    assert values["q3_charge_fc_5p5_1p5"][0] * FC == pytest.approx(_caps_charge(5.5), rel=1e-3, abs=0)
 
     # Balanced between the two supplies
     low, high = _caps_charge(3.0), _caps_charge(5.5)
-    assert values["q3_cc_ff"][0] * FC == pytest.approx(-(low + high) / 8.5, rel=1e-3)
+    assert values["q3_cc_ff"][0] * FC == pytest.approx(-(low + high) / 8.5, rel=1e-3, abs=0)
 
 
 # ------------------------------------------------------------------------------
@@ -115,10 +126,10 @@ def test_wide_pfet_gives_positive_charge(cases):
 ])
 def test_cc_balances_worst_points(charges, cc, worst):
     found, residuals = cc_for(charges)
-    assert found == pytest.approx(cc, rel=1e-9)
-    assert max(map(abs, residuals.values())) == pytest.approx(worst, rel=1e-9)
+    assert found == pytest.approx(cc, rel=1e-9, abs=0)
+    assert max(map(abs, residuals.values())) == pytest.approx(worst, rel=1e-9, abs=0)
     for (vdda, ref), value in charges.items():
-        assert residuals[(vdda, ref)] == pytest.approx(value + found * vdda, rel=1e-12)
+        assert residuals[(vdda, ref)] == pytest.approx(value + found * vdda, rel=1e-12, abs=0)
 
 
 def test_cc_against_a_scan():
@@ -165,8 +176,8 @@ q3_step_mv_5p5_1p5 = -3.29059
 
 def test_log_reads():
     charges = read_charges(LOG, GRID)
-    assert charges == {(3.0, 0.0): pytest.approx(-2.53811 * FC),
-                       (5.5, 1.5): pytest.approx(-3.29057 * FC)}
+    assert charges == {(3.0, 0.0): pytest.approx(-2.53811 * FC, rel=1e-6, abs=0),
+                       (5.5, 1.5): pytest.approx(-3.29057 * FC, rel=1e-6, abs=0)}
 
 
 @pytest.mark.parametrize("log, message", [
@@ -201,6 +212,8 @@ def test_command_missing_cell_fails(cases, capsys):
 @pytest.mark.parametrize("grid", [
     {"supplies": (5.51,)},
     {"refs": (3.0,), "vneg": -2.6},
+    {"refs": (0.0,), "vpos": 5.51},
+    {"refs": (0.0,), "vpos": float("nan")},
     {"refs": (0.5, 0.5)},
     {"edge": 0.0},
     {"refs": ()},

@@ -9,9 +9,10 @@ import subprocess
 
 import pytest
 
-from drosh import build, ct, junctions
+from drosh import build
+from drosh.analysis import ct, junctions
 from drosh.bench import compose, figures, ngspice
-from drosh.equations import c_total
+from drosh.analysis.equations import c_total
 from drosh.netlist import NetlistError
 
 TOLERANCE = 0.15
@@ -48,7 +49,7 @@ def _scaled(text, factor):
 @pytest.mark.parametrize("key", ["cap_A", "cap_B", "leak_A", "leak_B", "supply_A"])
 def test_schematic_matches_extraction(measured, key):
     schematic, extracted = measured
-    assert schematic[key] == pytest.approx(extracted[key], rel=TOLERANCE)
+    assert schematic[key] == pytest.approx(extracted[key], rel=TOLERANCE, abs=0)
 
 
 def test_extracted_values_are_junctions(measured):
@@ -63,7 +64,7 @@ def test_factor_of_two_is_caught(views, measured, factor):
     _, extracted = measured
     wrong = junctions.measure(_scaled(views[0], factor))
     for key in ("cap_A", "leak_A"):
-        assert wrong[key] != pytest.approx(extracted[key], rel=TOLERANCE)
+        assert wrong[key] != pytest.approx(extracted[key], rel=TOLERANCE, abs=0)
 
 
 def test_no_geometry_is_caught(views, measured):
@@ -105,14 +106,14 @@ def test_capacitance_against_ac(views, measured, tmp_path):
     readings = [figures(ngspice(compose(AC, [text], temp=125), tmp_path))["cap_a"][0]
                 for text in (views[0], zero)]
     probes = measured[0]["cap_A"] - junctions.measure(zero)["cap_A"]
-    assert readings[0] - readings[1] == pytest.approx(probes, rel=0.02)
+    assert readings[0] - readings[1] == pytest.approx(probes, rel=0.02, abs=0)
     assert probes > 0.5 * measured[0]["cap_A"]
 
 
 def test_leakage_against_supply_current(views):
     nfet_only = "\n".join(line for line in views[0].splitlines() if not line.startswith("XMP"))
     values = junctions.measure(nfet_only)
-    assert values["supply_A"] == pytest.approx(values["leak_A"], rel=0.02)
+    assert values["supply_A"] == pytest.approx(values["leak_A"], rel=0.02, abs=0)
     assert values["supply_A"] > 0
 
 
@@ -175,10 +176,10 @@ def test_ct_terms_on_extracted_cell(views, tmp_path):
     # Junctions agree with the schematic view, and the whole sum with ac
     junction = [sum(term.farads for term in found if term.kind == "junction")
                 for found in (schematic, extracted)]
-    assert junction[1] == pytest.approx(junction[0], rel=TOLERANCE)
+    assert junction[1] == pytest.approx(junction[0], rel=TOLERANCE, abs=0)
     ac = figures(ngspice(compose(CT_AC, [views[1]]), tmp_path))["cap_node"][0] * 1e-15
     total = c_total(extracted, 0.0)
     print(f"extracted sw_tg: eq. (2) {total.less_ca * 1e15:.4f} fF with "
           f"{wiring * 1e15:.4f} fF of wiring, ac {ac * 1e15:.4f} fF")
-    assert total.less_ca == pytest.approx(ac, rel=0.02)
+    assert total.less_ca == pytest.approx(ac, rel=0.02, abs=0)
     assert abs((total.less_ca - wiring) / ac - 1) > 0.02

@@ -271,7 +271,7 @@ def test_labels(root, tmp_path):
 def test_unit_against_the_kit_figure(cases, tmp_path, corner):
     deck = bench.compose((cases / "mim_unit_ac.sp").read_text(), corner=corner)
     values = bench.figures(bench.ngspice(deck, tmp_path))
-    assert values["c_unit_ff"] == pytest.approx([_unit_ff(corner)], rel=1e-3)
+    assert values["c_unit_ff"] == pytest.approx([_unit_ff(corner)], rel=1e-3, abs=0)
 
 
 def test_unit_figures_at_tt_and_the_c_corners():
@@ -285,5 +285,5 @@ def test_schematic_of_the_least_units(root, cases, tmp_path):
     cell = (tmp_path / "spice" / "mim_1x1_a1_b2.spice").read_text()
     deck = bench.compose((cases / "mim_cell_ac.sp").read_text(), [cell])
     values = bench.figures(bench.ngspice(deck, tmp_path))
-    assert values["c_a_ff"] == pytest.approx([_unit_ff("tt")], rel=1e-3)
-    assert values["c_b_ff"] == pytest.approx([2 * _unit_ff("tt")], rel=1e-3)
+    assert values["c_a_ff"] == pytest.approx([_unit_ff("tt")], rel=1e-3, abs=0)
+    assert values["c_b_ff"] == pytest.approx([2 * _unit_ff("tt")], rel=1e-3, abs=0)

@@ -7,10 +7,11 @@ import re
 
 import pytest
 
-from drosh import build, mismatch
+from drosh import build
+from drosh.analysis import mismatch
 from drosh.bench import SimulationError, compose, ngspice
 from drosh.kit import Kit, KitError
-from drosh.mismatch import (Finger, MismatchError, Sample, pelgrom, read_sample, read_shifts,
+from drosh.analysis.mismatch import (Finger, MismatchError, Sample, pelgrom, read_sample, read_shifts,
                             spread, spreads)
 from drosh.netlist import NetlistError
 
@@ -276,10 +277,10 @@ def test_bench_reads_resistors_and_capacitors(root, cases, tmp_path):
                    [(cases / "mismatch_caps.spice").read_text()], corner="tt_mm")
     sample = read_sample(ngspice(deck, tmp_path), 1)
     for position in mismatch.POSITIONS:
-        assert sample.ron["q1", position] == pytest.approx((2.2,) * 3, rel=1e-4)
-        assert sample.ron["q2", position] == pytest.approx((3.3,) * 3, rel=1e-4)
-        assert sample.cap["q1", position] == pytest.approx(6.0, rel=1e-4)
-        assert sample.cap["q2", position] == pytest.approx(8.0, rel=1e-4)
+        assert sample.ron["q1", position] == pytest.approx((2.2,) * 3, rel=1e-4, abs=0)
+        assert sample.ron["q2", position] == pytest.approx((3.3,) * 3, rel=1e-4, abs=0)
+        assert sample.cap["q1", position] == pytest.approx(6.0, rel=1e-4, abs=0)
+        assert sample.cap["q2", position] == pytest.approx(8.0, rel=1e-4, abs=0)
 
 
 def test_two_samples_of_the_stand_in(standin, tmp_path):
@@ -302,7 +303,7 @@ def test_two_samples_of_the_stand_in(standin, tmp_path):
         ratio = result.estimate["pelgrom"][name] / result.estimate["shifts"][name]
         assert 0.5 < ratio < 2.0, name
 
-    text = mismatch.report(result, 2, "python3 -m drosh.mismatch (test)", "stand-in", "sw_pair")
+    text = mismatch.report(result, 2, "python3 -m drosh.analysis.mismatch (test)", "stand-in", "sw_pair")
     assert re.search(r"^ron fixed 1\.5 V\s", text, re.MULTILINE)
     assert "ngspice seeds 1 to 2" in text
 

@@ -71,5 +71,5 @@ def test_ground_and_values_flatten(cases):
     text = ".subckt outer A B\nC1 A 0 2.5f\nR1 A gnd 1meg\nC2 A B 3p\n.ends outer\n"
     _, leaves = flatten(text, "outer")
     assert [(leaf.kind, leaf.nets, leaf.value) for leaf in leaves] == [
-        ("c", ["A", "0"], pytest.approx(2.5e-15)), ("r", ["A", "0"], pytest.approx(1e6)),
-        ("c", ["A", "B"], pytest.approx(3e-12))]
+        ("c", ["A", "0"], pytest.approx(2.5e-15, rel=1e-6, abs=0)), ("r", ["A", "0"], pytest.approx(1e6)),
+        ("c", ["A", "B"], pytest.approx(3e-12, rel=1e-6, abs=0))]

@@ -4,9 +4,9 @@
 
 import pytest
 
-from drosh import sizing
+from drosh.analysis import sizing
 from drosh.bench import SimulationError
-from drosh.sizing import Candidate, Figure, SizingError, Trial, choose
+from drosh.analysis.sizing import Candidate, Figure, SizingError, Trial, choose
 
 NARROW = Candidate(1.0, 1, 2)
 MIDDLE = Candidate(1.0, 2, 2)
@@ -87,6 +87,7 @@ def test_lock_corners(root):
 
 @pytest.mark.parametrize("name, message", [
     ("limits_no_corner.toml", "names no corner"),
+    ("limits_no_vddd.toml", "params.vddd"),
     ("garbled.toml", "cannot read"),
     ("absent.toml", "cannot read"),
 ])
@@ -112,7 +113,7 @@ def test_result_round_trip(tmp_path):
     path = tmp_path / "sizing.toml"
     shunt = Candidate(1.0, 6, 3, pfet_l=0.6)
     sizing.write_result(path, NARROW, shunt, 0.99e-15)
-    assert sizing.read_result(path) == (NARROW, shunt, pytest.approx(0.99e-15))
+    assert sizing.read_result(path) == (NARROW, shunt, pytest.approx(0.99e-15, rel=1e-6, abs=0))
 
 
 @pytest.mark.parametrize("change", [("[shunt]", "[shnut]"), ("farads = ", "farads = x"),
@@ -136,3 +137,101 @@ def test_chosen_cells_match_result(root):
             (candidate.w, candidate.l, candidate.nfet_fingers)
         assert (cell["pfet"]["w"], cell["pfet"]["l"], cell["pfet"]["fingers"]) == \
             (candidate.w, candidate.pfet_l, candidate.pfet_fingers)
+
+
+# ------------------------------------------------------------------------------
+# Leakage figures from bench output
+# ------------------------------------------------------------------------------
+
+POINTS = sizing.leakage_points()
+HOT    = [sizing.Corner("sf_3V_125C", "sf", 3.0, 125, 1.62)]
+NAMES  = [f"{kind}_{name}_{position}_pa" for position in ("boot", "fixed")
+          for kind, name in (("leak", "closed"), ("leak", "open"), ("channel", "q1"),
+                             ("channel", "q2"), ("channel", "q3"))]
+
+
+def _printed(**peaks):
+    """Bench output of 1 pA everywhere, with value v at step k for name=(k, v)."""
+    values = {name: [1.0] * len(POINTS) for name in NAMES}
+    values["leak_ref_v"] = [ref for ref, _ in POINTS]
+    values["leak_in_v"] = [level for _, level in POINTS]
+    for name, pairs in peaks.items():
+        for step, value in pairs:
+            values[name][step] = value
+    return values
+
+
+def _leakage(monkeypatch, values):
+    monkeypatch.setattr(sizing, "_run", lambda deck, cells, corner: values)
+    found = sizing.leakage(None, FakeCell(), FakeCell(), HOT)
+    return {figure.row: figure for figure in found}
+
+
+class FakeCell:
+    def spice(self, kit, name):
+        return f".subckt {name} A B GN GP PW NW VSS\n.ends {name}"
+
+
+TOP_STEP    = POINTS.index((2.99, 3.0))
+BOTTOM_STEP = POINTS.index((0.01, 0.0))
+
+
+@pytest.mark.parametrize("first, second", [(40.0, 45.0), (45.0, 40.0)])
+def test_worst_point_in_both_orders(monkeypatch, first, second):
+    rows = _leakage(monkeypatch, _printed(leak_closed_fixed_pa=[(BOTTOM_STEP, first)],
+                                          leak_open_fixed_pa=[(TOP_STEP, second)]))
+    worst = rows["leakage_fixed"]
+    assert worst.value == max(first, second)
+    assert worst.corner.endswith("REF 2.99 IN 3.00" if second > first else "REF 0.01 IN 0.00")
+    assert rows["leakage_fixed_low"].value == first
+    assert rows["leakage_fixed_high"].value == second
+    assert rows["leakage"].value == 1.0
+
+
+@pytest.mark.parametrize("position, value, met", [
+    ("boot", 14.99, True), ("boot", 15.01, False), ("fixed", 6.99, True), ("fixed", 7.01, False)])
+def test_off_switch_budget_by_position(monkeypatch, position, value, met):
+    rows = _leakage(monkeypatch, _printed(**{f"channel_q3_{position}_pa": [(5, value)]}))
+    assert rows[f"shunt_off_{position}"].value == value
+    assert rows[f"shunt_off_{position}"].met is met
+    assert rows[f"series_off_{position}"].value == 1.0
+
+
+@pytest.mark.parametrize("first, second", [(3.0, 8.0), (8.0, 3.0)])
+def test_series_budget_takes_the_worse_of_q1_and_q2(monkeypatch, first, second):
+    rows = _leakage(monkeypatch, _printed(channel_q1_fixed_pa=[(7, first)],
+                                          channel_q2_fixed_pa=[(9, second)]))
+    assert rows["series_off_fixed"].value == 8.0 and not rows["series_off_fixed"].met
+
+
+def test_other_points_than_expected_fail(monkeypatch):
+    values = _printed()
+    values["leak_in_v"][TOP_STEP] = 2.98
+    with pytest.raises(SimulationError, match="other points"):
+        _leakage(monkeypatch, values)
+
+
+def test_missing_figure_fails(monkeypatch):
+    values = _printed()
+    del values["channel_q2_boot_pa"]
+    with pytest.raises(SimulationError, match="printed no channel_q2_boot_pa"):
+        _leakage(monkeypatch, values)
+
+
+# ------------------------------------------------------------------------------
+# One MIM unit on VDDD
+# ------------------------------------------------------------------------------
+
+def test_unit_residual_against_hand_value():
+    corners = [sizing.Corner("tt", "tt", 3.3, 27, 1.8), sizing.Corner("ss_hot", "ss", 3.0, 125, 1.62)]
+    charges = {(3.0, 0.0, "tt", "boot", -0.4, 3.3): -5e-15,
+               (3.0, 0.0, "ss_hot", "fixed", -0.6, 5.5): -2e-15}
+    found = sizing.unit_residuals(charges, corners, unit=2.5e-15)
+    assert found[(3.0, 0.0, "tt", "boot", -0.4, 3.3)] == pytest.approx(-5e-15 + 4.5e-15, rel=1e-6, abs=0)
+    assert found[(3.0, 0.0, "ss_hot", "fixed", -0.6, 5.5)] == pytest.approx(-2e-15 + 4.05e-15, rel=1e-6, abs=0)
+
+
+def test_unit_residual_of_unknown_corner_fails():
+    with pytest.raises(SizingError, match="no VDDD for corner nokit_hot"):
+        sizing.unit_residuals({(3.0, 0.0, "nokit_hot", "boot", -0.4, 3.3): -1e-15},
+                              [sizing.Corner("tt", "tt", 3.3, 27, 1.8)])

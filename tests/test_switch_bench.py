@@ -29,7 +29,7 @@ def test_plain_resistor_reads_back(root, tmp_path):
     values = figures(ngspice(_deck(root, stand_in), tmp_path))
     for name in ("ron_boot_kohm", "ron_fixed_kohm", "q3_ron_boot_kohm", "q3_ron_fixed_kohm"):
         assert len(values[name]) == STEPS
-        assert values[name] == pytest.approx([4.7] * STEPS, rel=2e-3)
+        assert values[name] == pytest.approx([4.7] * STEPS, rel=2e-3, abs=0)
 
 
 def test_body_current_stays_out(root, tmp_path):
@@ -41,8 +41,8 @@ def test_body_current_stays_out(root, tmp_path):
         ".ends sw_tg",
     ])
     values = figures(ngspice(_deck(root, stand_in), tmp_path))
-    assert values["ron_boot_kohm"] == pytest.approx([2.2] * STEPS, rel=2e-3)
-    assert values["ron_fixed_kohm"] == pytest.approx([2.2] * STEPS, rel=2e-3)
+    assert values["ron_boot_kohm"] == pytest.approx([2.2] * STEPS, rel=2e-3, abs=0)
+    assert values["ron_fixed_kohm"] == pytest.approx([2.2] * STEPS, rel=2e-3, abs=0)
 
 
 def test_schematic_against_channel_conductance(root, tmp_path):
@@ -66,7 +66,7 @@ def test_schematic_against_channel_conductance(root, tmp_path):
 
     # gds is the intrinsic channel's and leaves out the diffusion resistance that
     # nrd and nrs add in series, which reads 3 % here; a factor of 2 still fails.
-    assert bench == pytest.approx(1e-3 / conductance, rel=0.05)
+    assert bench == pytest.approx(1e-3 / conductance, rel=0.05, abs=0)
     assert bench > 1e-3 / conductance
 
 

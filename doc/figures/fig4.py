@@ -10,8 +10,8 @@ from pathlib import Path
 import matplotlib
 import numpy as np
 
-from drosh import sizing
-from drosh.equations import db, efficiency, efficiency_ideal, rs_at, tau_of
+from drosh.analysis import sizing
+from drosh.analysis.equations import db, efficiency, efficiency_ideal, rs_at, tau_of
 from drosh.kit import Kit
 
 matplotlib.use("Agg")

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# drosh/equations.py      Chopper efficiency and the C_T sum at M
+# drosh/analysis/equations.py      Chopper efficiency and the C_T sum at M
 # ------------------------------------------------------------------------------
 
 import math

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# drosh/injection.py      Charge Q3 puts on M at turn-off
+# drosh/analysis/injection.py      Charge Q3 puts on M at turn-off
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from drosh.bench import SimulationError, compose, figures, ngspice
-from drosh.junctions import SWITCH_PORTS
+from drosh.analysis.junctions import SWITCH_PORTS
 from drosh.netlist import NetlistError, subcircuit
 
 REFS     = (0.0, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0)
@@ -42,12 +42,12 @@ let last = length(time) - 1
 
 # Q3 with B on M through the ammeter VM and A on REF, wells on REF or fixed; the
 # nfet gate falls from its on level to vneg while the pfet gate rises from 0 to
-# VDDA.
+# its off level, VPOS or else VDDA.
 COPY = """\
 VDDA{k} vdda{k} 0 {vdda:.10g}
 VREF{k} ref{k} 0 {ref:.10g}
 VGN{k} gn{k} 0 PWL(0 {on:.10g} {start} {on:.10g} {end} {vneg:.10g})
-VGP{k} gp{k} vdda{k} PWL(0 {low:.10g} {start} {low:.10g} {end} 0)
+VGP{k} gp{k} 0 PWL(0 0 {start} 0 {end} {off:.10g})
 XQ3{k} ref{k} b{k} gn{k} gp{k} {pw} {nw} 0 {cell}
 VM{k} b{k} m{k} 0
 CA{k} m{k} 0 {c_a}
@@ -102,12 +102,17 @@ def _columns(text, count=3):
 # Grid and deck
 # ------------------------------------------------------------------------------
 
-def _grid(refs, supplies, vneg, edge):
-    values = [float(value) for value in (*refs, *supplies, vneg, edge)]
+def pfet_off(vdda, vpos):
+    return vdda if vpos is None else vpos
+
+
+def _grid(refs, supplies, vneg, edge, vpos=None):
+    values = [float(value) for value in (*refs, *supplies, vneg, edge,
+                                         *(() if vpos is None else (vpos,)))]
     if not refs or not supplies:
         raise ValueError("the grid needs at least one REF and one VDDA")
     if not all(math.isfinite(value) for value in values):
-        raise ValueError("REF, VDDA, vneg and the edge must be finite")
+        raise ValueError("REF, VDDA, vneg, vpos and the edge must be finite")
     if edge <= 0:
         raise ValueError(f"the gate edge must be above 0 s, not {edge}")
 
@@ -117,7 +122,7 @@ def _grid(refs, supplies, vneg, edge):
             raise ValueError(f"VDDA must be above 0 V, not {vdda}")
         if nfet_on(vdda, vneg) <= vneg:
             raise ValueError(f"vneg of {vneg} V leaves the nfet no on level at VDDA {vdda} V")
-        gates = (nfet_on(vdda, vneg), vneg, 0.0, vdda)
+        gates = (nfet_on(vdda, vneg), vneg, 0.0, pfet_off(vdda, vpos))
         worst = max(abs(gate - ref) for gate in gates)
         if worst > GATE_MAX + 1e-9:
             raise ValueError(f"a gate sees {worst:g} V to REF at VDDA {vdda} V, REF {ref} V, "
@@ -129,14 +134,15 @@ def _grid(refs, supplies, vneg, edge):
     return grid
 
 
-def deck(cell, grid, vneg=-0.3, edge=20e-9, wells="boot"):
+def deck(cell, grid, vneg=-0.3, edge=20e-9, wells="boot", vpos=None):
     """The bench deck for every grid point, without models or the cell."""
     if wells not in WELLS:
         raise ValueError(f"wells must be one of {', '.join(WELLS)}, not {wells!r}")
     copies, readings = [], []
     for k, (vdda, ref) in enumerate(grid):
         pw, nw = (f"ref{k}", f"ref{k}") if wells == "boot" else ("0", f"vdda{k}")
-        copies.append(COPY.format(k=k, vdda=vdda, ref=ref, on=nfet_on(vdda, vneg), low=-vdda,
+        copies.append(COPY.format(k=k, vdda=vdda, ref=ref, on=nfet_on(vdda, vneg),
+                                  off=pfet_off(vdda, vpos),
                                   vneg=vneg, start=_ns(START), end=_ns(START + edge), cell=cell,
                                   c_a=f"{C_A * 1e12:g}p", pw=pw, nw=nw))
         charge, step = names(vdda, ref)
@@ -169,18 +175,20 @@ def read_charges(log, grid):
 
 
 def charge(cell_text, cell="sw_tg", corner="tt", temp=27, refs=REFS, supplies=SUPPLIES,
-           vneg=-0.3, edge=20e-9, folder=None, wells="boot"):
+           vneg=-0.3, edge=20e-9, folder=None, wells="boot", vpos=None):
     """Charge (C) that the switch puts on M at turn-off, by (VDDA, REF).
 
     Negative where the nfet dominates. The wells sit on REF, or with wells =
-    "fixed" the p-well on VSS and the n-well on VDDA.
+    "fixed" the p-well on VSS and the n-well on VDDA. The pfet gate turns off
+    at vpos, or at VDDA when vpos is None.
     """
     ports, _ = subcircuit(cell_text, cell)
     if ports != SWITCH_PORTS:
         raise NetlistError(f"{cell} has ports {' '.join(ports)}, not {' '.join(SWITCH_PORTS)}")
-    grid = _grid(refs, supplies, vneg, edge)
+    grid = _grid(refs, supplies, vneg, edge, vpos)
 
-    text = compose(deck(cell, grid, vneg, edge, wells), [cell_text], corner, max(supplies), temp)
+    text = compose(deck(cell, grid, vneg, edge, wells, vpos), [cell_text], corner,
+                   max(supplies), temp)
     return read_charges(ngspice(text, folder), grid)
 
 
@@ -222,12 +230,13 @@ def cc_for(charges):
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m drosh.injection")
+    parser = argparse.ArgumentParser(prog="python3 -m drosh.analysis.injection")
     parser.add_argument("netlist", help="SPICE file holding the switch subcircuit")
     parser.add_argument("--cell", default="sw_tg")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float, default=27)
     parser.add_argument("--vneg", type=float, default=-0.3)
+    parser.add_argument("--vpos", type=float, help="pfet gate off level, VDDA if not given")
     parser.add_argument("--edge", type=float, default=20e-9)
     parser.add_argument("--wells", choices=WELLS, default="boot")
     args = parser.parse_args(argv)
@@ -236,12 +245,12 @@ def main(argv=None):
         if not path.is_file():
             raise NetlistError(f"{path} not found")
         charges = charge(path.read_text(), args.cell, args.corner, args.temp, vneg=args.vneg,
-                         edge=args.edge, wells=args.wells)
+                         edge=args.edge, wells=args.wells, vpos=args.vpos)
         for point, value in charges.items():
             print(f"{names(*point)[0]} = {value * 1e15:.4g}")
         cc, residuals = cc_for(charges)
     except (NetlistError, SimulationError, ValueError) as error:
-        print(f"drosh.injection: {error}", file=sys.stderr)
+        print(f"drosh.analysis.injection: {error}", file=sys.stderr)
         return 1
     print(f"q3_cc_ff = {cc * 1e15:.4g}")
     print(f"q3_worst_residual_fc = {max(map(abs, residuals.values())) * 1e15:.4g}")

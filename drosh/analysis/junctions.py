@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# drosh/junctions.py      Junction capacitance and leakage of a switch netlist
+# drosh/analysis/junctions.py      Junction capacitance and leakage of a switch netlist
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -89,7 +89,7 @@ def measure(netlist, cell="sw_tg", corner="tt", vdd=3.3, temp=125, signal=1.5):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m drosh.junctions")
+    parser = argparse.ArgumentParser(prog="python3 -m drosh.analysis.junctions")
     parser.add_argument("netlist", nargs="+", help="SPICE file holding the switch subcircuit")
     parser.add_argument("--cell", default="sw_tg")
     parser.add_argument("--corner", default="tt")
@@ -107,7 +107,7 @@ def main(argv=None):
                 unit = "fF" if key.startswith("cap") else "pA"
                 print(f"{path}: {key} = {value:.4g} {unit}")
     except (NetlistError, SimulationError) as error:
-        print(f"drosh.junctions: {error}", file=sys.stderr)
+        print(f"drosh.analysis.junctions: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -1,23 +1,24 @@
 # ------------------------------------------------------------------------------
-# drosh/sizing.py      Q1 to Q3 and Cc from the rows
+# drosh/analysis/sizing.py      Q1 to Q3 and Cc from the rows
 # ------------------------------------------------------------------------------
 
 import argparse
+import re
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from drosh import ct, injection
+from drosh.analysis import ct, injection
 from drosh.bench import SimulationError, compose, figures, ngspice
-from drosh.equations import EquationError, c_total, db, efficiency, efficiency_ideal, tau_of
+from drosh.analysis.equations import EquationError, c_total, db, efficiency, efficiency_ideal, tau_of
 from drosh.kit import Kit, KitError
 from drosh.netlist import NetlistError
 from drosh.primitives import ParameterError
-from drosh.switch import SwitchCell
+from drosh.cells.switch import SwitchCell
 
-ROOT    = Path(__file__).resolve().parents[1]
+ROOT    = Path(__file__).resolve().parents[2]
 LIMITS  = ROOT / "signoff" / "chopper.limits.toml"
 RON     = ROOT / "benches" / "switch_ron.sp"
 LEAKAGE = ROOT / "benches" / "sizing_leakage.sp"
@@ -30,8 +31,26 @@ PERIOD  = 100e-6
 T_ON    = 2.34e-6
 C_A     = 1e-12
 R_S     = 1e6
-VNEG    = -0.3
 LEAK_T  = 125
+
+# Gate-off rails (plan Section 1.7). The leakage rows take the least favourable
+# end of each window, VNEG highest and VPOS lowest; the turn-off charge takes
+# every end, since a deeper VNEG or a higher VPOS swings the gates further.
+VNEG_WINDOW = (-0.6, -0.4)
+VPOS_WINDOW = (3.3, 5.5)
+VNEG        = VNEG_WINDOW[1]
+VPOS        = VPOS_WINDOW[0]
+RAILS       = [(vneg, vpos) for vneg in VNEG_WINDOW for vpos in VPOS_WINDOW]
+
+# Input range, the step of IN from REF in the leakage bench, and the greatest
+# gate voltage to source or drain
+TOP      = 3.0
+DELTA    = 0.01
+GATE_MAX = 5.5
+
+# One cap_mim_m3_1 unit of 1 x 1 um at tt (doc/primitives.md), the buildable Cc
+# of plan Section 1.1 on a VDDD swing
+CC_UNIT = 2.645e-15
 
 # The follower is not built yet, so the bootstrapped C_T takes the gain that
 # its own row guarantees at 10 kHz.
@@ -42,7 +61,7 @@ GAIN    = 0.99
 RON_ROW      = 10.0
 RON_MAX      = 0.9 * RON_ROW
 LEAK_MAX     = 50.0
-SWITCH_MAX   = 15.0
+SWITCH_MAX   = {"boot": 15.0, "fixed": 7.0}
 CT_MAX       = 8.7e-12
 EFFICIENCY   = -1.0
 
@@ -53,7 +72,7 @@ LENGTH  = 0.5
 
 
 # ngspice runs at once, each in its own folder and on one thread
-WORKERS = 2
+WORKERS = 4
 
 
 class SizingError(Exception):
@@ -97,6 +116,7 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    vddd: float = 1.8
 
 
 def corners(path=LIMITS):
@@ -105,8 +125,13 @@ def corners(path=LIMITS):
         table = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SizingError(f"cannot read the corners of {path}: {error}") from None
-    found = [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
-             for entry in table.get("corner", [])]
+    try:
+        found = [Corner(entry["name"], entry["process"], float(entry["vdd"]),
+                        float(entry["temp"]), float(entry["params"]["vddd"]))
+                 for entry in table.get("corner", [])]
+    except (KeyError, TypeError, ValueError) as error:
+        raise SizingError(f"{path}: a corner lacks its name, process, vdd, temp or "
+                          f"params.vddd ({error})") from None
     if not found:
         raise SizingError(f"{path} names no corner")
     return found
@@ -120,7 +145,7 @@ def hot(corner_list):
         if key not in seen:
             seen.add(key)
             found.append(Corner(f"{corner.process}_{corner.vdd:g}V_125C", corner.process,
-                                corner.vdd, LEAK_T))
+                                corner.vdd, LEAK_T, corner.vddd))
     return found
 
 
@@ -214,41 +239,105 @@ def ron(kit, candidate, corner_list, label):
     return found
 
 
-def leakage(kit, series, shunt, corner_list):
+def leakage_points():
+    """(REF, IN) of each step of the leakage bench, in the order it prints them."""
+    above = [(round(0.1 * step, 6), round(0.1 * step + DELTA, 6)) for step in range(30)]
+    below = [(round(0.1 * step, 6), round(0.1 * step - DELTA, 6)) for step in range(1, 31)]
+    ends = [(ref, round(ref + sign * DELTA, 6)) for ref in (DELTA, TOP - DELTA)
+            for sign in (-1, 1)]
+    return above + below + ends
+
+
+def leakage_deck(vneg=VNEG, vpos=VPOS, text=None):
+    """The leakage bench with its gate-off rails at vneg and vpos; a vpos of
+    None turns the pfet gates off at VDDA, as before the VPOS pump."""
+    if not -(GATE_MAX - TOP) <= vneg <= 0:
+        raise ValueError(f"VNEG of {vneg} V lies outside {-(GATE_MAX - TOP):g} to 0 V")
+    if vpos is not None and not TOP <= vpos <= GATE_MAX:
+        raise ValueError(f"VPOS of {vpos} V lies outside {TOP:g} to {GATE_MAX:g} V")
+    text = LEAKAGE.read_text() if text is None else text
+    rails = re.compile(r"^\.param vneg=\S+ vpos=\S+$", re.MULTILINE)
+    if len(rails.findall(text)) != 1:
+        raise ValueError("the leakage bench has no single line .param vneg=... vpos=...")
+    level = "{vdd}" if vpos is None else f"{vpos:g}"
+    return rails.sub(f".param vneg={vneg:g} vpos={level}", text)
+
+
+def _at(values, points, keep=lambda point: True):
+    """Greatest value of a figure over the points kept, and its point."""
+    pairs = [(value, point) for value, point in zip(values, points) if keep(point)]
+    return max(pairs, key=lambda pair: pair[0])
+
+
+def leakage(kit, series, shunt, corner_list, vneg=VNEG, vpos=VPOS):
     """Greatest current into IN with Q1 closed and open, and the channel current
-    of each off switch alone, in both well positions."""
-    deck = LEAKAGE.read_text().replace("vneg=-0.3", f"vneg={VNEG}")
+    of each off switch alone, in both well positions.
+
+    The rows carry the (REF, IN) of their worst point, and the rows ending in
+    _low and _high hold the worst of REF below and from 1.5 V.
+    """
+    deck = leakage_deck(vneg, vpos)
     cells = [series.spice(kit, "sw_series"), shunt.spice(kit, "sw_shunt")]
+    points = leakage_points()
     found = []
     runs = _each(lambda corner: _run(deck, cells, corner), corner_list)
     for corner, values in zip(corner_list, runs):
+        printed = list(zip(_needed(values, "leak_ref_v", len(points)),
+                           _needed(values, "leak_in_v", len(points))))
+        if any(abs(a - b) > 1e-6 for pair, point in zip(printed, points)
+               for a, b in zip(pair, point)):
+            raise SimulationError("the leakage bench printed other points than "
+                                  "leakage_points() gives")
         for position, row in (("boot", "leakage"), ("fixed", "leakage_fixed")):
-            def worst(name, kind="leak"):
-                return max(_needed(values, f"{kind}_{name}_{position}_pa", 31))
+            def series_of(name, kind="leak"):
+                return _needed(values, f"{kind}_{name}_{position}_pa", len(points))
 
-            found.append(Figure(row, corner.name, max(worst("closed"), worst("open")), LEAK_MAX))
-            found.append(Figure(f"series_off_{position}", corner.name,
-                                max(worst("q1", "channel"), worst("q2", "channel")), SWITCH_MAX))
-            found.append(Figure(f"shunt_off_{position}", corner.name, worst("q3", "channel"),
-                                SWITCH_MAX))
+            into_in = [max(a, b) for a, b in zip(series_of("closed"), series_of("open"))]
+            for suffix, keep in (("", lambda point: True),
+                                 ("_low", lambda point: point[0] < 1.5),
+                                 ("_high", lambda point: point[0] >= 1.5)):
+                value, (ref, level) = _at(into_in, points, keep)
+                found.append(Figure(row + suffix, f"{corner.name} REF {ref:.2f} IN {level:.2f}",
+                                    value, LEAK_MAX))
+            for label, switches in (("series", ("q1", "q2")), ("shunt", ("q3",))):
+                channel = [max(many) for many in zip(*(series_of(switch, "channel")
+                                                       for switch in switches))]
+                value, (ref, level) = _at(channel, points)
+                found.append(Figure(f"{label}_off_{position}",
+                                    f"{corner.name} REF {ref:.2f} IN {level:.2f}",
+                                    value, SWITCH_MAX[position]))
     return found
 
 
-def dominance(kit, candidate, corner_list):
-    """Q3's turn-off charge in both well positions, which must be negative at
-    every point of the grid."""
+def dominance(kit, candidate, corner_list, rails=RAILS):
+    """Q3's turn-off charge in both well positions and at each pair of gate-off
+    rails, which must be negative at every point of the grid.
+
+    The charges are keyed by (VDDA, REF, corner, wells, VNEG, VPOS).
+    """
     found, charges = [], {}
     cell = candidate.spice(kit, "sw_tg")
-    runs = [(corner, wells) for corner in corner_list for wells in injection.WELLS]
+    runs = [(corner, wells, vneg, vpos) for corner in corner_list
+            for wells in injection.WELLS for vneg, vpos in rails]
     grids = _each(lambda run: injection.charge(cell, "sw_tg", run[0].process, run[0].temp,
-                                               supplies=SUPPLIES, vneg=VNEG, wells=run[1]),
+                                               supplies=SUPPLIES, vneg=run[2], wells=run[1],
+                                               vpos=run[3]),
                   runs)
-    for (corner, wells), grid in zip(runs, grids):
-        charges.update({(vdda, ref, corner.name, wells): value
+    for (corner, wells, vneg, vpos), grid in zip(runs, grids):
+        charges.update({(vdda, ref, corner.name, wells, vneg, vpos): value
                         for (vdda, ref), value in grid.items()})
-        found.append(Figure("q3_charge", f"{corner.name} {wells}", max(grid.values()) * 1e15,
-                            0.0))
+        found.append(Figure("q3_charge", f"{corner.name} {wells} VNEG {vneg:g} VPOS {vpos:g}",
+                            max(grid.values()) * 1e15, 0.0))
     return found, charges
+
+
+def unit_residuals(charges, corner_list, unit=CC_UNIT):
+    """Q + C VDDD at each point, for one MIM unit on a VDDD swing."""
+    vddd = {corner.name: corner.vddd for corner in corner_list}
+    missing = {key[2] for key in charges} - set(vddd)
+    if missing:
+        raise SizingError(f"no VDDD for corner {', '.join(sorted(missing))}")
+    return {key: value + unit * vddd[key[2]] for key, value in charges.items()}
 
 
 # ------------------------------------------------------------------------------
@@ -275,8 +364,8 @@ def bias(vdd, level, boot):
     """Q1 closed, Q2 and Q3 open, wells on the signal or fixed."""
     return {
         "IN": level, "M": level, "RC": level, "REF": level,
-        "GN1": min(vdd, VNEG + 5.5), "GP1": 0.0,
-        "GN2": VNEG, "GP2": vdd, "GN3": VNEG, "GP3": vdd, "VG4": 0.0,
+        "GN1": min(vdd, VNEG + GATE_MAX), "GP1": 0.0,
+        "GN2": VNEG, "GP2": VPOS, "GN3": VNEG, "GP3": VPOS, "VG4": 0.0,
         "PW": level if boot else 0.0, "NW": level if boot else vdd, "VSS": 0.0,
     }
 
@@ -315,8 +404,11 @@ def _only(found, prefix):
     return [figure for figure in found if figure.row.startswith(prefix)]
 
 
-def size(kit, corner_list, series_ladder, shunt_ladder, log=print):
-    lines = []
+def size(kit, corner_list, series_ladder, shunt_ladder, log=print, vneg=VNEG, vpos=VPOS):
+    lines = [f"Leakage at VNEG = {vneg:g} V and VPOS = "
+             f"{'VDDA' if vpos is None else f'{vpos:g} V'}; turn-off charge at VNEG "
+             f"{' and '.join(f'{value:g}' for value in VNEG_WINDOW)} V and VPOS "
+             f"{' and '.join(f'{value:g}' for value in VPOS_WINDOW)} V"]
     hot_list = hot(corner_list)
     series_rows = ["series_ron_boot", "series_ron_fixed", "series_off_boot", "series_off_fixed"]
     shunt_rows = ["shunt_ron_boot", "shunt_ron_fixed", "q3_charge", "shunt_off_boot",
@@ -339,7 +431,7 @@ def size(kit, corner_list, series_ladder, shunt_ladder, log=print):
         found = ron(kit, item, corner_list, "series")
         if not Trial(item, found).meets(series_rows[:2]):
             return found
-        return found + _only(leakage(kit, item, item, hot_list), "series_off")
+        return found + _only(leakage(kit, item, item, hot_list, vneg, vpos), "series_off")
 
     series = stage("Q1 and Q2", series_ladder, series_figures, series_rows)
 
@@ -353,7 +445,7 @@ def size(kit, corner_list, series_ladder, shunt_ladder, log=print):
         found += extra
         if not Trial(item, found).meets(shunt_rows[:3]):
             return found
-        leak = leakage(kit, series.candidate, item, hot_list)
+        leak = leakage(kit, series.candidate, item, hot_list, vneg, vpos)
         return found + [figure for figure in leak if not figure.row.startswith("series")]
 
     shunt = stage("Q3, with the chosen Q1 and Q2", shunt_ladder, shunt_figures, shunt_rows)
@@ -363,9 +455,13 @@ def size(kit, corner_list, series_ladder, shunt_ladder, log=print):
     cc, residuals = injection.cc_for(merged)
     worst = max(residuals, key=lambda key: abs(residuals[key]))
     uncompensated = max(merged, key=lambda key: abs(merged[key]))
-    lines.append(f"Cc = {cc * 1e15:.3f} fF, worst residual {residuals[worst] * 1e15:+.3f} fC "
-                 f"at {worst}; without Cc {merged[uncompensated] * 1e15:+.3f} fC at "
-                 f"{uncompensated}")
+    lines.append(f"Cc = {cc * 1e15:.3f} fF on VDDA, worst residual "
+                 f"{residuals[worst] * 1e15:+.3f} fC at {worst}; without Cc "
+                 f"{merged[uncompensated] * 1e15:+.3f} fC at {uncompensated}")
+    units = unit_residuals(merged, corner_list)
+    worst_unit = max(units, key=lambda key: abs(units[key]))
+    lines.append(f"Cc = one 1 x 1 um MIM unit ({CC_UNIT * 1e15:g} fF at tt) on VDDD, worst "
+                 f"residual {units[worst_unit] * 1e15:+.3f} fC at {worst_unit}")
 
     # C_T budget and the efficiency row
     typical = next(corner for corner in corner_list if corner.name == "tt")
@@ -394,7 +490,7 @@ def size(kit, corner_list, series_ladder, shunt_ladder, log=print):
 
 def write_result(path, series, shunt, cc):
     lines = ["# " + "-" * 78,
-             f"# {Path(path).name:22s} Sizing result, written by python3 -m drosh.sizing",
+             f"# {Path(path).name:22s} Sizing result, written by python3 -m drosh.analysis.sizing",
              "# " + "-" * 78, ""]
     for role, candidate in (("series", series), ("shunt", shunt)):
         lines += [f"[{role}]", f"w            = {candidate.w:g}", f"l            = {candidate.l:g}",
@@ -431,26 +527,54 @@ SHUNT_LADDER  = [Candidate(1.0, nfet, pfet, pfet_l=length) for nfet, pfet, lengt
     (14, 5, 0.8))]
 
 
+def _vpos(text):
+    return None if text == "vdda" else float(text)
+
+
+def check(kit, corner_list, path, vneg, vpos):
+    """Leakage rows of the sizes in a result file, one line each."""
+    series, shunt, _ = read_result(path)
+    lines = [f"Leakage of {path} at VNEG = {vneg:g} V and VPOS = "
+             f"{'VDDA' if vpos is None else f'{vpos:g} V'}",
+             f"  series {series}", f"  shunt  {shunt}"]
+    trial = Trial(shunt, leakage(kit, series, shunt, hot(corner_list), vneg, vpos))
+    for row in dict.fromkeys(figure.row for figure in trial.figures):
+        lines.append("    " + trial.worst(row).describe())
+    return lines
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m drosh.sizing")
+    parser = argparse.ArgumentParser(prog="python3 -m drosh.analysis.sizing")
     parser.add_argument("--limits", default=str(LIMITS))
     parser.add_argument("--out", help="file for the report")
     parser.add_argument("--result", help="TOML file for the chosen sizes and Cc")
+    parser.add_argument("--vneg", type=float, default=VNEG,
+                        help=f"nfet gate off level of the leakage bench, {VNEG:g} V by default")
+    parser.add_argument("--vpos", type=_vpos, default=VPOS,
+                        help=f"pfet gate off level of the leakage bench, {VPOS:g} V by default, "
+                             f"or vdda")
+    parser.add_argument("--check", metavar="RESULT",
+                        help="only the leakage rows of the sizes in a result file")
     args = parser.parse_args(argv)
     try:
         kit = Kit.find("sky130A")
-        result = size(kit, corners(args.limits), SERIES_LADDER, SHUNT_LADDER,
-                      log=lambda text: print(text, file=sys.stderr))
+        if args.check:
+            lines = check(kit, corners(args.limits), args.check, args.vneg, args.vpos)
+        else:
+            result = size(kit, corners(args.limits), SERIES_LADDER, SHUNT_LADDER,
+                          log=lambda text: print(text, file=sys.stderr), vneg=args.vneg,
+                          vpos=args.vpos)
+            lines = result[-1]
     except (SizingError, SimulationError, NetlistError, EquationError, ParameterError,
             KitError, ValueError) as error:
-        print(f"drosh.sizing: {error}", file=sys.stderr)
+        print(f"drosh.analysis.sizing: {error}", file=sys.stderr)
         return 1
-    text = "\n".join(result[-1]) + "\n"
+    text = "\n".join(lines) + "\n"
     print(text, end="")
     if args.out:
-        Path(args.out).write_text(f"# {Path(args.out).name}: written by python3 -m drosh.sizing\n"
-                                  + text)
-    if args.result:
+        command = " ".join(["python3 -m drosh.analysis.sizing", *(argv or sys.argv[1:])])
+        Path(args.out).write_text(f"# {Path(args.out).name}: written by {command}\n" + text)
+    if args.result and not args.check:
         series, shunt, cc = result[:3]
         write_result(args.result, series.candidate, shunt.candidate, cc)
     return 0
@@ -458,4 +582,3 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
-

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# drosh/switch.py      Transmission-gate switch with driven wells
+# drosh/cells/switch.py      Transmission-gate switch with driven wells
 # ------------------------------------------------------------------------------
 
 from drosh.draw import Box, Canvas, down

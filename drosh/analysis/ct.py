@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# drosh/ct.py      eq. (2) terms from an operating point
+# drosh/analysis/ct.py      eq. (2) terms from an operating point
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from drosh.bench import SimulationError, compose, figures, ngspice
-from drosh.equations import EquationError, Term, c_total
+from drosh.analysis.equations import EquationError, Term, c_total
 from drosh.kit import KitError
 from drosh.netlist import NetlistError, flatten, value
 
@@ -189,7 +189,7 @@ def _assignments(items, convert, what):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m drosh.ct")
+    parser = argparse.ArgumentParser(prog="python3 -m drosh.analysis.ct")
     parser.add_argument("netlist", nargs="+", help="SPICE files, the top subcircuit among them")
     parser.add_argument("--top", required=True)
     parser.add_argument("--net", action="append", required=True, help="net of the node, repeated")
@@ -212,7 +212,7 @@ def main(argv=None):
         found = terms(text, args.top, args.net, bias, args.corner, args.vdd, args.temp)
         total = c_total(found, value(args.ca), gains)
     except (NetlistError, SimulationError, EquationError, KitError, ValueError) as error:
-        print(f"drosh.ct: {error}", file=sys.stderr)
+        print(f"drosh.analysis.ct: {error}", file=sys.stderr)
         return 1
 
     for term, weighted in zip(total.terms, total.weighted):

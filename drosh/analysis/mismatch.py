@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# drosh/mismatch.py      Device mismatch between Q1 and Q2 of the pair
+# drosh/analysis/mismatch.py      Device mismatch between Q1 and Q2 of the pair
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -14,11 +14,11 @@ from pathlib import Path
 import numpy as np
 
 from drosh.bench import SimulationError, compose, figures, ngspice
-from drosh.ct import MOSFET, Nets
+from drosh.analysis.ct import MOSFET, Nets
 from drosh.kit import Kit, KitError
 from drosh.netlist import NetlistError, flatten
 
-ROOT  = Path(__file__).resolve().parents[1]
+ROOT  = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "mismatch.sp"
 
 PORTS     = ["IN", "M", "RC", "G1N", "G1P", "G2N", "G2P", "PW", "NW", "VSS"]
@@ -510,7 +510,7 @@ def report(result, asked, command, source, cell, name="mismatch.txt"):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
-    parser = argparse.ArgumentParser(prog="python3 -m drosh.mismatch")
+    parser = argparse.ArgumentParser(prog="python3 -m drosh.analysis.mismatch")
     parser.add_argument("netlist", nargs="+", help="SPICE files, the pair's subcircuit among them")
     parser.add_argument("--cell", default="sw_pair")
     parser.add_argument("--samples", type=int, default=30)
@@ -524,11 +524,11 @@ def main(argv=None):
                 raise NetlistError(f"{path} not found")
         text = "\n".join(path.read_text() for path in paths)
         result = run(text, args.cell, args.samples, args.seed)
-        command = "python3 -m drosh.mismatch " + " ".join(argv)
+        command = "python3 -m drosh.analysis.mismatch " + " ".join(argv)
         output = report(result, args.samples, command, " ".join(args.netlist), args.cell,
                         Path(args.out).name if args.out else "mismatch")
     except (MismatchError, NetlistError, SimulationError, KitError) as error:
-        print(f"drosh.mismatch: {error}", file=sys.stderr)
+        print(f"drosh.analysis.mismatch: {error}", file=sys.stderr)
         return 1
     print(output, end="")
     if args.out:

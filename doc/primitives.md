@@ -36,7 +36,7 @@ The signed-off figures of sw_pair are given in the following table. The on-resis
 
 The single sw_tg gives 8.86 kOhm at ss_cold with fixed wells, so the shared layout costs Q1 and Q2 no on-resistance.
 
-Sharing the columns of M lowers C_T. `python3 -m drosh.ct` on the extracted netlists at tt, 27 C and 3.3 V, with both switches off (nfet gates at -0.3 V, pfet gates at VDDA), PW at VSS, NW at VDDA and the signal nets at 1.5 V, gave the terms at M in the following table (run at 034b615).
+Sharing the columns of M lowers C_T. `python3 -m drosh.analysis.ct` on the extracted netlists at tt, 27 C and 3.3 V, with both switches off (nfet gates at -0.3 V, pfet gates at VDDA), PW at VSS, NW at VDDA and the signal nets at 1.5 V, gave the terms at M in the following table (run at 034b615).
 
 | Term at M | sw_pair | Two sw_tg (twice the B terminal of one) |
 |-----------|---------|--------------------------------------|

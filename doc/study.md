@@ -4,7 +4,7 @@
 
 ### 1.1 Efficiency, eq. (1)
 
-The chopper efficiency is the fundamental of the chopped signal V_o at M over the dc input V_S, after Abe, Nakazoe and Abe, "An Ultra-Low Drift dc Chopper Amplifier Using MOSFET for Large Value of Signal-Source Resistance", Section II, eq. (1). While Q1 is closed and Q3 open, M rises toward V_S R_T / (R_S + R_T) with the time constant tau = C_T (R_S // R_T). Q3 resets M at each edge, and the reset time constant C_T R_on3 is taken as zero. drosh.equations.efficiency() evaluates
+The chopper efficiency is the fundamental of the chopped signal V_o at M over the dc input V_S, after Abe, Nakazoe and Abe, "An Ultra-Low Drift dc Chopper Amplifier Using MOSFET for Large Value of Signal-Source Resistance", Section II, eq. (1). While Q1 is closed and Q3 open, M rises toward V_S R_T / (R_S + R_T) with the time constant tau = C_T (R_S // R_T). Q3 resets M at each edge, and the reset time constant C_T R_on3 is taken as zero. drosh.analysis.equations.efficiency() evaluates
 
     eta_f = R_T / (R_S + R_T) | j / (2 pi) (1 + e^(-j w t_on)) + (e^(-(T/2 - t_on)/tau) + e^(-j w t_on)) / (T / tau + j 2 pi) |
 
@@ -14,9 +14,9 @@ Two tests hold the function. tests/test_equations.py compares it at tau = 5, 20 
 
 ### 1.2 Capacitance at M, eq. (2)
 
-C_T is the capacitance that M and IN present while Q1 is closed and Q2 and Q3 are open (Section II, eq. (2)). drosh.equations.c_total() sums named terms, each tagged with the net at its far end, and multiplies each term on a bootstrapped net by (1 - A) for the follower gain A of that net. C_a is kept as its own argument, so C_T less C_a is reported beside C_T. A negative, missing or non-numeric term, a gain above 1 and a term given twice all fail.
+C_T is the capacitance that M and IN present while Q1 is closed and Q2 and Q3 are open (Section II, eq. (2)). drosh.analysis.equations.c_total() sums named terms, each tagged with the net at its far end, and multiplies each term on a bootstrapped net by (1 - A) for the follower gain A of that net. C_a is kept as its own argument, so C_T less C_a is reported beside C_T. A negative, missing or non-numeric term, a gain above 1 and a term given twice all fail.
 
-The terms come from an operating point. `python3 -m drosh.ct` flattens the netlist, joins the pieces of each net through its plain resistors, which are extraction wiring, and finds every device with a terminal on the named nets. It never uses device names, so it reads the netlist that signoff extracts as well as the schematic. For each MOSFET terminal on the node it takes the capacitance to every terminal off the node from BSIM4's operating point, as listed in the following table. Each plain capacitor with one end on the node is a wiring term.
+The terms come from an operating point. `python3 -m drosh.analysis.ct` flattens the netlist, joins the pieces of each net through its plain resistors, which are extraction wiring, and finds every device with a terminal on the named nets. It never uses device names, so it reads the netlist that signoff extracts as well as the schematic. For each MOSFET terminal on the node it takes the capacitance to every terminal off the node from BSIM4's operating point, as listed in the following table. Each plain capacitor with one end on the node is a wiring term.
 
 | Pair | Capacitance read | Kind |
 |------|------------------|------|
@@ -31,7 +31,7 @@ The sum over these pairs equals the capacitance that an ac run sees at the node 
 
 ## 2 Sizing
 
-The switches are sized by `python3 -m drosh.sizing` (`make study`), which wrote doc/sizing.txt and doc/sizing.toml in the run at ec7a535. It took 5 min 28 s with two ngspice runs at a time. The figures of this section are from that run, on the schematic views with their drawn junction geometry.
+The switches are sized by `python3 -m drosh.analysis.sizing` (`make study`), which wrote doc/sizing.txt and doc/sizing.toml in the run at ec7a535. It took 5 min 28 s with two ngspice runs at a time. The figures of this section are from that run, on the schematic views with their drawn junction geometry.
 
 ### 2.1 Method
 
@@ -52,9 +52,9 @@ The rows and budgets are measured by the benches below.
 | Figure | Bench | Runs |
 |--------|-------|------|
 | ron, both BOOT positions | benches/switch_ron.sp, 0 to 3.0 V in 0.1 V steps | each corner |
-| Q3 turn-off charge | benches/q3_charge.sp through drosh.injection, REF 0 to 3.0 V in 0.5 V steps, VDDA 3.0 to 5.5 V in 0.5 V steps, 20 ns gate edges, wells on REF and fixed | each corner |
+| Q3 turn-off charge | benches/q3_charge.sp through drosh.analysis.injection, REF 0 to 3.0 V in 0.5 V steps, VDDA 3.0 to 5.5 V in 0.5 V steps, 20 ns gate edges, wells on REF and fixed | each corner |
 | Current into IN, and the channel current of each off switch | benches/sizing_leakage.sp, IN 10 mV from REF, REF 0 to 3.0 V in 0.1 V steps | each leakage corner |
-| C_T and efficiency | `drosh.ct` on Q1 to Q3 and Cc, with eq. (1) at R_S = 1 MOhm | tt |
+| C_T and efficiency | `drosh.analysis.ct` on Q1 to Q3 and Cc, with eq. (1) at R_S = 1 MOhm | tt |
 
 The leakage bench holds Q1 to Q3 static in each phase, with the wells driven from an ideal copy of M so that no well current flows from IN through Q1. It estimates the leakage rows with an ideal follower and an ideal VNEG. The off-switch budget is the channel's share, so each off switch is run alone beside a twin with no voltage across it, and the difference of their currents is the channel current. tests/test_sizing_leakage.py holds every figure of the bench to its hand value with resistors in place of the switches. The block's own leakage bench, with the follower and the charge pump, is still to be built.
 
@@ -127,7 +127,7 @@ Three cases are run, with the parameters in the following table.
 | Block, C_a = 1 pF | 1.0155 pF | 1.0210 pF | 100 us | 2.34 us | open |
 | Block, C_a = 1 fF | 16.48 fF | 21.96 fF | 100 us | 2.34 us | open |
 
-The reference's C_T is 50 pF without the bootstrap, of which 36 pF lies on the substrate, and A_1 = 0.98 leaves 0.72 pF of that (Section III-A). It gives no chopping period, t_on or exact R_a for Fig. 4, so the 128 Hz of its later experiments, the block's t_on / T and 300 MOhm for its "several 100 MOhm" are taken. The block's C_T is eq. (2) at tt with Q1 closed, from `drosh.ct` on the sized Q1 to Q3 and Cc, with A = 0.99 for the bootstrapped wells. Its parts are listed in the following table, in fF, each weighted by (1 - A). The schematic holds no wiring, so its one plain capacitor, Cc, is listed as wiring.
+The reference's C_T is 50 pF without the bootstrap, of which 36 pF lies on the substrate, and A_1 = 0.98 leaves 0.72 pF of that (Section III-A). It gives no chopping period, t_on or exact R_a for Fig. 4, so the 128 Hz of its later experiments, the block's t_on / T and 300 MOhm for its "several 100 MOhm" are taken. The block's C_T is eq. (2) at tt with Q1 closed, from `drosh.analysis.ct` on the sized Q1 to Q3 and Cc, with A = 0.99 for the bootstrapped wells. Its parts are listed in the following table, in fF, each weighted by (1 - A). The schematic holds no wiring, so its one plain capacitor, Cc, is listed as wiring.
 
 | Wells | Gate | Junction | Cc | C_T less C_a |
 |-------|------|----------|----|--------------|
@@ -161,7 +161,7 @@ With R_T open the -6 dB point falls at one value of tau, so the factor is the ra
 
 ### 4.1 Method
 
-The extracted sw_pair (doc/primitives.md Section 1) was run 30 times with the kit's device mismatch by `python3 -m drosh.mismatch build/extracted/sw_pair.spice --cell sw_pair --samples 30 --seed 1 --out doc/mismatch.txt`, at 3b9b169, which wrote doc/mismatch.txt with every sample. The extracted netlist of that run is the same, byte for byte, as the one at 28d4dab. Each sample is one ngspice run of benches/mismatch.sp at tt, 27 C and VDDA = 3.3 V, in the kit's section tt_mm with seed 1 to 30. That section keeps the global process at tt and moves only each device's threshold, by 8.2 mV um (nfet) or 12 mV um (pfet) over sqrt(W L). The junction, overlap and oxide terms have no mismatch in the kit.
+The extracted sw_pair (doc/primitives.md Section 1) was run 30 times with the kit's device mismatch by `python3 -m drosh.analysis.mismatch build/extracted/sw_pair.spice --cell sw_pair --samples 30 --seed 1 --out doc/mismatch.txt`, at 3b9b169, which wrote doc/mismatch.txt with every sample. The extracted netlist of that run is the same, byte for byte, as the one at 28d4dab. Each sample is one ngspice run of benches/mismatch.sp at tt, 27 C and VDDA = 3.3 V, in the kit's section tt_mm with seed 1 to 30. That section keeps the global process at tt and moves only each device's threshold, by 8.2 mV um (nfet) or 12 mV um (pfet) over sqrt(W L). The junction, overlap and oxide terms have no mismatch in the kit.
 
 The on-resistance is read with the gates on (nfet at VDDA, pfet at 0 V) and 1 mV from IN and from RC to M, at 0.1, 1.5 and 2.9 V. The capacitance at each switch's outer terminal, IN for Q1 and RC for Q2, is read by an ac run at 10 kHz with both switches off (nfet gates at -0.3 V, pfet gates at VDDA) and IN, M and RC at 1.5 V. The wells are either fixed (PW at VSS, NW at VDDA) or both at the signal's dc level, where they are an ac ground, which is not the bootstrapped case.
 
@@ -184,7 +184,7 @@ At 1.5 V, where the nfet and the pfet are both weak, 3 sigma is 6.1 % of Q1's 4.
 
 ### 4.3 Checks
 
-The nominal ron of Q1 at 1.5 V with fixed wells, 4.374 kOhm, equals the pair_ron bench on the same extracted cell (4.375 kOhm) and lies 1.0 % above sw_tg's 4.329 kOhm from `signoff sim signoff/chopper.toml switch_ron --corner tt`. The nominal C at IN, 10.107 fF, equals the sum of `python3 -m drosh.ct` (junction 1.891, gate 2.329 and wiring 5.887 fF), and the junction term equals a hand figure of 1.892 fF from the extracted areas and perimeters with the model's cj, cjsw and cjswg at that bias. The sigma of the ron difference agrees with the Pelgrom estimate within 7 % at 0.1 and 1.5 V and within 20 % at 2.9 V. Thirty samples give sigma to about 13 %.
+The nominal ron of Q1 at 1.5 V with fixed wells, 4.374 kOhm, equals the pair_ron bench on the same extracted cell (4.375 kOhm) and lies 1.0 % above sw_tg's 4.329 kOhm from `signoff sim signoff/chopper.toml switch_ron --corner tt`. The nominal C at IN, 10.107 fF, equals the sum of `python3 -m drosh.analysis.ct` (junction 1.891, gate 2.329 and wiring 5.887 fF), and the junction term equals a hand figure of 1.892 fF from the extracted areas and perimeters with the model's cj, cjsw and cjswg at that bias. The sigma of the ron difference agrees with the Pelgrom estimate within 7 % at 0.1 and 1.5 V and within 20 % at 2.9 V. Thirty samples give sigma to about 13 %.
 
 doc/mismatch.txt also gives a second estimate from simulation: the nominal run repeated with each switch device's delvto raised by its own sigma(Vt), the steps added in quadrature. It gives 14.5, 92.7 and 12.1 Ohm with fixed wells, within 4 % of the samples at every level.
 

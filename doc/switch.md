@@ -96,7 +96,7 @@ A single corner of the bench is run alone on the extracted cell with `signoff si
 
 Every transistor line of the schematic carries the area and perimeter of its drawn drain and source (ad, as, pd, ps). Each diffusion column is 0.29 um wide, and its perimeter includes the gate edge, as Magic extracts it. A column shared by two fingers is split equally between them. With an even finger count the outer columns lie on A and the shared ones alternate, so B, which the block puts on IN and M, holds only shared columns. An odd count puts one outer column on B, as in both pfets, and the single nfet finger of sw_tg has one column on each terminal, so sw_tg is symmetric.
 
-The junctions of the schematic and of the extracted cells were compared by `python3 -m drosh.junctions build/spice/sw_tg.spice build/extracted/sw_tg.spice`, and by the same command with `--cell sw_q3` on sw_q3, at tt and 125 C, with both devices off, A and B at 1.5 V, PW at VSS and NW at VDDA = 3.3 V. The capacitance is the sum of the devices' junction capacitances (capbd, capbs) on each terminal, and the leakage the sum of the sizes of their junction currents. Both views gave the same values to four digits, which are listed in the following table.
+The junctions of the schematic and of the extracted cells were compared by `python3 -m drosh.analysis.junctions build/spice/sw_tg.spice build/extracted/sw_tg.spice`, and by the same command with `--cell sw_q3` on sw_q3, at tt and 125 C, with both devices off, A and B at 1.5 V, PW at VSS and NW at VDDA = 3.3 V. The capacitance is the sum of the devices' junction capacitances (capbd, capbs) on each terminal, and the leakage the sum of the sizes of their junction currents. Both views gave the same values to four digits, which are listed in the following table.
 
 | Figure | sw_tg | sw_q3 | Unit |
 |--------|-------|-------|------|
