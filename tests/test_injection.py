@@ -222,3 +222,23 @@ def test_command_missing_cell_fails(cases, capsys):
 def test_bad_grid_fails(cases, grid):
     with pytest.raises(ValueError):
         charge(_cell(cases, "caps"), **grid)
+
+
+def test_cc_against_every_crossing():
+    # The minimax of many points against the exhaustive search over every
+    # crossing of two residual lines and every zero of one
+    rng = np.random.default_rng(7)
+    charges = {(float(vdda), float(ref)): float(q) * FC
+               for vdda, ref, q in zip(rng.uniform(3.0, 5.5, 40), rng.uniform(0, 3, 40),
+                                       rng.uniform(-8, 3, 40))}
+    points = [(key[0], q) for key, q in charges.items()]
+
+    def worst(cc):
+        return max(abs(q + cc * vdda) for vdda, q in points)
+
+    crossings = {0.0} | {-q / v for v, q in points}
+    crossings |= {-(q1 + q2) / (v1 + v2) for v1, q1 in points for v2, q2 in points}
+    best = min((cc for cc in crossings if cc >= 0), key=worst)
+    found, _ = cc_for(charges)
+    assert found == pytest.approx(best, rel=1e-9, abs=0)
+    assert worst(found) == pytest.approx(worst(best), rel=1e-9, abs=0)

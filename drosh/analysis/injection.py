@@ -197,8 +197,11 @@ def cc_for(charges):
 
     Each key of `charges` starts with its VDDA, as (vdda, ref) or longer.
 
-    The worst residual is a convex, piecewise linear function of Cc, so its
-    minimum lies where two residual lines cross or one crosses zero.
+    Every residual rises with Cc, since every VDDA is positive, so the greatest
+    positive residual rises and the greatest negative one falls in size. The
+    worst is least where the two meet, or at Cc = 0 if the positive one is
+    already the larger there. Bisection finds the two lines that meet, and
+    their crossing gives Cc exactly.
     """
     if not charges:
         raise ValueError("no charges to cancel")
@@ -210,18 +213,27 @@ def cc_for(charges):
     if all(q > 0 for _, q in points):
         raise ValueError("every charge is positive, so no Cc of 0 F or more cancels any")
 
-    candidates = {0.0}
-    for i, (v1, q1) in enumerate(points):
-        candidates.add(-q1 / v1)
-        for v2, q2 in points[i + 1:]:
-            candidates.add(-(q1 + q2) / (v1 + v2))
-            if v1 != v2:
-                candidates.add((q2 - q1) / (v1 - v2))
+    def upper(cc):
+        return max(points, key=lambda point: point[1] + cc * point[0])
 
-    def worst(cc):
-        return max(abs(q + cc * vdda) for vdda, q in points)
+    def lower(cc):
+        return min(points, key=lambda point: point[1] + cc * point[0])
 
-    cc = min((value for value in candidates if value >= 0), key=lambda value: (worst(value), value))
+    def gap(cc):
+        (v1, q1), (v2, q2) = upper(cc), lower(cc)
+        return (q1 + cc * v1) + (q2 + cc * v2)
+
+    cc = 0.0
+    if gap(0.0) < 0:
+        low, high = 0.0, 1e-15
+        while gap(high) < 0:
+            high *= 2
+        for _ in range(200):
+            middle = (low + high) / 2
+            low, high = (middle, high) if gap(middle) < 0 else (low, middle)
+        (v1, q1), (v2, q2) = upper(high), lower(high)
+        cc = max(0.0, -(q1 + q2) / (v1 + v2))
+
     return cc, {point: q + cc * point[0] for point, q in charges.items()}
 
 
