@@ -10,11 +10,11 @@ The series switches Q1 (IN to M) and Q2 (M to RC) are drawn as one matched pair.
 
 The gates of Q1 leave on a metal1 bus on the contact row, and those of Q2 on a second bus one level up, reached through li risers. Each gate net leaves the cell on metal2 at the top. The source and drain columns reach three metal2 buses under the rows, M nearest, then IN, then RC, so that M has the shortest strips.
 
-With an even number of fingers for each switch the two centroids coincide. With an odd number n they lie one finger pitch over n apart, 0.18 um for the five pfet fingers of sw_pair and 0.79 um for its single nfet finger.
+With an even number of fingers for each switch the two centroids coincide, as for the four pfet fingers of sw_pair. With an odd number n they lie one finger pitch over n apart, 0.79 um for the single nfet finger of sw_pair.
 
 ### 1.2 Cell sw_pair
 
-sw_pair holds Q1 and Q2 at the size of sw_tg from the sizing in doc/study.md: nfet 1 x 1.0/0.5 um and pfet 5 x 1.0/0.6 um for each switch. Its ports are listed in the following table.
+sw_pair holds Q1 and Q2 at the size of sw_tg from the sizing in doc/study.md, nfet 1 x 1.0/0.5 um and pfet 4 x 1.0/0.5 um for each switch. Its ports are listed in the following table.
 
 | Port | Net |
 |------|-----|
@@ -25,25 +25,27 @@ sw_pair holds Q1 and Q2 at the size of sw_tg from the sizing in doc/study.md: nf
 | NW | n-wells and the island's n-tap ring |
 | VSS | substrate ring |
 
-The signed-off figures of sw_pair are given in the following table. The on-resistance rows pair_ron_boot and pair_ron_fixed run benches/pair_ron.sp on the extracted cell, with both switches on and M held at the common mode, from 0 to 3.0 V in 0.1 V steps.
+The figures of sw_pair come from `signoff run signoff/chopper.toml` at 2a6dbe1, where it passed DRC, LVS and PEX, and are given in the following table. The on-resistance rows pair_ron_boot and pair_ron_fixed run benches/pair_ron.sp on the extracted cell, with both switches on and M held at the common mode, from 0 to 3.0 V in 0.1 V steps.
 
 | Figure | Value | Limit |
 |--------|-------|-------|
-| Area | 213.1 um2 | |
-| Devices matched in LVS | 16 (4 nfet and 12 pfet fingers, 4 of them dummies) | |
-| Worst on-resistance, both bodies at the signal | 4.66 kOhm at ss_hot | 10 kOhm |
-| Worst on-resistance, PW at VSS and NW at VDDA | 8.88 kOhm at ss_cold | 10 kOhm |
+| Area | 186.9 um2 | |
+| Devices matched in LVS | 14 (4 nfet and 10 pfet fingers, 4 of them dummies) | |
+| Worst on-resistance, both bodies at the signal | 4.63 kOhm at ss_hot | 10 kOhm |
+| Worst on-resistance, PW at VSS and NW at VDDA | 7.76 kOhm at ss_cold | 10 kOhm |
 
-The single sw_tg gives 8.86 kOhm at ss_cold with fixed wells, so the shared layout costs Q1 and Q2 no on-resistance.
+The single sw_tg gives 4.55 kOhm at ss_hot with the bodies at the signal and 7.75 kOhm at ss_cold with fixed wells in the same run, so the shared layout adds 0.07 kOhm and 0.02 kOhm to Q1 and Q2.
 
-Sharing the columns of M lowers C_T. `python3 -m drosh.analysis.ct` on the extracted netlists at tt, 27 C and 3.3 V, with both switches off (nfet gates at -0.3 V, pfet gates at VDDA), PW at VSS, NW at VDDA and the signal nets at 1.5 V, gave the terms at M in the following table (run at 034b615).
+Sharing the columns of M lowers C_T. `python3 -m drosh.analysis.ct` on the extracted netlists of `signoff extract signoff/chopper.toml sw_tg sw_q3 sw_pair` at 2a6dbe1 gave the terms at M in the following table. It ran at tt, 27 C and 3.3 V, with both switches off (nfet gates at -0.3 V, pfet gates at VDDA), PW at VSS, NW at VDDA and the signal nets at 1.5 V. With the nfet gates at -0.4 V no term moves by as much as 0.01 fF.
 
 | Term at M | sw_pair | Two sw_tg (twice the B terminal of one) |
 |-----------|---------|--------------------------------------|
-| Junction | 2.18 fF | 2.90 fF |
-| Gate overlap | 2.67 fF | 2.67 fF |
-| Wiring | 5.09 fF | 6.01 fF |
-| Total | 9.94 fF | 11.57 fF |
+| Junction | 1.80 fF | 2.18 fF |
+| Gate overlap | 2.25 fF | 2.25 fF |
+| Wiring | 4.35 fF | 4.72 fF |
+| Total | 8.40 fF | 9.15 fF |
+
+The layout below was drawn by `PYTHONPATH=. python3 doc/figures/layout_png.py build/gds/sw_pair.gds doc/figures/sw_pair.png` from the GDS that `make layout` built at 2a6dbe1.
 
 ![sw_pair](figures/sw_pair.png)
 
