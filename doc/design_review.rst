@@ -5,7 +5,7 @@ Chopper Design Review Table
 1 Findings
 ==========
 
-The chopper's plan was read against its specification in the plan's design review, which gave findings R1 to R13. R14 came from a second review of the plan, where it was case 1. R15 came from reading the lock against the specification, and R16 to R19 from reading the changed well-drive, leakage and corner sections against it. R21 and R25 came from a later review of the changed plan and of the primitives; R20, R22 to R24 and R26 to R28 of that review are not in this table yet. The fixes are written into the plan, and those that change a row or a corner are in the lock (signoff/chopper.limits.toml). A finding whose part is not built yet names the key of its rows in signoff/pending.
+The chopper's plan was read against its specification in the plan's design review, which gave findings R1 to R13. R14 came from a second review of the plan, where it was case 1. R15 came from reading the lock against the specification, and R16 to R19 from reading the changed well-drive, leakage and corner sections against it. R20 to R23 came from runs of the sized switches outside the project and from a study check of the Cc sizing, and R24 to R28 from a later review of the changed plan and of the primitives. The fixes are written into the plan, and those that change a row or a corner are in the lock (signoff/chopper.limits.toml). A finding whose part is not built yet names the key of its rows in signoff/pending.
 
 Each finding is given one of the three severities below.
 
@@ -103,19 +103,47 @@ The findings are listed below with their fixes and the test or run that covers e
    * - **R18** With BOOT low the junctions alone use up the leakage row. With fixed wells at 125 C and VDDA = 5.5 V, the junctions of Q1, Q2 and Q3 on IN and M add to about 47 pA before channel leakage, and the single leakage row named no BOOT position.
      - high
      - The row is split into leakage (BOOT high) and leakage_fixed (BOOT low), both at 50 pA. The switches put their inner diffusions on the signal nets, and the schematic views carry ad, as, pd and ps. If three recorded attempts leave leakage_fixed out of reach, it stays listed as unmet with its best figure.
-     - The sizing's static bench of Q1 to Q3, with an ideal well drive and VNEG, estimates leakage_fixed at 34.6 pA and leakage at 27.1 pA, both at fs, 3.0 V and 125 C, with a single nfet finger in sw_tg and the inner diffusions of Q2 and Q3 on M (doc/study.md Section 2.2). The block's leakage bench is not built yet (``chopper:spec:leakage*``). tests/test_junctions.py holds the junction capacitance and leakage of the schematic sw_tg to those of the extracted cell within 15 % at tt and 125 C with fixed wells (doc/switch.md Section 4).
+     - The sizing's static bench of Q1 to Q3, with an ideal well drive and ideal rails at VNEG = -0.4 V and VPOS = 3.3 V, estimates leakage_fixed at 38.8 pA at fs, 3.0 V, 125 C, REF = 2.99 V and IN = 3.0 V, nearly all of it junction current, and leakage at 6.42 pA, with a single nfet finger in sw_tg and the inner diffusions of Q2 and Q3 on M (doc/study.md Section 2.2). The block's leakage bench is not built yet (``chopper:spec:leakage*``). tests/test_junctions.py holds the junction capacitance and leakage of the schematic sw_tg to those of the extracted cell within 15 % at tt and 125 C with fixed wells (doc/switch.md Section 4).
    * - **R19** eq. (2) counted the follower's bootstrapped gate-source capacitance in full. Two input devices of about 40 um2 put about 130 fF into eq. (2) that the ac run at M does not see, so ct_error would read 65 to 130 %.
      - high
      - eq. (2) weights that term by (1 - A) from the same ac run as the wells.
      - drosh.analysis.equations.c_total() weights every term on a net given a gain by (1 - A), and ``drosh.analysis.ct`` tags a gate-to-source term of a device whose gate lies on M with its source net, so the follower's term takes the gain of the well net. tests/test_equations.py checks the weight at A = 0 and A = 1. The follower is not built yet (``drosh:cell:follower``, ``chopper:spec:ct_error*``).
+   * - **R20** The leakage rows missed their worst point at the top of the range. The bench put IN 10 mV below REF at REF = 3.0 V, so the channel currents of the off switches on M flowed against the junction currents. With IN = 3.0 V and REF = 2.99 V they add, and at fs, 3.0 V, 125 C and VNEG = -0.3 V the sized switches put 59 to 68 pA into IN with BOOT low and about 32 pA with BOOT high.
+     - high
+     - The leakage benches hold IN 10 mV above and below REF at every step, the points REF = 0.01 V, IN = 0 V and REF = 2.99 V, IN = 3.0 V included. The pfet gates are turned off at VPOS, 3.3 to 5.5 V, and the off-switch budget with BOOT low is 7 pA.
+     - benches/sizing_leakage.sp sweeps 64 points, and tests/test_sizing_leakage.py checks that IN lies on both sides of every step inside 0 to 3.0 V, that both end points are present, and every figure at every point against its hand value. ``python3 -m drosh.analysis.sizing --check`` on the sizes of the run at ec7a535 with the old rails (VNEG = -0.3 V, pfet gates at VDDA) reads 59.2 pA with BOOT low at fs, 3.0 V, 125 C, REF = 2.99 V, IN = 3.0 V, over the row, and 27.1 pA with BOOT high (59.2 pA again at gmin 1e-18). The sizing rerun at VNEG = -0.4 V and VPOS = 3.3 V reads 38.8 pA and 6.4 pA (doc/study.md Section 2). The block's transient leakage bench on the pumps' rails is not built yet (``chopper:spec:leakage*``, ``drosh:cell:charge_pump``).
    * - **R21** Cc could not be built. The sizing asked for 1.07 fF on a full VDDA swing, below the least MIM unit of 2 x 2 um (9.2 fF), and that least side of 2 um was the width of Magic's device generator, not a rule of the kit.
      - medium
      - The least side of a MIM unit is the kit's capm.1 rule, 1.0 um. By the plan, Cc is one 1 x 1 um unit on a VDDD swing.
      - drosh/kit.py takes the least side from capm.1. mim_1x1_a1_b2 (units of 1 x 1 um, 1 on A and 2 on B) is signed off in DRC, LVS and PEX. tests/test_mim_array.py builds a unit at 1.0 um, refuses 0.995 um, and holds an ac run of the kit's device against the area term: 2.645 fF at tt, 1.981 fF at the low C corners and 3.457 fF at the high ones (doc/primitives.md Section 2.3). The resizing of Cc on a VDDD swing and its drawing in the block are not done yet (``drosh:layout:chopper``).
+   * - **R22** Cc was sized on the schematic. The extracted sw_q3 injects -0.78 fC at fs_hot with REF = 3.0 V, three times the schematic's -0.26 fC, because its gate wiring couples more charge.
+     - medium
+     - The block's minimax of Cc runs on the extracted sw_q3, with the MIM value following each corner.
+     - Not built yet (``drosh:layout:chopper``). The sizing now prints the residual of one 1 x 1 um unit on VDDD beside the continuous Cc on VDDA, both on the schematic sw_q3, which has eight nfet fingers since the rerun of doc/study.md Section 2.
+   * - **R23** An extracted leakage run can fall back to a transient operating point. With gmin at 1e-18, three of four operating points on the extracted switches at tt failed gmin and source stepping, and the fallback read -1085 pA.
+     - medium
+     - The block's leakage bench fails on such a fallback and never prints its figure.
+     - Not built yet (``chopper:spec:leakage*``). The sizing's bench is a dc sweep on schematic views at gmin 1e-15, and a sweep that stops short fails the count of printed points.
+   * - **R24** A static leakage bench sees no gate-off rails. The pumps were clocked by a phase, so a dc operating point with every phase still put no node below VSS or above VDDA, and with VNEG = 0 and VPOS = VDDA the sized switches at sf, 125 C, REF = 0.01 V and IN = 0 V put 621 pA into IN.
+     - high
+     - The pumps take the free-running clock CKP, and the block's leakage bench is a transient that settles the rails, averages the current into IN over whole CKP periods at each step and fails when a rail leaves its window.
+     - Not built yet (``drosh:rtl:phase_gen``, ``drosh:cell:charge_pump``, ``chopper:spec:leakage*``). The sizing's static bench takes both rails from ideal sources at the least favourable ends of their windows, so its figures are estimates of the rows and not the rows.
    * - **R25** The layout-rule tracer joined the two plates of a MIM capacitor. With met3, via3 and met4 connected and no capm, a via3 on a top plate touched the met3 bottom plate, and the nets A, B and BOT of mim_a2_b6 traced as one. Cc's top plate on M would then fail the shield rule on a correct block.
      - medium
      - capm is a conductor of its own. A via3 inside capm joins capm to met4 only, and a via3 outside capm joins met3 to met4.
      - tests/test_layout_rules.py: test_via3_joins_met4_to_capm_or_met3 (a via3 inside and outside capm) and test_mim_plates_are_separate_nets, which traces A, B and BOT of a built MIM array (tests/cases/mim_minimum.toml) as three nets.
+   * - **R26** The 7 pA off-switch budget with BOOT low was out of reach at VNEG = -0.3 V. Q3's six 1/0.5 um nfet fingers pass 13.6 pA through the channel at sf, 5.5 V and 125 C, and the only smaller candidate failed the charge dominance check.
+     - high
+     - The VNEG window moves to -0.6 to -0.4 V.
+     - The sizing takes VNEG = -0.4 V for leakage and runs the charge dominance at -0.4 and -0.6 V. The chosen Q3, eight nfet fingers, passes 5.35 pA with BOOT low at sf, 5.5 V, 125 C and REF = 0 V, against 7 pA (doc/study.md Section 2). The check of the earlier sizes at -0.3 V reads 13.6 pA for six fingers. The pump's VNEG rows are not built yet (``drosh:cell:charge_pump``, ``chopper:spec:vneg_*``).
+   * - **R27** The VPOS window closed to a point at VDDA = 5.5 V. A window from the higher of VDDA and 3.3 V up to 5.5 V is 5.5 V alone there, where one pfet gate's charge dips a 1 pF reservoir by about 65 mV.
+     - medium
+     - VPOS is regulated between 3.3 and 5.5 V at every VDDA, since the pfet sources never exceed 3.0 V, and no p-diffusion in a VPOS n-well rises above VPOS.
+     - The sizing takes VPOS = 3.3 V for leakage and runs the charge dominance at 3.3 and 5.5 V. At VPOS = 5.5 V the pfet's larger swing left six nfet fingers at +0.57 fC at ss_hot with fixed wells, so Q3 takes eight, which leave -1.06 fC (doc/study.md Section 2.3). The pump's VPOS rows are not built yet (``drosh:cell:charge_pump``, ``chopper:spec:vpos_*``).
+   * - **R28** Cc's edge could arrive while Q3 still conducts. Vg4 was allowed one tick from Vg3 and reached Cc through a bare inverter while Q3's gate passes level shifters, so the charge that Cc puts into M would drain to REF.
+     - low
+     - Vg4 switches on the same clock edge as Vg3, its driver is matched in delay to Q3's gate path, and the residual spike is printed with the block's own drivers.
+     - Not built yet (``drosh:rtl:phase_gen``, ``drosh:cell:gate_driver``, ``drosh:layout:chopper``).
    * - .. _Second review, case 1:
 
        **Second review, case 1** On-resistance with BOOT low is not tested. Fixed bodies raise both thresholds by about 0.3 V at mid-range, so a switch sized for 10 kOhm with bootstrapped wells fails with BOOT low. This case is R14.

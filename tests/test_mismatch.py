@@ -4,11 +4,12 @@
 
 import math
 import re
+import tomllib
 
 import pytest
 
 from drosh import build
-from drosh.analysis import mismatch
+from drosh.analysis import junctions, mismatch
 from drosh.bench import SimulationError, compose, ngspice
 from drosh.kit import Kit, KitError
 from drosh.analysis.mismatch import (Finger, MismatchError, Sample, pelgrom, read_sample, read_shifts,
@@ -228,9 +229,15 @@ def test_wrong_kit_fails():
 # Netlists and the bench deck
 # ------------------------------------------------------------------------------
 
-def test_devices_of_the_stand_in(standin):
+def _sw_tg_fingers(root):
+    cells = {cell["name"]: cell for cell in
+             tomllib.loads((root / "drosh" / "cells.toml").read_text())["cell"]}
+    return cells["sw_tg"]["nfet"]["fingers"] + cells["sw_tg"]["pfet"]["fingers"]
+
+
+def test_devices_of_the_stand_in(root, standin):
     found = mismatch.switch_devices(standin, "sw_pair")
-    assert [len(found[switch]) for switch in ("q1", "q2")] == [6, 6]
+    assert [len(found[switch]) for switch in ("q1", "q2")] == [_sw_tg_fingers(root)] * 2
     assert all(path.startswith("m.xdut.x1.") for path, _ in found["q1"])
     assert all(path.startswith("m.xdut.x2.") for path, _ in found["q2"])
 
@@ -239,7 +246,7 @@ def test_dummies_belong_to_neither_switch(root):
     build.build(root / "drosh" / "cells.toml", root / "build", only=["sw_pair"])
     found = mismatch.switch_devices((root / "build" / "spice" / "sw_pair.spice").read_text(),
                                     "sw_pair")
-    assert [len(found[switch]) for switch in ("q1", "q2")] == [6, 6]
+    assert [len(found[switch]) for switch in ("q1", "q2")] == [_sw_tg_fingers(root)] * 2
 
 
 def test_wrong_port_order_fails(cases):
@@ -287,10 +294,18 @@ def test_two_samples_of_the_stand_in(standin, tmp_path):
     result = mismatch.run(standin, samples=2, seed=1)
     assert [sample.seed for sample in result.samples] == [1, 2]
 
-    # Two equal sw_tg with their junctions split evenly between A and B
+    # Two equal sw_tg: equal ron, and C at IN less C at RC is sw_tg's junction
+    # at B less that at A, since IN is Q1's B and RC is Q2's A
     nominal = result.nominal.differences()
     for name, value in nominal.items():
-        assert abs(value) < 0.5, name
+        if name.startswith("ron"):
+            assert abs(value) < 0.5, name
+    cell = standin[standin.index(".subckt sw_tg"):]
+    found = junctions.measure(cell, "sw_tg", "tt", 3.3, 27, 1.5)
+    assert nominal["C fixed"] == pytest.approx((found["cap_B"] - found["cap_A"]) * 1e3,
+                                               rel=0.03, abs=0)
+    # wells at the signal hold the junctions at zero bias, where they are larger
+    assert 1.0 < nominal["C signal"] / nominal["C fixed"] < 3.0
 
     # Each draw moves Q1 against Q2, and the two draws differ
     first, second = (sample.differences() for sample in result.samples)

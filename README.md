@@ -14,7 +14,7 @@ Each command installs the pinned Python packages of requirements.txt and builds 
 
 `make layout-rules` checks what the kit's DRC deck cannot know. Every deep n-well island must be closed by its p-tap ring and its n-tap ring. A cell's entry in drosh/layout_rules.toml names its guard rings by net (`rings = ["VSS", "B"]`), and the ring of a net is the tap joined to that net's label on the ring's met1. Every such ring must be closed, must be a p-tap outside n-well or an n-tap inside it, and must hold other diffusion, and every diffusion of the cell must lie inside one of the named rings. Every net that the file names as sensitive must run over and between shapes of its shield nets. Metal of the checked cell within one metal spacing of the net's own metal in a child is taken as the landing on that port and is not checked as wire. The script exits with 1 on a violation and with 2 on an input that it cannot check.
 
-`make study` runs the switch sizing of doc/study.md (about five minutes, two ngspice runs at a time) and writes doc/sizing.txt and doc/sizing.toml. `make figures` redraws the layout pictures of doc/switch.md and doc/primitives.md from the built GDS and the Fig. 4 plots of doc/study.md. It installs matplotlib from doc/figures/requirements.txt, because only the figure scripts plot.
+`make study` runs the switch sizing of doc/study.md (`python3 -m drosh.analysis.sizing`, about six minutes with four ngspice runs at a time) and writes doc/sizing.txt and doc/sizing.toml. Its leakage bench takes the gate-off rails from ideal sources at VNEG = -0.4 V and VPOS = 3.3 V unless `--vneg` and `--vpos` (a level or `vdda`) say otherwise, and `--check RESULT` measures only the leakage of the sizes in a result file. `make figures` redraws the layout pictures of doc/switch.md and doc/primitives.md from the built GDS and the Fig. 4 plots of doc/study.md. It installs matplotlib from doc/figures/requirements.txt, because only the figure scripts plot.
 
 The project needs the machine's `signoff` command. Its last line SIGNOFF PASS alone means signed off, and SIGNOFF OPEN means every failure stands on signoff/pending. It also needs ngspice, Magic, Netgen and KLayout on PATH and the sky130A kit under PDK_ROOT (default /opt/pdk). A bench of signoff/chopper.toml is run alone at one corner with `signoff sim`, for example `signoff sim signoff/chopper.toml switch_ron --corner ss_cold`. Study decks are run through spicelib with `python3 -m drosh.bench DECK --cell CELL.spice --corner ss --temp -40 --vdd 3.0`, which prints the ngspice log.
 
@@ -26,8 +26,8 @@ The cells of drosh/cells.toml are listed below and signed off in signoff/chopper
 
 | Cell | Contents |
 |------|----------|
-| sw_tg | Q1 and Q2, transmission gate of nfet 1 x 1/0.5 um in a deep n-well island and pfet 5 x 1/0.6 um in n-well, ports A B GN GP PW NW VSS |
-| sw_q3 | Q3, the same with nfet 6 x 1/0.5 um and pfet 3 x 1/0.5 um, so that the nfet dominates its turn-off charge |
+| sw_tg | Q1 and Q2, transmission gate of nfet 1 x 1/0.5 um in a deep n-well island and pfet 4 x 1/0.5 um in n-well, ports A B GN GP PW NW VSS |
+| sw_q3 | Q3, the same with nfet 8 x 1/0.5 um and pfet 3 x 1/0.5 um, so that the nfet dominates its turn-off charge |
 | sw_pair | Q1 and Q2 at the size of sw_tg, interleaved in one island with a dummy finger at each end of both rows, ports IN M RC G1N G1P G2N G2P PW NW VSS |
 | nfet5_w2_nf2 | nfet_g5v0d10v5, 2 fingers of 2/0.5 um, in a p-tap guard ring |
 | pfet5_w2_nf2 | pfet_g5v0d10v5, 2 fingers of 2/0.5 um, in an n-tap guard ring and n-well |

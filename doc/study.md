@@ -31,18 +31,23 @@ The sum over these pairs equals the capacitance that an ac run sees at the node 
 
 ## 2 Sizing
 
-The switches are sized by `python3 -m drosh.analysis.sizing` (`make study`), which wrote doc/sizing.txt and doc/sizing.toml in the run at ec7a535. It took 5 min 28 s with two ngspice runs at a time. The figures of this section are from that run, on the schematic views with their drawn junction geometry.
+The switches are sized by `python3 -m drosh.analysis.sizing` (`make study`), which wrote doc/sizing.txt and doc/sizing.toml in the run at 2a6dbe1. It took 6 min 23 s with four ngspice runs at a time, the layout build included. The figures of this section are from that run, on the schematic views with their drawn junction geometry, unless a paragraph names another run.
 
 ### 2.1 Method
 
-Each switch is chosen from a ladder of candidates in a fixed order, and the first candidate that meets every sizing row at every lock corner is taken. Every finger is 1.0 um wide, and the nfet gate is 0.5 um long. The junctions of the nfets on IN and M carry most of the fixed-well leakage, so each ladder keeps the nfet narrow and widens the pfet first. A pfet whose gate sits at its source at the top of the range sets the off-switch budget, so the ladder then lengthens the pfet gate to 0.6 and 0.8 um, with more fingers to hold the on-resistance. Q1 and Q2 are sized first, and Q3 with the chosen Q1 and Q2. The conditions of the runs are given in the following table.
+Each switch is chosen from a ladder of candidates in a fixed order, and the first candidate that meets every sizing row at every lock corner is taken. Every finger is 1.0 um wide, and the nfet gate is 0.5 um long. The junctions of the nfets on IN and M carry most of the fixed-well leakage, so each ladder keeps the nfet narrow and widens the pfet first. The ladder then lengthens the pfet gate to 0.6 and 0.8 um, with more fingers to hold the on-resistance, for the case where a pfet's channel sets the off-switch budget. Q1 and Q2 are sized first, and Q3 with the chosen Q1 and Q2.
+
+The nfet gates are turned off at VNEG, between -0.6 and -0.4 V, and the pfet gates at VPOS, between 3.3 and 5.5 V (plan Section 1.7). The leakage rows take each rail at the end of its window where the off devices leak most, VNEG = -0.4 V and VPOS = 3.3 V. The turn-off charge of Q3 takes all four pairs of window ends, because a deeper VNEG swings the nfet gate further and a higher VPOS swings the pfet gate further, which works against the nfet's dominance. The conditions of the runs are given in the following table.
 
 | Quantity | Value | Basis |
 |----------|-------|-------|
 | Corners | the seven of the lock | signoff/chopper.limits.toml |
 | ron target | 9.0 kOhm, 90 % of the row | room for the wiring that extraction adds |
-| nfet gate, off | VNEG = -0.3 V | the least negative VNEG, where leakage is greatest |
+| nfet gate, off | VNEG = -0.4 V for leakage, -0.4 and -0.6 V for the charge | VNEG window |
+| pfet gate, off | VPOS = 3.3 V for leakage, 3.3 and 5.5 V for the charge | VPOS window |
 | nfet gate, on | the lower of VDDA and VNEG + 5.5 V | no gate sees more than 5.5 V |
+| pfet gate, on | VSS | |
+| Off-switch budget | 15 pA with BOOT high, 7 pA with BOOT low | plan Section 1.6 |
 | Follower gain A | 0.99 | the follower's gain row at 10 kHz |
 | C_a | 1 pF | every bench |
 | Leakage corners | each process and supply of the lock at 125 C | leakage rows |
@@ -52,11 +57,11 @@ The rows and budgets are measured by the benches below.
 | Figure | Bench | Runs |
 |--------|-------|------|
 | ron, both BOOT positions | benches/switch_ron.sp, 0 to 3.0 V in 0.1 V steps | each corner |
-| Q3 turn-off charge | benches/q3_charge.sp through drosh.analysis.injection, REF 0 to 3.0 V in 0.5 V steps, VDDA 3.0 to 5.5 V in 0.5 V steps, 20 ns gate edges, wells on REF and fixed | each corner |
-| Current into IN, and the channel current of each off switch | benches/sizing_leakage.sp, IN 10 mV from REF, REF 0 to 3.0 V in 0.1 V steps | each leakage corner |
+| Q3 turn-off charge | benches/q3_charge.sp through drosh.analysis.injection, REF 0 to 3.0 V in 0.5 V steps, VDDA 3.0 to 5.5 V in 0.5 V steps, 20 ns gate edges, wells on REF and fixed | each corner and pair of rails |
+| Current into IN, and the channel current of each off switch | benches/sizing_leakage.sp, 64 points | each leakage corner |
 | C_T and efficiency | `drosh.analysis.ct` on Q1 to Q3 and Cc, with eq. (1) at R_S = 1 MOhm | tt |
 
-The leakage bench holds Q1 to Q3 static in each phase, with the wells driven from an ideal copy of M so that no well current flows from IN through Q1. It estimates the leakage rows with an ideal follower and an ideal VNEG. The off-switch budget is the channel's share, so each off switch is run alone beside a twin with no voltage across it, and the difference of their currents is the channel current. tests/test_sizing_leakage.py holds every figure of the bench to its hand value with resistors in place of the switches. The block's own leakage bench, with the follower and the charge pump, is still to be built.
+The leakage bench holds IN 10 mV above and 10 mV below REF at every 0.1 V step of REF from 0 to 3.0 V, as far as both stay inside 0 to 3.0 V, and adds REF = 0.01 V and 2.99 V with IN on both sides, which hold the end points IN = 0 V and IN = 3.0 V. It runs four dc sweeps for this, 64 points in all. With IN above REF at the top, the channel currents of the off switches on M add to the junction currents instead of cancelling them. Q1 to Q3 are static in each phase, with the wells driven from an ideal copy of M so that no well current flows from IN through Q1, and both rails come from ideal sources, so the bench estimates the leakage rows and does not replace the block's transient bench on the pumps' rails. The off-switch budget is the channel's share, so each off switch is run alone beside a twin with no voltage across it, and the difference of their currents is the channel current. tests/test_sizing_leakage.py holds every figure at every point to its hand value with resistors in place of the switches, and checks that the bench prints both sides of every step and both end points.
 
 ### 2.2 Result
 
@@ -64,54 +69,67 @@ The chosen sizes are given in the following table.
 
 | Switch | Cell | nfet | pfet |
 |--------|------|------|------|
-| Q1, Q2 | sw_tg | 1 x 1.0/0.5 | 5 x 1.0/0.6 |
-| Q3 | sw_q3 | 6 x 1.0/0.5 | 3 x 1.0/0.5 |
-| Cc | not drawn | 1.07 fF | |
+| Q1, Q2 | sw_tg | 1 x 1.0/0.5 | 4 x 1.0/0.5 |
+| Q3 | sw_q3 | 8 x 1.0/0.5 | 3 x 1.0/0.5 |
+| Cc | not drawn | one 1 x 1 um MIM unit on VDDD by the plan | |
 
 The figures of the chosen design and the margin on each row at its worst corner are given in the following table. A margin is the fraction of the limit left over.
 
-| Row or budget | Figure | Worst corner | Limit | Margin |
-|---------------|--------|--------------|-------|--------|
-| Q1, Q2 ron, bodies at signal | 4.44 kOhm | ss_hot | 9.0 kOhm | 51 % |
-| Q1, Q2 ron, fixed bodies | 8.81 kOhm | ss_cold | 9.0 kOhm | 2 % |
-| Q3 ron, bodies at signal | 4.27 kOhm | ss_hot | 9.0 kOhm | 53 % |
-| Q3 ron, fixed bodies | 7.71 kOhm | ss_cold | 9.0 kOhm | 14 % |
-| Q1, Q2 off, channel, BOOT high | 12.9 pA | fs, 3.0 V, 125 C | 15 pA | 14 % |
-| Q1, Q2 off, channel, BOOT low | 12.0 pA | fs, 3.0 V, 125 C | 15 pA | 20 % |
-| Q3 off, channel, BOOT high | 14.5 pA | sf, 5.5 V, 125 C | 15 pA | 3.5 % |
-| Q3 off, channel, BOOT low | 13.6 pA | sf, 5.5 V, 125 C | 15 pA | 9 % |
-| leakage (BOOT high) | 27.1 pA | fs, 3.0 V, 125 C | 50 pA | 46 % |
-| leakage_fixed (BOOT low) | 34.6 pA | fs, 3.0 V, 125 C | 50 pA | 31 % |
-| Q3 turn-off charge | -0.259 fC | fs_hot, wells on REF, VDDA = 3.0 V | below 0 | 0.26 fC |
-| C_T, bootstrapped | 1.0155 pF | tt | 8.7 pF | 88 % |
-| C_T, fixed wells | 1.0210 pF | tt | 8.7 pF | 88 % |
+| Row or budget | Figure | Worst point | Limit | Margin |
+|---------------|--------|-------------|-------|--------|
+| Q1, Q2 ron, bodies at signal | 4.39 kOhm | ss_hot | 9.0 kOhm | 51 % |
+| Q1, Q2 ron, fixed bodies | 7.62 kOhm | ss_cold | 9.0 kOhm | 15 % |
+| Q3 ron, bodies at signal | 4.23 kOhm | ss_hot | 9.0 kOhm | 53 % |
+| Q3 ron, fixed bodies | 7.63 kOhm | ss_cold | 9.0 kOhm | 15 % |
+| Q1, Q2 off, channel, BOOT high | 0.71 pA | sf, 5.5 V, REF = 0 V | 15 pA | 95 % |
+| Q1, Q2 off, channel, BOOT low | 0.67 pA | sf, 5.5 V, REF = 0 V | 7 pA | 90 % |
+| Q3 off, channel, BOOT high | 5.71 pA | sf, 5.5 V, REF = 0 V | 15 pA | 62 % |
+| Q3 off, channel, BOOT low | 5.35 pA | sf, 5.5 V, REF = 0 V | 7 pA | 24 % |
+| leakage (BOOT high) | 6.42 pA | sf, 5.5 V, REF = 0 V, IN = 0.01 V | 50 pA | 87 % |
+| leakage_fixed (BOOT low) | 38.8 pA | fs, 3.0 V, REF = 2.99 V, IN = 3.0 V | 50 pA | 22 % |
+| Q3 turn-off charge | -1.06 fC | ss_hot, fixed wells, VNEG = -0.4 V, VPOS = 5.5 V | below 0 | 1.06 fC |
+| C_T, bootstrapped | 1.0136 pF | tt | 8.7 pF | 88 % |
+| C_T, fixed wells | 1.0190 pF | tt | 8.7 pF | 88 % |
 | efficiency at 1 MOhm, eq. (1) | -0.034 dB | tt | -1 dB | 0.97 dB |
 
-The ron margins are against the 9.0 kOhm target, and the extracted cells read 8.86 and 7.95 kOhm with fixed bodies at ss_cold in signoff (doc/switch.md Section 3), inside the 10 kOhm row.
+Every leakage figure is at 125 C. The worst current into IN in each half of the range is given in the following table, for this run and for the check of Section 2.4.
 
-The ladder of Q1 and Q2 ran as follows. Two and three pfet fingers of 0.5 um left 13.6 and 9.50 kOhm at ss_cold, and two nfet fingers with two pfet fingers 12.0 kOhm. Four pfet fingers of 0.5 um met ron at 7.62 kOhm, but one such switch passed 19.0 pA through its channel at fs, 125 C and REF = 3.0 V, where the pfets sit at V_GS = 0, against its 15 pA budget. Five fingers of 0.6 um met both, with 8.81 kOhm and 12.9 pA. For Q3, a single pfet finger missed ron at 23.1 kOhm with fixed bodies, and two pfet fingers at 11.4 to 12.0 kOhm. Four nfet fingers with three pfet fingers met ron but left +0.85 fC at ss_hot, so six nfet fingers were needed, and they met every row.
+| Run | BOOT high, REF below 1.5 V | BOOT high, REF from 1.5 V | BOOT low, REF below 1.5 V | BOOT low, REF from 1.5 V |
+|-----|----------------------------|---------------------------|---------------------------|--------------------------|
+| Rails at -0.4 and 3.3 V, sizes of this run | 6.42 pA (sf, 5.5 V, REF 0, IN 0.01) | 2.25 pA (fs, 3.0 V, REF 3.0, IN 2.99) | 37.2 pA (fs, 3.0 V, REF 0.2, IN 0.19) | 38.8 pA (fs, 3.0 V, REF 2.99, IN 3.0) |
+| VNEG at -0.3 V and pfet gates at VDDA, earlier sizes | 16.9 pA (sf, 5.5 V, REF 0, IN 0.01) | 27.1 pA (fs, 3.0 V, REF 3.0, IN 2.99) | 33.9 pA (sf, 5.5 V, REF 0.01, IN 0) | 59.2 pA (fs, 3.0 V, REF 2.99, IN 3.0) |
 
-C_T is far inside its budget, because C_a alone is 1 pF and the switches add 15 to 21 fF. With such small switches the efficiency row is met by a wide margin, and the sizes are set by ron, the turn-off charge and the off-switch budget. The thinnest margins are Q1's ron with fixed bodies and Q3's channel leakage with BOOT high, where its nfet at VNEG = -0.3 V and REF = 0 V is fast at sf.
+With the rails the off channels pass little, and with BOOT low the junctions on IN and M carry nearly all of the 38.8 pA. That figure is the thinnest margin of the leakage rows, and it leaves 11 pA for the junctions that extraction adds and for the follower's error, neither of which is in this bench.
+
+The ladder of Q1 and Q2 ran as follows. Two and three pfet fingers of 0.5 um left 13.6 and 9.50 kOhm at ss_cold with fixed bodies. Four pfet fingers of 0.5 um met ron at 7.62 kOhm, and with the pfet gates at VPOS their channel passed 0.71 pA, so the 0.6 um gate of the earlier sizing, which was needed while the pfet gates turned off at VDDA, is no longer needed. For Q3, a single pfet finger and two pfet fingers missed ron with fixed bodies. Four and six nfet fingers with three pfet fingers met ron but left +2.21 and +0.57 fC at ss_hot with fixed wells, VNEG = -0.4 V and VPOS = 5.5 V, where the pfet gate rises furthest. Eight nfet fingers left -1.06 fC there and met every row.
+
+C_T is far inside its budget, because C_a alone is 1 pF and the switches add 14 to 19 fF. The sizes are set by ron with fixed bodies, by the turn-off charge at the top of the VPOS window, and by the junctions with BOOT low.
 
 ### 2.3 Q3 and Cc
 
-Q3's nfet dominates its turn-off charge at every point of the grid, at every corner and in both well positions. The charge comes nearest to zero at the top of the range at VDDA = 3.0 V, where the nfet's gate is hardly above REF plus its threshold and only its overlap charge remains against the pfet's channel charge. Cc couples Vg4, which rises from VSS to VDDA as Q3 turns off, into M. The sizing takes the Cc that minimises the worst |Q + Cc VDDA| over all corners and both well positions, which is 1.07 fF, and leaves at most 2.94 fC at fs_hot, VDDA = 3.0 V and REF = 3.0 V with the wells on REF. Without Cc the worst charge is -8.03 fC, at fs_hot, VDDA = 5.5 V and REF = 2.0 V with fixed wells. The residual spike, that charge over the bootstrapped C_T of 1.016 pF, is given in the following table in mV, at the worst corner and well position of each point.
+Q3's nfet dominates its turn-off charge at every point of the grid, at every corner, in both well positions and at every pair of rail ends. The charge comes nearest to zero at ss_hot with fixed wells, VNEG = -0.4 V and VPOS = 5.5 V. The sizing takes the Cc on a VDDA swing that minimises the worst |Q + Cc VDDA| over all of these, which is 1.71 fF, and leaves at most -4.06 fC at ff_hot, VDDA = 3.5 V, REF = 1.5 V, fixed wells and VNEG = -0.6 V. Without Cc the worst charge is -12.3 fC, at fs_hot, VDDA = 5.5 V and REF = 2.0 V with fixed wells and VNEG = -0.6 V, against -8.03 fC for six fingers at VNEG = -0.3 V in the earlier sizing.
+
+Cc is to be one 1 x 1 um cap_mim_m3_1 unit on a VDDD swing (plan Section 1.1). With the unit's 2.645 fF at tt and each corner's VDDD, the same grid leaves at most -8.02 fC, at fs_hot, VDDA = 5.5 V, REF = 2.0 V, fixed wells and VNEG = -0.6 V. That is above the plan's figure of about 5 fC, which was taken with six nfet fingers and VNEG = -0.3 V, because eight fingers and the deeper VNEG put more charge on M. The choice of Cc among the buildable units is the block's minimax on the extracted sw_q3, with the MIM value following each corner (R22), and is not run yet.
+
+The residual spike with the 1.71 fF Cc, that charge over the bootstrapped C_T of 1.014 pF, is given in the following table in mV, at the worst corner, well position and pair of rails of each point.
 
 | REF (V) | VDDA 3.0 | VDDA 3.5 | VDDA 4.0 | VDDA 4.5 | VDDA 5.0 | VDDA 5.5 |
 |---------|----------|----------|----------|----------|----------|----------|
-| 0.0 | -1.460 | -1.090 | -0.711 | +0.469 | +0.905 | +1.446 |
-| 0.5 | -2.262 | -1.891 | -1.510 | -1.124 | -0.731 | +0.873 |
-| 1.0 | -2.891 | -2.605 | -2.235 | -1.850 | -1.458 | -0.885 |
-| 1.5 | -2.693 | -2.851 | -2.808 | -2.519 | -2.144 | -1.554 |
-| 2.0 | +0.720 | -1.967 | -2.506 | -2.696 | -2.647 | -2.134 |
-| 2.5 | +2.147 | +1.677 | +0.850 | -1.753 | -2.279 | -2.029 |
-| 3.0 | +2.891 | +2.848 | +2.557 | +1.969 | +1.175 | +1.070 |
+| 0.0 | -1.629 | -1.105 | +1.317 | +1.930 | +2.568 | +3.372 |
+| 0.5 | -2.796 | -2.318 | -1.794 | -1.236 | +1.715 | +2.513 |
+| 1.0 | -3.800 | -3.428 | -2.947 | -2.419 | -1.804 | +1.678 |
+| 1.5 | -3.752 | -4.006 | -3.921 | -3.517 | -2.942 | -2.102 |
+| 2.0 | +1.631 | -3.237 | -3.730 | -3.862 | -3.627 | -2.876 |
+| 2.5 | +3.168 | +2.403 | -1.508 | -2.697 | -3.012 | -2.349 |
+| 3.0 | +4.006 | +3.673 | +3.467 | +3.295 | +3.132 | +3.926 |
 
-Cc cuts the worst spike from 7.9 mV to 2.9 mV. The charge of Q3 varies by several femtocoulombs over the range, and one Cc on a full-swing Vg4 cannot follow that. The spike is at twice the chopping frequency and is removed by the selective amplifier and the demodulator, so what remains for the offset row is its part at the chopping frequency, which the offset bench of the block must show. Cc = 1.07 fF is below one cap_mim_m3_1 unit and is not drawn yet, which the pending row of the block layout (``drosh:layout:chopper``) records.
+The spike is at twice the chopping frequency and is removed by the selective amplifier and the demodulator, so what remains for the offset row is its part at the chopping frequency, which the offset bench of the block must show.
 
-### 2.4 Notes
+### 2.4 Leakage at the top of the range
 
-The plan puts the leakage of a 4/0.5 um pfet at the top of the range, at fs and VDDA = 3.0 V, at about 5 pA. In this run four 1/0.5 um pfet fingers in sw_tg passed 19.0 pA through the channel there, which is why the pfet gate of Q1 and Q2 is 0.6 um long. Q3 keeps 0.5 um pfets, because its three fingers pass 14.5 pA at the worst corner and a longer gate would need more pfet and then more nfet for the charge.
+The earlier leakage bench put IN 10 mV below REF at REF = 3.0 V, and never above it, so it missed the worst point of both leakage rows. The earlier sizes (doc/sizing.toml at 64f4e25, nfet 1 x 1.0/0.5 and pfet 5 x 1.0/0.6 for Q1 and Q2, nfet 6 x 1.0/0.5 and pfet 3 x 1.0/0.5 for Q3) were run through the new bench at the earlier rails, VNEG = -0.3 V with the pfet gates at VDDA, by `python3 -m drosh.analysis.sizing --check FILE --vneg -0.3 --vpos vdda`, which wrote doc/leakage_old_rails.txt at 2a6dbe1. With BOOT low they put 59.2 pA into IN at fs, 3.0 V, 125 C, REF = 2.99 V and IN = 3.0 V, over the 50 pA row, and the same run at gmin = 1e-18 gave 59.16 pA. The pfets of Q2 and Q3 sit at V_SG = 0 there. The channel of a series switch passed up to 12.0 pA with BOOT low, at REF = 3.0 V, against the 7 pA budget. With BOOT high the worst was 27.1 pA, at REF = 3.0 V and IN = 2.99 V. A run outside the project had given 59 to 68 pA with BOOT low, which this run matches at its lower end, and about 32 pA with BOOT high, which it does not reproduce.
+
+Q3's six nfet fingers passed 13.6 pA at sf, 5.5 V and 125 C through the channel with BOOT low at VNEG = -0.3 V in the same check. The same check at VNEG = -0.4 V and VPOS = 3.3 V, with those six fingers beside the Q1 and Q2 of this run in a result file written for the check, gave 4.01 pA with BOOT low and 4.28 pA with BOOT high, inside the 7 pA budget. Runs outside the project had given about 14 and 4.5 pA. The sizing itself took eight fingers for the turn-off charge (Section 2.2), which pass 5.35 pA.
 
 ## 3 Fig. 4
 
@@ -161,7 +179,7 @@ With R_T open the -6 dB point falls at one value of tau, so the factor is the ra
 
 ### 4.1 Method
 
-The extracted sw_pair (doc/primitives.md Section 1) was run 30 times with the kit's device mismatch by `python3 -m drosh.analysis.mismatch build/extracted/sw_pair.spice --cell sw_pair --samples 30 --seed 1 --out doc/mismatch.txt`, at 3b9b169, which wrote doc/mismatch.txt with every sample. The extracted netlist of that run is the same, byte for byte, as the one at 28d4dab. Each sample is one ngspice run of benches/mismatch.sp at tt, 27 C and VDDA = 3.3 V, in the kit's section tt_mm with seed 1 to 30. That section keeps the global process at tt and moves only each device's threshold, by 8.2 mV um (nfet) or 12 mV um (pfet) over sqrt(W L). The junction, overlap and oxide terms have no mismatch in the kit.
+The extracted sw_pair (doc/primitives.md Section 1), at its earlier size of nfet 1 x 1.0/0.5 um and pfet 5 x 1.0/0.6 um for each switch, was run 30 times with the kit's device mismatch by `python3 -m drosh.mismatch build/extracted/sw_pair.spice --cell sw_pair --samples 30 --seed 1 --out doc/mismatch.txt`, at 3b9b169, which wrote doc/mismatch.txt with every sample. The module is now drosh.analysis.mismatch, and the run has not been repeated on the resized pair. The extracted netlist of that run is the same, byte for byte, as the one at 28d4dab. Each sample is one ngspice run of benches/mismatch.sp at tt, 27 C and VDDA = 3.3 V, in the kit's section tt_mm with seed 1 to 30. That section keeps the global process at tt and moves only each device's threshold, by 8.2 mV um (nfet) or 12 mV um (pfet) over sqrt(W L). The junction, overlap and oxide terms have no mismatch in the kit.
 
 The on-resistance is read with the gates on (nfet at VDDA, pfet at 0 V) and 1 mV from IN and from RC to M, at 0.1, 1.5 and 2.9 V. The capacitance at each switch's outer terminal, IN for Q1 and RC for Q2, is read by an ac run at 10 kHz with both switches off (nfet gates at -0.3 V, pfet gates at VDDA) and IN, M and RC at 1.5 V. The wells are either fixed (PW at VSS, NW at VDDA) or both at the signal's dc level, where they are an ac ground, which is not the bootstrapped case.
 
@@ -184,7 +202,7 @@ At 1.5 V, where the nfet and the pfet are both weak, 3 sigma is 6.1 % of Q1's 4.
 
 ### 4.3 Checks
 
-The nominal ron of Q1 at 1.5 V with fixed wells, 4.374 kOhm, equals the pair_ron bench on the same extracted cell (4.375 kOhm) and lies 1.0 % above sw_tg's 4.329 kOhm from `signoff sim signoff/chopper.toml switch_ron --corner tt`. The nominal C at IN, 10.107 fF, equals the sum of `python3 -m drosh.analysis.ct` (junction 1.891, gate 2.329 and wiring 5.887 fF), and the junction term equals a hand figure of 1.892 fF from the extracted areas and perimeters with the model's cj, cjsw and cjswg at that bias. The sigma of the ron difference agrees with the Pelgrom estimate within 7 % at 0.1 and 1.5 V and within 20 % at 2.9 V. Thirty samples give sigma to about 13 %.
+The nominal ron of Q1 at 1.5 V with fixed wells, 4.374 kOhm, equals the pair_ron bench on the same extracted cell (4.375 kOhm) and lies 1.0 % above sw_tg's 4.329 kOhm from `signoff sim signoff/chopper.toml switch_ron --corner tt`. The nominal C at IN, 10.107 fF, equals the sum of `python3 -m drosh.ct` (junction 1.891, gate 2.329 and wiring 5.887 fF), and the junction term equals a hand figure of 1.892 fF from the extracted areas and perimeters with the model's cj, cjsw and cjswg at that bias. The sigma of the ron difference agrees with the Pelgrom estimate within 7 % at 0.1 and 1.5 V and within 20 % at 2.9 V. Thirty samples give sigma to about 13 %.
 
 doc/mismatch.txt also gives a second estimate from simulation: the nominal run repeated with each switch device's delvto raised by its own sigma(Vt), the steps added in quadrature. It gives 14.5, 92.7 and 12.1 Ohm with fixed wells, within 4 % of the samples at every level.
 
