@@ -133,7 +133,7 @@ Q3's six nfet fingers passed 13.6 pA at sf, 5.5 V and 125 C through the channel 
 
 ## 3 Fig. 4
 
-The trend of Fig. 4 of the reference, efficiency against R_S with and without the bootstrap, is reproduced from eq. (1) by doc/figures/fig4.py (`make figures`). The plots and doc/figures/fig4.txt were made in its run at 5f205c2, and each plot carries that run in its lower corner. The efficiency is given against its tau = 0 value with R_S = 0, and the -6 dB point is where it has halved.
+The trend of Fig. 4 of the reference, efficiency against R_S with and without the bootstrap, is reproduced from eq. (1) by doc/figures/fig4.py (`make figures`). The plots and doc/figures/fig4.txt were made in its run at 23c9f49, with the sizes and Cc of Section 2, and each plot carries that run in its lower corner. The efficiency is given against its tau = 0 value with R_S = 0, and the -6 dB point is where it has halved.
 
 ### 3.1 Cases
 
@@ -142,17 +142,17 @@ Three cases are run, with the parameters in the following table.
 | Case | C_T bootstrapped | C_T fixed | T | t_on | R_T |
 |------|------------------|-----------|---|------|-----|
 | Reference, Section III-A | 14.72 pF | 50 pF | 1/128 s | 0.0234 T | 300 MOhm |
-| Block, C_a = 1 pF | 1.0155 pF | 1.0210 pF | 100 us | 2.34 us | open |
-| Block, C_a = 1 fF | 16.48 fF | 21.96 fF | 100 us | 2.34 us | open |
+| Block, C_a = 1 pF | 1.0136 pF | 1.0190 pF | 100 us | 2.34 us | open |
+| Block, C_a = 1 fF | 14.62 fF | 20.00 fF | 100 us | 2.34 us | open |
 
 The reference's C_T is 50 pF without the bootstrap, of which 36 pF lies on the substrate, and A_1 = 0.98 leaves 0.72 pF of that (Section III-A). It gives no chopping period, t_on or exact R_a for Fig. 4, so the 128 Hz of its later experiments, the block's t_on / T and 300 MOhm for its "several 100 MOhm" are taken. The block's C_T is eq. (2) at tt with Q1 closed, from `drosh.analysis.ct` on the sized Q1 to Q3 and Cc, with A = 0.99 for the bootstrapped wells. Its parts are listed in the following table, in fF, each weighted by (1 - A). The schematic holds no wiring, so its one plain capacitor, Cc, is listed as wiring.
 
 | Wells | Gate | Junction | Cc | C_T less C_a |
 |-------|------|----------|----|--------------|
-| Fixed | 12.855 | 7.039 | 1.065 | 20.959 |
-| Bootstrapped | 14.300 | 0.111 | 1.065 | 15.476 |
+| Fixed | 11.135 | 6.161 | 1.707 | 19.003 |
+| Bootstrapped | 11.819 | 0.094 | 1.707 | 13.620 |
 
-The bootstrap removes the junctions, but the gate capacitance of the closed Q1 and the overlaps of the open Q2 and Q3 stay at M. The third case takes C_a = 1 fF, well below the 7.0 fF of junctions, so that the bootstrap shows. Its sweep runs to 10 GOhm, because its -6 dB points lie near 2 GOhm.
+The bootstrap removes the junctions, but the gate capacitance of the closed Q1 and the overlaps of the open Q2 and Q3 stay at M. The third case takes C_a = 1 fF, well below the 6.2 fF of junctions, so that the bootstrap shows. Its sweep runs to 10 GOhm, because its -6 dB points lie near 2 to 2.5 GOhm.
 
 ### 3.2 Plots
 
@@ -170,10 +170,10 @@ The R_S at which each curve falls to -6 dB, and their ratio, are given in the fo
 |------|----------------------------|---------------------|--------|-----------|
 | Reference, R_T = 300 MOhm | 137.1 MOhm | 51.35 MOhm | 2.67 | 4 |
 | Reference, R_T open | 194.4 MOhm | 57.24 MOhm | 3.40 | 4 |
-| Block, C_a = 1 pF | 36.07 MOhm | 35.88 MOhm | 1.005 | |
-| Block, C_a = 1 fF | 2223 MOhm | 1668 MOhm | 1.333 | |
+| Block, C_a = 1 pF | 36.14 MOhm | 35.95 MOhm | 1.005 | |
+| Block, C_a = 1 fF | 2506 MOhm | 1831 MOhm | 1.368 | |
 
-With R_T open the -6 dB point falls at one value of tau, so the factor is the ratio of the two C_T, 50 / 14.72 = 3.40, whatever T and t_on are. A finite R_T lowers the bootstrapped curve more, because it lies at the higher R_S, and 300 MOhm brings the factor to 2.67. The reference's factor of 4 is therefore not reached from its own numbers of Section III-A with eq. (1). With R_T open it would need a bootstrapped C_T of 12.5 pF against 50 pF, that is 37.5 pF removed by the bootstrap where Section III-A gives 35.3 pF. At C_a = 1 pF the block's two curves coincide within 0.5 %, since C_a is 98 % of C_T. With C_a well below the junctions the factor is 1.333, limited by the unbootstrapped gate capacitance, and the reference's own statement that the upper R_S is set mostly by C_a holds for the block as well.
+With R_T open the -6 dB point falls at one value of tau, so the factor is the ratio of the two C_T, 50 / 14.72 = 3.40, whatever T and t_on are. A finite R_T lowers the bootstrapped curve more, because it lies at the higher R_S, and 300 MOhm brings the factor to 2.67. The reference's factor of 4 is therefore not reached from its own numbers of Section III-A with eq. (1). With R_T open it would need a bootstrapped C_T of 12.5 pF against 50 pF, that is 37.5 pF removed by the bootstrap where Section III-A gives 35.3 pF. At C_a = 1 pF the block's two curves coincide within 0.5 %, since C_a is 98 % of C_T. With C_a well below the junctions the factor is 1.368, limited by the unbootstrapped gate capacitance, and the reference's own statement that the upper R_S is set mostly by C_a holds for the block as well.
 
 ## 4 Mismatch of Q1 and Q2
 
