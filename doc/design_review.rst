@@ -43,7 +43,7 @@ The findings are listed below with their fixes and the test or run that covers e
    * - **R3** Cc can add to a transmission gate's injection. With the pfet of Q3 dominant at REF = 1.5 V, a Cc sized like C_gd3 raises the spike on M from 2.3 mV to 3.8 mV.
      - medium
      - The nfet of Q3 dominates its injection over the whole range and supply. Cc is sized from a transient of the edge of Q3, and the residual spike is printed against REF and VDDA.
-     - ``python3 -m drosh.analysis.sizing`` sizes Q3 (sw_q3, nfet 6 x 1/0.5, pfet 3 x 1/0.5) so that its turn-off charge is negative at every lock corner, REF from 0 to 3.0 V, VDDA from 3.0 to 5.5 V and both well positions, and chooses Cc = 1.07 fF. The residual spike is printed against REF and VDDA in doc/study.md Section 2.3. tests/test_injection.py holds the charge bench to a hand estimate and shows a pfet-dominated gate giving positive charge. Cc is not drawn yet and stands on the pending row of the block layout (``drosh:layout:chopper``).
+     - ``python3 -m drosh.analysis.sizing`` sizes Q3 (sw_q3, nfet 8 x 1/0.5, pfet 3 x 1/0.5) so that its turn-off charge is negative at every lock corner, REF from 0 to 3.0 V, VDDA from 3.0 to 5.5 V, both well positions and both ends of the VNEG and VPOS windows, and gives Cc = 1.71 fF on a VDDA swing and the residual of one 1 x 1 um unit on VDDD. The residual spike is printed against REF and VDDA in doc/study.md Section 2.3. tests/test_injection.py holds the charge bench to a hand estimate and shows a pfet-dominated gate giving positive charge. Cc is not drawn yet and stands on the pending row of the block layout (``drosh:layout:chopper``).
    * - **R4** The well_to_ground patch shorted the pfet junctions. Tying NW to VSS at REF = 1.5 V forward-biases the pfet diffusions by 1.5 V, so the run crashes instead of failing the row.
      - high
      - The patch ties the p-wells to VSS and the n-wells and deep n-well ring to VDDA with BOOT high, which removes only the bootstrap.
@@ -111,7 +111,7 @@ The findings are listed below with their fixes and the test or run that covers e
    * - **R20** The leakage rows missed their worst point at the top of the range. The bench put IN 10 mV below REF at REF = 3.0 V, so the channel currents of the off switches on M flowed against the junction currents. With IN = 3.0 V and REF = 2.99 V they add, and at fs, 3.0 V, 125 C and VNEG = -0.3 V the sized switches put 59 to 68 pA into IN with BOOT low and about 32 pA with BOOT high.
      - high
      - The leakage benches hold IN 10 mV above and below REF at every step, the points REF = 0.01 V, IN = 0 V and REF = 2.99 V, IN = 3.0 V included. The pfet gates are turned off at VPOS, 3.3 to 5.5 V, and the off-switch budget with BOOT low is 7 pA.
-     - benches/sizing_leakage.sp sweeps 64 points, and tests/test_sizing_leakage.py checks that IN lies on both sides of every step inside 0 to 3.0 V, that both end points are present, and every figure at every point against its hand value. ``python3 -m drosh.analysis.sizing --check`` on the sizes of the run at ec7a535 with the old rails (VNEG = -0.3 V, pfet gates at VDDA) reads 59.2 pA with BOOT low at fs, 3.0 V, 125 C, REF = 2.99 V, IN = 3.0 V, over the row, and 27.1 pA with BOOT high (59.2 pA again at gmin 1e-18). The sizing rerun at VNEG = -0.4 V and VPOS = 3.3 V reads 38.8 pA and 6.4 pA (doc/study.md Section 2). The block's transient leakage bench on the pumps' rails is not built yet (``chopper:spec:leakage*``, ``drosh:cell:charge_pump``).
+     - benches/sizing_leakage.sp sweeps 64 points, and tests/test_sizing_leakage.py checks that IN lies on both sides of every step inside 0 to 3.0 V, that both end points are present, and every figure at every point against its hand value. ``python3 -m drosh.analysis.sizing --check`` on the earlier sizes (doc/sizing.toml at 64f4e25) with the old rails (VNEG = -0.3 V, pfet gates at VDDA) reads 59.2 pA with BOOT low at fs, 3.0 V, 125 C, REF = 2.99 V, IN = 3.0 V, over the row, and 27.1 pA with BOOT high (59.2 pA again at gmin 1e-18), in doc/leakage_old_rails.txt. The sizing rerun at VNEG = -0.4 V and VPOS = 3.3 V reads 38.8 pA and 6.4 pA (doc/study.md Section 2). The block's transient leakage bench on the pumps' rails is not built yet (``chopper:spec:leakage*``, ``drosh:cell:charge_pump``).
    * - **R21** Cc could not be built. The sizing asked for 1.07 fF on a full VDDA swing, below the least MIM unit of 2 x 2 um (9.2 fF), and that least side of 2 um was the width of Magic's device generator, not a rule of the kit.
      - medium
      - The least side of a MIM unit is the kit's capm.1 rule, 1.0 um. By the plan, Cc is one 1 x 1 um unit on a VDDD swing.

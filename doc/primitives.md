@@ -91,7 +91,7 @@ The least unit side is the kit's capm.1 rule, 1 um. mim_1x1_a1_b2 holds capacito
 
 The unit figures come from `python3 -m drosh.bench tests/cases/mim_unit_ac.sp --corner CORNER`, and the cell figures from tests/cases/mim_cell_ac.sp with `--cell` on build/spice/mim_1x1_a1_b2.spice and on the extracted netlist of `signoff run signoff/chopper.toml` at 983c1a7 (build/signoff/chopper/netlists/mim_1x1_a1_b2.spice). The units of the extraction are those of the schematic, so the difference is wiring alone. At this size the tracks, trunks and shields add 68 % to C_A and 78 % to C_B, and the ratio C_B/C_A is 2.11 rather than 2. tests/test_mim_array.py holds the ac run of one unit against the area term at each corner, and the schematic's C_A and C_B against one and two units.
 
-The chopper's Cc of 1.07 fF (doc/study.md Section 2.3) is below one unit even at the least side, since a unit of 1 x 1 um is 2.645 fF at tt, so Cc cannot be one unit driven by the full Vg4 swing. It stays undrawn until the block is laid out, as its pending row says.
+The sizing's Cc on a full VDDA swing, 1.71 fF (doc/study.md Section 2.3), is below one unit even at the least side, since a unit of 1 x 1 um is 2.645 fF at tt. Cc is therefore one unit on a VDDD swing, which the same study leaves at -8.02 fC at worst. It stays undrawn until the block is laid out, as its pending row says.
 
 ## 3 Guard ring
 
