@@ -235,3 +235,21 @@ def test_unit_residual_of_unknown_corner_fails():
     with pytest.raises(SizingError, match="no VDDD for corner nokit_hot"):
         sizing.unit_residuals({(3.0, 0.0, "nokit_hot", "boot", -0.4, 3.3): -1e-15},
                               [sizing.Corner("tt", "tt", 3.3, 27, 1.8)])
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def test_check_of_a_missing_result_fails(tmp_path, capsys):
+    assert sizing.main(["--check", str(tmp_path / "absent.toml")]) == 1
+    assert "cannot read the sizing result" in capsys.readouterr().err
+
+
+def test_garbled_vpos_fails():
+    with pytest.raises(SystemExit):
+        sizing.main(["--check", "doc/sizing.toml", "--vpos", "high"])
+
+
+def test_pfet_gates_at_vdda():
+    assert ".param vneg=-0.3 vpos={vdd}" in sizing.leakage_deck(vneg=-0.3, vpos=None)
