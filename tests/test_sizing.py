@@ -253,3 +253,27 @@ def test_garbled_vpos_fails():
 
 def test_pfet_gates_at_vdda():
     assert ".param vneg=-0.3 vpos={vdd}" in sizing.leakage_deck(vneg=-0.3, vpos=None)
+
+
+# ------------------------------------------------------------------------------
+# Turn-off charge at every rail end
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("high, low", [(-0.2e-15, -0.9e-15), (-0.9e-15, -0.2e-15)])
+def test_charge_at_every_pair_of_rails(monkeypatch, high, low):
+    calls = []
+
+    def fake(cell, name, process, temp, supplies, vneg, wells, vpos):
+        calls.append((process, wells, vneg, vpos))
+        worst = high if vpos == 5.5 else low
+        return {(3.0, 0.0): worst, (5.5, 3.0): worst - 1e-15}
+
+    monkeypatch.setattr(sizing.injection, "charge", fake)
+    found, charges = sizing.dominance(None, FakeCell(), HOT)
+    assert sorted({call[2:] for call in calls}) == sorted(sizing.RAILS) and len(calls) == 8
+    trial = Trial(WIDE, found)
+    worst = trial.worst("q3_charge")
+    assert worst.value == pytest.approx(max(high, low) * 1e15)
+    assert worst.corner.endswith("VPOS 5.5" if high > low else "VPOS 3.3")
+    assert (3.0, 0.0, "sf_3V_125C", "fixed", -0.6, 5.5) in charges
+    assert trial.meets(["q3_charge"])
