@@ -4,10 +4,12 @@
 
 PYTHON ?= python3
 BUILD  ?= build
+PDK_ROOT ?= /opt/pdk
 PARAMS := drosh/cells.toml
+XSCHEM := level_shifter gate_driver cc_driver
 DRAWN  := tests/cases/draw_survivors.toml
 
-.PHONY: all setup layout netlist study figures test layout-rules signoff clean
+.PHONY: all setup layout schematics netlist study figures test layout-rules signoff clean
 
 all: signoff
 
@@ -20,8 +22,18 @@ setup:
 
 # One generator writes both views of every cell; the draw cells are signed
 # off beside the library's own.
-layout: setup
+layout: setup schematics
 	$(PYTHON) -m drosh.build $(PARAMS) $(DRAWN) --out $(BUILD)
+
+# xschem netlists of the driver cells, each its top level as a subcircuit.
+# xschem exits 1 with no netlist where HOME holds no .xschem folder.
+schematics:
+	mkdir -p $(BUILD)/spice "$$HOME/.xschem"
+	for cell in $(XSCHEM); do \
+	    xschem -n -s -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
+	        --tcl 'set top_is_subckt 1' -o $(BUILD)/spice -N $$cell.spice xschem/$$cell.sch || exit 1; \
+	    grep -q "^.subckt $$cell " $(BUILD)/spice/$$cell.spice || { echo "no subcircuit $$cell"; exit 1; }; \
+	done
 
 netlist: layout
 

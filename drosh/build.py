@@ -14,6 +14,7 @@ from drosh.primitives import (DnwIsland, GuardRing, MimArray, ParameterError, Ri
                               RoutedCell, SwitchPair, Transistor)
 from drosh.primitives.common import length, on_grid
 from drosh.cells.switch import SwitchCell
+from drosh.primitives.cmos_cell import CmosCell
 
 
 class BuildError(Exception):
@@ -39,6 +40,7 @@ KINDS = {
     "switch_pair":    {"nfet", "pfet"},
     "shielded_route": {"on", "path", "net", "shield", "layer", "width", "shield_width", "gap"},
     "mim_array":      {"w", "l", "counts", "nets", "bottom"},
+    "cmos":           {"ports", "nfets", "pfets"},
 }
 
 NEEDS = {
@@ -49,6 +51,7 @@ NEEDS = {
     "switch_pair":    {"nfet", "pfet"},
     "shielded_route": {"on", "path", "net", "shield"},
     "mim_array":      {"w", "l", "counts"},
+    "cmos":           {"ports", "nfets", "pfets"},
 }
 
 NETS = ("net", "pwell", "nwell", "shield", "bottom")
@@ -129,6 +132,8 @@ def make(kit, kind, name, values, cells=None):
             return RoutedCell(kit, content, other, **values)
         if kind == "mim_array":
             return MimArray(kit, **values)
+        if kind == "cmos":
+            return CmosCell(kit, **values)
         devices = {side: _device(name, side, values[side]) for side in values}
         if kind == "switch_pair":
             return SwitchPair(kit, **devices)
@@ -221,9 +226,14 @@ def build(params, out, only=None):
     for name, canvas, text in views:
         gds, spice = out / "gds" / f"{name}.gds", out / "spice" / f"{name}.spice"
         canvas.write(gds)
+        written.append(gds)
+
+        # A CMOS cell's schematic is its xschem netlist, written by the Makefile.
+        if text is None:
+            continue
         spice.parent.mkdir(parents=True, exist_ok=True)
         spice.write_text(text)
-        written += [gds, spice]
+        written.append(spice)
     return written
 
 
