@@ -7,7 +7,7 @@ BUILD  ?= build
 PARAMS := drosh/cells.toml
 DRAWN  := tests/cases/draw_survivors.toml
 
-.PHONY: all setup layout netlist study figures test layout-rules signoff clean
+.PHONY: all setup layout netlist study figures test layout-rules rtl signoff clean
 
 all: signoff
 
@@ -50,6 +50,18 @@ test: layout
 # Island rings, guard rings and shielded nets, which the kit's DRC deck cannot see
 layout-rules: layout
 	$(PYTHON) -m drosh.layout_rules drosh/layout_rules.toml
+
+# Phase generator testbench at one DIV, DEAD and TON
+define rtl_run
+iverilog -g2012 -Wall -o $(BUILD)/rtl/phase_gen_$(1)_$(2)_$(3).vvp \
+	-Ptb_phase_gen.DIV=$(1) -Ptb_phase_gen.DEAD=$(2) -Ptb_phase_gen.TON=$(3) rtl/tb_phase_gen.v rtl/phase_gen.v
+vvp -n $(BUILD)/rtl/phase_gen_$(1)_$(2)_$(3).vvp
+endef
+
+rtl:
+	@mkdir -p $(BUILD)/rtl
+	$(call rtl_run,128,1,3)
+	$(call rtl_run,64,2,6)
 
 signoff: layout
 	signoff run signoff/chopper.toml
