@@ -7,7 +7,7 @@ BUILD  ?= build
 PARAMS := drosh/cells.toml
 DRAWN  := tests/cases/draw_survivors.toml
 
-.PHONY: all setup layout netlist study figures test layout-rules signoff clean
+.PHONY: all setup layout netlist study figures test layout-rules signoff clean cosim
 
 all: signoff
 
@@ -39,6 +39,23 @@ figures: layout
 	PYTHONPATH=. $(PYTHON) doc/figures/layout_png.py $(BUILD)/gds/ring_pfet.gds doc/figures/ring_pfet.png
 	PYTHONPATH=. $(PYTHON) doc/figures/layout_png.py $(BUILD)/gds/route_nfet.gds doc/figures/route_nfet.png
 	PYTHONPATH=. $(PYTHON) doc/figures/fig4.py
+
+# ------------------------------------------------------------------------------
+# Cosimulation
+# ------------------------------------------------------------------------------
+
+# benches/phases.sp loads $ROOT/build/cosim/phase_gen.so, so the folder is fixed.
+# DRIVERS is the folder of level_shifter, gate_driver and cc_driver.
+COSIM   := build/cosim
+DRIVERS ?= $(BUILD)/spice
+
+cosim: layout
+	bash rtl/cosim/build.sh $(COSIM)
+	$(PYTHON) -m drosh.bench benches/phases.sp --corner tt --vdd 3.3 --temp 27 \
+		$(foreach cell,sw_pair sw_q3 mim_1x1_a1_b2,--cell $(BUILD)/spice/$(cell).spice) \
+		$(foreach cell,level_shifter gate_driver cc_driver,--cell $(DRIVERS)/$(cell).spice) \
+		> $(COSIM)/phases.log
+	@grep -E '^\w+ = [-+.0-9eE]+$$' $(COSIM)/phases.log
 
 # ------------------------------------------------------------------------------
 # Checks

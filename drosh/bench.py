@@ -19,8 +19,10 @@ FIGURE  = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
 NUMBER  = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 SIZE    = re.compile(r"\d+(\.\d*)?\s+(bytes|kB|MB|GB)\.?")
 ECHO    = re.compile(r'^\s*echo\s+"?\s*(\w+)\s*=', re.MULTILINE | re.IGNORECASE)
-ERROR   = re.compile(r"\berror\b", re.IGNORECASE)
+ERROR   = re.compile(r"\berror\b|failed to load", re.IGNORECASE)
 THREADS = ["-D", "num_threads=1"]
+ROOT    = Path(__file__).resolve().parents[1]
+PROJECT = re.compile(r"\$ROOT\b|\$\{ROOT\}")
 
 
 class SimulationError(Exception):
@@ -49,7 +51,9 @@ BenchSimulator.set_compatibility_mode("")
 def compose(deck, cells=(), corner="tt", vdd=3.3, temp=27, kit=None):
     """The deck as signoff runs it: title line, models and corner, cells, body."""
     kit = kit or Kit.find("sky130A")
-    lines = deck.splitlines()
+
+    # $ROOT stands for the project's folder, as under signoff
+    lines = PROJECT.sub(lambda match: str(ROOT), deck).splitlines()
     header = [f".lib {kit.models} {corner}", f".temp {temp}", f".param vdd={vdd}"]
     return "\n".join(lines[:1] + header + list(cells) + lines[1:]) + "\n"
 
@@ -103,7 +107,8 @@ def ngspice(deck, folder=None, timeout=120):
     output = {part: part.read_text(errors="replace") for part in (console, log) if part.is_file()}
 
     # ngspice exits with 0 after many errors in a .control block, so its
-    # error lines are read as well, in the console ahead of the log.
+    # error lines are read as well, in the console ahead of the log. d_cosim
+    # runs on without its library, with a message that holds no "error".
     errors = [line.strip() for text in output.values() for line in text.splitlines()
               if ERROR.search(line)]
     if code != 0 or errors:
