@@ -9,7 +9,7 @@ PARAMS := drosh/cells.toml
 XSCHEM := level_shifter gate_driver cc_driver
 DRAWN  := tests/cases/draw_survivors.toml
 
-.PHONY: all setup layout schematics netlist study figures test layout-rules rtl signoff clean
+.PHONY: all setup layout schematics netlist study figures test layout-rules rtl cosim signoff clean
 
 all: signoff
 
@@ -51,6 +51,21 @@ figures: layout
 	PYTHONPATH=. $(PYTHON) doc/figures/layout_png.py $(BUILD)/gds/ring_pfet.gds doc/figures/ring_pfet.png
 	PYTHONPATH=. $(PYTHON) doc/figures/layout_png.py $(BUILD)/gds/route_nfet.gds doc/figures/route_nfet.png
 	PYTHONPATH=. $(PYTHON) doc/figures/fig4.py
+
+# ------------------------------------------------------------------------------
+# Cosimulation
+# ------------------------------------------------------------------------------
+
+# benches/phases.sp loads $ROOT/build/cosim/phase_gen.so, so the folder is fixed.
+COSIM := build/cosim
+PHASE_CELLS := sw_pair sw_q3 mim_1x1_a1_b2 level_shifter gate_driver cc_driver
+
+cosim: layout
+	bash rtl/cosim/build.sh $(COSIM)
+	$(PYTHON) -m drosh.bench benches/phases.sp --corner tt --vdd 3.3 --temp 27 \
+		$(foreach cell,$(PHASE_CELLS),--cell $(BUILD)/spice/$(cell).spice) \
+		> $(COSIM)/phases.log
+	@grep -E '^\w+ = [-+.0-9eE]+$$' $(COSIM)/phases.log
 
 # ------------------------------------------------------------------------------
 # Checks
