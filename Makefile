@@ -50,6 +50,9 @@ figures: layout
 	PYTHONPATH=. $(PYTHON) doc/figures/layout_png.py $(BUILD)/gds/mim_a2_b6.gds doc/figures/mim_a2_b6.png
 	PYTHONPATH=. $(PYTHON) doc/figures/layout_png.py $(BUILD)/gds/ring_pfet.gds doc/figures/ring_pfet.png
 	PYTHONPATH=. $(PYTHON) doc/figures/layout_png.py $(BUILD)/gds/route_nfet.gds doc/figures/route_nfet.png
+	for cell in $(XSCHEM); do \
+	    PYTHONPATH=. $(PYTHON) doc/figures/layout_png.py $(BUILD)/gds/$$cell.gds doc/figures/$$cell.png; \
+	done
 	PYTHONPATH=. $(PYTHON) doc/figures/fig4.py
 
 # ------------------------------------------------------------------------------

@@ -14,6 +14,8 @@ VDDD vddd 0 {vddd}
 VSS  vss  0 0
 VREF ref  0 1.5
 VMID mid  0 {vddd / 2}
+VLOWA low_a 0 {vdd / 10}
+VLOWD low_d 0 {vddd / 10}
 
 * Level shifters and gate drivers draw from vdrv, so that VDRV reads them alone
 VDRV vdda vdrv 0
@@ -100,5 +102,12 @@ let vg3_pulse_ns = (vg3_fall - vg3_rise) * 1e9
 let vg12_dead_ns = (vg2_rise - vg1_fall) * 1e9
 echo "vg3_pulse_ns = $&vg3_pulse_ns"
 echo "vg12_dead_ns = $&vg12_dead_ns"
+
+* Lag of Vg4 at Cc behind Q3's nfet gate as Q3 turns off, from the gate's
+* end of fall to the start of Vg4's rise, at 10 % of each swing
+meas tran g3n_off when v(g3n)=v(low_a) fall=1 from=10u
+meas tran ccbot_start when v(ccbot)=v(low_d) rise=1 from=10u
+let vg4_lag_ns = (ccbot_start - g3n_off) * 1e9
+echo "vg4_lag_ns = $&vg4_lag_ns"
 .endc
 .end

@@ -48,12 +48,12 @@ CELLS = {
         ],
     },
     "cc_driver": {
-        "title": "cc_driver: VDDD buffer onto the bottom plate of Cc",
+        "title": "cc_driver: VDDD buffer onto the bottom plate of Cc, slow to rise",
         "ports": [("ipin", "A"), ("opin", "Y"), ("iopin", "VDDD"), ("iopin", "VSS")],
         "devices": [
             ("p", "MP1", 2, 0.5, "AB", "A",  "VDDD", "VDDD"),
-            ("n", "MN1", 1, 0.5, "AB", "A",  "VSS",  "VSS"),
-            ("p", "MP2", 4, 0.5, "Y",  "AB", "VDDD", "VDDD"),
+            ("n", "MN1", 1, 8,   "AB", "A",  "VSS",  "VSS"),
+            ("p", "MP2", 4, 1,   "Y",  "AB", "VDDD", "VDDD"),
             ("n", "MN2", 2, 0.5, "Y",  "AB", "VSS",  "VSS"),
         ],
     },
