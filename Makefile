@@ -93,7 +93,7 @@ rtl:
 	$(call rtl_run,128,1,3)
 	$(call rtl_run,64,2,6)
 
-signoff: layout
+signoff: cosim
 	signoff run signoff/chopper.toml
 	@echo "--- signoff/pending"
 	@cat signoff/pending

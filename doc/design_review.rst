@@ -55,7 +55,7 @@ The findings are listed below with their fixes and the test or run that covers e
    * - **R6** Current bench could not finish. About 500 transistors of synthesised logic over 256 clock edges per chop period take about 30 minutes a corner.
      - medium
      - The VDDA current is averaged over one period with the Verilator model. The VDDD current of the logic comes from an eight-tick window at transistor level, which is compared once with a full 128-tick run outside CI.
-     - Not built yet (``chopper:spec:current*``, ``drosh:cosim:phase_gen``).
+     - Built for the logic and the drivers, open for the block (``chopper:spec:current*``). ``make logic-current`` runs the synthesised logic over the eight-tick window, and doc/study.md Section 5 compares it with a 128-tick run and a hand estimate. The phase bench runs the Verilator model under d_cosim through the extracted level shifters and drivers and prints their VDDA current (doc/drivers.md Section 5).
    * - **R7** eq. (2) could not read device capacitances. signoff renumbers the devices of the extracted netlist, so a deck that prints ``@m.xdut.xq1...[cbd]`` errors at every corner and voids the run.
      - medium
      - The C_T and well benches are command benches that find the devices on M and IN in ``$SIGNOFF_NETLIST``. Their device finder is tested on a small netlist and must fail on a missing net or a garbled line.
@@ -83,7 +83,7 @@ The findings are listed below with their fixes and the test or run that covers e
    * - **R13** t_on was off the clock grid. A 2 us pulse cannot be built from 1.28 MHz ticks.
      - low
      - t_on is 3 ticks (2.34 us) by default, and the C_T budget becomes 8.7 pF.
-     - Not built yet (``drosh:rtl:phase_gen``).
+     - Fixed. rtl/phase_gen.v takes TON = 3 by default, and its testbench (``make rtl``) checks the pulse and its cover at DIV = 128 and 64. The phase bench prints a 2343.75 ns Vg3 pulse at the logic outputs at every lock corner.
    * - **R14** On-resistance with BOOT low was not tested. The ron row named no BOOT position, so a bench with bootstrapped wells alone met it.
      - high
      - The ron bench prints every switch at every step in both BOOT positions, and the switches are sized from the worse one.
@@ -127,7 +127,7 @@ The findings are listed below with their fixes and the test or run that covers e
    * - **R24** A static leakage bench sees no gate-off rails. The pumps were clocked by a phase, so a dc operating point with every phase still put no node below VSS or above VDDA, and with VNEG = 0 and VPOS = VDDA the sized switches at sf, 125 C, REF = 0.01 V and IN = 0 V put 621 pA into IN.
      - high
      - The pumps take the free-running clock CKP, and the block's leakage bench is a transient that settles the rails, averages the current into IN over whole CKP periods at each step and fails when a rail leaves its window.
-     - Not built yet (``drosh:rtl:phase_gen``, ``drosh:cell:charge_pump``, ``chopper:spec:leakage*``). The sizing's static bench takes both rails from ideal sources at the least favourable ends of their windows, so its figures are estimates of the rows and not the rows.
+     - Not built yet (``drosh:cell:charge_pump``, ``chopper:spec:leakage*``). CKP is not yet an output of rtl/phase_gen.v, and comes with the pumps. The sizing's static bench takes both rails from ideal sources at the least favourable ends of their windows, so its figures are estimates of the rows and not the rows.
    * - **R25** The layout-rule tracer joined the two plates of a MIM capacitor. With met3, via3 and met4 connected and no capm, a via3 on a top plate touched the met3 bottom plate, and the nets A, B and BOT of mim_a2_b6 traced as one. Cc's top plate on M would then fail the shield rule on a correct block.
      - medium
      - capm is a conductor of its own. A via3 inside capm joins capm to met4 only, and a via3 outside capm joins met3 to met4.
@@ -143,7 +143,7 @@ The findings are listed below with their fixes and the test or run that covers e
    * - **R28** Cc's edge could arrive while Q3 still conducts. Vg4 was allowed one tick from Vg3 and reached Cc through a bare inverter while Q3's gate passes level shifters, so the charge that Cc puts into M would drain to REF.
      - low
      - Vg4 switches on the same clock edge as Vg3, its driver is matched in delay to Q3's gate path, and the residual spike is printed with the block's own drivers.
-     - Not built yet (``drosh:rtl:phase_gen``, ``drosh:cell:gate_driver``, ``drosh:layout:chopper``).
+     - Fixed for the drivers. The first stage of cc_driver pulls down through a 1/8 um nfet and its output pfet is 4/1 um, so Vg4 starts to rise 4.35 ns (ff_hot) to 8.98 ns (ss_hot) after Q3's nfet gate has fallen to 10 % of its swing. Row vg4_lag of signoff/chopper.toml holds this on the extracted cells at every lock corner (doc/drivers.md Section 4). The residual spike with the block's own drivers is not built yet (``drosh:layout:chopper``).
    * - .. _Second review, case 1:
 
        **Second review, case 1** On-resistance with BOOT low is not tested. Fixed bodies raise both thresholds by about 0.3 V at mid-range, so a switch sized for 10 kOhm with bootstrapped wells fails with BOOT low. This case is R14.

@@ -8,15 +8,20 @@ Each command installs the pinned Python packages of requirements.txt and builds 
 
 | Command | Result |
 |---------|--------|
-| `make signoff` | GDS and SPICE of every cell in build/, then `signoff run signoff/chopper.toml` and the pending list |
+| `make signoff` | GDS and SPICE of every cell in build/, the d_cosim model of the phase generator, then `signoff run signoff/chopper.toml` and the pending list |
 | `make test` | pytest over tests/ |
 | `make layout-rules` | GDS of every cell, then the island, guard-ring and shielding rules of drosh/layout_rules.toml |
+
+| `make rtl` | Icarus run of the phase generator's testbench at DIV 128 and 64 |
+| `make cosim` | Verilator model of the phase generator for ngspice's d_cosim (build/cosim/phase_gen.so), then the phase bench at tt |
+| `make synth` | Yosys synthesis of the phase generator to sky130_fd_sc_hd and its SPICE netlist of kit cells, in build/synth |
+| `make logic-current` | Transistor-level VDDD current of the synthesised logic over an eight-tick window at every corner |
 
 `make layout-rules` checks what the kit's DRC deck cannot know. Every deep n-well island must be closed by its p-tap ring and its n-tap ring. A cell's entry in drosh/layout_rules.toml names its guard rings by net (`rings = ["VSS", "B"]`), and the ring of a net is the tap joined to that net's label on the ring's met1. Every such ring must be closed, must be a p-tap outside n-well or an n-tap inside it, and must hold other diffusion, and every diffusion of the cell must lie inside one of the named rings. Every net that the file names as sensitive must run over and between shapes of its shield nets. Metal of the checked cell within one metal spacing of the net's own metal in a child is taken as the landing on that port and is not checked as wire. The script exits with 1 on a violation and with 2 on an input that it cannot check.
 
 `make study` runs the switch sizing of doc/study.md (`python3 -m drosh.analysis.sizing`, about six minutes with four ngspice runs at a time) and writes doc/sizing.txt and doc/sizing.toml. Its leakage bench takes the gate-off rails from ideal sources at VNEG = -0.4 V and VPOS = 3.3 V unless `--vneg` and `--vpos` (a level or `vdda`) say otherwise, and `--check RESULT` measures only the leakage of the sizes in a result file. `make figures` redraws the layout pictures of doc/switch.md and doc/primitives.md from the built GDS and the Fig. 4 plots of doc/study.md. It installs matplotlib from doc/figures/requirements.txt, because only the figure scripts plot.
 
-The project needs the machine's `signoff` command. Its last line SIGNOFF PASS alone means signed off, and SIGNOFF OPEN means every failure stands on signoff/pending. It also needs ngspice, Magic, Netgen and KLayout on PATH and the sky130A kit under PDK_ROOT (default /opt/pdk). A bench of signoff/chopper.toml is run alone at one corner with `signoff sim`, for example `signoff sim signoff/chopper.toml switch_ron --corner ss_cold`. Study decks are run through spicelib with `python3 -m drosh.bench DECK --cell CELL.spice --corner ss --temp -40 --vdd 3.0`, which prints the ngspice log.
+The project needs the machine's `signoff` command. Its last line SIGNOFF PASS alone means signed off, and SIGNOFF OPEN means every failure stands on signoff/pending. It also needs ngspice, Magic, Netgen, KLayout, xschem, Icarus Verilog, Verilator and Yosys on PATH and the sky130A kit under PDK_ROOT (default /opt/pdk). A bench of signoff/chopper.toml is run alone at one corner with `signoff sim`, for example `signoff sim signoff/chopper.toml switch_ron --corner ss_cold`. Study decks are run through spicelib with `python3 -m drosh.bench DECK --cell CELL.spice --corner ss --temp -40 --vdd 3.0`, which prints the ngspice log.
 
 The eq. (2) terms of a netlist are printed by `python3 -m drosh.analysis.ct NETLIST --top CELL --net M --net IN --bias PORT=VOLTS ... --gain PW=0.99 --gain NW=0.99`. Every port takes a bias, and a net given a gain is weighted by (1 - A). The command finds devices by their nets, so it reads an extracted netlist as well as a schematic. The charge that a switch puts on its B terminal when it turns off is printed by `python3 -m drosh.analysis.injection NETLIST --cell sw_q3 --corner tt --temp 27`.
 
@@ -36,10 +41,13 @@ The cells of drosh/cells.toml are listed below and signed off in signoff/chopper
 | route_nfet | nfet5_w2_nf2 placed as a child, its D carried 20 um on met3 with shields on B beside it and a met2 plate below |
 | mim_a2_b6 | cap_mim_m3_1 units of 4 x 4 um, 2 on A and 6 on B in a common-centroid grid with a ring of 16 dummies, bottom plates on BOT, ports A B BOT |
 | mim_1x1_a1_b2 | cap_mim_m3_1 units of 1 x 1 um, the kit's least side (capm.1), 1 on A and 2 on B in a common-centroid row with a ring of 12 dummies, ports A B BOT |
+| level_shifter | VDDD to VDDA, cross-coupled latch with an input inverter and two output inverters, ports A Y YB VDDD VDDA VSS |
+| gate_driver | two VDDA inverters onto the nfet and pfet gates of one switch, ports A GN GP VDDA VSS |
+| cc_driver | VDDD buffer onto the bottom plate of Cc, slow to rise so that Q3 is off first, ports A Y VDDD VSS |
 
 The cells of tests/cases/draw_survivors.toml are built beside them and signed off in DRC and LVS. draw_r02 to draw_r15 hold parameter sets of a first random draw that once failed to build or failed DRC. The draw24 cells hold cases of a second draw: p-tap rings around an nfet and a switch on the net of their own substrate tap, draw24_island_bound, an island of 64 fingers at the greatest finger width inside its widest ring, and draw24_route_m3 and draw24_route_m2, shielded routes whose wire is wider than its landing pad, on met3 over the drain of draw24_pfet (4 x 20.825/2.725 um) and on met2 over the gate of draw24_nfet.
 
-The switches are sized in doc/study.md from eq. (1) and eq. (2) of the reference and the rows, and doc/switch.md gives their results. doc/primitives.md describes the switch pair, the MIM array, the guard ring, the shielded route and the layout rules. doc/design_review.rst tracks the design review.
+The switches are sized in doc/study.md from eq. (1) and eq. (2) of the reference and the rows, and doc/switch.md gives their results. doc/drivers.md gives the level shifter and drivers with their timing at the switch gates. doc/primitives.md describes the switch pair, the MIM array, the guard ring, the shielded route and the layout rules. doc/design_review.rst tracks the design review.
 
 ## 3 Parameter files
 
@@ -90,9 +98,11 @@ drosh/cells/      cells composed of primitives, one module each: switch
 drosh/analysis/   eq. (1) and (2), C_T terms, junctions, turn-off charge, sizing and
                   mismatch
 drosh/primitives/ transistor, guard ring, deep n-well island, pair row, switch pair,
-                  shielded route and MIM array, one module each
+                  shielded route, MIM array and CMOS rows, one module each
 drosh/templates/  jinja2 SPICE templates
 benches/          ngspice decks
+rtl/              phase generator, its testbench, synthesis script and d_cosim build
+xschem/           schematics of the driver cells and the script that types them out
 signoff/          configuration, locked limits and the pending list
 tests/            pytest cases, tests/cases for inputs written here
 doc/              study, switch results, primitives, review and figures
