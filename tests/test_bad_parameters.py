@@ -100,9 +100,13 @@ def test_same_name_in_another_case(cases, tmp_path, capsys):
 def test_two_files_build_together(root, tmp_path):
     written = build.build([root / "drosh" / "cells.toml", root / "tests" / "cases" / "draw_survivors.toml"],
                           tmp_path)
-    cells = sum(len(tomllib.loads(path.read_text())["cell"]) for path in
-                (root / "drosh" / "cells.toml", root / "tests" / "cases" / "draw_survivors.toml"))
-    assert len(written) == 2 * cells
+    tables = [cell for path in (root / "drosh" / "cells.toml", root / "tests" / "cases" / "draw_survivors.toml")
+              for cell in tomllib.loads(path.read_text())["cell"]]
+
+    # A cmos cell's SPICE comes from its xschem schematic, so the build writes its GDS alone.
+    cmos = sum(cell["kind"] == "cmos" for cell in tables)
+    assert cmos == 3
+    assert len(written) == 2 * len(tables) - cmos
 
 
 # ------------------------------------------------------------------------------
