@@ -8,8 +8,11 @@ PDK_ROOT ?= /opt/pdk
 PARAMS := drosh/cells.toml
 XSCHEM := level_shifter gate_driver cc_driver
 DRAWN  := tests/cases/draw_survivors.toml
+SYNTH  := $(BUILD)/synth
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all setup layout schematics netlist study figures test layout-rules rtl signoff clean
+.PHONY: all setup layout schematics netlist study figures synth test layout-rules rtl logic-current \
+        logic-extracted signoff clean
 
 all: signoff
 
@@ -52,6 +55,14 @@ figures: layout
 	PYTHONPATH=. $(PYTHON) doc/figures/layout_png.py $(BUILD)/gds/route_nfet.gds doc/figures/route_nfet.png
 	PYTHONPATH=. $(PYTHON) doc/figures/fig4.py
 
+# Phase generator mapped to sky130_fd_sc_hd, and its netlist of kit cells.
+# Yosys's abc hangs where TERM is unset or dumb and TMPDIR is long, so TMPDIR
+# is set to /tmp.
+synth: setup
+	mkdir -p $(SYNTH)
+	TMPDIR=/tmp LIBERTY=$(LIBERTY) OUT=$(SYNTH) yosys -q -l $(SYNTH)/yosys.log -c rtl/synth.tcl
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m drosh.analysis.logic spice $(SYNTH)/phase_gen.json --out $(SYNTH)/phase_gen.spice
+
 # ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
@@ -74,6 +85,23 @@ rtl:
 	@mkdir -p $(BUILD)/rtl
 	$(call rtl_run,128,1,3)
 	$(call rtl_run,64,2,6)
+
+# VDDD current of the phase generator over the 8 ticks from reset release,
+# which hold the end of the first Vg3 pulse, at every corner of the lock
+logic-current: synth
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m drosh.analysis.logic current $(SYNTH)/phase_gen.spice \
+	    --corner all --ticks 8 --runs $(SYNTH)/runs/kit
+
+# The same with the cells extracted from the kit's layout
+logic-extracted: synth
+	rm -rf $(SYNTH)/cells
+	mkdir -p $(SYNTH)/cells
+	cd $(SYNTH)/cells && PDK_ROOT=$(PDK_ROOT) \
+	    CELLS="$$(grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' ../phase_gen.spice | sort -u) sky130_fd_sc_hd__clkbuf_1" \
+	    magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    $(CURDIR)/rtl/extract_cells.tcl > magic.log
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m drosh.analysis.logic current $(SYNTH)/phase_gen.spice \
+	    --corner all --ticks 8 --runs $(SYNTH)/runs/extracted --cells $(SYNTH)/cells
 
 signoff: layout
 	signoff run signoff/chopper.toml

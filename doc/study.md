@@ -209,3 +209,82 @@ doc/mismatch.txt also gives a second estimate from simulation: the nominal run r
 ### 4.4 Systematic difference
 
 The ron difference at 0.1 V, +33 Ohm, and the C difference, +0.79 fF, are systematic. Of the C difference, 0.43 fF is wiring. The IN bus runs between the M and RC buses (doc/primitives.md Section 1.1), so it couples to both, while RC couples to IN alone; that order keeps the strips of M shortest, which favours C_T. The other 0.36 fF is junction, although the drawn columns of IN and RC are equal (0.29 um2 each). Magic reports each end dummy, whose drain and source are one net, with one terminal's area only, and it keeps the outer column at IN and the inner one at RC, so the extracted netlist holds 1.891 fF of junction at IN and 1.532 fF at RC against 2.092 fF drawn at each. That part comes from the extraction's accounting, not from the layout.
+
+## 5 Phase generator logic
+
+### 5.1 Synthesis
+
+rtl/phase_gen.v, at DIV = 128, DEAD = 1 and TON = 3, is mapped onto sky130_fd_sc_hd by `make synth`, which runs Yosys with rtl/synth.tcl against the tt, 25 C, 1.80 V Liberty and writes build/synth/stat.txt. The power-gating, isolation and probe cells are excluded. The cells of that run are given in the following table.
+
+| Cell | Count | Area (um2) |
+|------|-------|------------|
+| dfrtp_1 | 10 | 250.24 |
+| dfstp_1 | 1 | 26.28 |
+| clkinv_1 | 5 | 18.77 |
+| and3_1 | 3 | 18.77 |
+| a21oi_1 | 2 | 10.01 |
+| maj3_1 | 2 | 20.02 |
+| nand2b_1 | 2 | 12.51 |
+| or2_0 | 2 | 12.51 |
+| xnor2_1 | 2 | 17.52 |
+| a31oi_1, and4_1, nand2_1, nand3_1, nor2_1, o2111ai_1, o221a_1 | 1 each | 47.55 |
+| Total | 36 | 434.17 |
+
+The eleven flip-flops are the seven bits of the tick counter and the four phase registers. Vg3 resets high, so its register is the one dfstp_1. tests/test_synth.py runs `make synth` and then rtl/tb_phase_gen.v on the gate-level netlist with the kit's functional cell models, and the testbench passes.
+
+### 5.2 Bench
+
+benches/logic_current.sp runs the mapped netlist at transistor level, with each cell taken from the kit's SPICE netlists. `python3 -m drosh.analysis.logic current` builds the deck for each corner and keeps one run folder per corner and window under build/synth/runs. The conditions are given in the following table.
+
+| Quantity | Value |
+|----------|-------|
+| Clock | 1.28 MHz, 100 ps edges, through a clkbuf_1 on its own supply VCLK |
+| Reset | released an eighth of a tick after the start |
+| Output load | 5 fF on each of Vg1 to Vg4 |
+| VDDD | the corner's vddd of signoff/chopper.limits.toml |
+| Window | a quarter tick before the first rising clock edge, 8 or 128 whole ticks |
+| Integration | gear, reltol = 1e-4 |
+
+logic_vddd_ua is the mean VDDD current over the window, and clock_vddd_ua that of VCLK, which charges the clock net. The 8-tick window holds the first rise of Vg1 and the end of the Vg3 pulse that reset started. A run fails unless Vg3 falls at tick 2 and Vg1 rises at tick 1, each within 0.05 tick, and unless both currents are positive. At the default reltol the window's mean read about 4 % high, so the tighter setting is used, which holds within 0.1 % of a run at a 20 ps step and reltol = 1e-5.
+
+### 5.3 Current at the corners
+
+The 8-tick currents of every corner are given in the following table, from `make logic-current` with the kit's cell netlists and from `make logic-extracted` with the same cells extracted from the kit's layout by Magic (rtl/extract_cells.tcl), wiring capacitance included and wiring resistance left out. Currents are in uA.
+
+| Corner | VDDD (V) | Temp (C) | Logic, kit | Clock, kit | Logic, extracted | Clock, extracted |
+|--------|----------|----------|------------|------------|------------------|------------------|
+| tt | 1.80 | 27 | 0.2164 | 0.0411 | 0.4674 | 0.0648 |
+| ss_cold | 1.62 | -40 | 0.1814 | 0.0340 | 0.4134 | 0.0555 |
+| ss_hot | 1.62 | 125 | 0.1918 | 0.0365 | 0.4258 | 0.0583 |
+| ff_hot | 1.98 | 125 | 0.3391 | 0.0508 | 0.6288 | 0.0765 |
+| sf_cold | 1.62 | -40 | 0.1858 | 0.0347 | 0.4118 | 0.0559 |
+| sf_hot | 1.62 | 125 | 0.2091 | 0.0374 | 0.4394 | 0.0589 |
+| fs_hot | 1.62 | 125 | 0.2253 | 0.0389 | 0.4598 | 0.0605 |
+
+ff_hot is highest, from its 1.98 V supply and from the leakage of its fast devices at 125 C. With the extracted cells the logic draws at most 0.63 uA, a small part of the 20 uA of the current row.
+
+### 5.4 Full chop period
+
+One chop period of 128 ticks was run at tt by `python3 -m drosh.analysis.logic current build/synth/phase_gen.spice --corner tt --ticks 128 --runs build/synth/runs/kit`, and again with `--runs build/synth/runs/extracted --cells build/synth/cells`. The runs took 2.3 and 2.9 min. The logic drew 0.2131 uA with the kit's netlists and 0.4622 uA with the extracted cells, and the clock 0.0411 and 0.0647 uA.
+
+### 5.5 Hand estimate
+
+`python3 -m drosh.analysis.logic estimate build/synth/phase_gen.json` estimates the same currents from the tt Liberty. A zero-delay run of the mapped netlist from reset release counts the rises and falls of every net. Each rise draws C V^2 from VDDD, with C the Liberty capacitance of the pins on the net and 5 fF more on each output. Each transition adds the mean of the rise and fall internal energies of the driving cell's arcs at 50 ps slew and the net's load, and of the input pins' own tables. The leakage is the sum of cell_leakage_power. The clock net is charged from VCLK, as in the bench. The estimate is given in the following table, in uA.
+
+| Window | Dynamic | Leakage | Logic | Clock |
+|--------|---------|---------|-------|-------|
+| 8 ticks | 0.4211 | 0.0001 | 0.4212 | 0.0568 |
+| 128 ticks | 0.4188 | 0.0001 | 0.4189 | 0.0568 |
+
+The internal energy of the flip-flops' clock pins is 3.56 pJ of the 4.74 pJ drawn in the 8-tick window, or 75 %.
+
+### 5.6 Comparison
+
+The three figures of the logic current at tt are compared in the following table, in uA.
+
+| Window | Kit netlists | Extracted cells | Hand estimate |
+|--------|--------------|-----------------|---------------|
+| 8 ticks | 0.2164 | 0.4674 | 0.4212 |
+| 128 ticks | 0.2131 | 0.4622 | 0.4189 |
+
+The 8-tick window reads 0.5 to 1.5 % above the full period, because it holds three output edges on 5 fF in 8 ticks where the full period holds eleven in 128, and the clock pins draw the same in both. The runs on the kit's netlists read half the hand estimate, because those netlists carry neither junction areas nor wiring capacitance, while the Liberty tables are characterized on the drawn cells. With the extracted cells the runs lie 10 to 11 % above the hand estimate, and the extracted figures of Section 5.3 are the ones to carry.
