@@ -11,6 +11,9 @@ Each command installs the pinned Python packages of requirements.txt and builds 
 | `make signoff` | GDS and SPICE of every cell in build/, the d_cosim model of the phase generator, then `signoff run signoff/chopper.toml` and the pending list |
 | `make test` | pytest over tests/ |
 | `make layout-rules` | GDS of every cell, then the island, guard-ring and shielding rules of drosh/layout_rules.toml |
+| `make synth` | the phase generator mapped to sky130_fd_sc_hd by Yosys, and its SPICE netlist of kit cells, in build/synth |
+| `make logic-current` | VDDD current of the mapped phase generator over 8 ticks at every corner (doc/study.md Section 5) |
+| `make logic-extracted` | the same with the cells extracted from the kit's layout by Magic |
 
 | `make rtl` | Icarus run of the phase generator's testbench at DIV 128 and 64 |
 | `make cosim` | Verilator model of the phase generator for ngspice's d_cosim (build/cosim/phase_gen.so), then the phase bench at tt |
