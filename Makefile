@@ -104,8 +104,8 @@ rtl:
 	$(call rtl_run,128,1,3)
 	$(call rtl_run,64,2,6)
 
-# VDDD current of the phase generator over the 8 ticks from reset release,
-# which hold the end of the first Vg3 pulse, at every corner of the lock
+# VDDD current of the phase generator over the 8 ticks from tick 63, which
+# hold the first swap and its Vg3 pulse, at every corner of the lock
 logic-current: synth
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m drosh.analysis.logic current $(SYNTH)/phase_gen.spice \
 	    --corner all --ticks 8 --runs $(SYNTH)/runs/kit

@@ -20,8 +20,10 @@ GOOD_LOG = """\
 logic_avg           =  -2.164e-07 from=  1.953e-07 to=  6.445e-06
 logic_vddd_ua = 0.2164
 clock_vddd_ua = 0.0411
-vg3_fall_edge = 2.00057
-vg1_rise_edge = 1.00056
+vg3_rise_edge = 1.00057
+vg1_fall_edge = 2.00056
+vg2_rise_edge = 3.00058
+vg3_fall_edge = 4.00057
 """
 
 
@@ -105,15 +107,18 @@ def test_undriven_input_fails(design, cells):
 
 def test_read_log():
     assert logic.read(GOOD_LOG) == {"logic_vddd_ua": 0.2164, "clock_vddd_ua": 0.0411,
-                                    "vg3_fall_edge": 2.00057, "vg1_rise_edge": 1.00056}
+                                    "vg3_rise_edge": 1.00057, "vg1_fall_edge": 2.00056,
+                                    "vg2_rise_edge": 3.00058, "vg3_fall_edge": 4.00057}
 
 
 @pytest.mark.parametrize("old, new, message", [
     ("clock_vddd_ua = 0.0411\n", "",                          "0 readable values of clock_vddd_ua"),
     ("logic_vddd_ua = 0.2164",   "logic_vddd_ua = -0.0012",   "not a current"),
     ("logic_vddd_ua = 0.2164",   "logic_vddd_ua = 0",         "not a current"),
-    ("vg3_fall_edge = 2.00057",  "vg3_fall_edge = 3.00057",   "not 2"),
-    ("vg1_rise_edge = 1.00056",  "vg1_rise_edge = 0.00056",   "not 1"),
+    ("vg3_fall_edge = 4.00057",  "vg3_fall_edge = 5.00057",   "not 4"),
+    ("vg1_fall_edge = 2.00056",  "vg1_fall_edge = 1.00056",   "not 2"),
+    ("vg2_rise_edge = 3.00058",  "vg2_rise_edge = 3.06",      "not 3"),
+    ("vg3_rise_edge = 1.00057",  "vg3_rise_edge = 0.94",      "not 1"),
 ])
 def test_bad_log_fails(old, new, message):
     with pytest.raises(SimulationError, match=message):
@@ -185,9 +190,14 @@ def test_synth(root, tmp_path):
     assert done.returncode == 0 and "FAIL" not in done.stdout, done.stdout
     assert done.stdout.splitlines()[-1] == "PASS phase_gen DIV=128 DEAD=1 TON=3"
 
-    # Output edges of the zero-delay run over one chop period from reset
+    # Rises and falls of the outputs in the zero-delay run: one chop period from
+    # reset, the same from tick 63, and the eight ticks of the bench's window
     design = logic.Design.read(out / "phase_gen.json")
     _, liberty = logic.kit_paths(Kit.find())
     cells = logic.liberty_cells(liberty, design.cells() | {logic.CLOCK})
-    nets = {net.name: (net.rises, net.falls) for net in logic.estimate(design, cells, 128, VDD)["nets"]}
-    assert [nets[name] for name in ("vg1", "vg2", "vg3", "vg4")] == [(1, 1), (1, 0), (2, 2), (2, 2)]
+    for ticks, skip, expected in ((128, 0, [(1, 1), (1, 0), (2, 2), (2, 2)]),
+                                  (128, 62, [(1, 1), (1, 1), (2, 2), (2, 2)]),
+                                  (8, 62, [(0, 1), (1, 0), (1, 1), (1, 1)])):
+        nets = {net.name: (net.rises, net.falls)
+                for net in logic.estimate(design, cells, ticks, VDD, skip=skip)["nets"]}
+        assert [nets[name] for name in ("vg1", "vg2", "vg3", "vg4")] == expected, (ticks, skip)

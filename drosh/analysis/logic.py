@@ -34,9 +34,16 @@ TICK_RATE = 1.28e6
 LOAD      = 0.005       # pF on each output
 SLEW      = 0.05        # ns, for the Liberty power tables
 
-# Output edges from the first rising clock edge, from TON = 3 and LEAD + DEAD = 2
-# of rtl/phase_gen.v; a run whose phases are off by a tick reports no current.
-EDGES     = {"vg3_fall_edge": 2, "vg1_rise_edge": 1}
+# The first SKIP ticks after reset release run on a 20 ns clock, so that the
+# window opens one tick ahead of the swap at tick 64 without simulating the
+# whole first half period at 1.28 MHz.
+SKIP      = 62
+FAST      = 20e-9
+
+# Output edges from the window's first rising clock edge (tick 63), from TON = 3
+# and DEAD = 1 of rtl/phase_gen.v; a run whose phases are off by a tick reports
+# no current.
+EDGES     = {"vg3_rise_edge": 1, "vg1_fall_edge": 2, "vg2_rise_edge": 3, "vg3_fall_edge": 4}
 CURRENTS  = ("logic_vddd_ua", "clock_vddd_ua")
 EDGE_SLIP = 0.05
 WORKERS   = 4
@@ -421,8 +428,8 @@ def kit_paths(kit):
 # Zero-delay logic run
 # ------------------------------------------------------------------------------
 
-def simulate(design, cells, ticks):
-    """Rises and falls of every net over ticks clock periods after reset release."""
+def simulate(design, cells, ticks, skip=SKIP):
+    """Rises and falls of every net over ticks clock periods, after skip ticks from reset release."""
     values = {bit: 0 for bit in design.names}
     states = {}
     functions = {}
@@ -491,6 +498,12 @@ def simulate(design, cells, ticks):
             elif value < before[net]:
                 falls[net] += 1
 
+    for _ in range(skip):
+        step(clock, 1)
+        step(clock, 0)
+    for net in values:
+        rises[net] = falls[net] = 0
+
     for _ in range(ticks):
         step(clock, 1)
         step(clock, 0)
@@ -511,9 +524,9 @@ class Net:
     energy: float
 
 
-def estimate(design, cells, ticks, vdd, slew=SLEW, load=LOAD):
+def estimate(design, cells, ticks, vdd, slew=SLEW, load=LOAD, skip=SKIP):
     """Energy of every net from Liberty pin caps and power tables, and the currents."""
-    rises, falls = simulate(design, cells, ticks)
+    rises, falls = simulate(design, cells, ticks, skip)
     clock = design.ports["clk"]
     outputs = {design.ports[name] for name in ("vg1", "vg2", "vg3", "vg4")}
 
@@ -572,7 +585,7 @@ def estimate_report(results, vdd, slew, load):
     lines = [f"Hand estimate at {vdd:.2f} V from {LIBERTY}",
              f"input slew {slew} ns, output load {load * 1e3:.1f} fF, zero-delay toggles", ""]
     for result in results:
-        lines.append(f"Window of {result['ticks']} ticks from reset release")
+        lines.append(f"Window of {result['ticks']} ticks from tick {SKIP + 1} after reset release")
         lines.append(f"{'net':<14}{'rises':>7}{'falls':>7}{'C_load fF':>11}{'E_int fJ':>10}{'E fJ':>9}")
         for net in result["nets"]:
             if net.rises + net.falls == 0:
@@ -634,7 +647,7 @@ def deck(netlist, ticks, corner, kit, cells=None):
     missing = used - set(subckts)
     if missing:
         raise LogicError(f"no subcircuit in the kit for {sorted(missing)}")
-    cells = [f".param ticks={ticks}", netlist] + [subckts[name][1] for name in sorted(used)]
+    cells = [f".param ticks={ticks} skip={SKIP} fast={FAST}", netlist] + [subckts[name][1] for name in sorted(used)]
     return compose(BENCH.read_text(), cells, process, vddd, temp, kit)
 
 

@@ -12,13 +12,10 @@ Each command installs the pinned Python packages of requirements.txt and builds 
 | `make test` | pytest over tests/ |
 | `make layout-rules` | GDS of every cell, then the island, guard-ring and shielding rules of drosh/layout_rules.toml |
 | `make synth` | the phase generator mapped to sky130_fd_sc_hd by Yosys, and its SPICE netlist of kit cells, in build/synth |
-| `make logic-current` | VDDD current of the mapped phase generator over 8 ticks at every corner (doc/study.md Section 5) |
+| `make logic-current` | VDDD current of the mapped phase generator over 8 ticks holding the first swap, at every corner (doc/study.md Section 5) |
 | `make logic-extracted` | the same with the cells extracted from the kit's layout by Magic |
-
 | `make rtl` | Icarus run of the phase generator's testbench at DIV 128 and 64 |
 | `make cosim` | Verilator model of the phase generator for ngspice's d_cosim (build/cosim/phase_gen.so), then the phase bench at tt |
-| `make synth` | Yosys synthesis of the phase generator to sky130_fd_sc_hd and its SPICE netlist of kit cells, in build/synth |
-| `make logic-current` | Transistor-level VDDD current of the synthesised logic over an eight-tick window at every corner |
 
 `make layout-rules` checks what the kit's DRC deck cannot know. Every deep n-well island must be closed by its p-tap ring and its n-tap ring. A cell's entry in drosh/layout_rules.toml names its guard rings by net (`rings = ["VSS", "B"]`), and the ring of a net is the tap joined to that net's label on the ring's met1. Every such ring must be closed, must be a p-tap outside n-well or an n-tap inside it, and must hold other diffusion, and every diffusion of the cell must lie inside one of the named rings. Every net that the file names as sensitive must run over and between shapes of its shield nets. Metal of the checked cell within one metal spacing of the net's own metal in a child is taken as the landing on that port and is not checked as wire. The script exits with 1 on a violation and with 2 on an input that it cannot check.
 

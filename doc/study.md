@@ -239,13 +239,14 @@ benches/logic_current.sp runs the mapped netlist at transistor level, with each 
 | Quantity | Value |
 |----------|-------|
 | Clock | 1.28 MHz, 100 ps edges, through a clkbuf_1 on its own supply VCLK |
-| Reset | released an eighth of a tick after the start |
+| Reset | released a quarter of a fast tick after the start |
+| Pre-roll | 62 ticks of a 20 ns clock, after which the 1.28 MHz ticks begin |
 | Output load | 5 fF on each of Vg1 to Vg4 |
 | VDDD | the corner's vddd of signoff/chopper.limits.toml |
-| Window | a quarter tick before the first rising clock edge, 8 or 128 whole ticks |
+| Window | a quarter tick before the first 1.28 MHz rising edge (tick 63), 8 or 128 whole ticks |
 | Integration | gear, reltol = 1e-4 |
 
-logic_vddd_ua is the mean VDDD current over the window, and clock_vddd_ua that of VCLK, which charges the clock net. The 8-tick window holds the first rise of Vg1 and the end of the Vg3 pulse that reset started. A run fails unless Vg3 falls at tick 2 and Vg1 rises at tick 1, each within 0.05 tick, and unless both currents are positive. At the default reltol the window's mean read about 4 % high, so the tighter setting is used, which holds within 0.1 % of a run at a 20 ps step and reltol = 1e-5.
+logic_vddd_ua is the mean VDDD current over the window, and clock_vddd_ua that of VCLK, which charges the clock net. The pre-roll brings the counter to the first swap without simulating half a chop period at 1.28 MHz, so the 8-tick window from tick 63 to tick 70 holds the whole Vg3 pulse of that swap, the fall of Vg1 and the rise of Vg2, and the carry of the counter from 63 to 64 through all seven bits. A run fails unless Vg3 rises, Vg1 falls, Vg2 rises and Vg3 falls at 1, 2, 3 and 4 ticks after the window's first rising edge, each within 0.05 tick, and unless both currents are positive. At the default reltol the window's mean read about 4 % high, so the tighter setting is used, which holds within 0.1 % of a run at a 20 ps step and reltol = 1e-5.
 
 ### 5.3 Current at the corners
 
@@ -253,30 +254,30 @@ The 8-tick currents of every corner are given in the following table, from `make
 
 | Corner | VDDD (V) | Temp (C) | Logic, kit | Clock, kit | Logic, extracted | Clock, extracted |
 |--------|----------|----------|------------|------------|------------------|------------------|
-| tt | 1.80 | 27 | 0.2164 | 0.0411 | 0.4674 | 0.0648 |
-| ss_cold | 1.62 | -40 | 0.1814 | 0.0340 | 0.4134 | 0.0555 |
-| ss_hot | 1.62 | 125 | 0.1918 | 0.0365 | 0.4258 | 0.0583 |
-| ff_hot | 1.98 | 125 | 0.3391 | 0.0508 | 0.6288 | 0.0765 |
-| sf_cold | 1.62 | -40 | 0.1858 | 0.0347 | 0.4118 | 0.0559 |
-| sf_hot | 1.62 | 125 | 0.2091 | 0.0374 | 0.4394 | 0.0589 |
-| fs_hot | 1.62 | 125 | 0.2253 | 0.0389 | 0.4598 | 0.0605 |
+| tt | 1.80 | 27 | 0.2558 | 0.0411 | 0.5311 | 0.0648 |
+| ss_cold | 1.62 | -40 | 0.2137 | 0.0340 | 0.4667 | 0.0555 |
+| ss_hot | 1.62 | 125 | 0.2270 | 0.0366 | 0.4832 | 0.0584 |
+| ff_hot | 1.98 | 125 | 0.3904 | 0.0508 | 0.7082 | 0.0766 |
+| sf_cold | 1.62 | -40 | 0.2193 | 0.0347 | 0.4679 | 0.0559 |
+| sf_hot | 1.62 | 125 | 0.2469 | 0.0374 | 0.4994 | 0.0589 |
+| fs_hot | 1.62 | 125 | 0.2632 | 0.0389 | 0.5196 | 0.0606 |
 
-ff_hot is highest, from its 1.98 V supply and from the leakage of its fast devices at 125 C. With the extracted cells the logic draws at most 0.63 uA, a small part of the 20 uA of the current row.
+ff_hot is highest, from its 1.98 V supply and from the leakage of its fast devices at 125 C. With the extracted cells the logic draws at most 0.71 uA, a small part of the 20 uA of the current row.
 
 ### 5.4 Full chop period
 
-One chop period of 128 ticks was run at tt by `python3 -m drosh.analysis.logic current build/synth/phase_gen.spice --corner tt --ticks 128 --runs build/synth/runs/kit`, and again with `--runs build/synth/runs/extracted --cells build/synth/cells`. The runs took 2.3 and 2.9 min. The logic drew 0.2131 uA with the kit's netlists and 0.4622 uA with the extracted cells, and the clock 0.0411 and 0.0647 uA.
+One chop period of 128 ticks from tick 63 was run at tt by `python3 -m drosh.analysis.logic current build/synth/phase_gen.spice --corner tt --ticks 128 --runs build/synth/runs/kit`, and again with `--runs build/synth/runs/extracted --cells build/synth/cells`. The runs took 3.0 and 3.6 min, against about 1 min for the 8-tick window. The logic drew 0.2131 uA with the kit's netlists and 0.4622 uA with the extracted cells, and the clock 0.0411 and 0.0647 uA.
 
 ### 5.5 Hand estimate
 
-`python3 -m drosh.analysis.logic estimate build/synth/phase_gen.json` estimates the same currents from the tt Liberty. A zero-delay run of the mapped netlist from reset release counts the rises and falls of every net. Each rise draws C V^2 from VDDD, with C the Liberty capacitance of the pins on the net and 5 fF more on each output. Each transition adds the mean of the rise and fall internal energies of the driving cell's arcs at 50 ps slew and the net's load, and of the input pins' own tables. The leakage is the sum of cell_leakage_power. The clock net is charged from VCLK, as in the bench. The estimate is given in the following table, in uA.
+`python3 -m drosh.analysis.logic estimate build/synth/phase_gen.json` estimates the same currents from the tt Liberty. A zero-delay run steps the mapped netlist through the same 62 ticks from reset release and then counts the rises and falls of every net over the window. Each rise draws C V^2 from VDDD, with C the Liberty capacitance of the pins on the net and 5 fF more on each output. Each transition adds the mean of the rise and fall internal energies of the driving cell's arcs at 50 ps slew and the net's load, and of the input pins' own tables. The leakage is the sum of cell_leakage_power. The clock net is charged from VCLK, as in the bench. The estimate is given in the following table, in uA.
 
 | Window | Dynamic | Leakage | Logic | Clock |
 |--------|---------|---------|-------|-------|
-| 8 ticks | 0.4211 | 0.0001 | 0.4212 | 0.0568 |
-| 128 ticks | 0.4188 | 0.0001 | 0.4189 | 0.0568 |
+| 8 ticks | 0.4663 | 0.0001 | 0.4664 | 0.0568 |
+| 128 ticks | 0.4189 | 0.0001 | 0.4190 | 0.0568 |
 
-The internal energy of the flip-flops' clock pins is 3.56 pJ of the 4.74 pJ drawn in the 8-tick window, or 75 %.
+The internal energy of the flip-flops' clock pins is 3.56 pJ of the 5.25 pJ drawn in the 8-tick window, or 68 %.
 
 ### 5.6 Comparison
 
@@ -284,7 +285,7 @@ The three figures of the logic current at tt are compared in the following table
 
 | Window | Kit netlists | Extracted cells | Hand estimate |
 |--------|--------------|-----------------|---------------|
-| 8 ticks | 0.2164 | 0.4674 | 0.4212 |
-| 128 ticks | 0.2131 | 0.4622 | 0.4189 |
+| 8 ticks | 0.2558 | 0.5311 | 0.4664 |
+| 128 ticks | 0.2131 | 0.4622 | 0.4190 |
 
-The 8-tick window reads 0.5 to 1.5 % above the full period, because it holds three output edges on 5 fF in 8 ticks where the full period holds eleven in 128, and the clock pins draw the same in both. The runs on the kit's netlists read half the hand estimate, because those netlists carry neither junction areas nor wiring capacitance, while the Liberty tables are characterized on the drawn cells. With the extracted cells the runs lie 10 to 11 % above the hand estimate, and the extracted figures of Section 5.3 are the ones to carry.
+The 8-tick window reads 11 to 20 % above the full period, because it is the busiest stretch of the period. It holds the counter's carry through all seven bits and six output edges on 5 fF, while the clock pins, which draw most of the current, draw the same in every tick. The window is therefore a bound on the period's mean, not an estimate of it. The runs on the kit's netlists read about half the hand estimate, because those netlists carry neither junction areas nor wiring capacitance, while the Liberty tables are characterized on the drawn cells. One dfrtp_1 clocked alone drew 17.3 fJ a cycle from the kit's netlist, 19.6 fJ with junction areas and 42.7 fJ extracted with wiring capacitance, against 41.1 fJ in the Liberty. That check was run once outside the repository and is not committed. With the extracted cells the runs lie 10 % (128 ticks) and 14 % (8 ticks) above the hand estimate, and the extracted figures of Section 5.3 are the ones to carry.
