@@ -12,10 +12,9 @@ mkdir -p "$out"
 cd "$out"
 rm -rf phase_gen.so phase_gen_obj_dir
 
-# Verilator's width lint stops on the integer parameters compared with the 7-bit
-# count, so those two warnings are waived. vlnggen exits with 0 even when
-# Verilator or the compiler fails, so the library is looked for afterwards.
-ngspice vlnggen -- -Wno-WIDTHEXPAND -Wno-WIDTHTRUNC "$rtl" > vlnggen.log 2>&1 || true
+# vlnggen exits with 0 even when Verilator or the compiler fails, so the
+# library is looked for afterwards.
+ngspice vlnggen "$rtl" > vlnggen.log 2>&1 || true
 
 if [ ! -f phase_gen.so ]; then
     tail -n 20 vlnggen.log >&2
