@@ -2,6 +2,7 @@
 # tests/test_cmos_cell.py      CMOS row primitive of the driver cells
 # ------------------------------------------------------------------------------
 
+import importlib.util
 import re
 import tomllib
 
@@ -140,3 +141,37 @@ def test_build_writes_no_spice_for_a_cmos_cell(root, tmp_path):
 
 def test_riser_holds_via2_enclosure(kit):
     assert (RISER - kit.rule("via2")) / 2 >= kit.rule("m2_over_via2") - 1e-9
+
+
+# ------------------------------------------------------------------------------
+# Schematics
+# ------------------------------------------------------------------------------
+
+def _schematics(root):
+    spec = importlib.util.spec_from_file_location("schematics", root / "xschem" / "schematics.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_committed_schematics_follow_the_device_tables(root):
+    schematics = _schematics(root)
+    cells = schematics.cmos_cells()
+    assert sorted(cells) == ["cc_driver", "gate_driver", "level_shifter"]
+    for name, cell in cells.items():
+        assert (root / "xschem" / f"{name}.sch").read_text() == schematics.schematic(name, cell), name
+
+
+def test_schematic_labels_every_pin(root):
+    schematics = _schematics(root)
+    cell = schematics.cmos_cells()["gate_driver"]
+    text = schematics.schematic("gate_driver", cell)
+    assert text.count("lab_pin.sym") == 4 * len(cell["devices"])
+    assert "{name=MNN L=0.5 W=2 " in text
+    assert "{ipin.sym}" in text and text.count("{iopin.sym}") == 2
+
+
+def test_schematic_of_a_cell_without_title_fails(root, tmp_path):
+    schematics = _schematics(root)
+    with pytest.raises(KeyError):
+        schematics.schematic("unlisted_cell", schematics.cmos_cells()["cc_driver"])

@@ -15,16 +15,16 @@ C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=VDDA}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=A}
 C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=GP}
 C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=VDDA}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MNP L=0.5 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l5 lab=GP}
-C {lab_pin.sym} -20 0 0 0 {name=l6 lab=A}
-C {lab_pin.sym} 20 30 0 0 {name=l7 lab=VSS}
-C {lab_pin.sym} 20 0 0 0 {name=l8 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -200 0 0 {name=MPN L=0.5 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 220 -230 0 0 {name=l9 lab=VDDA}
-C {lab_pin.sym} 180 -200 0 0 {name=l10 lab=GP}
-C {lab_pin.sym} 220 -170 0 0 {name=l11 lab=GN}
-C {lab_pin.sym} 220 -200 0 0 {name=l12 lab=VDDA}
+C {lab_pin.sym} 220 -230 0 0 {name=l5 lab=VDDA}
+C {lab_pin.sym} 180 -200 0 0 {name=l6 lab=GP}
+C {lab_pin.sym} 220 -170 0 0 {name=l7 lab=GN}
+C {lab_pin.sym} 220 -200 0 0 {name=l8 lab=VDDA}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MNP L=0.5 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l9 lab=GP}
+C {lab_pin.sym} -20 0 0 0 {name=l10 lab=A}
+C {lab_pin.sym} 20 30 0 0 {name=l11 lab=VSS}
+C {lab_pin.sym} 20 0 0 0 {name=l12 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 0 0 0 {name=MNN L=0.5 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l13 lab=GN}
 C {lab_pin.sym} 180 0 0 0 {name=l14 lab=GP}
