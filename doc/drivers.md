@@ -107,4 +107,14 @@ The phase bench prints the mean current from VDDA into the level shifters and ga
 | sf_hot  | 3.0 | 41.2 |
 | fs_hot  | 3.0 | 19.6 |
 
-No hand calculation of this current has been made. The VDDD current of the synthesised logic is given in doc/study.md Section 5.
+The figure is compared once with a second simulation that splits it into charge per cycle and leakage. benches/driver_charge.sp drives one level shifter and gate driver into the gates of sw_pair and another into sw_q3, each from a supply of its own, through one full cycle of its phase. `python3 -m drosh.bench benches/driver_charge.sp --corner tt --vdd 3.3 --temp 27` with the schematic views of level_shifter, gate_driver, sw_pair and sw_q3 gives the figures of the following table, with the period built from one cycle each of Vg1 and Vg2, two of Vg3, and the leakage of the three paths.
+
+| Quantity | Value |
+|----------|-------|
+| Charge per cycle, Q1 path | 277.7 fC |
+| Charge per cycle, Q3 path | 299.5 fC |
+| Dynamic current over 100 us | 11.5 nA |
+| Period estimate with leakage | 13.1 nA |
+| Phase bench, `make cosim` on the same views | 11.6 nA |
+
+The two runs agree within 13 %. The difference is about the size of the leakage term, which the estimate takes as the mean of the two static states, while the phases spend unequal times in them. The VDDD current of the synthesised logic is given in doc/study.md Section 5.
