@@ -71,3 +71,42 @@ def test_missing_cc_plate_fails(root, tmp_path):
 def test_vg4_that_never_rises_fails(root, tmp_path):
     with pytest.raises(SimulationError):
         _lag(root, tmp_path, [_g3n(20000), "VCC ccbot 0 0"])
+
+
+# ------------------------------------------------------------------------------
+# Charge per cycle of benches/driver_charge.sp
+# ------------------------------------------------------------------------------
+
+# Each supply feeds a steady leakage and one pulse of charge: 1 nA and 1 uA for
+# 100 ns (100 fC) on VDDA1, 2 nA and 0.5 uA for 100 ns (50 fC) on VDDA3.
+CHARGE_DECK = """* driver charge case
+VDDA1 vdda1 0 3.3
+VDDA3 vdda3 0 3.3
+I1 vdda1 0 PWL(0 1n 200n 1n 200.1n 1.001u 300n 1.001u 300.1n 1n)
+I3 vdda3 0 PWL(0 2n 2200n 2n 2200.1n 0.502u 2300n 0.502u 2300.1n 2n)
+{control}
+.end
+"""
+
+
+def _control(root):
+    text = (root / "benches" / "driver_charge.sp").read_text()
+    return text[text.index(".control"):text.index(".endc") + len(".endc")]
+
+
+def test_charge_per_cycle(root, tmp_path):
+    # meas prints its window after the value, so only the echoed lines are read
+    log = ngspice(CHARGE_DECK.format(control=_control(root)), tmp_path)
+    values = figures("\n".join(line for line in log.splitlines() if "from=" not in line))
+    assert values["q1_cycle_fc"][0] == pytest.approx(100, rel=0.01)
+    assert values["q3_cycle_fc"][0] == pytest.approx(50, rel=0.01)
+
+    # (2 x 100 + 2 x 50) fC in 100 us is 3 nA, and 2 x 1 + 2 nA of leakage
+    assert values["estimate_na"][0] == pytest.approx(7, rel=0.01)
+
+
+def test_charge_without_q3_supply_fails(root, tmp_path):
+    deck = CHARGE_DECK.format(control=_control(root)).replace("VDDA3 vdda3 0 3.3\n", "")
+    deck = deck.replace("I3 vdda3 0", "I3 vdda1 0")
+    with pytest.raises(SimulationError):
+        ngspice(deck, tmp_path)
