@@ -58,17 +58,21 @@ figures: layout
 	done
 	PYTHONPATH=. $(PYTHON) doc/figures/fig4.py
 
-# Phase generator mapped to sky130_fd_sc_hd, and its netlist of kit cells.
-# Yosys's abc hangs where TERM is unset or dumb and TMPDIR is long, so TMPDIR
-# is set to /tmp.
-synth: setup
-	mkdir -p $(SYNTH)
-	TMPDIR=/tmp LIBERTY=$(LIBERTY) OUT=$(SYNTH) yosys -q -l $(SYNTH)/yosys.log -c rtl/synth.tcl
-	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m drosh.analysis.logic spice $(SYNTH)/phase_gen.json --out $(SYNTH)/phase_gen.spice
+# ------------------------------------------------------------------------------
+# Phase generator
+# ------------------------------------------------------------------------------
 
-# ------------------------------------------------------------------------------
-# Cosimulation
-# ------------------------------------------------------------------------------
+# Testbench at one DIV, DEAD and TON
+define rtl_run
+iverilog -g2012 -Wall -o $(BUILD)/rtl/phase_gen_$(1)_$(2)_$(3).vvp \
+	-Ptb_phase_gen.DIV=$(1) -Ptb_phase_gen.DEAD=$(2) -Ptb_phase_gen.TON=$(3) rtl/tb_phase_gen.v rtl/phase_gen.v
+vvp -n $(BUILD)/rtl/phase_gen_$(1)_$(2)_$(3).vvp
+endef
+
+rtl:
+	@mkdir -p $(BUILD)/rtl
+	$(call rtl_run,128,1,3)
+	$(call rtl_run,64,2,6)
 
 # benches/phases.sp loads $ROOT/build/cosim/phase_gen.so, so the folder is fixed.
 COSIM := build/cosim
@@ -81,28 +85,13 @@ cosim: layout
 		> $(COSIM)/phases.log
 	@grep -E '^\w+ = [-+.0-9eE]+$$' $(COSIM)/phases.log
 
-# ------------------------------------------------------------------------------
-# Checks
-# ------------------------------------------------------------------------------
-
-test: layout
-	$(PYTHON) -m pytest -q tests
-
-# Island rings, guard rings and shielded nets, which the kit's DRC deck cannot see
-layout-rules: layout
-	$(PYTHON) -m drosh.layout_rules drosh/layout_rules.toml
-
-# Phase generator testbench at one DIV, DEAD and TON
-define rtl_run
-iverilog -g2012 -Wall -o $(BUILD)/rtl/phase_gen_$(1)_$(2)_$(3).vvp \
-	-Ptb_phase_gen.DIV=$(1) -Ptb_phase_gen.DEAD=$(2) -Ptb_phase_gen.TON=$(3) rtl/tb_phase_gen.v rtl/phase_gen.v
-vvp -n $(BUILD)/rtl/phase_gen_$(1)_$(2)_$(3).vvp
-endef
-
-rtl:
-	@mkdir -p $(BUILD)/rtl
-	$(call rtl_run,128,1,3)
-	$(call rtl_run,64,2,6)
+# Phase generator mapped to sky130_fd_sc_hd, and its netlist of kit cells.
+# Yosys's abc hangs where TERM is unset or dumb and TMPDIR is long, so TMPDIR
+# is set to /tmp.
+synth: setup
+	mkdir -p $(SYNTH)
+	TMPDIR=/tmp LIBERTY=$(LIBERTY) OUT=$(SYNTH) yosys -q -l $(SYNTH)/yosys.log -c rtl/synth.tcl
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m drosh.analysis.logic spice $(SYNTH)/phase_gen.json --out $(SYNTH)/phase_gen.spice
 
 # VDDD current of the phase generator over the 8 ticks from tick 63, which
 # hold the first swap and its Vg3 pulse, at every corner of the lock
@@ -120,6 +109,17 @@ logic-extracted: synth
 	    $(CURDIR)/rtl/extract_cells.tcl > magic.log
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m drosh.analysis.logic current $(SYNTH)/phase_gen.spice \
 	    --corner all --ticks 8 --runs $(SYNTH)/runs/extracted --cells $(SYNTH)/cells
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+test: layout
+	$(PYTHON) -m pytest -q tests
+
+# Island rings, guard rings and shielded nets, which the kit's DRC deck cannot see
+layout-rules: layout
+	$(PYTHON) -m drosh.layout_rules drosh/layout_rules.toml
 
 signoff: cosim
 	signoff run signoff/chopper.toml
