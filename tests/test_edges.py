@@ -186,29 +186,29 @@ def test_min_swaps(tmp_path, capsys):
 # ngspice fixture
 # ------------------------------------------------------------------------------
 
-def test_ngspice_fixture(cases, capsys):
-    path = cases / "edges" / "swaps.txt"
-    assert path.read_text().split("\n", 1)[0].split() == ["time", *(f"v({key})" for key in NAMES)]
-    status, figures, _ = _run(capsys, path)
+# ngspice writes the record from tests/cases/edges/swaps.sp, so that no waveform
+# is committed.
+@pytest.fixture(scope="module")
+def record(cases, tmp_path_factory):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    folder = tmp_path_factory.mktemp("swaps")
+    shutil.copy(cases / "edges" / "swaps.sp", folder)
+    subprocess.run(["ngspice", "-b", "swaps.sp"], cwd=folder, check=True, capture_output=True, timeout=60)
+    return folder / "swaps.txt"
+
+
+def test_ngspice_record(record, capsys):
+    assert record.read_text().split("\n", 1)[0].split() == ["time", *(f"v({key})" for key in NAMES)]
+    status, figures, _ = _run(capsys, record)
     assert status == 0
     dead, cover = _values(figures)
     assert dead == pytest.approx(SWAPS_DEAD, abs=1e-3)
     assert cover == pytest.approx(SWAPS_COVER, abs=1e-3)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
-def test_deck_rewrites_fixture(cases, tmp_path, capsys):
-    shutil.copy(cases / "edges" / "swaps.sp", tmp_path)
-    subprocess.run(["ngspice", "-b", "swaps.sp"], cwd=tmp_path, check=True,
-                   capture_output=True, timeout=60)
-    status, figures, _ = _run(capsys, tmp_path / "swaps.txt")
-    assert status == 0
-    assert figures == _run(capsys, cases / "edges" / "swaps.txt")[1]
-
-
-def test_command_line(cases):
-    result = subprocess.run([sys.executable, "-m", "drosh.analysis.edges",
-                             str(cases / "edges" / "swaps.txt")],
+def test_command_line(record):
+    result = subprocess.run([sys.executable, "-m", "drosh.analysis.edges", str(record)],
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 0
     figures = [line for line in result.stdout.splitlines() if " = " in line]

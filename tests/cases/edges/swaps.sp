@@ -1,9 +1,10 @@
 * ------------------------------------------------------------------------------
-* swaps.sp      PWL gates that generate the swaps.txt fixture
+* swaps.sp      PWL gates of the dead-time and cover tests
 * ------------------------------------------------------------------------------
 
-* Run here with ngspice -b swaps.sp, which writes swaps.txt. The rails are the
-* later ones, VNEG to VDDA on the nfet gates and VSS to VPOS on the pfet gates.
+* tests/test_edges.py runs it with ngspice -b, which writes swaps.txt. The
+* rails are the later ones, VNEG to VDDA on the nfet gates and VSS to VPOS on
+* the pfet gates.
 
 * ------------------------------------------------------------------------------
 * Rails
