@@ -297,7 +297,7 @@ class Nets:
         self.l2n.extract_netlist()
 
         # label names on the metal under each label
-        self.named = {}
+        self.named, self.loose = {}, []
         for metal, label in LABELS.items():
             texts = top.begin_shapes_rec(_index(self.layout, label))
             while not texts.at_end():
@@ -305,21 +305,38 @@ class Nets:
                 if shape.is_text():
                     point = (texts.trans() * shape.text.position()).to_dtype(self.layout.dbu)
                     net = self.l2n.probe_net(self.layers[metal], point)
-                    if net is not None:
+                    if net is None:
+                        self.loose.append((shape.text.string, metal, point))
+                    else:
                         self.named.setdefault(shape.text.string, {})[net.cluster_id] = net
                 texts.next()
 
     def shapes(self, name, key):
         """Every shape of the named net on a layer, in the whole hierarchy."""
         region = kdb.Region()
-        for net in self.named[name].values():
+        for net in self.named.get(name, {}).values():
             region += self.l2n.shapes_of_net(net, self.layers[key], True)
         return region.merged()
 
+    def names(self, piece, key):
+        """Label names of the nets that a piece of a layer belongs to."""
+        return sorted(name for name in self.named
+                      if not self.shapes(name, key).interacting(piece).is_empty())
+
     def require(self, name, role):
-        if name not in self.named:
+        """A net named in the configuration must carry a label in the layout.
+
+        A label whose metal has been cut away is a fault of the layout, which
+        is reported by labels_off_metal(), so its net is checked as empty.
+        """
+        if name not in self.named and all(text != name for text, _, _ in self.loose):
             raise RuleError(f"{self.top.name}: {role} net {name} is named by no label on "
                             "li or metal")
+
+    def labels_off_metal(self):
+        return [f"label off metal: cell {self.top.name}, label {text} on {metal} at "
+                f"({point.x:.3f}, {point.y:.3f}) um lies on no {metal}"
+                for text, metal, point in self.loose]
 
 
 # ------------------------------------------------------------------------------
@@ -460,7 +477,7 @@ def shielding(layout, cell, nets, item):
 
 
 # ------------------------------------------------------------------------------
-# Rule 3: named guard rings closed round the diffusion
+# Rule 3: every tap ring closed round the diffusion
 # ------------------------------------------------------------------------------
 
 def _suits_well(piece, nwell, psdm, nsdm):
@@ -470,49 +487,51 @@ def _suits_well(piece, nwell, psdm, nsdm):
     return ptap or ntap
 
 
-def guard_rings(layout, cell, nets, names):
-    """One line per named guard ring that is missing or open.
+def _owner(nets, piece):
+    names = nets.names(piece, "tap")
+    return "net " + ", ".join(names) + ", tap" if names else "unlabelled tap"
 
-    A ring is every tap of its net, found through the label on its metal. Each
-    piece must be closed, suit its well and hold diffusion other than its own,
-    and every diffusion of the cell must lie in one of the named rings.
+
+def guard_rings(layout, cell, nets, names):
+    """Count of tap rings and one line per ring that is open, empty or missing.
+
+    Rings are found by their geometry: every merged piece of tap is a guard
+    ring, whatever net it is on, and is judged on its own. Each must be closed,
+    suit its well and hold diffusion other than its own, every diffusion must
+    lie in a closed ring, and every listed net must reach a tap through its
+    label.
     """
     nwell = flat(layout, cell, "nwell")
     psdm, nsdm = flat(layout, cell, "psdm"), flat(layout, cell, "nsdm")
     diff, tap = flat(layout, cell, "diff"), flat(layout, cell, "tap")
     found, guarded = [], kdb.Region()
+    head = f"guard ring open: cell {cell.name}"
+
+    for ring in tap.each():
+        place = um(layout, ring.bbox())
+        piece = kdb.Region(ring)
+        if not ring.holes():
+            found.append(f"{head}, {_owner(nets, piece)} at {place} is not closed")
+            continue
+        if not _suits_well(piece, nwell, psdm, nsdm):
+            found.append(f"{head}, {_owner(nets, piece)} ring at {place} is neither a p-tap "
+                         "outside n-well nor an n-tap inside n-well")
+            continue
+        inner = holes(ring)
+        if (diff + (tap - piece)).merged().inside(inner).is_empty():
+            found.append(f"guard ring empty: cell {cell.name}, {_owner(nets, piece)} ring at "
+                         f"{place} holds no diffusion, and a ring is drawn only around one")
+            continue
+        guarded += inner
 
     for name in names:
-        head = f"guard ring open: cell {cell.name}, net {name}"
-        rings = nets.shapes(name, "tap") if name in nets.named else kdb.Region()
-        if rings.is_empty():
-            found.append(f"{head}, no tap is connected to a label of {name}")
-            continue
-        others = (diff + (tap - rings)).merged()
-        for ring in rings.each():
-            place = um(layout, ring.bbox())
-            piece = kdb.Region(ring)
-            if not ring.holes():
-                found.append(f"{head}, tap at {place} is not closed")
-                continue
-            if not _suits_well(piece, nwell, psdm, nsdm):
-                found.append(f"{head}, tap ring at {place} is neither a p-tap outside n-well "
-                             "nor an n-tap inside n-well")
-                continue
-            inner = holes(ring)
-            if others.inside(inner).is_empty():
-                found.append(f"{head}, tap ring at {place} holds no other diffusion")
-                continue
-            guarded += inner
+        if nets.shapes(name, "tap").is_empty():
+            found.append(f"{head}, net {name}, no tap is connected to a label of {name}")
 
     for shape in diff.not_inside(guarded.merged()).each():
-        found.append(f"guard ring open: cell {cell.name}, diffusion at {um(layout, shape.bbox())} "
-                     f"lies in no closed ring of {_listed(names)}")
-    return found
-
-
-def _listed(names):
-    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+        found.append(f"{head}, diffusion at {um(layout, shape.bbox())} lies in no closed "
+                     "tap ring")
+    return tap.count(), found
 
 
 # ------------------------------------------------------------------------------
@@ -524,13 +543,14 @@ def check(entry):
     layout, cell = read(entry)
     count, found = islands(layout, cell)
     parts = [f"{count} deep n-well island" + ("" if count == 1 else "s")]
-    nets = Nets(layout, cell) if entry.rings or entry.sensitive else None
+    nets = Nets(layout, cell)
+    found += nets.labels_off_metal()
+    rings, lines = guard_rings(layout, cell, nets, entry.rings)
+    found += lines
+    part = f"{rings} tap ring" + ("" if rings == 1 else "s")
     if entry.rings:
-        found += guard_rings(layout, cell, nets, entry.rings)
-        parts.append(("guard ring " if len(entry.rings) == 1 else "guard rings ")
-                     + _listed(entry.rings))
-    else:
-        parts.append("no guard ring")
+        part += " with " + _listed(entry.rings) + " among their nets"
+    parts.append(part)
     if entry.sensitive:
         for item in entry.sensitive:
             checked, lines = shielding(layout, cell, nets, item)
@@ -540,6 +560,10 @@ def check(entry):
         parts.append("no sensitive net")
     state = "clean" if not found else f"{len(found)} violation" + ("" if len(found) == 1 else "s")
     return found, f"{entry.name}: {state}, " + ", ".join(parts)
+
+
+def _listed(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
 def main(argv=None):

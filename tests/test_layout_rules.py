@@ -54,6 +54,7 @@ def _island(path, ptap=True, ptap_gap=0.0, ntap_gap=0.0, stray=False):
     ntap_inner = ptap_outer.grow(0.76)
     _ring(canvas, "tap", ntap_inner, width, ntap_gap)
     canvas.ring("nsdm", ntap_inner.grow(-implant), width + 2 * implant)
+    canvas.ring("nwell", ntap_inner.grow(-0.18), width + 0.36)
     canvas.box("dnwell", ptap_outer.grow(0.13 + 1.03))
     canvas.write(path)
 
@@ -63,7 +64,7 @@ def test_closed_island_passes(cases, tmp_path, monkeypatch, capsys):
     _island(tmp_path / "island.gds")
     status, out, _ = _run(cases / RULES / "island.toml", capsys)
     assert status == 0
-    assert out.strip() == "island: clean, 1 deep n-well island, no guard ring, no sensitive net"
+    assert out.strip() == "island: clean, 1 deep n-well island, 2 tap rings, no sensitive net"
 
 
 @pytest.mark.parametrize("change, ring", [
@@ -122,7 +123,7 @@ def test_shielded_route_passes(cases, tmp_path, monkeypatch, capsys):
     _route(tmp_path / "route.gds")
     status, out, err = _run(cases / RULES / "route.toml", capsys)
     assert status == 0, out + err
-    assert out.strip() == ("route: clean, 0 deep n-well islands, no guard ring, net D on met3 "
+    assert out.strip() == ("route: clean, 0 deep n-well islands, 0 tap rings, net D on met3 "
                            "with gap 0.6 um (default gap, twice the met3 spacing)")
 
 
@@ -148,6 +149,31 @@ def test_shield_at_exactly_the_gap_passes(cases, tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(tmp_path)
     _route(tmp_path / "route.gds", spacing=0.6)
     assert _run(cases / RULES / "route.toml", capsys)[0] == 0
+
+
+def _move_labels(path, name, point):
+    """Every label `name` of the route moved onto a point with no metal."""
+    layout = kdb.Layout()
+    layout.read(str(path))
+    cell = layout.cell("route")
+    for key in ("met2_label", "met3_label"):
+        for shape in cell.shapes(layout.layer(*LAYERS[key])).each():
+            if shape.is_text() and shape.text.string == name:
+                shape.text = kdb.Text(name, kdb.Trans(point))
+    layout.write(str(path))
+
+
+# A shield whose labels have lost their metal, as after a cut through the
+# ring under its label, is a fault of the layout and not of the input.
+def test_shield_label_off_metal_fails(cases, tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    _route(tmp_path / "route.gds")
+    _move_labels(tmp_path / "route.gds", "B", kdb.Point(30000, 30000))
+    status, out, err = _run(cases / RULES / "route.toml", capsys)
+    assert status == 1, out + err
+    assert "label off metal: cell route, label B on met3 at (30.000, 30.000) um lies on no met3" \
+        in out
+    assert "not shielded: cell route, net D, met3, below" in out
 
 
 @pytest.mark.parametrize("config, status", [("route_gap.toml", 0), ("route_gap_short.toml", 1)])
@@ -304,7 +330,8 @@ def test_closed_ring_passes(cases, tmp_path, monkeypatch, capsys):
     _guarded(tmp_path / "ring.gds")
     status, out, err = _run(cases / RULES / "ring.toml", capsys)
     assert status == 0, out + err
-    assert out.strip() == "ring: clean, 0 deep n-well islands, guard ring VSS, no sensitive net"
+    assert out.strip() == ("ring: clean, 0 deep n-well islands, 1 tap ring with VSS among their "
+                           "nets, no sensitive net")
 
 
 @pytest.mark.parametrize("gap", GAPS)
@@ -317,7 +344,7 @@ def test_gap_in_a_ring_side_fails(cases, tmp_path, monkeypatch, capsys, gap):
         "guard ring open: cell ring, net VSS, tap at (-0.290, -0.290; 3.290, 3.290) um "
         "is not closed",
         "guard ring open: cell ring, diffusion at (1.000, 1.000; 2.000, 2.000) um lies in "
-        "no closed ring of VSS"]
+        "no closed tap ring"]
 
 
 # A p-tap must lie outside n-well and an n-tap inside it, in either order of
@@ -333,19 +360,19 @@ def test_ring_implant_suits_its_well(cases, tmp_path, monkeypatch, capsys, impla
         assert "is neither a p-tap outside n-well nor an n-tap inside n-well" in out
 
 
-OUTSIDE = "guard ring open: cell ring, diffusion at ({}) um lies in no closed ring of {}"
+OUTSIDE = "guard ring open: cell ring, diffusion at ({}) um lies in no closed tap ring"
 
 
 @pytest.mark.parametrize("config, draw, lines", [
     ("ring.toml", {"tap": False},
      ["guard ring open: cell ring, net VSS, no tap is connected to a label of VSS",
-      OUTSIDE.format("1.000, 1.000; 2.000, 2.000", "VSS")]),
+      OUTSIDE.format("1.000, 1.000; 2.000, 2.000")]),
     ("ring_unknown_net.toml", {},
      ["guard ring open: cell ring, net B, no tap is connected to a label of B"]),
     ("ring.toml", {"device": (4.0, 1.0)},
-     ["guard ring open: cell ring, net VSS, tap ring at (-0.290, -0.290; 3.290, 3.290) um "
-      "holds no other diffusion",
-      OUTSIDE.format("4.000, 1.000; 5.000, 2.000", "VSS")]),
+     ["guard ring empty: cell ring, net VSS, tap ring at (-0.290, -0.290; 3.290, 3.290) um "
+      "holds no diffusion, and a ring is drawn only around one",
+      OUTSIDE.format("4.000, 1.000; 5.000, 2.000")]),
 ])
 def test_missing_ring_fails(cases, tmp_path, monkeypatch, capsys, config, draw, lines):
     monkeypatch.chdir(tmp_path)
@@ -461,7 +488,8 @@ def test_built_islands_pass(built, tmp_path, capsys):
     config = _config(tmp_path / "built.toml", [(name, built / f"{name}.gds") for name in ISLANDS])
     status, out, err = _run(config, capsys)
     assert status == 0, out + err
-    assert out.splitlines() == [f"{name}: clean, 1 deep n-well island, no guard ring, "
+    rings = {"nfet5_island": 2, "sw_tg": 4, "sw_q3": 4, "sw_pair": 4}
+    assert out.splitlines() == [f"{name}: clean, 1 deep n-well island, {rings[name]} tap rings, "
                                 "no sensitive net" for name in ISLANDS]
 
 
@@ -657,3 +685,88 @@ def test_ring_gap_patch(root, tmp_path, patch, status):
     assert result.returncode == status, result.stdout + result.stderr
     if patch:
         assert "guard ring open: cell ring_pfet, net VSS, tap at (" in result.stdout
+
+
+# ------------------------------------------------------------------------------
+# Cuts through every side of every tap ring
+# ------------------------------------------------------------------------------
+
+CUT_LAYERS = ("tap", "psdm", "nsdm", "licon", "li", "mcon", "met1")
+
+# Tap rings of each cell and how many of them carry a label on li or met1.
+CUT_CELLS = {"sw_tg": (4, 3), "sw_q3": (4, 3), "sw_pair": (4, 3), "draw24_switch": (4, 3),
+             "draw24_ring_switch": (5, 4), "ring_pfet": (2, 2), "route_nfet": (1, 1),
+             "draw24_route_m3": (1, 1), "draw24_route_m2": (1, 1)}
+
+
+def _ring_labels(layout, cell, outer, hole):
+    """Points of the li and met1 labels that sit on a ring's band."""
+    points = []
+    for key in ("li_label", "met1_label"):
+        texts = cell.begin_shapes_rec(layout.layer(*LAYERS[key]))
+        while not texts.at_end():
+            if texts.shape().is_text():
+                point = texts.trans() * texts.shape().text.position()
+                if outer.contains(point) and not hole.contains(point):
+                    points.append(point)
+            texts.next()
+    return sorted(set((point.x, point.y) for point in points))
+
+
+def _side_cuts(layout, cell):
+    """Boxes 1 um long across each side of every tap ring, and under its labels."""
+    half = 500
+    cuts = []
+    for ring in layout_rules.flat(layout, cell, "tap").each():
+        outer, hole = ring.bbox(), layout_rules.holes(ring).bbox()
+        middle = hole.center()
+        sides = {
+            "left":   kdb.Box(outer.left, middle.y - half, hole.left, middle.y + half),
+            "right":  kdb.Box(hole.right, middle.y - half, outer.right, middle.y + half),
+            "bottom": kdb.Box(middle.x - half, outer.bottom, middle.x + half, hole.bottom),
+            "top":    kdb.Box(middle.x - half, hole.top, middle.x + half, outer.top),
+        }
+        for x, y in _ring_labels(layout, cell, outer, hole):
+            if y < hole.bottom:
+                sides["label"] = kdb.Box(x - half, outer.bottom, x + half, hole.bottom)
+            elif y > hole.top:
+                sides["label"] = kdb.Box(x - half, hole.top, x + half, outer.top)
+            elif x < hole.left:
+                sides["label"] = kdb.Box(outer.left, y - half, hole.left, y + half)
+            else:
+                sides["label"] = kdb.Box(hole.right, y - half, outer.right, y + half)
+        cuts += [(layout_rules.um(layout, outer), side, box) for side, box in sides.items()]
+    return cuts
+
+
+def _cut_copy(source, target, name, box):
+    layout = kdb.Layout()
+    layout.read(str(source))
+    cell = layout.cell(name)
+    cell.flatten(True)
+    for key in CUT_LAYERS:
+        shapes = cell.shapes(layout.layer(*LAYERS[key]))
+        left = kdb.Region(shapes) - kdb.Region(box)
+        shapes.clear()
+        shapes.insert(left)
+    layout.write(str(target))
+
+
+@pytest.mark.parametrize("name", CUT_CELLS)
+def test_cut_through_any_ring_side_fails(fresh, tmp_path, capsys, name):
+    gds, listed = fresh
+    layout = kdb.Layout()
+    layout.read(str(gds / f"{name}.gds"))
+    cuts = _side_cuts(layout, layout.cell(name))
+    rings, labelled = CUT_CELLS[name]
+    assert len(cuts) == 4 * rings + labelled
+
+    cell = next(cell for cell in listed if cell["name"] == name)
+    missed = []
+    for place, side, box in cuts:
+        cut = tmp_path / f"{name}.gds"
+        _cut_copy(gds / f"{name}.gds", cut, name, box)
+        status, out, err = _run(_entry(tmp_path / "cut.toml", cell, cut), capsys)
+        if status != 1 or f"tap at {place} is not closed" not in out:
+            missed.append(f"{place} {side}: exit {status}\n{out}{err}")
+    assert not missed, "\n".join(missed)

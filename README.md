@@ -17,7 +17,7 @@ Each command installs the pinned Python packages of requirements.txt and builds 
 | `make rtl` | Icarus run of the phase generator's testbench at DIV 128 and 64 |
 | `make cosim` | Verilator model of the phase generator for ngspice's d_cosim (build/cosim/phase_gen.so), then the phase bench at tt |
 
-`make layout-rules` checks what the kit's DRC deck cannot know. Every deep n-well island must be closed by its p-tap ring and its n-tap ring. A cell's entry in drosh/layout_rules.toml names its guard rings by net (`rings = ["VSS", "B"]`), and the ring of a net is the tap joined to that net's label on the ring's met1. Every such ring must be closed, must be a p-tap outside n-well or an n-tap inside it, and must hold other diffusion, and every diffusion of the cell must lie inside one of the named rings. Every net that the file names as sensitive must run over and between shapes of its shield nets. Metal of the checked cell within one metal spacing of the net's own metal in a child is taken as the landing on that port and is not checked as wire. The script exits with 1 on a violation and with 2 on an input that it cannot check.
+`make layout-rules` checks what the kit's DRC deck cannot know. Every deep n-well island must be closed by its p-tap ring and its n-tap ring. Every piece of tap in a cell is a guard ring, found by its geometry whatever net it is on. Each must be closed, must be a p-tap outside n-well or an n-tap inside it, and must hold other diffusion, and every diffusion of the cell must lie inside a closed ring. A cell's entry in drosh/layout_rules.toml also lists nets that must reach a ring through their label (`rings = ["VSS", "B"]`), and a label left on no metal is a violation. Every net that the file names as sensitive must run over and between shapes of its shield nets. Metal of the checked cell within one metal spacing of the net's own metal in a child is taken as the landing on that port and is not checked as wire. The script exits with 1 on a violation and with 2 on an input that it cannot check.
 
 `make study` runs the switch sizing of doc/study.md (`python3 -m drosh.analysis.sizing`, about six minutes with four ngspice runs at a time) and writes doc/sizing.txt and doc/sizing.toml. Its leakage bench takes the gate-off rails from ideal sources at VNEG = -0.4 V and VPOS = 3.3 V unless `--vneg` and `--vpos` (a level or `vdda`) say otherwise, and `--check RESULT` measures only the leakage of the sizes in a result file. `make figures` redraws the layout pictures of doc/switch.md and doc/primitives.md from the built GDS and the Fig. 4 plots of doc/study.md. It installs matplotlib from doc/figures/requirements.txt, because only the figure scripts plot.
 

@@ -124,9 +124,9 @@ Its area is 159.9 um2, and it is clean in DRC, LVS and PEX. Its extraction (`sig
 
 1. Every deep n-well island is closed. Inside each deep n-well a merged p-tap shape with a hole must hold every diffusion of the isolated p-well, and an n-tap shape with a hole, touching the deep n-well, must hold that p-tap ring. A ring with a gap has no hole, so it counts as missing. The line reads "island not closed".
 2. Every net that the configuration names as sensitive is shielded along its whole length. Each wire of the net drawn in the checked cell itself (not in a child) must lie over shield-net metal on the layer below, apart from a window round its own metal below grown by that layer's spacing. Each side of the wire longer than the wire's width, outside that window, must face shield-net metal on the same layer within a gap (by default twice the layer's spacing), measured square off the side. A square of that gap in an inner corner of the wire counts as covered when a shield lies in it, since no shield can face the last part of a side there. Metal within one spacing of the net's own metal on the same layer in a child is the landing on that port, not wire, because a via's pad on the port overhangs it by no more than the via's enclosure. The line reads "not shielded".
-3. Every guard ring that a cell's entry names in `rings` is closed round the diffusion. The ring of a net is every tap joined to a label of that net. Each piece must have a hole, must be a p-tap outside n-well or an n-tap inside it, and must hold diffusion other than its own, and every diffusion of the cell must lie in the hole of one of the named rings. A net with no tap counts as a missing ring. The line reads "guard ring open".
+3. Every tap ring is closed round the diffusion. Rings are found by their geometry: every merged piece of tap is a guard ring, whatever net its metal carries, and each is judged on its own. Each piece must have a hole, must be a p-tap outside n-well or an n-tap inside it, and must hold diffusion other than its own, and every diffusion of the cell must lie in the hole of a closed ring. Each net that the entry lists in `rings` must reach a tap through its label. These lines read "guard ring open". A closed ring with nothing inside reads "guard ring empty", because a ring is drawn only around a device, and a label whose metal is gone reads "label off metal".
 
-It exits with 0 when every cell is clean, 1 on a violation, and 2 on anything it cannot decide: a missing or unreadable GDS, a missing cell, a garbled configuration, or a sensitive or shield net that no label names. Of the cells listed in drosh/layout_rules.toml, every cell with diffusion names its guard rings, and route_nfet, draw24_route_m3 and draw24_route_m2 name a sensitive net now (D, D and G, each shielded by B). The block's IN, M and RC will be listed once the block is laid out.
+It exits with 0 when every cell is clean, 1 on a violation, and 2 on anything it cannot decide: a missing or unreadable GDS, a missing cell, a garbled configuration, or a sensitive or shield net that no label in the layout names. A label that is present but lies on no metal, as after a cut through a ring under its label, is a violation and not an input error. Of the cells listed in drosh/layout_rules.toml, every cell with diffusion names its guard rings, and route_nfet, draw24_route_m3 and draw24_route_m2 name a sensitive net now (D, D and G, each shielded by B). The block's IN, M and RC will be listed once the block is laid out.
 
 The three planted layout faults of signoff/chopper.toml are caught by this script through `make layout-rules`, as listed in the following table.
 
@@ -136,4 +136,4 @@ The three planted layout faults of signoff/chopper.toml are caught by this scrip
 | shield_removed | tests/faults/shield_removed.patch draws the shielded route without its plate | not shielded |
 | ring_gap | tests/faults/ring_gap.patch cuts a 1 um gap into the left side of every p-tap ring drawn around a cell (ring_pfet, draw24_ring_nfet, draw24_ring_switch) | guard ring open |
 
-tests/test_layout_rules.py also applies ring_gap.patch to a copy and builds ring_pfet alone, where the ring is reported as guard ring open.
+tests/test_layout_rules.py also applies ring_gap.patch to a copy and builds ring_pfet alone, where the ring is reported as guard ring open. It also cuts 1 um through tap, implant, licon, li, mcon and met1 across each side of every tap ring of sw_tg, sw_q3, sw_pair, draw24_switch, draw24_ring_switch, ring_pfet, route_nfet, draw24_route_m3 and draw24_route_m2, and once more under each ring's label on li or met1, 125 cuts in all. Each must be reported as an open ring with exit 1. Run on a fresh build at 93f71b8 with the script of this section and with the script of that commit, the cuts were reported 125 of 125 and 101 of 125. The earlier script missed the 20 cuts through the pfet n-tap rings, whose metal carries no label, and the 4 cuts through the bottom sides of draw24_ring_switch's two VSS rings, where the other VSS ring was taken in place of the cut one.
