@@ -5,7 +5,7 @@ Chopper Design Review Table
 1 Findings
 ==========
 
-The chopper's plan was read against its specification in the plan's design review, which gave findings R1 to R13. R14 came from a second review of the plan, where it was case 1. R15 came from reading the lock against the specification, and R16 to R19 from reading the changed well-drive, leakage and corner sections against it. R20 to R23 came from runs of the sized switches outside the project and from a study check of the Cc sizing, and R24 to R28 from a later review of the changed plan and of the primitives. The fixes are written into the plan, and those that change a row or a corner are in the lock (signoff/chopper.limits.toml). A finding whose part is not built yet names the key of its rows in signoff/pending.
+The chopper's plan was read against its specification in the plan's design review, which gave findings R1 to R13. R14 came from a second review of the plan, where it was case 1. R15 came from reading the lock against the specification, and R16 to R19 from reading the changed well-drive, leakage and corner sections against it. R20 to R23 came from runs of the sized switches outside the project and from a study check of the Cc sizing, R24 to R28 from a later review of the changed plan and of the primitives, and R29 to R31 from runs of the signed-off cells and a random draw of the primitives outside the project. The fixes are written into the plan, and those that change a row or a corner are in the lock (signoff/chopper.limits.toml). A finding whose part is not built yet names the key of its rows in signoff/pending.
 
 Each finding is given one of the three severities below.
 
@@ -144,6 +144,18 @@ The findings are listed below with their fixes and the test or run that covers e
      - low
      - Vg4 switches on the same clock edge as Vg3, its driver is matched in delay to Q3's gate path, and the residual spike is printed with the block's own drivers.
      - Fixed for the drivers. The first stage of cc_driver pulls down through a 1/8 um nfet and its output pfet is 4/1 um, so Vg4 starts to rise 4.35 ns (ff_hot) to 8.98 ns (ss_hot) after Q3's nfet gate has fallen to 10 % of its swing. Row vg4_lag of signoff/chopper.toml holds this on the extracted cells at every lock corner (doc/drivers.md Section 4). The residual spike with the block's own drivers is not built yet (``drosh:layout:chopper``).
+   * - **R29** The offset row does not see an inverted Vg3. In the study bench with ideal phases and well drive, inverting Vg3 alone moved the offset from 0.0006 uV to 0.13 uV, far inside 50 uV, while the modulator's gain fell from 0.476 to 0.0146.
+     - high
+     - The vg3_phase_swap fault is planted and run as planned, on the offset bench of the extracted block. If offset_corners does not catch it, the fault stays pending as a miss with the offset it reached, the efficiency row's figure for the same patch and three recorded attempts at a more faithful bench. Neither the bench nor the design is changed to make the fault visible.
+     - Not built yet. The offset bench and the block are pending (``chopper:spec:offset*``, ``chopper:faults:vg3_phase_swap``).
+   * - **R30** The sizing's leakage bench leaves out the dummies. benches/sizing_leakage.sp builds Q1 and Q2 as two separate switches, while sw_pair carries a dummy finger at each end of its rows with its diffusion on IN.
+     - medium
+     - The sizing bench uses the cells as built and placed, and the block's leakage bench splits its worst point by device, finding devices by their nets (R35). The worst BOOT-low point is 35.0 pA with sw_q3's B on M (R36), against 38.8 pA in the sizing's arrangement.
+     - Not built yet. The rerun of the sizing bench on the cells as built and the block's leakage bench are pending (``chopper:spec:leakage*``).
+   * - **R31** The layout rules missed two kinds of open ring. A 1 um cut through the pfet n-tap ring of any switch was never reported, because that ring's metal carries no label, and a cut under a ring's label was missed where a second ring on the same net surrounds the cell, or stopped the script as an input error where there is none.
+     - high
+     - Rings are found by their geometry. Every merged piece of tap is a guard ring and is checked closed, of the right tap for its well and holding a device on its own, whatever net it is on. A label left on no metal is a violation (exit 1), not an input error. A closed ring with nothing inside is reported as an empty ring.
+     - tests/test_layout_rules.py, test_cut_through_any_ring_side_fails: 125 cuts of 1 um through every side of every tap ring, and under each ring's label, of sw_tg, sw_q3, sw_pair, draw24_switch, draw24_ring_switch, ring_pfet and the three route cells, all reported as open with exit 1 (the script of 93f71b8 reported 101). test_shield_label_off_metal_fails covers the former input error. guard_ring_removed, shield_removed and ring_gap are still caught (``signoff run signoff/chopper.toml``).
    * - .. _Second review, case 1:
 
        **Second review, case 1** On-resistance with BOOT low is not tested. Fixed bodies raise both thresholds by about 0.3 V at mid-range, so a switch sized for 10 kOhm with bootstrapped wells fails with BOOT low. This case is R14.
@@ -189,7 +201,7 @@ A random draw of 24 parameter sets over the seven primitive kinds (seed 20261224
      - tests/test_layout_rules.py: test_route_on_a_drain_bus builds tests/cases/route_pad.toml and checks it with route_pad_rules.toml, clean as drawn and not shielded with its plate or a shield taken out. test_wire_from_the_port_metal reports wire 0.005 um past the landing.
    * - **P5** A gap in any guard ring other than an island's went unseen.
      - high
-     - Every ring that a cell's entry in drosh/layout_rules.toml names must be closed round the diffusion, of the right tap for its well, and every diffusion must lie in a named ring.
+     - Every ring that a cell's entry in drosh/layout_rules.toml names must be closed round the diffusion, of the right tap for its well, and every diffusion must lie in a named ring. Since R31 every tap ring is checked, whether its net is named or not.
      - tests/test_layout_rules.py: a gap in each side of a ring, a wrong implant, a missing ring, and a gap in every listed ring of the built cells. The fault ring_gap of signoff/chopper.toml cuts 1 um from the rings around ring_pfet, draw24_ring_nfet and draw24_ring_switch and is caught as guard ring open.
    * - **P6** Bad inputs ended in a traceback or were accepted: a file that is not UTF-8, a cell named like a kit model, and names given twice without the files named.
      - medium
