@@ -14,8 +14,9 @@ T_ON   = 2.34e-6
 R_S    = 30e6
 C_A    = 1e-12
 
-# The switches add only 2.6 % to C_A and move eq. (1) by 0.13 dB, so the
-# tolerance is held well under that and C_A alone has to miss it as well.
+# The switches add only 1.5 % to C_A and move eq. (1) by 0.08 dB (doc/study.md
+# Section 1.1), so the tolerance is held under that and C_A alone has to miss
+# it as well.
 TOLERANCE_DB = 0.05
 
 SWITCHES = """\
@@ -59,4 +60,5 @@ def test_eq1_matches_transient_at_30_megohm(root, tmp_path):
     print(f"\ntransient {transient:.3f} dB, eq. (1) {predicted:.3f} dB, C_T {total * 1e15:.2f} fF")
     assert predicted == pytest.approx(transient, abs=TOLERANCE_DB)
     for moved in (2 * total, total / 2, C_A):
+        print(f"eq. (1) at {moved * 1e15:.1f} fF: {_eq1_db(moved):.3f} dB")
         assert abs(_eq1_db(moved) - transient) > TOLERANCE_DB, f"C_T of {moved * 1e15:.1f} fF"
