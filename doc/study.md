@@ -10,7 +10,7 @@ The chopper efficiency is the fundamental of the chopped signal V_o at M over th
 
 with w = 2 pi / T. The fundamental is the complex Fourier coefficient, (1/T) times the integral over one period, so at tau = 0 the efficiency is cos(pi t_on / T) / pi times R_T / (R_S + R_T). At T = 100 us and t_on = 2.34 us that is 0.3175, or -9.97 dB. The efficiency row and Fig. 4 below are given against this tau = 0 value with R_S = 0.
 
-Two tests hold the function. tests/test_equations.py compares it at tau = 5, 20 and 60 us with a numerical Fourier integral of the exponential rise and shows that a factor of 2 in tau, or a rising exponent, falls outside the tolerance. tests/test_eq1_transient.py runs benches/eq1_tran.sp, a transient of three sw_tg cells with ideal pulse phases at R_S = 30 MOhm, tt and 27 C, with fixed wells. The efficiency is the difference of two copies, one with V_S = REF + 0.1 V and one with V_S = REF, so the charge that the switches inject cancels. In the run of that test at f65c33c the transient read -15.017 dB and eq. (1) with C_T from eq. (2) read -15.014 dB, with C_T = 1018.8 fF. 2 C_T gives -19.08 dB and C_T / 2 gives -12.22 dB, and C_a alone gives -14.92 dB. The test holds the agreement to 0.05 dB, so C_a without the switches fails as well.
+Two tests hold the function. tests/test_equations.py compares it at tau = 5, 20 and 60 us with a numerical Fourier integral of the exponential rise and shows that a factor of 2 in tau, or a rising exponent, falls outside the tolerance. tests/test_eq1_transient.py runs benches/eq1_tran.sp, a transient of three sw_tg cells with ideal pulse phases at R_S = 30 MOhm, tt and 27 C, with fixed wells. The efficiency is the difference of two copies, one with V_S = REF + 0.1 V and one with V_S = REF, so the charge that the switches inject cancels. In the run of that test at 373c0b5, `python3 -m pytest -q -s tests/test_eq1_transient.py`, on the sw_tg of drosh/cells.toml (nfet 1 x 1.0/0.5 um, pfet 4 x 1.0/0.5 um), the transient read -14.999 dB and eq. (1) with C_T from eq. (2) read -14.997 dB, with C_T = 1015.5 fF. 2 C_T gives -19.05 dB and C_T / 2 gives -12.21 dB, and C_a alone gives -14.92 dB. The test holds the agreement to 0.05 dB, so C_a without the switches fails as well, but by less than before. The switches now add 15.5 fF to C_a, where the earlier sw_tg (pfet 5 x 1.0/0.6 um, in the run at f65c33c) added 18.8 fF. C_a alone therefore lies 0.078 dB from the transient, against 0.097 dB then, and only 0.028 dB outside the tolerance.
 
 ### 1.2 Capacitance at M, eq. (2)
 
@@ -179,36 +179,44 @@ With R_T open the -6 dB point falls at one value of tau, so the factor is the ra
 
 ### 4.1 Method
 
-The extracted sw_pair (doc/primitives.md Section 1), at its earlier size of nfet 1 x 1.0/0.5 um and pfet 5 x 1.0/0.6 um for each switch, was run 30 times with the kit's device mismatch by `python3 -m drosh.mismatch build/extracted/sw_pair.spice --cell sw_pair --samples 30 --seed 1 --out doc/mismatch.txt`, at 3b9b169, which wrote doc/mismatch.txt with every sample. The module is now drosh.analysis.mismatch, and the run has not been repeated on the resized pair. The extracted netlist of that run is the same, byte for byte, as the one at 28d4dab. Each sample is one ngspice run of benches/mismatch.sp at tt, 27 C and VDDA = 3.3 V, in the kit's section tt_mm with seed 1 to 30. That section keeps the global process at tt and moves only each device's threshold, by 8.2 mV um (nfet) or 12 mV um (pfet) over sqrt(W L). The junction, overlap and oxide terms have no mismatch in the kit.
+The extracted sw_pair (doc/primitives.md Section 1), at its current size of nfet 1 x 1.0/0.5 um and pfet 4 x 1.0/0.5 um for each switch (drosh/cells.toml), was run 30 times with the kit's device mismatch by `python3 -m drosh.analysis.mismatch build/signoff/chopper/netlists/sw_pair.spice --cell sw_pair --samples 30 --seed 1 --out doc/mismatch.txt`, at 93f71b8, which wrote doc/mismatch.txt with every sample. The netlist is the one that `signoff run signoff/chopper.toml --only pex` extracted at 93f71b8 after `make layout` (sha256 18b6b6724bd266c4...). The module runs three samples at a time, and this run set its WORKERS to 2, by calling the module's main() with the same arguments from `python3 -c` after `m.WORKERS = 2`, so that at most two ngspice runs went at once. The setting changes no figure. This run replaces the earlier one, at 3b9b169 on the earlier size of nfet 1 x 1.0/0.5 um and pfet 5 x 1.0/0.6 um, whose figures are quoted below only for comparison.
 
-The on-resistance is read with the gates on (nfet at VDDA, pfet at 0 V) and 1 mV from IN and from RC to M, at 0.1, 1.5 and 2.9 V. The capacitance at each switch's outer terminal, IN for Q1 and RC for Q2, is read by an ac run at 10 kHz with both switches off (nfet gates at -0.3 V, pfet gates at VDDA) and IN, M and RC at 1.5 V. The wells are either fixed (PW at VSS, NW at VDDA) or both at the signal's dc level, where they are an ac ground, which is not the bootstrapped case.
+Each sample is one ngspice run of benches/mismatch.sp at tt, 27 C and VDDA = 3.3 V, in the kit's section tt_mm with seed 1 to 30. That section keeps the global process at tt and moves only each device's threshold, by 8.2 mV um (nfet) or 12 mV um (pfet) over sqrt(W L). The junction, overlap and oxide terms have no mismatch in the kit.
+
+The on-resistance is read with the gates on (nfet at VDDA, pfet at 0 V) and 1 mV from IN and from RC to M, at 0.1, 1.5 and 2.9 V. The capacitance at each switch's outer terminal, IN for Q1 and RC for Q2, is read by an ac run at 10 kHz with both switches off (nfet gates at -0.3 V, pfet gates at VDDA) and IN, M and RC at 1.5 V. The bench keeps the nfet gates at -0.3 V, the VNEG of the earlier sizing. At the -0.4 V of Section 2 the C at IN moves by 0.4 aF, to 10.2121 fF (`python3 -m drosh.analysis.ct` as in Section 4.3 with G1N = G2N = -0.4 V, at 93f71b8). The wells are either fixed (PW at VSS, NW at VDDA) or both at the signal's dc level, where they are an ac ground, which is not the bootstrapped case.
 
 ### 4.2 Result
 
-The differences Q1 less Q2 over the 30 samples are given in the following table, with ron in Ohm and C in aF. The Pelgrom column is sigma(Vt) = A_vt/sqrt(W L) of each device carried through dG/G = dVt/(Vgs - Vt) at the nominal operating point.
+The differences Q1 less Q2 over the 30 samples are given in the following table, with ron in Ohm and C in aF, as doc/mismatch.txt gives them. The Pelgrom column is sigma(Vt) = A_vt/sqrt(W L) of each device carried through dG/G = dVt/(Vgs - Vt) at the nominal operating point.
 
 | Difference | Nominal | Mean | Sigma | 3 sigma | Pelgrom sigma |
 |------------|---------|------|-------|---------|---------------|
-| ron, fixed wells, 0.1 V | +33.4 | +32.8 | 14.1 | 42.3 | 14.9 |
-| ron, fixed wells, 1.5 V | +19.1 | +2.8 | 89.1 | 267.3 | 90.5 |
-| ron, fixed wells, 2.9 V | +3.7 | +0.8 | 12.6 | 37.9 | 10.4 |
-| ron, wells at the signal, 0.1 V | +33.4 | +32.9 | 13.8 | 41.4 | 14.6 |
-| ron, wells at the signal, 1.5 V | +10.8 | +6.0 | 25.2 | 75.7 | 26.2 |
-| ron, wells at the signal, 2.9 V | +3.7 | +0.9 | 11.1 | 33.4 | 9.1 |
-| C at IN less C at RC, fixed wells | +787 | +787 | 0.0 | 0.0 | |
-| C at IN less C at RC, wells at the signal | +896 | +897 | 5.8 | 17.4 | |
+| ron, fixed wells, 0.1 V | +33.51 | +36.81 | 17.36 | 52.09 | 14.87 |
+| ron, fixed wells, 1.5 V | +13.35 | +44.22 | 94.94 | 284.83 | 84.61 |
+| ron, fixed wells, 2.9 V | -34.03 | -29.92 | 14.23 | 42.70 | 12.61 |
+| ron, wells at the signal, 0.1 V | +33.44 | +36.68 | 17.00 | 51.01 | 14.56 |
+| ron, wells at the signal, 1.5 V | +3.36 | +13.49 | 30.88 | 92.64 | 27.89 |
+| ron, wells at the signal, 2.9 V | -34.15 | -30.45 | 12.80 | 38.40 | 11.26 |
+| C at IN less C at RC, fixed wells | +3449.13 | +3449.13 | 0.00 | 0.00 | |
+| C at IN less C at RC, wells at the signal | +3682.18 | +3682.74 | 5.18 | 15.55 | |
 
-At 1.5 V, where the nfet and the pfet are both weak, 3 sigma is 6.1 % of Q1's 4.37 kOhm with fixed wells and 3.1 % of its 2.41 kOhm with the wells at the signal. At the ends of the range one device carries the switch and the spread is below 40 Ohm.
+At 1.5 V with fixed wells the nfet carries 71 % of the conductance and the pfets the rest, at 0.67 and 0.25 V of overdrive. There 3 sigma is 7.0 % of Q1's 4.051 kOhm with fixed wells and 3.9 % of its 2.390 kOhm with the wells at the signal, against 6.1 % and 3.1 % on the earlier size. At the ends of the range one type of device carries the switch, the nfet at 0.1 V and the four pfets at 2.9 V, and 3 sigma is 38 to 52 Ohm. The mean difference at 1.5 V with fixed wells, +44.2 Ohm, lies 31 Ohm above the nominal, which is 1.8 times the standard error of a mean of 30 samples (94.9 / sqrt(30) = 17.3 Ohm). The 100 samples of Section 4.3 give +6.8 Ohm there.
 
 ### 4.3 Checks
 
-The nominal ron of Q1 at 1.5 V with fixed wells, 4.374 kOhm, equals the pair_ron bench on the same extracted cell (4.375 kOhm) and lies 1.0 % above sw_tg's 4.329 kOhm from `signoff sim signoff/chopper.toml switch_ron --corner tt`. The nominal C at IN, 10.107 fF, equals the sum of `python3 -m drosh.ct` (junction 1.891, gate 2.329 and wiring 5.887 fF), and the junction term equals a hand figure of 1.892 fF from the extracted areas and perimeters with the model's cj, cjsw and cjswg at that bias. The sigma of the ron difference agrees with the Pelgrom estimate within 7 % at 0.1 and 1.5 V and within 20 % at 2.9 V. Thirty samples give sigma to about 13 %.
+The nominal ron of Q1 at 1.5 V with fixed wells, 4.0512 kOhm, equals the pair_ron bench on the same extracted cell (4.0521 kOhm, 0.02 % apart) and lies 0.9 % above sw_tg's 4.0140 kOhm. Both bench figures are from `signoff sim signoff/chopper.toml pair_ron --corner tt` and `signoff sim signoff/chopper.toml switch_ron --corner tt` at 93f71b8, read at 1.5 V from the run logs under build/signoff/chopper.sim.pair_ron and build/signoff/chopper.sim.switch_ron. pair_ron runs on the extracted netlist that the mismatch run used. At 0.1 and 2.9 V pair_ron lies within 0.3 Ohm of the nominal ron of each switch, and gives Q1 less Q2 as +33.3 and -34.0 Ohm.
 
-doc/mismatch.txt also gives a second estimate from simulation: the nominal run repeated with each switch device's delvto raised by its own sigma(Vt), the steps added in quadrature. It gives 14.5, 92.7 and 12.1 Ohm with fixed wells, within 4 % of the samples at every level.
+The nominal C at IN, 10.2125 fF, equals the sum of `python3 -m drosh.analysis.ct build/signoff/chopper/netlists/sw_pair.spice --top sw_pair --net IN --ca 0 --bias IN=1.5 --bias M=1.5 --bias RC=1.5 --bias G1N=-0.3 --bias G2N=-0.3 --bias G1P=3.3 --bias G2P=3.3 --bias PW=0 --bias NW=3.3 --bias VSS=0` at 93f71b8. Its terms are junction 1.992, gate 2.538 and wiring 5.682 fF. The same command with `--net RC` gives 6.7634 fF (junction 1.047, gate 1.703, wiring 4.014 fF), equal to the nominal C at RC. With PW = NW = 1.5 V it gives 11.0799 and 7.3977 fF, equal to the nominal with the wells at the signal.
+
+The junction term at IN equals a hand figure of 1.992 fF from the extracted areas and perimeters, and that at RC equals one of 1.047 fF. The hand figure takes, for every device terminal on the net, cj times the area, cjsw times the perimeter less W, and cjswg times W (BSIM4 perMod = 1), each at the reverse bias of 1.5 V on the nfets and 1.8 V on the pfets. A terminal that Magic gives zero area keeps its gate edge, as the model does. The model's cj, cjsw and cjswg, their grading coefficients, built-in potentials and temperature terms at 27 C are those of the tt bins of the w = 1, l = 0.5 devices, which ngspice's showmod printed at 93f71b8. That sum was run outside the repository and is not committed.
+
+The sigma of the ron difference from the 30 samples lies above both estimates. With fixed wells it is 17 % (0.1 V), 12 % (1.5 V) and 13 % (2.9 V) above the Pelgrom estimate, and 19 %, 10 % and -4 % from the estimate of the threshold shifts, which doc/mismatch.txt gives as 14.54, 86.02 and 14.78 Ohm. With the wells at the signal the ratios lie within 2 points of these. The text of the earlier run claimed agreement with Pelgrom within 7 % at 0.1 and 1.5 V and within 20 % at 2.9 V, and with the shifts within 4 % at every level. This run misses the first and the last of those claims. Thirty samples give sigma only to about 13 % (one standard error, 1 / sqrt(2 (n - 1))), so a further 100 samples were run as a check, with seeds 31 to 130, by the same command with `--samples 100 --seed 31` and its output written outside the repository, at 93f71b8 with only doc/mismatch.txt changed in the tree. With fixed wells they give 15.13, 83.61 and 16.33 Ohm at 0.1, 1.5 and 2.9 V. At 0.1 and 1.5 V that is within 2 % of the Pelgrom estimate and within 4.1 % of the shifts, so the excess of the 30 samples at those levels is taken as the draw of seeds 1 to 30 (1.3 standard errors at 0.1 V). At 2.9 V the 100 samples lie 29 % (fixed wells) and 30 % (wells at the signal) above the Pelgrom estimate and 10 % above the shifts. There the four pfet fingers of each switch carry it alone, at 1.93 V of overdrive with fixed wells, and the shifts, which simulate each threshold step, lie 17 % above Pelgrom's dG/G = dVt/(Vgs - Vt). The relation thus underestimates the pfet's sensitivity at that overdrive, and at 2.9 V the Pelgrom column is low by more than the earlier 20 %.
 
 ### 4.4 Systematic difference
 
-The ron difference at 0.1 V, +33 Ohm, and the C difference, +0.79 fF, are systematic. Of the C difference, 0.43 fF is wiring. The IN bus runs between the M and RC buses (doc/primitives.md Section 1.1), so it couples to both, while RC couples to IN alone; that order keeps the strips of M shortest, which favours C_T. The other 0.36 fF is junction, although the drawn columns of IN and RC are equal (0.29 um2 each). Magic reports each end dummy, whose drain and source are one net, with one terminal's area only, and it keeps the outer column at IN and the inner one at RC, so the extracted netlist holds 1.891 fF of junction at IN and 1.532 fF at RC against 2.092 fF drawn at each. That part comes from the extraction's accounting, not from the layout.
+The ron differences at the ends of the range, +33.5 Ohm at 0.1 V and -34.0 Ohm at 2.9 V, and the C difference, +3.45 fF, are systematic. The schematic pair (build/spice/sw_pair.spice) run once through the same bench at tt and 93f71b8, outside the repository, gives ron differences below 0.2 Ohm at every level, so the ron part comes from the extracted wiring. At 0.1 V, where the single nfet finger of each switch carries it, the figure is that of the earlier size (+33.4 Ohm), since the nfet row has not changed. At 2.9 V, where the pfet row carries it, Q2 now reads 34 Ohm above Q1, against +3.7 Ohm with five pfet fingers.
+
+The C difference is now set mostly by the layout, and it is 4.4 times the +0.79 fF of the earlier size. With four pfet fingers for each switch, the pfet row runs A B B A A B B A, so both of its ends belong to Q1. IN therefore holds five pfet columns (the two end columns, the two between the dummies and Q1, and the middle one), 1.45 um2 drawn, against two columns of RC, 0.58 um2, and both pfet dummies sit on IN, each with two overlaps to its gate on NW. With five fingers the row had one end on IN and one on RC. The nfet row, one finger for each switch, holds two columns of each net. Of the 3.45 fF, 0.84 fF is the overlap of the two pfet dummies, 0.95 fF is junction and 1.67 fF is wiring. Of the wiring part, 1.30 fF is to M (2.11 fF from IN, 0.81 fF from RC) and 0.57 fF to NW. IN has more columns and strips than RC in the pfet row, and its bus runs beside that of M (doc/primitives.md Section 1.1). The schematic pair gives 1.94 fF. That is the dummies' overlap and the drawn junctions, 2.45 fF at IN and 1.35 fF at RC by the hand sum of Section 4.3. Magic again reports each end dummy, whose drain and source are one net, with one terminal's area only, so the extracted junctions are 1.99 fF at IN and 1.05 fF at RC. The difference is 34 % of the C at IN. This study does not say how much of it the block can take, or whether the pfet row should be ordered so that its ends belong to different switches, as they did with five fingers.
 
 ## 5 Phase generator logic
 
