@@ -152,3 +152,52 @@ def test_kit_library_names():
 def test_kit_without_spice_library_fails(tmp_path):
     with pytest.raises(KitError, match="holds no SPICE models"):
         Kit("sky130A", tmp_path).spice_names
+
+
+# ------------------------------------------------------------------------------
+# N-tap rings whose n-well Magic's nwell.4 check would find untapped
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, cell, side, bound", [
+    ("ntap_well.toml",        "ntap_wide",   "633.175", "408.815"),
+    ("ntap_well_square.toml", "ntap_square", "1000",    "413.425"),
+])
+def test_ntap_ring_too_wide_stops_with_one_line(cases, tmp_path, capsys, case, cell, side, bound):
+    status, error = _run(cases, tmp_path, case, capsys)
+    assert status == 1
+    assert error.count("\n") == 1 and error.startswith("drosh.build: ")
+    assert f"{cell}: inner side = {side} um is above the maximum of {bound} um" in error
+    assert "nwell.4" in error
+    assert _files(tmp_path) == []
+
+
+def test_ntap_ring_at_the_bound_builds(cases, tmp_path, capsys):
+    status, _ = _run(cases, tmp_path, "ntap_well_bound.toml", capsys)
+    assert status == 0
+    assert len(_files(tmp_path)) == 4
+
+
+@pytest.mark.parametrize("width, inner, message", [
+    (5.0,  [1000.0, 408.72], "inner side = 408.72 um is above the maximum of 408.715 um"),
+    (0.29, [413.43, 1000.0], "inner side = 413.43 um is above the maximum of 413.425 um"),
+])
+def test_ntap_ring_one_step_past_the_bound_stops(run_case, width, inner, message):
+    status, error, out = run_case({"kit": "sky130A", "cell": [
+        {"name": "ntap_past", "kind": "guard_ring", "tap": "ntap", "net": "SUB",
+         "width": width, "inner": inner}]})
+    assert status == 1
+    assert f"ntap_past: {message}" in error
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("cell", [
+    {"kind": "guard_ring", "tap": "ptap", "net": "VSS", "width": 5.0},
+    {"kind": "dnw_island", "width": 5.0},
+    {"kind": "dnw_island"},
+])
+def test_ptap_rings_and_islands_keep_the_greatest_inner_side(run_case, cell):
+    # A p-tap ring draws no n-well, and an island's is a ring close to its n-taps:
+    # both pass sign-off DRC at 1000 x 1000 um.
+    status, error, _ = run_case({"kit": "sky130A", "cell": [
+        {"name": "wide", **cell, "inner": [1000.0, 1000.0]}]})
+    assert status == 0, error

@@ -12,6 +12,18 @@ from drosh.spice import render
 
 RING_WIDTH = 0.29
 
+# An n-tap ring drawn alone fills its inside with n-well. Magic's full rules
+# check nwell.4 ("All nwells must contain metal-connected N+ taps") one square
+# of 314.56 um at a time, 16 times its 19.66 um halo (rdl.6), with the squares'
+# edges at 157.28 um plus multiples of 314.56 um, and they count a tap contact
+# only if it lies less than 49.495 um from the square (measured: 49.49 um
+# passes). A square inside the well and farther than that from every contact
+# is marked, though the ring taps the well. The contacts lie (width - licon) / 2
+# outside the inner box, so at the worst place such a square fits once both
+# inner sides reach 314.56 + 2 x 49.495 + 0.17 um less the ring width, and one
+# grid step less passes wherever the ring lies. doc/primitives.md gives the runs.
+NTAP_WELL_SIDE = 413.715
+
 
 class GuardRing:
     """Closed tap ring with contacts, local interconnect and metal1."""
@@ -74,6 +86,17 @@ class GuardRing:
         canvas.ring("met1", self.metal_inner, self.metal_width)
         return self.outer
 
+    def check_well(self):
+        """An n-tap ring's n-well, drawn over its whole inside, must be narrow enough for
+        Magic's nwell.4 check to see the ring's taps from every square it checks."""
+        side = min(self.inner.width, self.inner.height)
+        bound = round(NTAP_WELL_SIDE - self.width, 3)
+        if side > bound + 1e-9:
+            raise ParameterError(f"inner side = {side:g} um is above the maximum of {bound:g} um "
+                                 f"for an n-tap ring {self.width:g} um wide ({NTAP_WELL_SIDE:g} um "
+                                 "less the width), past which Magic's nwell.4 check finds no tap "
+                                 "in the middle of its n-well")
+
     def label_box(self):
         """A piece of the ring's metal1 on its lower side, for a port label."""
         metal = self.metal_inner
@@ -84,6 +107,8 @@ class GuardRing:
         return render("guard_ring.spice.j2", name=name, net=self.net)
 
     def layout(self, name, layout=None):
+        if self.kind == "ntap":
+            self.check_well()
         canvas = Canvas(name, layout)
         self.draw(canvas)
         self.rings = {self.net: self}

@@ -63,6 +63,7 @@ A shielded route carries port `net` of the child from the centre of its label on
 | gate length | 0.5 | 20 | um |
 | finger count | 1 | 64 | |
 | ring width | 0.29, in steps of 0.01 | 5 | um |
+| shorter inner side of an n-tap ring drawn with `inner` | | 413.715 less the ring width | um |
 | inner side of a ring or island | 0.005 | 1000 | um |
 | signal width of a route | 0.3 on met3, 0.14 on met2, in steps of 0.01 | 3 | um |
 | shield width | 0.3 on met3, 0.14 on met2 | 3 | um |
@@ -84,6 +85,8 @@ The greatest finger width is set by Magic's latch-up rules in sign-off DRC. LU.2
 | dnw_island, ring width W | 0.85 um + W | 28.98 um - W |
 
 A ring's contacts run along its centre line, so a wider island ring moves them away from the fingers, and the island with a 5 um ring sets the bound at 23.98 um. At 23.985 um that island gives 35 LU.2.1 markers.
+
+An n-tap ring drawn with `inner` fills its inside with n-well, and Magic's nwell.4 check in sign-off DRC ("All nwells must contain metal-connected N+ taps") sees the ring's taps only from near them. Magic checks the layout in squares of 314.56 um, whose edges lie at 157.28 um plus multiples of 314.56 um, and a square counts a tap contact only within 49.49 um of it. A square inside the well and farther than that from every contact is marked, although the ring taps the well. The contacts lie (W - 0.17)/2 um outside the inner box of a ring W um wide, so where the ring falls worst on the squares one is marked once both inner sides reach 413.72 um less W, and wherever it falls once both reach 728.28 um less W. Alone in sign-off's DRC, with its inner box at or near the origin, a 600 x 600 um ring 0.29 um wide gives one marker (and none 120 um higher), 1000 x 633.175 um at 4.9 um two and 1000 x 1000 um at 0.29 um four. The build therefore refuses an n-tap ring whose shorter inner side is more than 413.715 um less its width, 408.715 um for a 5 um ring, as it refuses any other parameter out of bounds, while the longer side may reach 1000 um. A p-tap ring draws no n-well, and an island's n-well is a ring round its deep n-well, never more than a few um from its n-tap contacts, so both keep 1000 um; islands of 1000 x 1000 um in rings of 0.29 and 5 um and a p-tap ring of that size pass. doc/primitives.md Section 3.1 lists the runs.
 
 A switch_pair cell takes nfet and pfet tables of w, l and fingers like a switch, where fingers counts the fingers of each of Q1 and Q2, and both rows need the same finger width.
 

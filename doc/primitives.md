@@ -101,6 +101,39 @@ signoff's LVS refuses a cell whose schematic holds no device, so the ring is sig
 
 ![ring_pfet](figures/ring_pfet.png)
 
+### 3.1 Size of an n-tap ring
+
+An n-tap ring drawn alone with `inner` fills its inside with n-well (GuardRing.layout), and its taps run only round the edge. Magic's full rules check nwell.4 ("All nwells must contain metal-connected N+ taps") as a template layer, nwell less every n-well that `bloat-all` reaches from a tap contact (nsc), and Magic makes its template layers square by square: it checks the layout in squares of 314.56 um, 16 times its 19.66 um halo (that of rdl.6), and builds the template layers of each square from the layout within 49.49 um of it (measured below). A square that lies in the well farther than that from every contact sees well and no tap, and is marked whole. The ring taps the well, and KLayout's deck passed every ring below, so the markers come from the checker's reach, not from a well without a tap; the rule is not eased, and the build bounds the ring instead.
+
+Runs with Magic alone, with the DRC commands of the Tcl that signoff writes (build/signoff/NAME/drc/magic_drc.tcl) on a flat GDS of the ring moved to a chosen place, measured the squares and the reach. A small n-tap ring (inner 20 x 20 um, 0.29 um wide) with a 20 um wide strip of n-well running from it along x marks squares whose edges lie at 157.28 um plus multiples of 314.56 um. With the square's edge at 471.84 um, the square is clean while the nearest edge of the ring's licon cuts lies 49.49 um from it, and marked at 49.495 um. The ring's cuts lie (W - 0.17)/2 um outside its inner box for a ring W um wide, so a square can lie more than 49.49 um from the cuts on all four sides once both inner sides reach 314.56 + 2 x 49.495 + 0.17 um less W, that is 413.72 um less W. The bound is one grid step less, 413.715 um less W (drosh/primitives/guard_ring.py, NTAP_WELL_SIDE), on the shorter side only, since a square needs both. Runs at the worst place, where the lower (or left) cuts lie 49.495 um from a square's edge at 157.28 um, confirm it, as given in the following table (inner box's lower left corner at (x, y)).
+
+| W | Inner sides | (x, y) | Magic nwell.4 markers |
+|---|-------------|--------|-----------------------|
+| 5 | 1000 x 408.715 um | (0, 110.2) | none |
+| 5 | 1000 x 408.72 um | (0, 110.2) | 2 |
+| 5 | 408.715 x 1000 um | (110.2, 0) | none |
+| 5 | 408.72 x 1000 um | (110.2, 0) | 2 |
+| 5 | 408.715 x 408.715 um | (110.2, 110.2) | none |
+| 5 | 408.72 x 408.72 um | (110.2, 110.2) | 1 |
+| 0.29 | 1000 x 413.425 um | (0, 107.845) | none |
+| 0.29 | 1000 x 413.43 um | (0, 107.845) | 2 |
+
+In sign-off itself, `signoff run CONFIG --only drc` ran on configurations outside the repository that include signoff/chopper.limits.toml and list the ring, built from a parameter file with `python3 -m drosh.build`. signoff's DRC stacks the listed cells by name and moves each up by whole um only, leaving x alone, so the ring's inner box starts at x = 0. A p-tap ring listed before it, of inner 10 um by 46.185 um, moves the 0.6 um ring up by 108 um, and one of 10 um by 44.185 um or 43.785 um moves the 4.6 um or 5 um ring up by 110 um. That is exactly the worst place for rings of 0.6 and 4.6 um, whose lower cuts then lie 49.495 um below the square's edge at 157.28 um, and close to it for 5 um, as given in the following table.
+
+| W | Inner sides | y of the inner box | DRC |
+|---|-------------|--------------------|-----|
+| 0.6 | 1000 x 413.115 um | 108 | pass |
+| 0.6 | 1000 x 413.12 um | 108 | fail, 2 nwell.4 markers |
+| 4.6 | 1000 x 409.115 um | 110 | pass |
+| 4.6 | 1000 x 409.12 um | 110 | fail, 2 nwell.4 markers |
+| 5 | 1000 x 408.715 um | 110 | pass |
+| 5 | 1000 x 408.92 um | 110 | fail, 2 nwell.4 markers (at 110 the cuts lie 49.695 um below the edge, so the step is 0.205 um later) |
+| 4.9 | 1000 x 633.175 um | 5 (alone) | fail, 2 nwell.4 markers |
+| 0.29 | 1000 x 1000 um | 0 (alone) | fail, 4 nwell.4 markers |
+| 0.29 | 600 x 600 um | 0 (alone) | fail, 1 nwell.4 marker |
+
+Below 728.28 um less W a square fits inside on both axes only at some places: the same 600 x 600 um ring moved up by 120 um, so that its lower cuts lie 37.3 um below the square's edge at 157.28 um, gives no marker in Magic. A p-tap ring draws no n-well, and an island's n-well is a ring round its deep n-well with the n-tap ring inside it, so no square holds n-well far from a contact. A p-tap ring of 1000 x 1000 um (0.29 um wide) and islands of 1000 x 1000 um in rings of 0.29 and 5 um, stacked in one run, pass signoff's DRC (KLayout and Magic), so they keep the greatest inner side of 1000 um. tests/test_bad_parameters.py builds tests/cases/ntap_well_bound.toml, rings of 5 and 0.29 um at the bound with a long side of 1000 um, and stops with one line on the cases above the bound (tests/cases/ntap_well.toml, ntap_well_square.toml, and one grid step past the bound). A bare ring cannot be signed off in LVS, which refuses a cell with no device, so the cases at the bound are built, not listed in signoff/chopper.toml.
+
 ## 4 Shielded route
 
 A ShieldedRoute carries a signal along a Manhattan path on met3 (or met2), with a shield wire beside it on each side and a plate on the layer below, all on a shield net that the caller chooses. M and IN can therefore be shielded by the well drive or by VSS. Vias tie the shields to the plate about every 2 um. Where the signal lands through a via on its own metal below, the plate stops exactly at the minimum spacing from that metal, and the wire is as wide as the via's pad (0.33 um on met3) so that the shields run on to its end. A wider wire stops at the pad's back edge, so that no wire lies over the plate's window round the landing. A met1 plate closer to the child's ring than the metal spacing is filled out to the ring. At a bend the outer shield runs round the corner and the inner one turns inside it. The plate is kept at 3 um wide or less, below the wide-metal spacing.
