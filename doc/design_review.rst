@@ -173,7 +173,7 @@ The switch cells are sized from the fixed position (doc/study.md Section 2) and 
 3 Primitive repairs
 ===================
 
-A random draw of 24 parameter sets over the seven primitive kinds (seed 20261224) and a set of 41 bad inputs, run outside CI, found the faults below. Each repair that changes how a primitive is drawn or what it refuses is listed in the following table with the case that covers it. The cases of tests/cases/draw_survivors.toml are built by ``make layout`` and signed off in DRC, LVS and PEX by ``signoff run signoff/chopper.toml``.
+A random draw of 24 parameter sets over the seven primitive kinds (seed 20261224) and a set of 41 bad inputs, run outside CI, found the faults P1 to P6 below. A second draw (seed 20261225), with 200 ring cuts, 48 route mutations and 59 bad inputs, found R31 and P7. Each repair that changes how a primitive is drawn or what it refuses is listed in the following table with the case that covers it. The cases of tests/cases/draw_survivors.toml are built by ``make layout`` and signed off in DRC, LVS and PEX by ``signoff run signoff/chopper.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +207,7 @@ A random draw of 24 parameter sets over the seven primitive kinds (seed 20261224
      - medium
      - Each stops with one line naming the file and the cell. Names starting with sky130\_, names of the kit's library and names that differ only in case from another cell are refused.
      - tests/test_bad_parameters.py with tests/cases/not_utf8.toml, name_kit_model.toml, name_kit_prefix.toml, name_kit_subckt.toml, name_kit_diode.toml, same_name.toml, same_name_later_file.toml and same_name_case.toml.
+   * - **P7** Large n-tap rings failed sign-off DRC inside the stated bound. A ring on SUB of width 4.9 um round 1000 x 633.175 um gave two nwell.4 markers, and one of 0.29 um round 1000 x 1000 um gave four, because an n-tap ring drawn with ``inner`` fills its inside with n-well and Magic checks nwell.4 in squares of 314.56 um that see a tap contact only within 49.49 um.
+     - medium
+     - The build refuses an n-tap ring drawn with ``inner`` whose shorter inner side exceeds 413.715 um less the ring width, the largest that passes wherever the ring falls on Magic's squares. p-tap rings and islands keep the 1000 um bound. The README gives the bound and its reason, and doc/primitives.md Section 3.1 lists the DRC runs at the bound and one grid step past it.
+     - tests/test_bad_parameters.py with tests/cases/ntap_well.toml (the 1000 x 633.175 um case) and ntap_well_square.toml, which stop the build with one line, ntap_well_bound.toml (5 um ring at 1000 x 408.715 um, 0.29 um ring at 413.425 x 1000 um), which builds, a case one grid step past the bound for each width, and p-tap rings and islands of 1000 x 1000 um, which build. A bare ring holds no device, so signoff's LVS refuses it, and the bound case is built in the tests and was run in sign-off DRC only as doc/primitives.md Section 3.1 records.
