@@ -81,6 +81,11 @@ def _earlier(name, key, values, cells):
     other = values.pop(key)
     if not isinstance(other, str) or other not in (cells or {}):
         raise BuildError(f"{name}: {key} = {other!r} names no cell defined before it")
+
+    # The parent's subcircuit holds the child's, which a cmos cell leaves to xschem.
+    if isinstance(cells[other], CmosCell):
+        raise BuildError(f"{name}: {key} = {other!r} is a cmos cell, whose schematic is its "
+                         "xschem netlist, so it cannot be placed in another cell")
     return other, cells[other]
 
 
@@ -90,7 +95,7 @@ def make(kit, kind, name, values, cells=None):
     `cells` holds the cells made so far by name, for those that place one.
     """
     values = dict(values)
-    if kind not in KINDS:
+    if not isinstance(kind, str) or kind not in KINDS:
         raise BuildError(f"{name}: unknown cell kind {kind!r}")
     unknown, missing = sorted(set(values) - KINDS[kind]), sorted(NEEDS[kind] - set(values))
     if unknown:
@@ -163,10 +168,13 @@ def load(path):
     return data
 
 
-def _name(entry, seen, path, kit):
+def _name(entry, seen, path, kit, index):
+    """The cell's name, checked; errors name the cell, and build() puts the file before them."""
     name = entry.pop("name", None)
+    if name is None:
+        raise BuildError(f"[[cell]] {index}: missing parameter name")
     if not isinstance(name, str) or not NAME.fullmatch(name):
-        raise BuildError(f"cell name {name!r} in {path} must start with a letter and hold only "
+        raise BuildError(f"cell name {name!r} must start with a letter and hold only "
                          "letters, digits and underscores, 64 at most")
 
     # A subcircuit named as a kit device stands in for it, or calls itself, in
@@ -174,17 +182,17 @@ def _name(entry, seen, path, kit):
     # without case. Every name starting with sky130_ is therefore refused, since
     # the kit names its devices so, and so is every other name of its library.
     if name.lower().startswith(KIT_PREFIX):
-        raise BuildError(f"{name}: cell name in {path} starts with {KIT_PREFIX}, "
+        raise BuildError(f"{name}: cell name starts with {KIT_PREFIX}, "
                          "which the kit keeps for its own devices")
     if name.lower() in kit.spice_names:
-        raise BuildError(f"{name}: cell name in {path} is a model or subcircuit of the kit")
+        raise BuildError(f"{name}: cell name is a model or subcircuit of the kit")
 
     # Names differing only in case are one subcircuit to ngspice and Netgen.
     twin = next((other for other in seen if other.lower() == name.lower()), None)
     if twin is not None:
-        where = f"in {path}" if seen[twin] == path else f"in {seen[twin]} and in {path}"
+        where = " in this file" if seen[twin] == path else f", first in {seen[twin]}"
         names = name if twin == name else f"{twin} and {name}"
-        raise BuildError(f"{names}: cell name given twice, {where}")
+        raise BuildError(f"{names}: cell name given twice{where}")
     seen[name] = path
     return name
 
@@ -193,29 +201,42 @@ def _name(entry, seen, path, kit):
 # Build
 # ------------------------------------------------------------------------------
 
+def _cell(kit, path, index, entry, seen, cells, views, only):
+    """One [[cell]] of `path` made, and drawn if selected; errors name the cell."""
+    if not isinstance(entry, dict):
+        raise BuildError(f"[[cell]] {index}: every [[cell]] must be a table")
+    entry = dict(entry)
+    name = _name(entry, seen, path, kit, index)
+    kind = entry.pop("kind", None)
+    if not kind:
+        raise BuildError(f"{name}: missing parameter kind")
+    cell = make(kit, kind, name, entry, cells)
+    cells[name] = cell
+    if only and name not in only:
+        return
+    try:
+        views.append((name, cell.layout(name), cell.spice(name)))
+    except (ParameterError, GridError) as error:
+        raise BuildError(f"{name}: {error}") from None
+
+
 def build(params, out, only=None):
     """Both views of every cell of one or more parameter files."""
     paths = [params] if isinstance(params, (str, Path)) else list(params)
     seen, views, cells = {}, [], {}
     for path in paths:
         data = load(path)
-        kit = Kit.find(data["kit"])
-        for entry in data["cell"]:
-            if not isinstance(entry, dict):
-                raise BuildError(f"{path}: every [[cell]] must be a table")
-            entry = dict(entry)
-            name = _name(entry, seen, path, kit)
-            kind = entry.pop("kind", None)
-            if not kind:
-                raise BuildError(f"{name}: missing parameter kind")
-            cell = make(kit, kind, name, entry, cells)
-            cells[name] = cell
-            if only and name not in only:
-                continue
+
+        # Every error below names the file first, then the cell, once each.
+        try:
+            kit = Kit.find(data["kit"])
+        except KitError as error:
+            raise BuildError(f"{path}: {error}") from None
+        for index, entry in enumerate(data["cell"], 1):
             try:
-                views.append((name, cell.layout(name), cell.spice(name)))
-            except (ParameterError, GridError) as error:
-                raise BuildError(f"{name}: {error}") from None
+                _cell(kit, path, index, entry, seen, cells, views, only)
+            except (BuildError, KitError) as error:
+                raise BuildError(f"{path}: {error}") from None
     absent = sorted(set(only or ()) - set(seen))
     if absent:
         raise BuildError(f"{absent[0]}: no such cell in {', '.join(map(str, paths))}")

@@ -245,7 +245,7 @@ def test_short_stops_the_build_with_one_line(cases, tmp_path, capsys, case, cell
     status = build.main([str(cases / case), "--out", str(out)])
     error = capsys.readouterr().err
     assert status == 1
-    assert error.count("\n") == 1 and error.startswith(f"drosh.build: {cell}: ")
+    assert error.count("\n") == 1 and error.startswith(f"drosh.build: {cases / case}: {cell}: ")
     assert f"on {nets[0]} around it would short {nets[0]} to {nets[1]}" in error
     assert not out.exists()
 

@@ -57,14 +57,14 @@ def _case(cases, tmp_path, **changes):
 def _fails(path, tmp_path, capsys):
     """The build's one error line; neither build() nor the command writes a file."""
     out = tmp_path / "out"
-    with pytest.raises(build.BuildError, match="^mim_min: "):
+    with pytest.raises(build.BuildError, match=f"^{re.escape(str(path))}: mim_min: "):
         build.build(path, out)
     assert not out.exists()
     status = build.main([str(path), "--out", str(out)])
     error = capsys.readouterr().err
     assert status == 1
     assert not out.exists()
-    assert error.count("\n") == 1 and error.startswith("drosh.build: mim_min: ")
+    assert error.count("\n") == 1 and error.startswith(f"drosh.build: {path}: mim_min: ")
     return error
 
 

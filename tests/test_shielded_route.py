@@ -10,6 +10,7 @@ import pytest
 from drosh.draw import Box, Canvas
 from drosh.kit import LAYERS, Kit
 from drosh.primitives import GuardRing, ParameterError, RoutedCell, ShieldedRoute, Transistor
+from drosh.primitives.shielded_route import PLATE_WIDTH_MAX, bounds
 
 PATH = [[0.0, 0.0], [0.0, 10.0], [10.0, 10.0]]
 
@@ -68,9 +69,59 @@ def test_met2_floor_past(kit):
 
 
 def test_plate_past_wide_metal(kit):
-    ShieldedRoute(kit, PATH, width=1.0, gap=0.6, shield_width=0.4)
-    with pytest.raises(ParameterError, match="plate would be 3.010 um wide, above 3.0 um"):
+    route = ShieldedRoute(kit, PATH, width=1.0, gap=0.6, shield_width=0.4)
+    assert 2 * route.reach == pytest.approx(PLATE_WIDTH_MAX)
+    with pytest.raises(ParameterError, match="signal width = 1.0 um is above the maximum of "
+                                             "0.99 um on met3 with shield width 0.405 um and "
+                                             "shield gap 0.6 um"):
         ShieldedRoute(kit, PATH, width=1.0, gap=0.6, shield_width=0.405)
+    ShieldedRoute(kit, PATH, width=0.99, gap=0.6, shield_width=0.405)
+
+
+def test_shield_and_gap_leave_no_room(kit):
+    with pytest.raises(ParameterError, match="^shield width 1 um and shield gap 0.6 um leave no "
+                                             "room on met3 for a signal wire: .* would be "
+                                             "3.500 um wide"):
+        ShieldedRoute(kit, PATH, shield_width=1.0, gap=0.6)
+
+
+# ------------------------------------------------------------------------------
+# Greatest signal and shield width of each layer, where the plate is 3 um wide
+# ------------------------------------------------------------------------------
+
+# With the least shield and gap the plate reaches past each edge of the wire by
+# the gap and then the tie via: on met3 0.3 + 0.065 + 0.2 + 0.04 um (the via2
+# cut set in a 0.33 um pad, and met2 round it), on met2 0.14 + 0.055 + 0.15 +
+# 0.055 um. With the least wire and gap, the shield sets the plate's edge.
+GREATEST = {"met3": {"signal width": 1.79, "shield width": 1.05},
+            "met2": {"signal width": 2.2, "shield width": 1.29}}
+
+
+@pytest.mark.parametrize("layer", ["met3", "met2"])
+def test_greatest_sizes(kit, layer):
+    assert bounds(kit, layer) == GREATEST[layer]
+
+
+@pytest.mark.parametrize("layer, key, greatest, step", [
+    ("met3", "width", 1.79, 0.01), ("met2", "width", 2.2, 0.01),
+    ("met3", "shield_width", 1.05, 0.005), ("met2", "shield_width", 1.29, 0.005),
+])
+def test_greatest_size_fills_the_plate(kit, layer, key, greatest, step):
+    route = ShieldedRoute(kit, PATH, layer=layer, **{key: greatest})
+    assert 2 * route.reach == pytest.approx(PLATE_WIDTH_MAX)
+    name = {"width": "signal width", "shield_width": "shield width"}[key]
+    past = round(greatest + step, 3)
+    with pytest.raises(ParameterError, match=f"^{name} = {past} um is above the maximum of "
+                                             f"{greatest:g} um on {layer}, where"):
+        ShieldedRoute(kit, PATH, layer=layer, **{key: past})
+
+
+def test_readme_states_the_greatest_sizes(root):
+    rows = {line.split("|")[1].strip(): line.split("|")[3].strip()
+            for line in (root / "README.md").read_text().splitlines() if line.startswith("| ")}
+    for key, row in (("signal width", "signal width of a route"), ("shield width", "shield width")):
+        stated = f"{GREATEST['met3'][key]:g} on met3, {GREATEST['met2'][key]:g} on met2, "
+        assert rows[row].startswith(stated), rows[row]
 
 
 def test_unknown_layer(kit):
@@ -408,7 +459,33 @@ def test_bad_route_writes_nothing(cases, run_case, change, message):
     status, error, out = run_case(data)
     assert status == 1
     assert error.count("\n") == 1 and message in error
+    assert error.startswith(f"drosh.build: {out.parent / 'case.toml'}: route_a: ")
     assert not out.exists()
+
+
+LEAST = {"met3": {"net": "D", "width": 0.3, "shield_width": 0.3, "gap": 0.3},
+         "met2": {"net": "G", "width": 0.14, "shield_width": 0.14, "gap": 0.14}}
+
+
+@pytest.mark.parametrize("layer, key, greatest, past", [
+    ("met3", "width", 1.79, 1.8), ("met2", "width", 2.2, 2.21),
+    ("met3", "shield_width", 1.05, 1.055), ("met2", "shield_width", 1.29, 1.295),
+])
+def test_route_at_its_greatest_size(cases, run_case, layer, key, greatest, past):
+    data = tomllib.loads((cases / "placed_min.toml").read_text())
+    data["cell"][3].update(LEAST[layer], layer=layer, **{key: past})
+    status, error, out = run_case(data)
+    name = {"width": "signal width", "shield_width": "shield width"}[key]
+    assert status == 1
+    assert error.count("\n") == 1
+    assert error.startswith(f"drosh.build: {out.parent / 'case.toml'}: route_a: {name} = {past} um "
+                            f"is above the maximum of {greatest:g} um on {layer}, ")
+    assert not out.exists()
+
+    data["cell"][3][key] = greatest
+    status, error, out = run_case(data)
+    assert status == 0, error
+    assert (out / "gds" / "route_a.gds").exists()
 
 
 def test_route_on_a_later_cell_fails(cases, run_case):

@@ -27,6 +27,9 @@ class ParameterError(ValueError):
 # long row sees only the contact rows of its ring above and below it, and the
 # island with a 5 um ring, whose contacts run 2.415 um out from its inner edge,
 # leaves the least width between them.
+#
+# A shielded route's signal and shield widths are bounded by its shield plate
+# instead, on each layer (drosh.primitives.shielded_route.bounds).
 MAXIMUM = {
     "finger width":   23.98,
     "gate length":    20.0,
@@ -37,8 +40,6 @@ MAXIMUM = {
     "unit length":    30.0,
     "unit count":     64,
     "capacitor count": 8,
-    "signal width":   3.0,
-    "shield width":   3.0,
     "route length":   2000.0,
 }
 

@@ -32,7 +32,7 @@ class PairRow:
     """
 
     def __init__(self, kit, kind, w, l, nets, fingers=1):
-        if kind not in DEVICES:
+        if not isinstance(kind, str) or kind not in DEVICES:
             raise ParameterError(f"pair kind must be one of {', '.join(DEVICES)}, got {kind!r}")
         missing = sorted({"a", "s", "b", "ga", "gb", "body"} - set(nets))
         if missing:

@@ -10,11 +10,13 @@ import klayout.db as kdb
 from drosh.draw import DBU, Box, Canvas, down, row
 from drosh.kit import LAYERS
 from drosh.netlist import subcircuit
-from drosh.primitives.common import MAXIMUM, ParameterError, length, on_grid
+from drosh.primitives.common import GRID, MAXIMUM, ParameterError, length, on_grid
 from drosh.spice import render
 
 # Metal wider than 3 um takes the wide-metal spacing (met2.3b, met3.3d), which
-# the plate's exact spacing from the landing would break.
+# the plate's exact spacing from the landing would break. The plate holds the
+# wire, both gaps and both shields or tie vias, so this bound sets the greatest
+# signal width and shield width of each layer (bounds()).
 PLATE_WIDTH_MAX = 3.0
 
 TIE_PITCH = 2.0
@@ -33,6 +35,29 @@ STACK = {
              "under": ("m1_over_via", "m1_over_via_dir"),
              "below_width": "m1_width", "below_space": "m1_space"},
 }
+
+
+def _beyond(kit, layer, shield_width, gap):
+    """How far the plate reaches past each edge of the wire: the gap, then the
+    wider of the shield and the tie via's cut with the metal below round it."""
+    rules = STACK[layer]
+    cut = kit.rule(rules["via"])
+    over, under = kit.rule(rules["over"][0]), kit.rule(rules["under"][0])
+    tie_metal = max(shield_width, cut + 2 * over)
+    return gap + max(shield_width, down((tie_metal - cut) / 2) + cut + under)
+
+
+def bounds(kit, layer):
+    """Greatest signal width and shield width on `layer`, each with the other
+    two sizes at their least, where the plate is PLATE_WIDTH_MAX wide."""
+    rules = STACK[layer]
+    metal, space = kit.rule(rules["width"]), kit.rule(rules["space"])
+    width = round(PLATE_WIDTH_MAX - 2 * _beyond(kit, layer, metal, space), 2)
+    steps = 0
+    while metal + 2 * _beyond(kit, layer, round(metal + (steps + 1) * GRID, 3),
+                              space) <= PLATE_WIDTH_MAX + 1e-9:
+        steps += 1
+    return {"signal width": width, "shield width": round(metal + steps * GRID, 3)}
 
 
 def _region(box):
@@ -99,7 +124,7 @@ class ShieldedRoute:
 
     def __init__(self, kit, path, layer="met3", width=None, shield_width=None, gap=None,
                  landing=None):
-        if layer not in STACK:
+        if not isinstance(layer, str) or layer not in STACK:
             raise ParameterError(f"route layer must be one of {', '.join(STACK)}, got {layer!r}")
         rules = STACK[layer]
         self.kit, self.layer, self.below, self.via = kit, layer, rules["below"], rules["via"]
@@ -107,18 +132,44 @@ class ShieldedRoute:
         self.space, self.below_space = space, kit.rule(rules["below_space"])
         self.below_width = kit.rule(rules["below_width"])
 
-        # Sizes
-        self.width = length("signal width", metal if width is None else width, metal)
+        # Sizes, each first within its own bound on this layer
+        greatest = bounds(kit, layer)
+        full = (f"the shield plate is {PLATE_WIDTH_MAX} um wide, "
+                "the most below the wide-metal spacing")
+        self.width = length("signal width", metal if width is None else width, metal,
+                            maximum=math.inf)
+        if self.width > greatest["signal width"] + 1e-9:
+            raise ParameterError(f"signal width = {width} um is above the maximum of "
+                                 f"{greatest['signal width']:g} um on {layer}, where with the "
+                                 f"least shield width and gap {full}")
         if abs(round(self.width / 0.01) * 0.01 - self.width) > 1e-9:
             raise ParameterError(f"signal width = {width} um must be a multiple of 0.01 um "
                                  "so that its edges stay on the grid about the path")
-        self.shield_width = on_grid("shield width", length(
-            "shield width", metal if shield_width is None else shield_width, metal))
+        self.shield_width = length("shield width", metal if shield_width is None else shield_width,
+                                   metal, maximum=math.inf)
+        if self.shield_width > greatest["shield width"] + 1e-9:
+            raise ParameterError(f"shield width = {shield_width} um is above the maximum of "
+                                 f"{greatest['shield width']:g} um on {layer}, where with the "
+                                 f"least signal width and gap {full}")
+        on_grid("shield width", self.shield_width)
 
         # The layout-rule check looks for a shield within twice the spacing of
         # the wire's edges, so a wider gap would read as no shield.
         self.gap = on_grid("shield gap", length(
             "shield gap", space if gap is None else gap, space, maximum=2 * space))
+
+        # The three together: the plate reaches `beyond` past each edge of the wire.
+        beyond = _beyond(kit, layer, self.shield_width, self.gap)
+        if self.width + 2 * beyond > PLATE_WIDTH_MAX + 1e-9:
+            sizes = f"shield width {self.shield_width:g} um and shield gap {self.gap:g} um"
+            widest = round(PLATE_WIDTH_MAX - 2 * beyond, 2)
+            if widest >= metal - 1e-9:
+                raise ParameterError(f"signal width = {width} um is above the maximum of "
+                                     f"{widest:g} um on {layer} with {sizes}, where {full}")
+            raise ParameterError(f"{sizes} leave no room on {layer} for a signal wire: with the "
+                                 f"least signal width of {metal:g} um the shield plate would be "
+                                 f"{metal + 2 * beyond:.3f} um wide, above {PLATE_WIDTH_MAX} um "
+                                 "where the wide-metal spacing applies")
 
         # Across the path
         self.cut = kit.rule(self.via)
@@ -129,9 +180,6 @@ class ShieldedRoute:
         self.tie_metal = max(self.shield_width, self.cut + 2 * self.over)
         self.tie_offset = self.inner + down((self.tie_metal - self.cut) / 2)
         self.reach = max(self.outer, self.tie_offset + self.cut + self.under)
-        if 2 * self.reach > PLATE_WIDTH_MAX + 1e-9:
-            raise ParameterError(f"the shield plate would be {2 * self.reach:.3f} um wide, above "
-                                 f"{PLATE_WIDTH_MAX} um where the wide-metal spacing applies")
 
         # Along the path
         self.points, self.directions = _points(path)

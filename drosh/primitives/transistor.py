@@ -17,7 +17,7 @@ class Transistor:
     """Thick-oxide 5 V MOSFET with vertical fingers and a top gate strap."""
 
     def __init__(self, kit, kind, w, l, fingers=1):
-        if kind not in DEVICES:
+        if not isinstance(kind, str) or kind not in DEVICES:
             raise ParameterError(f"transistor kind must be one of {', '.join(DEVICES)}, got {kind!r}")
         self.kit = kit
         self.kind = kind

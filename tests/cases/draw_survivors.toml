@@ -124,3 +124,26 @@ width        = 0.72
 shield_width = 0.755
 gap          = 0.22
 path         = [[0.0, 0.0], [0.0, 16.28], [-8.51, 16.28]]
+
+# Shielded routes at the greatest signal width of each layer, 1.79 um on met3
+# and 2.2 um on met2, where the wire with the least shields and gaps fills the
+# 3 um shield plate (README Section 3); 0.01 um more stops the build.
+[[cell]]
+name         = "bound_route_m3"
+kind         = "shielded_route"
+on           = "draw24_nfet"
+net          = "D"
+shield       = "B"
+layer        = "met3"
+width        = 1.79
+path         = [[0.0, 0.0], [0.0, 10.0], [10.0, 10.0]]
+
+[[cell]]
+name         = "bound_route_m2"
+kind         = "shielded_route"
+on           = "draw24_nfet"
+net          = "G"
+shield       = "B"
+layer        = "met2"
+width        = 2.2
+path         = [[0.0, 0.0], [0.0, 10.0], [10.0, 10.0]]

@@ -45,17 +45,17 @@ The cells of drosh/cells.toml are listed below and signed off in signoff/chopper
 | gate_driver | two VDDA inverters onto the nfet and pfet gates of one switch, ports A GN GP VDDA VSS |
 | cc_driver | VDDD buffer onto the bottom plate of Cc, slow to rise so that Q3 is off first, ports A Y VDDD VSS |
 
-The cells of tests/cases/draw_survivors.toml are built beside them and signed off in DRC and LVS. draw_r02 to draw_r15 hold parameter sets of a first random draw that once failed to build or failed DRC. The draw24 cells hold cases of a second draw: p-tap rings around an nfet and a switch on the net of their own substrate tap, draw24_island_bound, an island of 64 fingers at the greatest finger width inside its widest ring, and draw24_route_m3 and draw24_route_m2, shielded routes whose wire is wider than its landing pad, on met3 over the drain of draw24_pfet (4 x 20.825/2.725 um) and on met2 over the gate of draw24_nfet.
+The cells of tests/cases/draw_survivors.toml are built beside them and signed off in DRC and LVS. draw_r02 to draw_r15 hold parameter sets of a first random draw that once failed to build or failed DRC. The draw24 cells hold cases of a second draw: p-tap rings around an nfet and a switch on the net of their own substrate tap, draw24_island_bound, an island of 64 fingers at the greatest finger width inside its widest ring, and draw24_route_m3 and draw24_route_m2, shielded routes whose wire is wider than its landing pad, on met3 over the drain of draw24_pfet (4 x 20.825/2.725 um) and on met2 over the gate of draw24_nfet. bound_route_m3 and bound_route_m2 are shielded routes at the greatest signal width, 1.79 um on met3 over the drain of draw24_nfet and 2.2 um on met2 over its gate.
 
 The switches are sized in doc/study.md from eq. (1) and eq. (2) of the reference and the rows, and doc/switch.md gives their results. doc/drivers.md gives the level shifter and drivers with their timing at the switch gates. doc/primitives.md describes the switch pair, the MIM array, the guard ring, the shielded route and the layout rules. doc/design_review.rst tracks the design review.
 
 ## 3 Parameter files
 
-A parameter file names the kit and lists one [[cell]] table for each cell, with its name, its kind (transistor, guard_ring, dnw_island, switch, switch_pair, shielded_route or mim_array) and its parameters. A parameter file is UTF-8 text, as TOML requires. A cell name starts with a letter and holds only letters, digits and underscores, because it becomes a file name and a subcircuit name. It must not start with sky130_ in any case, nor be a model or subcircuit name of the kit's SPICE library (libs.tech/combined), because such a subcircuit would stand in for the kit's device in every netlist that loads the kit. `python3 -m drosh.build FILE ... --out build` takes several files at once, and a cell name must be unique across all of them. The build checks and draws every cell before it writes the first file, so a file with one bad cell writes nothing, and it stops with one line naming the cell and the parameter. Errors of the file itself and of a cell name also name the file, and a name given twice names both files. A guard ring takes either `inner = [width, height]` or `around = "CELL"`, and a shielded route takes `on = "CELL"`, where CELL is a cell defined earlier in the same build. That cell is placed as a child instance, and its subcircuit is written ahead of the new one. A ring around a cell is a p-tap ring, set off from the child's drawn extent (hvi left out) by the largest spacing it must keep: 0.43 um from an n-well, whose n-tap lies 0.33 um inside it and must stay 0.76 um from the p-tap, 0.505 um from a psdm at the child's edge, so that the two implants stay 0.38 um apart (psdm.1), and 0.37 um from n-diffusion otherwise.
+A parameter file names the kit and lists one [[cell]] table for each cell, with its name, its kind (transistor, guard_ring, dnw_island, switch, switch_pair, shielded_route or mim_array) and its parameters. A parameter file is UTF-8 text, as TOML requires. A cell name starts with a letter and holds only letters, digits and underscores, because it becomes a file name and a subcircuit name. It must not start with sky130_ in any case, nor be a model or subcircuit name of the kit's SPICE library (libs.tech/combined), because such a subcircuit would stand in for the kit's device in every netlist that loads the kit. `python3 -m drosh.build FILE ... --out build` takes several files at once, and a cell name must be unique across all of them. The build checks and draws every cell before it writes the first file, so a file with one bad cell writes nothing, and it stops with one line, `drosh.build: FILE: CELL: message`, that names the file, the cell and the parameter. A cell name that is refused is quoted in the message after the file, and a table with no name is named by its place, as `[[cell]] 2`. A name given twice also names the file that gave it first. An error of the file itself (not found, not UTF-8, not TOML, no kit or no [[cell]]) names the file alone, as `drosh.build: parameter file FILE ...`, and a `--cell` that names no cell names every file. A guard ring takes either `inner = [width, height]` or `around = "CELL"`, and a shielded route takes `on = "CELL"`, where CELL is a cell defined earlier in the same build. That cell is placed as a child instance, and its subcircuit is written ahead of the new one; a cmos cell, whose schematic is its xschem netlist, cannot be placed so. A ring drawn with `inner` alone holds nothing inside, and it fails LVS ("the schematic holds no device") and the layout rules (guard ring open), so a ring is drawn only around something, with `around`; the transistor, island and switch cells draw their own. A ring around a cell is a p-tap ring, set off from the child's drawn extent (hvi left out) by the largest spacing it must keep: 0.43 um from an n-well, whose n-tap lies 0.33 um inside it and must stay 0.76 um from the p-tap, 0.505 um from a psdm at the child's edge, so that the two implants stay 0.38 um apart (psdm.1), and 0.37 um from n-diffusion otherwise.
 
 The ring taps the substrate, so it must be on the net of the child's own substrate tap, which is any p-tap ring of the child outside a deep n-well. An nfet's ring (B) and a switch's outer ring (VSS) are such taps, while an island's p-well ring lies in deep n-well and is not. The build stops on a ring on any other net, naming the cell and both nets, because the substrate would short them. A child with no substrate tap, such as a pfet in its n-well, takes a ring on any net.
 
-A shielded route carries port `net` of the child from the centre of its label on the layer below (`layer`, met3 or met2), along `path`, a list of Manhattan points in um from that centre. A shield wire runs beside the signal on each side and a plate runs below it to its far end, all on `shield`, which must be the net of a guard ring of the child. The plate stops at exactly the metal spacing from the landing metal, and vias tie the shields to the plate and the plate to the ring. The wire is as wide as the landing via's pad by default (0.33 um on met3), so that the shields beside it run on to its end. A wider wire stops at the pad's back edge, because any wire behind it would lie over the plate's window round the landing. On met2 the plate is met1, and where it runs closer than the metal spacing to the child's ring on `shield` the gap is filled, so the two become one shape. At a bend a tie via of one segment is left out where it would come within the via spacing of one of the other segment. The plate may be at most 3 um wide, below the wide-metal spacing, and a segment must be at least the plate width plus the metal spacing long. The bounds of the drawn parameters are given in the following table.
+A shielded route carries port `net` of the child from the centre of its label on the layer below (`layer`, met3 or met2), along `path`, a list of Manhattan points in um from that centre. A shield wire runs beside the signal on each side and a plate runs below it to its far end, all on `shield`, which must be the net of a guard ring of the child. The plate stops at exactly the metal spacing from the landing metal, and vias tie the shields to the plate and the plate to the ring. The wire is as wide as the landing via's pad by default (0.33 um on met3), so that the shields beside it run on to its end. A wider wire stops at the pad's back edge, because any wire behind it would lie over the plate's window round the landing. On met2 the plate is met1, and where it runs closer than the metal spacing to the child's ring on `shield` the gap is filled, so the two become one shape. At a bend a tie via of one segment is left out where it would come within the via spacing of one of the other segment. The plate may be at most 3 um wide, below the wide-metal spacing, and a segment must be at least the plate width plus the metal spacing long. The plate reaches past each edge of the wire by the gap and then by the shield width or, where that is more, by a tie via with the metal below round it: 0.305 um on met3 (a 0.2 um via2 cut 0.065 um inside a 0.33 um pad, and 0.04 um of met2 round the cut) and 0.26 um on met2 (a 0.15 um via cut 0.055 um inside its pad, and 0.055 um of met1 round it). The signal width is therefore at most 3 um less twice the gap and twice the greater of the shield width and that reach, which with the least shield width and gap is 1.79 um on met3 and 2.2 um on met2. Likewise the shield width is at most 1.05 um on met3 and 1.29 um on met2 with the least signal width and gap. The build refuses a wider signal or shield with one line that names the greatest width on its layer. Where a wider shield or gap leaves less room, the line names the greatest signal width for that shield and gap, or says that they leave room for none. The bounds of the drawn parameters are given in the following table.
 
 | Parameter | Least | Greatest | Unit |
 |-----------|-------|----------|------|
@@ -64,8 +64,8 @@ A shielded route carries port `net` of the child from the centre of its label on
 | finger count | 1 | 64 | |
 | ring width | 0.29, in steps of 0.01 | 5 | um |
 | inner side of a ring or island | 0.005 | 1000 | um |
-| signal width of a route | 0.3 on met3, 0.14 on met2, in steps of 0.01 | 3 | um |
-| shield width | 0.3 on met3, 0.14 on met2 | 3 | um |
+| signal width of a route | 0.3 on met3, 0.14 on met2, in steps of 0.01 | 1.79 on met3, 2.2 on met2, with the least shield width and gap | um |
+| shield width | 0.3 on met3, 0.14 on met2 | 1.05 on met3, 1.29 on met2, with the least signal width and gap | um |
 | shield gap | 0.3 on met3, 0.14 on met2 | twice the least | um |
 | route length | | 2000 | um |
 | MIM unit width and length | 1 (capm.1) | 30 | um |

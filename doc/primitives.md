@@ -103,7 +103,7 @@ signoff's LVS refuses a cell whose schematic holds no device, so the ring is sig
 
 ## 4 Shielded route
 
-A ShieldedRoute carries a signal along a Manhattan path on met3 (or met2), with a shield wire beside it on each side and a plate on the layer below, all on a shield net that the caller chooses. M and IN can therefore be shielded by the well drive or by VSS. Vias tie the shields to the plate about every 2 um. Where the signal lands through a via on its own metal below, the plate stops exactly at the minimum spacing from that metal, and the wire is as wide as the via's pad (0.33 um on met3) so that the shields run on to its end. A wider wire stops at the pad's back edge, so that no wire lies over the plate's window round the landing. A met1 plate closer to the child's ring than the metal spacing is filled out to the ring. At a bend the outer shield runs round the corner and the inner one turns inside it. The plate is kept at 3 um wide or less, below the wide-metal spacing.
+A ShieldedRoute carries a signal along a Manhattan path on met3 (or met2), with a shield wire beside it on each side and a plate on the layer below, all on a shield net that the caller chooses. M and IN can therefore be shielded by the well drive or by VSS. Vias tie the shields to the plate about every 2 um. Where the signal lands through a via on its own metal below, the plate stops exactly at the minimum spacing from that metal, and the wire is as wide as the via's pad (0.33 um on met3) so that the shields run on to its end. A wider wire stops at the pad's back edge, so that no wire lies over the plate's window round the landing. A met1 plate closer to the child's ring than the metal spacing is filled out to the ring. At a bend the outer shield runs round the corner and the inner one turns inside it. The plate is kept at 3 um wide or less, below the wide-metal spacing, which holds the signal to 1.79 um on met3 and 2.2 um on met2 with the least shield and gap (README Section 3).
 
 route_nfet carries the drain D of nfet5_w2_nf2, placed as a child, for 20 um on met3 with one bend to a port at the far end. The shields are on B and tied to the transistor's p-tap ring, a grounded shield. The drawn sizes are given in the following table.
 
