@@ -173,7 +173,7 @@ The switch cells are sized from the fixed position (doc/study.md Section 2) and 
 3 Primitive repairs
 ===================
 
-A random draw of 24 parameter sets over the seven primitive kinds (seed 20261224) and a set of 41 bad inputs, run outside CI, found the faults P1 to P6 below. A second draw (seed 20261225), with 200 ring cuts, 48 route mutations and 59 bad inputs, found R31 and P7. Each repair that changes how a primitive is drawn or what it refuses is listed in the following table with the case that covers it. The cases of tests/cases/draw_survivors.toml are built by ``make layout`` and signed off in DRC, LVS and PEX by ``signoff run signoff/chopper.toml``.
+A random draw of 24 parameter sets over the seven primitive kinds (seed 20261224) and a set of 41 bad inputs, run outside CI, found the faults P1 to P6 below. A second draw (seed 20261225), with 200 ring cuts, 48 route mutations and 59 bad inputs, found R31 and P7 to P9. Each repair that changes how a primitive is drawn or what it refuses is listed in the following table with the case that covers it. The cases of tests/cases/draw_survivors.toml are built by ``make layout`` and signed off in DRC, LVS and PEX by ``signoff run signoff/chopper.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -211,3 +211,11 @@ A random draw of 24 parameter sets over the seven primitive kinds (seed 20261224
      - medium
      - The build refuses an n-tap ring drawn with ``inner`` whose shorter inner side exceeds 413.715 um less the ring width, the largest that passes wherever the ring falls on Magic's squares. p-tap rings and islands keep the 1000 um bound. The README gives the bound and its reason, and doc/primitives.md Section 3.1 lists the DRC runs at the bound and one grid step past it.
      - tests/test_bad_parameters.py with tests/cases/ntap_well.toml (the 1000 x 633.175 um case) and ntap_well_square.toml, which stop the build with one line, ntap_well_bound.toml (5 um ring at 1000 x 408.715 um, 0.29 um ring at 413.425 x 1000 um), which builds, a case one grid step past the bound for each width, and p-tap rings and islands of 1000 x 1000 um, which build. A bare ring holds no device, so signoff's LVS refuses it, and the bound case is built in the tests and was run in sign-off DRC only as doc/primitives.md Section 3.1 records.
+   * - **P8** The README gave 3 um as the greatest signal and shield width of a route, but the 3 um plate bound leaves at most 1.79 um of signal on met3 and 2.2 um on met2 with the least shield and gap, and ``width = 3.0`` on met3 was refused.
+     - low
+     - drosh.primitives.shielded_route.bounds() works out the greatest signal width (1.79 um on met3, 2.2 um on met2) and shield width (1.05 um on met3, 1.29 um on met2) from the kit's rules, the README states them, and a refusal names the bound that applies to the given shield and gap.
+     - tests/test_shielded_route.py, each bound just past and just inside, and a check that the README's table matches bounds(). bound_route_m3 (1.79 um) and bound_route_m2 (2.2 um) of tests/cases/draw_survivors.toml in DRC, LVS and PEX by ``signoff run signoff/chopper.toml``.
+   * - **P9** 11 of 19 bad inputs stopped with a line naming the cell but not the file.
+     - low
+     - Every error of a cell reads ``drosh.build: FILE: CELL: message``. A list or table given as a device kind or route layer, and a cmos cell placed as a child, stop with one line instead of a traceback.
+     - tests/test_bad_parameters.py, where every case checks the file and the cell at the start of its one line and that nothing is written.
