@@ -64,6 +64,69 @@ def test_garbled_function_fails(text):
 
 
 # ------------------------------------------------------------------------------
+# Liberty units
+# ------------------------------------------------------------------------------
+
+# inverters_ff.lib holds the figures of inverters.lib in fF, ps, pW and fJ
+def test_units_of_the_file(cases, design, cells):
+    other = logic.liberty_cells(cases / "synth" / "inverters_ff.lib", design.cells() | {logic.CLOCK})
+    for name, cell in cells.items():
+        assert other[name].leakage == pytest.approx(cell.leakage, rel=1e-12)
+        for pin in cell.pins:
+            assert other[name].pins[pin].capacitance == pytest.approx(cell.pins[pin].capacitance, rel=1e-12)
+    buffer, same = cells[logic.CLOCK].pins["X"].arcs[0], other[logic.CLOCK].pins["X"].arcs[0]
+    for slew, load in ((0.01, 0.001), (0.05, 0.002), (1.5, 0.003)):
+        assert same.energy(slew, load) == pytest.approx(buffer.energy(slew, load), rel=1e-12)
+
+    mine, theirs = logic.estimate(design, cells, TICKS, VDD), logic.estimate(design, other, TICKS, VDD)
+    for key in ("logic_vddd_ua", "clock_vddd_ua", "leakage_ua"):
+        assert theirs[key] == pytest.approx(mine[key], rel=1e-12)
+
+
+# Factors onto pF, ns, V, nW, and pJ for the energy of cap unit x voltage unit squared
+@pytest.mark.parametrize("lines, factors", [
+    ('capacitive_load_unit(1, "pf"); leakage_power_unit : "1nW";',           (1, 1, 1, 1, 1)),
+    ('capacitive_load_unit(1, "ff"); leakage_power_unit : "1pW"; time_unit : "1ps";',
+                                                                            (1e-3, 1e-3, 1, 1e-3, 1e-3)),
+    ('capacitive_load_unit(10, "ff"); leakage_power_unit : "100pW"; time_unit : "10ps"; '
+     'voltage_unit : "100mV";',                                             (1e-2, 1e-2, 0.1, 0.1, 1e-4)),
+    ('capacitive_load_unit(1, "pf"); leakage_power_unit : "1uW"; voltage_unit : "1mV"; time_unit : "1ns";',
+                                                                            (1, 1, 1e-3, 1e3, 1e-6)),
+])
+def test_unit_factors(lines, factors):
+    units, _ = logic.liberty_units(f'library ("units") {{ {lines} }}', "units.lib")
+    found = (units.capacitance, units.time, units.voltage, units.leakage, units.energy)
+    assert found == pytest.approx(factors, rel=1e-12)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('time_unit : "1ps";',                 'time_unit : "1 picosecond";',          "time_unit"),
+    ('time_unit : "1ps";',                 'time_unit : "1pf";',                   "time_unit"),
+    ('voltage_unit : "1V";',               'voltage_unit : "5V";',                 "voltage_unit"),
+    ('leakage_power_unit : "1pW";',        'leakage_power_unit : "1pJ";',          "leakage_power_unit"),
+    ('leakage_power_unit : "1pW";',        '',                                     "no leakage_power_unit"),
+    ('capacitive_load_unit(1.0000000000, "ff");', 'capacitive_load_unit(1.0000000000, "nf");',
+                                                                                   "capacitive_load_unit"),
+    ('capacitive_load_unit(1.0000000000, "ff");', 'capacitive_load_unit(1.0000000000);',
+                                                                                   "capacitive_load_unit"),
+    ('capacitive_load_unit(1.0000000000, "ff");', 'capacitive_load_unit(-1, "ff");', "capacitive_load_unit"),
+    ('capacitive_load_unit(1.0000000000, "ff");', 'capacitive_load_unit : "1ff";', "capacitive_load_unit"),
+    ('capacitive_load_unit(1.0000000000, "ff");', '',                              "no capacitive_load_unit"),
+    ('current_unit : "1uA";',              'internal_power_unit : "1fJ";',         "internal_power_unit"),
+    ('variable_2 : "total_output_net_capacitance";', 'variable_2 : "input_net_transition";',
+                                                                                   "power_outputs_1"),
+])
+def test_garbled_unit_fails(cases, design, tmp_path, old, new, message):
+    text = (cases / "synth" / "inverters_ff.lib").read_text()
+    assert old in text
+    path = tmp_path / "garbled.lib"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(logic.LogicError, match=message) as error:
+        logic.liberty_cells(path, design.cells() | {logic.CLOCK})
+    assert "\n" not in str(error.value)
+
+
+# ------------------------------------------------------------------------------
 # Netlist
 # ------------------------------------------------------------------------------
 

@@ -101,6 +101,12 @@ def _parse(tokens, at, group):
     return at
 
 
+# Power tables index the input slew first and the output load second, as the
+# kit's templates declare them; a template declared otherwise stops the reader.
+SLEW_VARIABLE = "input_transition_time"
+LOAD_VARIABLE = "total_output_net_capacitance"
+
+
 @dataclass
 class Table:
     slews: np.ndarray
@@ -108,13 +114,18 @@ class Table:
     values: np.ndarray
 
     @classmethod
-    def of(cls, group):
+    def of(cls, group, units, templates):
+        template = group.args[0] if group.args else "scalar"
+        variables = templates.get(template)
+        if variables is not None and variables != [SLEW_VARIABLE, LOAD_VARIABLE][:len(variables)]:
+            raise LogicError(f"Liberty: table template {template} indexes {variables}, "
+                             f"not {SLEW_VARIABLE} and {LOAD_VARIABLE}")
         values = np.array([[float(item) for item in row.split(",")] for row in group.attrs["values"]])
         index = [np.array([float(item) for item in group.attrs[key][0].split(",")])
                  for key in ("index_1", "index_2") if key in group.attrs]
-        slews = index[0] if index else np.zeros(1)
-        loads = index[1] if len(index) > 1 else np.zeros(1)
-        return cls(slews, loads, values.reshape(len(slews), len(loads)))
+        slews = index[0] * units.time if index else np.zeros(1)
+        loads = index[1] * units.capacitance if len(index) > 1 else np.zeros(1)
+        return cls(slews, loads, values.reshape(len(slews), len(loads)) * units.energy)
 
     def at(self, slew, load):
         rows = [np.interp(load, self.loads, row) for row in self.values]
@@ -149,23 +160,24 @@ class Cell:
     flop: dict | None
 
     @classmethod
-    def of(cls, group):
+    def of(cls, group, units, templates):
         pins = {}
         for pin in group.all("pin"):
             arcs = []
             for power in pin.all("internal_power"):
-                tables = {table.name: Table.of(table) for table in power.groups}
+                tables = {table.name: Table.of(table, units, templates) for table in power.groups}
                 if "rise_power" in tables and "fall_power" in tables:
                     arcs.append(Arc(power.attrs.get("related_pin", ""),
                                     tables["rise_power"], tables["fall_power"]))
             pins[pin.args[0]] = Pin(pin.args[0], pin.attrs["direction"],
-                                    float(pin.attrs.get("capacitance", 0)),
+                                    float(pin.attrs.get("capacitance", 0)) * units.capacitance,
                                     pin.attrs.get("function"), arcs)
         flops = group.all("ff")
         flop = None
         if flops:
             flop = dict(flops[0].attrs, state=flops[0].args[0], inverse=flops[0].args[1])
-        return cls(group.args[0], pins, float(group.attrs.get("cell_leakage_power", 0)), flop)
+        leakage = float(group.attrs.get("cell_leakage_power", 0)) * units.leakage
+        return cls(group.args[0], pins, leakage, flop)
 
     def inputs(self):
         return [pin for pin in self.pins.values() if pin.direction == "input"]
@@ -181,10 +193,12 @@ class Cell:
 
 
 def liberty_cells(path, names):
+    """Cells of a Liberty file by name, in pF, ns, pJ and nW whatever units the file declares."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
+        text = COMMENT.sub(" ", Path(path).read_text())
+    except (OSError, UnicodeDecodeError) as error:
         raise LogicError(f"no Liberty file: {error}") from None
+    units, templates = liberty_units(text, path)
     cells = {}
     for name in sorted(names):
         start = text.find(f'cell ("{name}")')
@@ -197,14 +211,98 @@ def liberty_cells(path, names):
                 break
         else:
             raise LogicError(f"cell {name} of {path} is not closed")
-        block = COMMENT.sub(" ", text[start:start + brace.end()]).replace("\\\n", " ")
+        block = text[start:start + brace.end()].replace("\\\n", " ")
         root = Group("", [])
         try:
             _parse(TOKEN.findall(block), 0, root)
-            cells[name] = Cell.of(root.groups[0])
+            cells[name] = Cell.of(root.groups[0], units, templates)
         except (ValueError, IndexError, KeyError) as error:
             raise LogicError(f"cell {name} of {path} is unreadable: {error!r}") from None
     return cells
+
+
+# ------------------------------------------------------------------------------
+# Liberty units
+# ------------------------------------------------------------------------------
+
+# The reader keeps capacitance in pF, time in ns, voltage in V, energy in pJ
+# and leakage in nW, and scales each figure of the file from the units its
+# library group declares. Liberty declares no unit for the internal_power
+# tables: they are energies in capacitive_load_unit times voltage_unit squared,
+# which is pF V^2 = pJ in the kit's files.
+PREFIXES  = {"k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+UNIT      = re.compile(r"(1|10|100)([kmunpf]?)([a-z]+)", re.IGNORECASE)
+READ      = {"time_unit": ("s", 1e-9), "voltage_unit": ("V", 1.0), "leakage_power_unit": ("W", 1e-9)}
+LOADS     = {"ff": 1e-3, "pf": 1.0}
+
+# Liberty's defaults where the library declares none; capacitance and leakage
+# have none, so a file without them stops the reader.
+DEFAULTS  = {"time_unit": "1ns", "voltage_unit": "1V"}
+
+# Units of figures the reader does not take
+UNUSED    = {"current_unit", "pulling_resistance_unit", "resistance_unit", "distance_unit"}
+
+
+@dataclass
+class Units:
+    capacitance: float
+    time: float
+    voltage: float
+    leakage: float
+
+    @property
+    def energy(self):
+        return self.capacitance * self.voltage**2
+
+
+def _unit(name, text, path):
+    base, scale = READ[name]
+    match = UNIT.fullmatch(text.strip())
+    if not match or match.group(3).lower() != base.lower():
+        raise LogicError(f"Liberty: {path} declares {name} {text!r}, not a unit the reader knows")
+    multiple, prefix, _ = match.groups()
+    return int(multiple) * PREFIXES[prefix.lower()] / scale
+
+
+def _load_unit(value, path):
+    if not isinstance(value, list) or len(value) != 2 or value[1].lower() not in LOADS:
+        raise LogicError(f"Liberty: {path} declares capacitive_load_unit {value!r}, not a unit the reader knows")
+    try:
+        size = float(value[0])
+    except ValueError:
+        size = math.nan
+    if not math.isfinite(size) or size <= 0:
+        raise LogicError(f"Liberty: {path} declares capacitive_load_unit {value!r}, not a unit the reader knows")
+    return size * LOADS[value[1].lower()]
+
+
+def liberty_units(text, path):
+    """Units of a Liberty text without comments, and its power table templates by name."""
+    first = re.search(r"^\s*cell\s*\(", text, re.MULTILINE)
+    head = text[:first.start() if first else len(text)].replace("\\\n", " ")
+    root = Group("", [])
+    try:
+        _parse(TOKEN.findall(head), 0, root)
+    except (ValueError, IndexError) as error:
+        raise LogicError(f"Liberty: the library header of {path} is unreadable: {error!r}") from None
+    libraries = root.all("library")
+    if len(libraries) != 1:
+        raise LogicError(f"Liberty: {path} holds no library group")
+    attrs = libraries[0].attrs
+    for name in attrs:
+        if name.endswith("_unit") and name not in READ and name not in UNUSED and name != "capacitive_load_unit":
+            raise LogicError(f"Liberty: {path} declares {name}, not a unit the reader knows")
+    for name in ("capacitive_load_unit", "leakage_power_unit"):
+        if name not in attrs:
+            raise LogicError(f"Liberty: {path} declares no {name}")
+    units = Units(capacitance=_load_unit(attrs["capacitive_load_unit"], path),
+                  time=_unit("time_unit", attrs.get("time_unit", DEFAULTS["time_unit"]), path),
+                  voltage=_unit("voltage_unit", attrs.get("voltage_unit", DEFAULTS["voltage_unit"]), path),
+                  leakage=_unit("leakage_power_unit", attrs["leakage_power_unit"], path))
+    templates = {group.args[0]: [group.attrs[key] for key in ("variable_1", "variable_2", "variable_3")
+                                 if key in group.attrs]
+                 for group in libraries[0].all("power_lut_template") if group.args}
+    return units, templates
 
 
 # ------------------------------------------------------------------------------
@@ -563,7 +661,7 @@ def estimate(design, cells, ticks, vdd, slew=SLEW, load=LOAD, skip=SKIP):
                     + (rises[clock] + falls[clock]) * np.mean([arc.energy(slew, clock_cap)
                                                               for arc in clock_pin.arcs]))
 
-    # Energies in pJ and leakage in nW, as the Liberty gives them
+    # Energies in pJ and leakage in nW, as the Liberty reader keeps them
     window = ticks / TICK_RATE
 
     def microamps(energy, power):
