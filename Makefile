@@ -12,7 +12,7 @@ SYNTH  := $(BUILD)/synth
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 .PHONY: all setup layout schematics netlist study figures synth test layout-rules rtl cosim \
-        logic-current logic-extracted signoff clean
+        logic-current logic-extracted dfrtp-energy signoff clean
 
 all: signoff
 
@@ -109,6 +109,25 @@ logic-extracted: synth
 	    $(CURDIR)/rtl/extract_cells.tcl > magic.log
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m drosh.analysis.logic current $(SYNTH)/phase_gen.spice \
 	    --corner all --ticks 8 --runs $(SYNTH)/runs/extracted --cells $(SYNTH)/cells
+
+# Energy a clock cycle of one dfrtp_1 clocked alone at tt, from the kit's
+# netlist, from the cell extracted with junction areas only and with wiring
+# capacitance too, against the Liberty's clock pin tables
+ENERGY := $(SYNTH)/energy
+
+define extract_flop
+mkdir -p $(ENERGY)/$(1)
+cd $(ENERGY)/$(1) && PDK_ROOT=$(PDK_ROOT) CELLS=sky130_fd_sc_hd__dfrtp_1 CTHRESH=$(2) \
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	$(CURDIR)/rtl/extract_cells.tcl > magic.log
+endef
+
+dfrtp-energy: setup
+	rm -rf $(ENERGY)
+	$(call extract_flop,junctions,infinite)
+	$(call extract_flop,wired,0)
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m drosh.analysis.logic energy --runs $(ENERGY)/runs \
+	    --cells junctions=$(ENERGY)/junctions --cells extracted=$(ENERGY)/wired
 
 # ------------------------------------------------------------------------------
 # Checks

@@ -727,9 +727,8 @@ def read(log):
     return result
 
 
-def deck(netlist, ticks, corner, kit, cells=None):
-    """The bench deck, with the kit's cells or the extracted ones of a folder."""
-    process, vddd, temp = corner
+def cell_subckts(kit, cells=None):
+    """The kit's cell subcircuits, with the extracted ones of a folder in their place."""
     spice, _ = kit_paths(kit)
     subckts = kit_subckts(spice)
     if cells is not None:
@@ -741,6 +740,13 @@ def deck(netlist, ticks, corner, kit, cells=None):
                 if name in subckts and pins != subckts[name][0]:
                     raise LogicError(f"{name} of {path} has pins {pins}, not the kit's {subckts[name][0]}")
                 subckts[name] = (pins, text)
+    return subckts
+
+
+def deck(netlist, ticks, corner, kit, cells=None):
+    """The bench deck, with the kit's cells or the extracted ones of a folder."""
+    process, vddd, temp = corner
+    subckts = cell_subckts(kit, cells)
     used = {line.split()[-1] for line in netlist.splitlines() if line[:1] in "Xx"} | {CLOCK}
     missing = used - set(subckts)
     if missing:
@@ -754,6 +760,72 @@ def run(netlist, ticks, corner, kit, folder, cells=None, timeout=900):
     Path(folder).mkdir(parents=True, exist_ok=True)
     result = read(ngspice(deck(netlist, ticks, corner, kit, cells), folder, timeout))
     result["run_s"] = time.monotonic() - start
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Energy of one flip-flop a clock cycle
+# ------------------------------------------------------------------------------
+
+# benches/dfrtp_energy.sp clocks two of FLOP, with D low and with D high, each
+# on a supply of its own. A linear edge of 100 ps reads 60 ps between the 20 %
+# and 80 % slew thresholds of the kit's Liberty, the slew its tables index.
+FLOP          = "sky130_fd_sc_hd__dfrtp_1"
+ENERGY_BENCH  = ROOT / "benches" / "dfrtp_energy.sp"
+ENERGY_SLEW   = 0.06
+ENERGY_VDD    = 1.8
+ENERGY_TEMP   = 27
+ENERGIES      = ("d_low_cycle_fj", "d_high_cycle_fj", "d_low_leak_na", "d_high_leak_na")
+FLOP_NODES    = {"XD0": {"CLK": "clk", "D": "vssd", "RESET_B": "reset_b", "VGND": "vssd", "VNB": "vssd",
+                         "VPB": "vddd0", "VPWR": "vddd0", "Q": "q0"},
+                 "XD1": {"CLK": "clk", "D": "dhigh", "RESET_B": "reset_b", "VGND": "vssd", "VNB": "vssd",
+                         "VPB": "vddd1", "VPWR": "vddd1", "Q": "q1"}}
+
+
+def clock_energy(cell, slew=ENERGY_SLEW):
+    """Internal energy of one rise and one fall of a flip-flop's clock pin, in pJ.
+
+    The clock pin's own internal_power tables give the energy of each edge at
+    the input slew; with D steady Q holds, so no output arc adds to it.
+    """
+    if not cell.flop:
+        raise LogicError(f"{cell.name} is not a flip-flop")
+    pin = cell.pins.get(cell.flop["clocked_on"])
+    if pin is None or not pin.arcs:
+        raise LogicError(f"the clock pin of {cell.name} has no internal power tables")
+    return 2 * float(np.mean([arc.energy(slew, 0) for arc in pin.arcs]))
+
+
+def energy_deck(kit, cells=None, lines=None):
+    """The energy bench with the two flip-flops, or with lines of a test in their place."""
+    if lines is None:
+        subckts = cell_subckts(kit, cells)
+        if FLOP not in subckts:
+            raise LogicError(f"no subcircuit {FLOP} in the kit")
+        if cells is not None and not any(FLOP in kit_subckts(path) for path in Path(cells).glob("*.spice")):
+            raise LogicError(f"no subcircuit {FLOP} in {cells}")
+        pins, text = subckts[FLOP]
+        lines = []
+        for name, nodes in FLOP_NODES.items():
+            if sorted(pins) != sorted(nodes):
+                raise LogicError(f"{FLOP} has pins {pins}, not {sorted(nodes)}")
+            lines.append(f"{name} {' '.join(nodes[pin] for pin in pins)} {FLOP}")
+        lines.append(text)
+    return compose(ENERGY_BENCH.read_text(), lines, "tt", ENERGY_VDD, ENERGY_TEMP, kit)
+
+
+def read_energy(log):
+    """Energies a cycle in fJ and leakages in nA of an energy bench log."""
+    found = figures("\n".join(line for line in log.splitlines() if line.split("=")[0].strip() in ENERGIES))
+    result = {}
+    for name in ENERGIES:
+        values = found.get(name, [])
+        if len(values) != 1 or not math.isfinite(values[0]):
+            raise SimulationError(f"the log holds {len(values)} readable values of {name}")
+        result[name] = values[0]
+    for name in ("d_low_cycle_fj", "d_high_cycle_fj"):
+        if result[name] <= 0:
+            raise SimulationError(f"{name} = {result[name]} is not energy drawn from the supply")
     return result
 
 
@@ -807,6 +879,39 @@ def _estimate(args, kit):
     print(estimate_report(results, args.vdd, SLEW, LOAD), end="")
 
 
+def _energy(args, kit):
+    _, liberty = kit_paths(kit)
+    cell = liberty_cells(liberty, {FLOP})[FLOP]
+    pin = cell.pins[cell.flop["clocked_on"]]
+    rise = float(np.mean([arc.rise.at(ENERGY_SLEW, 0) for arc in pin.arcs]))
+    fall = float(np.mean([arc.fall.at(ENERGY_SLEW, 0) for arc in pin.arcs]))
+    print(f"{FLOP} at {ENERGY_VDD:.2f} V, {ENERGY_TEMP} C, clock slew {ENERGY_SLEW * 1e3:.0f} ps")
+    print(f"liberty  clock rise {rise * 1e3:.2f} fJ + fall {fall * 1e3:.2f} fJ from {LIBERTY}")
+    print(f"liberty_cycle_fj = {clock_energy(cell) * 1e3:.2f}")
+
+    runs = [("kit", None)]
+    for item in args.cells:
+        label, _, folder = item.partition("=")
+        if not label or not folder:
+            raise LogicError(f"--cells {item!r} is not label=folder")
+        if label in dict(runs):
+            raise LogicError(f"--cells {item!r} repeats the label {label}")
+        runs.append((label, folder))
+
+    def one(run):
+        label, folder = run
+        place = Path(args.runs) / label
+        place.mkdir(parents=True, exist_ok=True)
+        return read_energy(ngspice(energy_deck(kit, folder), place, args.timeout))
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(one, runs))
+    for (label, _), result in zip(runs, results):
+        print(f"{label:<10} d_low_cycle_fj = {result['d_low_cycle_fj']:.2f}"
+              f"  d_high_cycle_fj = {result['d_high_cycle_fj']:.2f}"
+              f"  leakage_na = {result['d_low_leak_na']:.4f} {result['d_high_leak_na']:.4f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m drosh.analysis.logic")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -828,10 +933,17 @@ def main(argv=None):
     hand.add_argument("--ticks", type=int, nargs="+", default=[8, 128])
     hand.add_argument("--vdd", type=float, default=1.8)
 
+    energy = commands.add_parser("energy", help=f"energy a clock cycle of one {FLOP} clocked alone")
+    energy.add_argument("--runs", required=True, help="folder that gets one run folder per netlist")
+    energy.add_argument("--cells", action="append", default=[], metavar="LABEL=FOLDER",
+                        help="folder of extracted cell netlists, run after the kit's")
+    energy.add_argument("--timeout", type=int, default=300)
+
     args = parser.parse_args(argv)
     try:
         kit = Kit.find("sky130A")
-        {"spice": _spice, "current": _current, "estimate": _estimate}[args.command](args, kit)
+        {"spice": _spice, "current": _current, "estimate": _estimate,
+         "energy": _energy}[args.command](args, kit)
     except (LogicError, SimulationError, KitError) as error:
         print(f"drosh.analysis.logic: {error}", file=sys.stderr)
         return 1

@@ -14,6 +14,7 @@ Each command installs the pinned Python packages of requirements.txt and builds 
 | `make synth` | the phase generator mapped to sky130_fd_sc_hd by Yosys, and its SPICE netlist of kit cells, in build/synth |
 | `make logic-current` | VDDD current of the mapped phase generator over 8 ticks holding the first swap, at every corner (doc/study.md Section 5) |
 | `make logic-extracted` | the same with the cells extracted from the kit's layout by Magic |
+| `make dfrtp-energy` | energy a clock cycle of one dfrtp_1 clocked alone, from the kit's netlist and from the cell extracted by Magic with and without wiring capacitance, against the Liberty's clock pin tables (doc/study.md Section 5.6) |
 | `make rtl` | Icarus run of the phase generator's testbench at DIV 128 and 64 |
 | `make cosim` | Verilator model of the phase generator for ngspice's d_cosim (build/cosim/phase_gen.so), then the phase bench at tt |
 
