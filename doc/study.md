@@ -279,6 +279,8 @@ One chop period of 128 ticks from tick 63 was run at tt by `python3 -m drosh.ana
 
 The internal energy of the flip-flops' clock pins is 3.56 pJ of the 5.25 pJ drawn in the 8-tick window, or 68 %.
 
+The Liberty reader of drosh/analysis/logic.py takes the units from the file's library group and scales every figure it reads onto pF, ns, pJ and nW. The sky130_fd_sc_hd files declare time_unit 1ns, voltage_unit 1V, leakage_power_unit 1nW and capacitive_load_unit (1, pf), and also current_unit and pulling_resistance_unit, which the reader does not use. Liberty gives internal_power no unit of its own. Its tables hold energies in capacitive_load_unit times voltage_unit squared, which is 1 pF x (1 V)^2 = 1 pJ here, and OpenSTA's Liberty reader derives its energy unit in the same way. The reader stops with one line on a unit it does not know, on a file without capacitive_load_unit or leakage_power_unit, or on any other power or energy unit. tests/test_synth.py reads tests/cases/synth/inverters_ff.lib, which gives the figures of inverters.lib in fF, ps, pW and fJ, and gets the same estimate.
+
 ### 5.6 Comparison
 
 The three figures of the logic current at tt are compared in the following table, in uA.
@@ -288,4 +290,21 @@ The three figures of the logic current at tt are compared in the following table
 | 8 ticks | 0.2558 | 0.5311 | 0.4664 |
 | 128 ticks | 0.2131 | 0.4622 | 0.4190 |
 
-The 8-tick window reads 11 to 20 % above the full period, because it is the busiest stretch of the period. It holds the counter's carry through all seven bits and six output edges on 5 fF, while the clock pins, which draw most of the current, draw the same in every tick. The window is therefore a bound on the period's mean, not an estimate of it. The runs on the kit's netlists read about half the hand estimate, because those netlists carry neither junction areas nor wiring capacitance, while the Liberty tables are characterized on the drawn cells. One dfrtp_1 clocked alone drew 17.3 fJ a cycle from the kit's netlist, 19.6 fJ with junction areas and 42.7 fJ extracted with wiring capacitance, against 41.1 fJ in the Liberty. That check was run once outside the repository and is not committed. With the extracted cells the runs lie 10 % (128 ticks) and 14 % (8 ticks) above the hand estimate, and the extracted figures of Section 5.3 are the ones to carry.
+The 8-tick window reads 11 to 20 % above the full period, because it is the busiest stretch of the period. It holds the counter's carry through all seven bits and six output edges on 5 fF, while the clock pins, which draw most of the current, draw the same in every tick. The window is therefore a bound on the period's mean, not an estimate of it. The runs on the kit's netlists read about half the hand estimate, because those netlists carry neither junction areas nor wiring capacitance, while the Liberty tables are characterized on the drawn cells. The check on one flip-flop below bears this out. With the extracted cells the runs lie 10 % (128 ticks) and 14 % (8 ticks) above the hand estimate, and the extracted figures of Section 5.3 are the ones to carry.
+
+`make dfrtp-energy` measures the energy of one dfrtp_1 a clock cycle. benches/dfrtp_energy.sp runs two of them at tt, 1.80 V and 27 C, one with D low and one with D high, each on a supply of its own. Reset is released before the first clock edge, so Q holds and only the clock toggles. The clock has 100 ps linear edges and a 20 ns period. The energy of a cycle is VDDD times the supply's charge over 10 whole periods, after 2 periods that are not counted, less the leakage read with the clock stopped, divided by 10. The cell is taken from the kit's netlist, then from the kit's layout extracted by Magic with rtl/extract_cells.tcl. One extraction keeps the devices' junction areas and drops every wiring capacitance (CTHRESH=infinite). The other keeps every capacitance (CTHRESH=0), as in `make logic-extracted`. With a 2 ps step and reltol = 1e-4 the figures of the kit cell and of the extracted cell hold within 0.1 % of runs at a 1 ps step and reltol = 1e-6.
+
+`python3 -m drosh.analysis.logic energy` computes the Liberty figure from the tt Liberty. It reads the rise_power and fall_power tables of the CLK pin's own internal_power group at 60 ps and adds them, because a cycle holds one rise and one fall. 60 ps is the 20 to 80 % slew of a 100 ps linear edge, at the slew thresholds that the Liberty declares. With D steady, Q does not switch, so none of Q's arcs adds to the figure.
+
+The figures were run at commit 68ee7d1 by `make dfrtp-energy`, which took 45 s. They are given in the following table, in fJ a cycle.
+
+| Netlist | D low | D high | Of the Liberty |
+|---------|-------|--------|----------------|
+| Kit | 16.72 | 16.72 | 41 % |
+| Extracted, junction areas only | 19.01 | 19.01 | 47 % |
+| Extracted, wiring capacitance included | 42.84 | 42.85 | 106 % |
+| Liberty, CLK tables at 60 ps (16.00 rise + 24.43 fall) | 40.43 | 40.43 | 100 % |
+
+The level of D makes no difference. Junction areas add 2.3 fJ to the kit's netlist, and wiring capacitance adds 23.8 fJ more. The extracted cell then lies 6 % above the Liberty, so the wiring accounts for the factor of about two between the kit runs and the hand estimate above. tests/test_dfrtp_energy.py runs the bench with known supply pulses in place of the flip-flops: 18 and 9 fJ a cycle on steady currents of 1 and 2 uA, which would add 36 and 72 fJ a cycle if they were not taken off. The bench must also fail without one of its supplies, and the test reads the Liberty figure from a case file with round tables.
+
+Before this check was committed, this section quoted 17.3, 19.6 and 42.7 fJ against 41.1 fJ from a run outside the repository whose deck was not kept. 41.1 fJ is the tables' value at their first slew index, 10 ps. The bench with its edge set to 20 ps and a 1 ps step gives 17.29, 19.59 and 43.52 fJ. Those figures match the first two old ones but not the third, so the old run is not fully reproduced, and the figures of the table above replace it.
