@@ -770,3 +770,14 @@ def test_cut_through_any_ring_side_fails(fresh, tmp_path, capsys, name):
         if status != 1 or f"tap at {place} is not closed" not in out:
             missed.append(f"{place} {side}: exit {status}\n{out}{err}")
     assert not missed, "\n".join(missed)
+
+
+def test_ring_drawn_alone_is_empty(cases, tmp_path, monkeypatch, capsys):
+    build.build(cases / "minimum.toml", tmp_path, only=["ring_min"])
+    monkeypatch.chdir(tmp_path)
+    status, out, err = _run(cases / RULES / "empty_ring.toml", capsys)
+    assert status == 1, out + err
+    lines = out.splitlines()
+    assert lines[0].startswith("guard ring empty: cell ring_min, net VSS, tap ring at (")
+    assert lines[0].endswith(" holds no diffusion, and a ring is drawn only around one")
+    assert not any("guard ring open" in line for line in lines)

@@ -52,7 +52,7 @@ The switches are sized in doc/study.md from eq. (1) and eq. (2) of the reference
 
 ## 3 Parameter files
 
-A parameter file names the kit and lists one [[cell]] table for each cell, with its name, its kind (transistor, guard_ring, dnw_island, switch, switch_pair, shielded_route or mim_array) and its parameters. A parameter file is UTF-8 text, as TOML requires. A cell name starts with a letter and holds only letters, digits and underscores, because it becomes a file name and a subcircuit name. It must not start with sky130_ in any case, nor be a model or subcircuit name of the kit's SPICE library (libs.tech/combined), because such a subcircuit would stand in for the kit's device in every netlist that loads the kit. `python3 -m drosh.build FILE ... --out build` takes several files at once, and a cell name must be unique across all of them. The build checks and draws every cell before it writes the first file, so a file with one bad cell writes nothing, and it stops with one line, `drosh.build: FILE: CELL: message`, that names the file, the cell and the parameter. A cell name that is refused is quoted in the message after the file, and a table with no name is named by its place, as `[[cell]] 2`. A name given twice also names the file that gave it first. An error of the file itself (not found, not UTF-8, not TOML, no kit or no [[cell]]) names the file alone, as `drosh.build: parameter file FILE ...`, and a `--cell` that names no cell names every file. A guard ring takes either `inner = [width, height]` or `around = "CELL"`, and a shielded route takes `on = "CELL"`, where CELL is a cell defined earlier in the same build. That cell is placed as a child instance, and its subcircuit is written ahead of the new one; a cmos cell, whose schematic is its xschem netlist, cannot be placed so. A ring drawn with `inner` alone holds nothing inside, and it fails LVS ("the schematic holds no device") and the layout rules (guard ring open), so a ring is drawn only around something, with `around`; the transistor, island and switch cells draw their own. A ring around a cell is a p-tap ring, set off from the child's drawn extent (hvi left out) by the largest spacing it must keep: 0.43 um from an n-well, whose n-tap lies 0.33 um inside it and must stay 0.76 um from the p-tap, 0.505 um from a psdm at the child's edge, so that the two implants stay 0.38 um apart (psdm.1), and 0.37 um from n-diffusion otherwise.
+A parameter file names the kit and lists one [[cell]] table for each cell, with its name, its kind (transistor, guard_ring, dnw_island, switch, switch_pair, shielded_route or mim_array) and its parameters. A parameter file is UTF-8 text, as TOML requires. A cell name starts with a letter and holds only letters, digits and underscores, because it becomes a file name and a subcircuit name. It must not start with sky130_ in any case, nor be a model or subcircuit name of the kit's SPICE library (libs.tech/combined), because such a subcircuit would stand in for the kit's device in every netlist that loads the kit. `python3 -m drosh.build FILE ... --out build` takes several files at once, and a cell name must be unique across all of them. The build checks and draws every cell before it writes the first file, so a file with one bad cell writes nothing, and it stops with one line, `drosh.build: FILE: CELL: message`, that names the file, the cell and the parameter. A cell name that is refused is quoted in the message after the file, and a table with no name is named by its place, as `[[cell]] 2`. A name given twice also names the file that gave it first. An error of the file itself (not found, not UTF-8, not TOML, no kit or no [[cell]]) names the file alone, as `drosh.build: parameter file FILE ...`, and a `--cell` that names no cell names every file. A guard ring takes either `inner = [width, height]` or `around = "CELL"`, and a shielded route takes `on = "CELL"`, where CELL is a cell defined earlier in the same build. That cell is placed as a child instance, and its subcircuit is written ahead of the new one; a cmos cell, whose schematic is its xschem netlist, cannot be placed so. A ring drawn with `inner` alone holds nothing inside, and it fails LVS ("the schematic holds no device") and the layout rules (guard ring empty), so a ring is drawn only around something, with `around`; the transistor, island and switch cells draw their own. A ring around a cell is a p-tap ring, set off from the child's drawn extent (hvi left out) by the largest spacing it must keep: 0.43 um from an n-well, whose n-tap lies 0.33 um inside it and must stay 0.76 um from the p-tap, 0.505 um from a psdm at the child's edge, so that the two implants stay 0.38 um apart (psdm.1), and 0.37 um from n-diffusion otherwise.
 
 The ring taps the substrate, so it must be on the net of the child's own substrate tap, which is any p-tap ring of the child outside a deep n-well. An nfet's ring (B) and a switch's outer ring (VSS) are such taps, while an island's p-well ring lies in deep n-well and is not. The build stops on a ring on any other net, naming the cell and both nets, because the substrate would short them. A child with no substrate tap, such as a pfet in its n-well, takes a ring on any net.
 
