@@ -706,11 +706,12 @@ def corners(path=CORNERS):
             for corner in table["corner"]}
 
 
-def read(log):
-    """Currents of a bench log, after the output edges are checked."""
-    # meas prints its own result lines with the window after the value, so
-    # only the echoed lines are read.
-    names = CURRENTS + tuple(EDGES)
+def echoed(log, names):
+    """One finite value of each name from the echoed lines of a bench log.
+
+    meas prints its own result lines with the window after the value, so
+    only the echoed lines are read.
+    """
     found = figures("\n".join(line for line in log.splitlines() if line.split("=")[0].strip() in names))
     result = {}
     for name in names:
@@ -718,6 +719,12 @@ def read(log):
         if len(values) != 1 or not math.isfinite(values[0]):
             raise SimulationError(f"the log holds {len(values)} readable values of {name}")
         result[name] = values[0]
+    return result
+
+
+def read(log):
+    """Currents of a bench log, after the output edges are checked."""
+    result = echoed(log, CURRENTS + tuple(EDGES))
     for name in CURRENTS:
         if result[name] <= 0:
             raise SimulationError(f"{name} = {result[name]} is not a current drawn from the supply")
@@ -816,13 +823,7 @@ def energy_deck(kit, cells=None, lines=None):
 
 def read_energy(log):
     """Energies a cycle in fJ and leakages in nA of an energy bench log."""
-    found = figures("\n".join(line for line in log.splitlines() if line.split("=")[0].strip() in ENERGIES))
-    result = {}
-    for name in ENERGIES:
-        values = found.get(name, [])
-        if len(values) != 1 or not math.isfinite(values[0]):
-            raise SimulationError(f"the log holds {len(values)} readable values of {name}")
-        result[name] = values[0]
+    result = echoed(log, ENERGIES)
     for name in ("d_low_cycle_fj", "d_high_cycle_fj"):
         if result[name] <= 0:
             raise SimulationError(f"{name} = {result[name]} is not energy drawn from the supply")
