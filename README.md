@@ -24,7 +24,7 @@ Each command installs the pinned Python packages of requirements.txt and builds 
 
 The project needs the machine's `signoff` command. Its last line SIGNOFF PASS alone means signed off, and SIGNOFF OPEN means every failure stands on signoff/pending. It also needs ngspice, Magic, Netgen, KLayout, xschem, Icarus Verilog, Verilator and Yosys on PATH and the sky130A kit under PDK_ROOT (default /opt/pdk). A bench of signoff/chopper.toml is run alone at one corner with `signoff sim`, for example `signoff sim signoff/chopper.toml switch_ron --corner ss_cold`. Study decks are run through spicelib with `python3 -m drosh.bench DECK --cell CELL.spice --corner ss --temp -40 --vdd 3.0`, which prints the ngspice log.
 
-The eq. (2) terms of a netlist are printed by `python3 -m drosh.analysis.ct NETLIST --top CELL --net M --net IN --bias PORT=VOLTS ... --gain PW=0.99 --gain NW=0.99`. Every port takes a bias, and a net given a gain is weighted by (1 - A). The command finds devices by their nets, so it reads an extracted netlist as well as a schematic. The charge that a switch puts on its B terminal when it turns off is printed by `python3 -m drosh.analysis.injection NETLIST --cell sw_q3 --corner tt --temp 27`.
+The eq. (2) terms of a netlist are printed by `python3 -m drosh.analysis.ct NETLIST --top CELL --net M --net IN --bias PORT=VOLTS ... --gain PW=0.99 --gain NW=0.99`. Every port takes a bias, and a net given a gain is weighted by (1 - A). The command finds devices by their nets, so it reads an extracted netlist as well as a schematic. The charge that a switch puts on its B terminal when it turns off is printed by `python3 -m drosh.analysis.injection NETLIST --cell sw_q3 --corner tt --temp 27`. The follower benches' wrdata files are read by `python3 -m drosh.analysis.follower settle FILE ... --band 0.005` (`startup_us`, the time from 0 after which v(out) stays within the band of v(in)), `ac FILE ... --freq 1e4` (`gain`, |v(out)| at that frequency with IN driven by ac 1, and `peak`, the greatest |v(out)| of the sweep) and `loop FILE ...` (`pm_deg` and `ugf_hz` of a loop gain T from a Tian probe), one set of figures a file; the module's docstring gives the wrdata statement of each.
 
 ## 2 Cells
 
@@ -99,8 +99,8 @@ A mim_array cell takes the width w and length l of one unit, counts with one uni
 drosh/            library: kit table, canvas, netlist reader, bench runner, build and
                   the layout-rule script
 drosh/cells/      cells composed of primitives, one module each: switch
-drosh/analysis/   eq. (1) and (2), C_T terms, junctions, turn-off charge, sizing and
-                  mismatch
+drosh/analysis/   eq. (1) and (2), C_T terms, junctions, turn-off charge, sizing,
+                  mismatch and the post scripts of the benches
 drosh/primitives/ transistor, guard ring, deep n-well island, pair row, switch pair,
                   shielded route, MIM array and CMOS rows, one module each
 drosh/templates/  jinja2 SPICE templates
