@@ -10,8 +10,8 @@ from pathlib import Path
 
 from drosh.draw import Box, GridError
 from drosh.kit import Kit, KitError
-from drosh.primitives import (DnwIsland, GuardRing, MimArray, ParameterError, RingAround,
-                              RoutedCell, SwitchPair, Transistor)
+from drosh.primitives import (DnwIsland, GuardRing, MimArray, ParameterError, PolyResistor,
+                              RingAround, RoutedCell, SwitchPair, Transistor)
 from drosh.primitives.common import length, on_grid
 from drosh.cells.switch import SwitchCell
 from drosh.primitives.cmos_cell import CmosCell
@@ -40,6 +40,7 @@ KINDS = {
     "switch_pair":    {"nfet", "pfet"},
     "shielded_route": {"on", "path", "net", "shield", "layer", "width", "shield_width", "gap"},
     "mim_array":      {"w", "l", "counts", "nets", "bottom"},
+    "resistor":       {"segments", "length", "nets", "body", "width"},
     "cmos":           {"ports", "nfets", "pfets"},
 }
 
@@ -51,10 +52,11 @@ NEEDS = {
     "switch_pair":    {"nfet", "pfet"},
     "shielded_route": {"on", "path", "net", "shield"},
     "mim_array":      {"w", "l", "counts"},
+    "resistor":       {"segments", "length"},
     "cmos":           {"ports", "nfets", "pfets"},
 }
 
-NETS = ("net", "pwell", "nwell", "shield", "bottom")
+NETS = ("net", "pwell", "nwell", "shield", "bottom", "body")
 
 
 def _device(name, key, values):
@@ -137,6 +139,8 @@ def make(kit, kind, name, values, cells=None):
             return RoutedCell(kit, content, other, **values)
         if kind == "mim_array":
             return MimArray(kit, **values)
+        if kind == "resistor":
+            return PolyResistor(kit, values.pop("segments"), values.pop("length"), **values)
         if kind == "cmos":
             return CmosCell(kit, **values)
         devices = {side: _device(name, side, values[side]) for side in values}

@@ -23,6 +23,7 @@ LAYERS = {
     "diff":     (65, 20),
     "tap":      (65, 44),
     "poly":     (66, 20),
+    "polyres":  (66, 13),
     "licon":    (66, 44),
     "li":       (67, 20),
     "li_label": (67, 5),
@@ -47,6 +48,7 @@ LAYERS = {
     "nsdm":     (93, 44),
     "psdm":     (94, 20),
     "npc":      (95, 20),
+    "urpm":     (79, 20),
     "hvntm":    (125, 20),
     "boundary": (235, 4),
 }
@@ -135,11 +137,22 @@ RULES = {
     "capm_over_via3":       (0.14,  "capm.4"),
     "capm_via3_space":      (0.14,  "capm.5"),
     "capm_m3_space":        (1.34,  "capm.11"),
+    "psdm_width":           (0.38,  "psdm.2"),
+    "npc_width":            (0.27,  "npc.1"),
+    "urpm_width":           (1.27,  "urpm.1a"),
+    "urpm_space":           (0.84,  "urpm.2"),
+    "xpoly_width":          (0.35,  "P+ poly.1a"),
+    "xpoly_diff_space":     (0.48,  "poly.9"),
+    "xpc_width":            (0.35,  "licon.1b + 2 * li.5"),
+    "xpc_length":           (2.16,  "licon.1c + li.5"),
 }
 
 # Values that no deck prints as one number. The implant and marker margins are
 # those the kit's Magic device generator draws, npc's is Magic's own grow around
 # poly contacts, and the gate limits are the smallest bin of the kit's models.
+# Round a precision poly resistor, psdm, npc and urpm are Magic's own grows of
+# 0.11, 0.095 and 0.2 um (rpm.4, rpm.5 and rpm.3), and its strips stand 0.48 um
+# apart as the kit's generator draws res_xhigh_po (res_spacing), not poly.2's 0.21.
 DERIVED = {
     "implant_over_diff":    0.125,
     "hvntm_over_ndiff":     0.185,
@@ -147,6 +160,10 @@ DERIVED = {
     "npc_over_pcon":        0.1,
     "gate_length_min":      0.5,
     "gate_width_min":       0.42,
+    "psdm_over_xpoly":      0.11,
+    "npc_over_xpoly":       0.095,
+    "urpm_over_xpoly":      0.2,
+    "xpoly_space":          0.48,
 }
 
 SUPPORTED = ("sky130A",)
@@ -157,6 +174,10 @@ DEVICES = {
 }
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+# P+ poly resistor of 2 kOhm/sq and 0.35 um width, which Magic extracts from
+# poly under the poly.res marker (66/13), urpm and npc
+XPOLY = "sky130_fd_pr__res_xhigh_po_0p35"
 
 SPICE_NAME = re.compile(r"^[ \t]*\.(?:subckt|model)[ \t]+(\S+)", re.IGNORECASE | re.MULTILINE)
 

@@ -30,6 +30,9 @@ class ParameterError(ValueError):
 #
 # A shielded route's signal and shield widths are bounded by its shield plate
 # instead, on each layer (drosh.primitives.shielded_route.bounds).
+#
+# A poly resistor of 64 strips of 200 um holds 36,571 squares, 73 MOhm of
+# res_xhigh_po, far above the bias resistors of some 100 kOhm it is drawn for.
 MAXIMUM = {
     "finger width":   23.98,
     "gate length":    20.0,
@@ -41,6 +44,8 @@ MAXIMUM = {
     "unit count":     64,
     "capacitor count": 8,
     "route length":   2000.0,
+    "resistor length": 200.0,
+    "segment count":  64,
 }
 
 

@@ -42,17 +42,18 @@ The cells of drosh/cells.toml are listed below and signed off in signoff/chopper
 | route_nfet | nfet5_w2_nf2 placed as a child, its D carried 20 um on met3 with shields on B beside it and a met2 plate below |
 | mim_a2_b6 | cap_mim_m3_1 units of 4 x 4 um, 2 on A and 6 on B in a common-centroid grid with a ring of 16 dummies, bottom plates on BOT, ports A B BOT |
 | mim_1x1_a1_b2 | cap_mim_m3_1 units of 1 x 1 um, the kit's least side (capm.1), 1 on A and 2 on B in a common-centroid row with a ring of 12 dummies, ports A B BOT |
+| res_xhigh_4x10 | res_xhigh_po_0p35, 4 strips of 10 um joined in series at alternate ends, 294 kOhm at tt, in a p-tap ring on its body, ports P N B |
 | level_shifter | VDDD to VDDA, cross-coupled latch with an input inverter and two output inverters, ports A Y YB VDDD VDDA VSS |
 | gate_driver | two VDDA inverters onto the nfet and pfet gates of one switch, ports A GN GP VDDA VSS |
 | cc_driver | VDDD buffer onto the bottom plate of Cc, slow to rise so that Q3 is off first, ports A Y VDDD VSS |
 
 The cells of tests/cases/draw_survivors.toml are built beside them and signed off in DRC and LVS. draw_r02 to draw_r15 hold parameter sets of a first random draw that once failed to build or failed DRC. The draw24 cells hold cases of a second draw: p-tap rings around an nfet and a switch on the net of their own substrate tap, draw24_island_bound, an island of 64 fingers at the greatest finger width inside its widest ring, and draw24_route_m3 and draw24_route_m2, shielded routes whose wire is wider than its landing pad, on met3 over the drain of draw24_pfet (4 x 20.825/2.725 um) and on met2 over the gate of draw24_nfet. bound_route_m3 and bound_route_m2 are shielded routes at the greatest signal width, 1.79 um on met3 over the drain of draw24_nfet and 2.2 um on met2 over its gate.
 
-The switches are sized in doc/study.md from eq. (1) and eq. (2) of the reference and the rows, and doc/switch.md gives their results. doc/drivers.md gives the level shifter and drivers with their timing at the switch gates. doc/primitives.md describes the switch pair, the MIM array, the guard ring, the shielded route and the layout rules. doc/design_review.rst tracks the design review.
+The switches are sized in doc/study.md from eq. (1) and eq. (2) of the reference and the rows, and doc/switch.md gives their results. doc/drivers.md gives the level shifter and drivers with their timing at the switch gates. doc/primitives.md describes the switch pair, the MIM array, the guard ring, the shielded route, the layout rules and the poly resistor. doc/design_review.rst tracks the design review.
 
 ## 3 Parameter files
 
-A parameter file names the kit and lists one [[cell]] table for each cell, with its name, its kind (transistor, guard_ring, dnw_island, switch, switch_pair, shielded_route or mim_array) and its parameters. A parameter file is UTF-8 text, as TOML requires. A cell name starts with a letter and holds only letters, digits and underscores, because it becomes a file name and a subcircuit name. It must not start with sky130_ in any case, nor be a model or subcircuit name of the kit's SPICE library (libs.tech/combined), because such a subcircuit would stand in for the kit's device in every netlist that loads the kit. `python3 -m drosh.build FILE ... --out build` takes several files at once, and a cell name must be unique across all of them. The build checks and draws every cell before it writes the first file, so a file with one bad cell writes nothing, and it stops with one line, `drosh.build: FILE: CELL: message`, that names the file, the cell and the parameter. A cell name that is refused is quoted in the message after the file, and a table with no name is named by its place, as `[[cell]] 2`. A name given twice also names the file that gave it first. An error of the file itself (not found, not UTF-8, not TOML, no kit or no [[cell]]) names the file alone, as `drosh.build: parameter file FILE ...`, and a `--cell` that names no cell names every file. A guard ring takes either `inner = [width, height]` or `around = "CELL"`, and a shielded route takes `on = "CELL"`, where CELL is a cell defined earlier in the same build. That cell is placed as a child instance, and its subcircuit is written ahead of the new one; a cmos cell, whose schematic is its xschem netlist, cannot be placed so. A ring drawn with `inner` alone holds nothing inside, and it fails LVS ("the schematic holds no device") and the layout rules (guard ring empty), so a ring is drawn only around something, with `around`; the transistor, island and switch cells draw their own. A ring around a cell is a p-tap ring, set off from the child's drawn extent (hvi left out) by the largest spacing it must keep: 0.43 um from an n-well, whose n-tap lies 0.33 um inside it and must stay 0.76 um from the p-tap, 0.505 um from a psdm at the child's edge, so that the two implants stay 0.38 um apart (psdm.1), and 0.37 um from n-diffusion otherwise.
+A parameter file names the kit and lists one [[cell]] table for each cell, with its name, its kind (transistor, guard_ring, dnw_island, switch, switch_pair, shielded_route, mim_array or resistor) and its parameters. A parameter file is UTF-8 text, as TOML requires. A cell name starts with a letter and holds only letters, digits and underscores, because it becomes a file name and a subcircuit name. It must not start with sky130_ in any case, nor be a model or subcircuit name of the kit's SPICE library (libs.tech/combined), because such a subcircuit would stand in for the kit's device in every netlist that loads the kit. `python3 -m drosh.build FILE ... --out build` takes several files at once, and a cell name must be unique across all of them. The build checks and draws every cell before it writes the first file, so a file with one bad cell writes nothing, and it stops with one line, `drosh.build: FILE: CELL: message`, that names the file, the cell and the parameter. A cell name that is refused is quoted in the message after the file, and a table with no name is named by its place, as `[[cell]] 2`. A name given twice also names the file that gave it first. An error of the file itself (not found, not UTF-8, not TOML, no kit or no [[cell]]) names the file alone, as `drosh.build: parameter file FILE ...`, and a `--cell` that names no cell names every file. A guard ring takes either `inner = [width, height]` or `around = "CELL"`, and a shielded route takes `on = "CELL"`, where CELL is a cell defined earlier in the same build. That cell is placed as a child instance, and its subcircuit is written ahead of the new one; a cmos cell, whose schematic is its xschem netlist, cannot be placed so. A ring drawn with `inner` alone holds nothing inside, and it fails LVS ("the schematic holds no device") and the layout rules (guard ring empty), so a ring is drawn only around something, with `around`; the transistor, island and switch cells draw their own. A ring around a cell is a p-tap ring, set off from the child's drawn extent (hvi left out) by the largest spacing it must keep: 0.43 um from an n-well, whose n-tap lies 0.33 um inside it and must stay 0.76 um from the p-tap, 0.505 um from a psdm at the child's edge, so that the two implants stay 0.38 um apart (psdm.1), and 0.37 um from n-diffusion otherwise.
 
 The ring taps the substrate, so it must be on the net of the child's own substrate tap, which is any p-tap ring of the child outside a deep n-well. An nfet's ring (B) and a switch's outer ring (VSS) are such taps, while an island's p-well ring lies in deep n-well and is not. The build stops on a ring on any other net, naming the cell and both nets, because the substrate would short them. A child with no substrate tap, such as a pfet in its n-well, takes a ring on any net.
 
@@ -73,6 +74,8 @@ A shielded route carries port `net` of the child from the centre of its label on
 | MIM unit width and length | 1 (capm.1) | 30 | um |
 | MIM unit count of a capacitor | 1 | 64 | |
 | capacitors of a MIM array | 2 | 8 | |
+| resistor strip length | 0.51 (P+ poly.1a and li.5) | 200 | um |
+| resistor strip count | 1 | 64 | |
 
 Every length lies on the 0.005 um grid.
 
@@ -93,6 +96,8 @@ A switch_pair cell takes nfet and pfet tables of w, l and fingers like a switch,
 
 A mim_array cell takes the width w and length l of one unit, counts with one unit count for each capacitor, and optionally nets (the top plates, A, B and so on by default) and bottom (the shared bottom plate, BOT by default). Its units stand in pairs that are point-symmetric about the array's centre, so that every capacitor's centroid is that centre; only the centre place is unpaired, so at most one count may be odd, and the build stops on two odd counts.
 
+A resistor cell takes segments, the number of strips of sky130_fd_pr__res_xhigh_po_0p35 (p+ poly of 2 kOhm/sq, 0.35 um wide), and length, the body of each strip in um, which is the l of each instance in its netlist, and optionally nets (its two ends, P and N by default), body (the substrate under it and the net of its p-tap ring, B by default) and width (the ring's). The strips are joined in series at alternate ends. The least length is the body that Magic still reads as 0.35 um wide (P+ poly.1a) once it has taken back 0.08 um at each end for the contact heads (li.5). A strip holds more squares in the kit's models than it is drawn with, 36.66 rather than 28.57 for 10 um, so a resistor is sized from the simulated figures of doc/primitives.md Section 6 and not from 2 kOhm a drawn square.
+
 ## 4 Layout
 
 ```
@@ -102,7 +107,7 @@ drosh/cells/      cells composed of primitives, one module each: switch
 drosh/analysis/   eq. (1) and (2), C_T terms, junctions, turn-off charge, sizing and
                   mismatch
 drosh/primitives/ transistor, guard ring, deep n-well island, pair row, switch pair,
-                  shielded route, MIM array and CMOS rows, one module each
+                  shielded route, MIM array, poly resistor and CMOS rows, one module each
 drosh/templates/  jinja2 SPICE templates
 benches/          ngspice decks
 rtl/              phase generator, its testbench, synthesis script and d_cosim build
