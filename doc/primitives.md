@@ -170,3 +170,25 @@ The three planted layout faults of signoff/chopper.toml are caught by this scrip
 | ring_gap | tests/faults/ring_gap.patch cuts a 1 um gap into the left side of every p-tap ring drawn around a cell (ring_pfet, draw24_ring_nfet, draw24_ring_switch) | guard ring open |
 
 tests/test_layout_rules.py also applies ring_gap.patch to a copy and builds ring_pfet alone, where the ring is reported as guard ring open. It also cuts 1 um through tap, implant, licon, li, mcon and met1 across each side of every tap ring of sw_tg, sw_q3, sw_pair, draw24_switch, draw24_ring_switch, ring_pfet, route_nfet, draw24_route_m3 and draw24_route_m2, and once more under each ring's label on li or met1, 125 cuts in all. Each must be reported as an open ring with exit 1. Run on a fresh build at 93f71b8 with the script of this section and with the script of that commit, the cuts were reported 125 of 125 and 101 of 125. The earlier script missed the 20 cuts through the pfet n-tap rings, whose metal carries no label, and the 4 cuts through the bottom sides of draw24_ring_switch's two VSS rings, where the other VSS ring was taken in place of the cut one.
+
+## 6 Poly resistor
+
+A PolyResistor draws strips of sky130_fd_pr__res_xhigh_po_0p35, p+ poly of 2 kOhm/sq and 0.35 um wide, side by side 0.48 um apart as the kit's generator draws them, and joins them in series at alternate ends on li. Each strip is a body of `length` um under the poly.res marker (66/13) with a 0.19 x 2 um licon slot under li at each end, and urpm (79/20), psdm and npc cover all strips. The first strip's lower head carries P and the last strip's free head carries N, each on a metal2 pad over mcon, metal1 and via. A closed p-tap ring on B, the substrate under the strips, stands 0.615 um off the poly, so that its psdm keeps psdm.1 from the resistor's. A parent places the cell drawn by `layout(name, layout)` with `Canvas.place`, finds each port as `ports[net]`, a metal layer and a box in the cell's own um, and keeps its own shapes out of `outline`, the ring's outer box (`keepout` is the box the ring stands round).
+
+Magic reads a head as the poly outside the marker grown 0.08 um back into it, and extracts each strip as res_xhigh_po_0p35 with l = the marker's length and its b on the ring's net, so the template writes one instance a strip with l = `length`. The body left must be 0.35 um wide (P+ poly.1a), so the least length is 0.51 um. In `signoff run CONFIG --only drc,lvs,pex` at 125dacd, on a configuration outside the repository that includes signoff/chopper.limits.toml, one strip of 0.51 um, 2 of 1 um, 3 of 5 um and 64 of 200 um (11377 um2) passed, and one strip of 0.505 um, drawn past the build's check, failed Magic's P+ poly.1a.
+
+res_xhigh_4x10 holds 4 strips of 10 um in 87.4 um2 with 3.2 fF of extracted wiring, and passed DRC, LVS and PEX in `signoff run signoff/chopper.toml --only drc,lvs,pex` at 125dacd. Its resistance from P to N, from `python3 -m drosh.bench tests/cases/res_op.sp --cell build/spice/res_xhigh_4x10.spice --corner CORNER --temp TEMP` at 125dacd with 0.1 V across it, is given in the following table. The hand figure is 2 kOhm/sq over the squares of the kit's combined library, (l - 0.0592 um)/(w - 0.056 um - 0.0672 (0.69 um - w)), 36.66 for a strip of 10 um, and two heads of 112 Ohm a strip.
+
+| Corner, temperature | Resistance | A strip | Hand figure |
+|---------------------|------------|---------|-------------|
+| tt, 27 C | 294.18 kOhm | 73.55 kOhm | 294.18 kOhm |
+| ll, 27 C | 250.08 kOhm | 62.52 kOhm | |
+| hh, 27 C | 338.28 kOhm | 84.57 kOhm | |
+| tt, -40 C | 294.16 kOhm | 73.54 kOhm | 294.16 kOhm, heads alone |
+| tt, 125 C | 294.03 kOhm | 73.51 kOhm | 294.03 kOhm, heads alone |
+
+2 kOhm over the drawn squares, 28.57 a strip, gives 228.6 kOhm, 22 % low, so a resistor is sized from this table. The kit's tt, ss and ff sections load the nominal resistor parameters, so only ll, hh, hl and lh move it, by 15 %. The body is a resistor whose value depends on its voltage, which ngspice turns into a B source, and there ngspice drops the tc1 of -2.47e-3/K and tc2 of its .model: the cell moves by less than 0.1 % from -40 to 125 C, where the model's coefficients would give +17 % and -22 %. A bias from this resistor is therefore simulated without its temperature coefficient.
+
+signoff's LVS, like the kit's Netgen setup, merges resistors in series and compares one resistor of l = 40 um between P and N, and it does not compare resistor bodies. It caught a strip of 10.5 um, but passed the strips written as 10, 20 and 10 um, and a strip whose b was on N. tests/test_poly_resistor.py therefore runs Netgen once more on `signoff extract` with the merge turned off: the 4 strips match device for device, and a b moved to N or a strip of 11 um fails.
+
+`make layout-rules` reports the ring of res_xhigh_4x10 as "guard ring empty", because it holds poly and no diffusion. The script is left as it is, and the cell is listed in drosh/layout_rules.toml, so the command fails on this cell until the rule for rings round poly devices is settled.
