@@ -140,7 +140,7 @@ def make(kit, kind, name, values, cells=None):
         if kind == "mim_array":
             return MimArray(kit, **values)
         if kind == "resistor":
-            return PolyResistor(kit, values.pop("segments"), values.pop("length"), **values)
+            return PolyResistor(kit, **values)
         if kind == "cmos":
             return CmosCell(kit, **values)
         devices = {side: _device(name, side, values[side]) for side in values}

@@ -140,7 +140,7 @@ def test_strips_in_series(kit, segments):
 
 
 def test_nets_named(kit):
-    text = PolyResistor(kit, 2, 5.0, nets=["RA", "RB"], body="VSS").spice("res_a")
+    text = PolyResistor(kit, segments=2, length=5.0, nets=["RA", "RB"], body="VSS").spice("res_a")
     ports, instances = subcircuit(text, "res_a")
     assert ports == ["RA", "RB", "VSS"]
     assert [device.nets for device in instances] == [["RA", "1", "VSS"], ["1", "RB", "VSS"]]

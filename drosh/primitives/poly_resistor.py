@@ -4,7 +4,8 @@
 
 from drosh.draw import Box, Canvas, down, row, up
 from drosh.kit import XPOLY
-from drosh.primitives.common import ParameterError, count, length, on_grid
+from drosh.primitives.common import ParameterError, count, on_grid
+from drosh.primitives.common import length as bounded
 from drosh.primitives.guard_ring import RING_WIDTH, GuardRing
 from drosh.spice import render
 
@@ -22,7 +23,7 @@ class PolyResistor:
     round them.
     """
 
-    def __init__(self, kit, segments, length_um, nets=("P", "N"), body="B", width=RING_WIDTH):
+    def __init__(self, kit, segments, length, nets=("P", "N"), body="B", width=RING_WIDTH):
         self.kit = kit
         self.model = XPOLY
         self.segments = count("segment count", segments)
@@ -32,7 +33,7 @@ class PolyResistor:
         # left of the body must still be P+ poly.1a wide.
         self.margin = kit.rule("li_over_con_dir")
         least = round(self.w + 2 * self.margin, 3)
-        self.length = on_grid("resistor length", length("resistor length", length_um, least))
+        self.length = on_grid("resistor length", bounded("resistor length", length, least))
 
         if not isinstance(nets, (list, tuple)) or not all(isinstance(net, str) for net in nets):
             raise ParameterError(f"nets must be a list of two net names, got {nets!r}")
