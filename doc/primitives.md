@@ -191,4 +191,4 @@ res_xhigh_4x10 holds 4 strips of 10 um in 87.4 um2 with 3.2 fF of extracted wiri
 
 signoff's LVS, like the kit's Netgen setup, merges resistors in series and compares one resistor of l = 40 um between P and N, and it does not compare resistor bodies. It caught a strip of 10.5 um, but passed the strips written as 10, 20 and 10 um, and a strip whose b was on N. tests/test_poly_resistor.py therefore runs Netgen once more on `signoff extract` with the merge turned off: the 4 strips match device for device, and a b moved to N or a strip of 11 um fails.
 
-`make layout-rules` reports the ring of res_xhigh_4x10 as "guard ring empty", because it holds poly and no diffusion. The script is left as it is, and the cell is listed in drosh/layout_rules.toml, so the command fails on this cell until the rule for rings round poly devices is settled.
+`make layout-rules` reports the ring of res_xhigh_4x10 as "guard ring empty", because it holds poly and no diffusion. The script is left as it is, and the cell is listed in drosh/layout_rules.toml like every cell of drosh/cells.toml, so the command exits with 1 on this cell until the rule for rings round poly devices is settled. While it does, tests/test_layout_rules.py fails on the fresh build, and signoff's faults check cannot judge guard_ring_removed, shield_removed and ring_gap, whose command is `make layout-rules`, because the command already fails without them.
