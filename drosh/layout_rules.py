@@ -497,13 +497,15 @@ def guard_rings(layout, cell, nets, names):
 
     Rings are found by their geometry: every merged piece of tap is a guard
     ring, whatever net it is on, and is judged on its own. Each must be closed,
-    suit its well and hold diffusion other than its own, every diffusion must
+    suit its well and hold diffusion other than its own or a poly resistor body
+    (poly under the poly.res marker), every diffusion must
     lie in a closed ring, and every listed net must reach a tap through its
     label.
     """
     nwell = flat(layout, cell, "nwell")
     psdm, nsdm = flat(layout, cell, "psdm"), flat(layout, cell, "nsdm")
     diff, tap = flat(layout, cell, "diff"), flat(layout, cell, "tap")
+    resistor = flat(layout, cell, "poly") & flat(layout, cell, "polyres")
     found, guarded = [], kdb.Region()
     head = f"guard ring open: cell {cell.name}"
 
@@ -518,9 +520,10 @@ def guard_rings(layout, cell, nets, names):
                          "outside n-well nor an n-tap inside n-well")
             continue
         inner = holes(ring)
-        if (diff + (tap - piece)).merged().inside(inner).is_empty():
+        if (diff + (tap - piece) + resistor).merged().inside(inner).is_empty():
             found.append(f"guard ring empty: cell {cell.name}, {_owner(nets, piece)} ring at "
-                         f"{place} holds no diffusion, and a ring is drawn only around one")
+                         f"{place} holds no diffusion or poly resistor, and a ring is drawn "
+                         "only around one")
             continue
         guarded += inner
 

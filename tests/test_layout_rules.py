@@ -371,7 +371,7 @@ OUTSIDE = "guard ring open: cell ring, diffusion at ({}) um lies in no closed ta
      ["guard ring open: cell ring, net B, no tap is connected to a label of B"]),
     ("ring.toml", {"device": (4.0, 1.0)},
      ["guard ring empty: cell ring, net VSS, tap ring at (-0.290, -0.290; 3.290, 3.290) um "
-      "holds no diffusion, and a ring is drawn only around one",
+      "holds no diffusion or poly resistor, and a ring is drawn only around one",
       OUTSIDE.format("4.000, 1.000; 5.000, 2.000")]),
 ])
 def test_missing_ring_fails(cases, tmp_path, monkeypatch, capsys, config, draw, lines):
@@ -779,5 +779,5 @@ def test_ring_drawn_alone_is_empty(cases, tmp_path, monkeypatch, capsys):
     assert status == 1, out + err
     lines = out.splitlines()
     assert lines[0].startswith("guard ring empty: cell ring_min, net VSS, tap ring at (")
-    assert lines[0].endswith(" holds no diffusion, and a ring is drawn only around one")
+    assert lines[0].endswith(" holds no diffusion or poly resistor, and a ring is drawn only around one")
     assert not any("guard ring open" in line for line in lines)

@@ -96,7 +96,7 @@ A switch_pair cell takes nfet and pfet tables of w, l and fingers like a switch,
 
 A mim_array cell takes the width w and length l of one unit, counts with one unit count for each capacitor, and optionally nets (the top plates, A, B and so on by default) and bottom (the shared bottom plate, BOT by default). Its units stand in pairs that are point-symmetric about the array's centre, so that every capacitor's centroid is that centre; only the centre place is unpaired, so at most one count may be odd, and the build stops on two odd counts.
 
-A resistor cell takes segments, the number of strips of sky130_fd_pr__res_xhigh_po_0p35 (p+ poly of 2 kOhm/sq, 0.35 um wide), and length, the body of each strip in um, which is the l of each instance in its netlist, and optionally nets (its two ends, P and N by default), body (the substrate under it and the net of its p-tap ring, B by default) and width (the ring's). The strips are joined in series at alternate ends. The least length is the body that Magic still reads as 0.35 um wide (P+ poly.1a) once it has taken back 0.08 um at each end for the contact heads (li.5). A strip holds more squares in the kit's models than it is drawn with, 36.66 rather than 28.57 for 10 um, so a resistor is sized from the simulated figures of doc/primitives.md Section 6 and not from 2 kOhm a drawn square. Its ring holds poly and no diffusion, and `make layout-rules` reports it as guard ring empty.
+A resistor cell takes segments, the number of strips of sky130_fd_pr__res_xhigh_po_0p35 (p+ poly of 2 kOhm/sq, 0.35 um wide), and length, the body of each strip in um, which is the l of each instance in its netlist, and optionally nets (its two ends, P and N by default), body (the substrate under it and the net of its p-tap ring, B by default) and width (the ring's). The strips are joined in series at alternate ends. The least length is the body that Magic still reads as 0.35 um wide (P+ poly.1a) once it has taken back 0.08 um at each end for the contact heads (li.5). A strip holds more squares in the kit's models than it is drawn with, 36.66 rather than 28.57 for 10 um, so a resistor is sized from the simulated figures of doc/primitives.md Section 6 and not from 2 kOhm a drawn square. Its ring holds the resistor body (poly under the poly.res marker) and no diffusion, which the layout rules take as the device that a ring must hold.
 
 ## 4 Layout
 

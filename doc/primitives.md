@@ -157,7 +157,7 @@ Its area is 159.9 um2, and it is clean in DRC, LVS and PEX. Its extraction (`sig
 
 1. Every deep n-well island is closed. Inside each deep n-well a merged p-tap shape with a hole must hold every diffusion of the isolated p-well, and an n-tap shape with a hole, touching the deep n-well, must hold that p-tap ring. A ring with a gap has no hole, so it counts as missing. The line reads "island not closed".
 2. Every net that the configuration names as sensitive is shielded along its whole length. Each wire of the net drawn in the checked cell itself (not in a child) must lie over shield-net metal on the layer below, apart from a window round its own metal below grown by that layer's spacing. Each side of the wire longer than the wire's width, outside that window, must face shield-net metal on the same layer within a gap (by default twice the layer's spacing), measured square off the side. A square of that gap in an inner corner of the wire counts as covered when a shield lies in it, since no shield can face the last part of a side there. Metal within one spacing of the net's own metal on the same layer in a child is the landing on that port, not wire, because a via's pad on the port overhangs it by no more than the via's enclosure. The line reads "not shielded".
-3. Every tap ring is closed round the diffusion. Rings are found by their geometry: every merged piece of tap is a guard ring, whatever net its metal carries, and each is judged on its own. Each piece must have a hole, must be a p-tap outside n-well or an n-tap inside it, and must hold diffusion other than its own, and every diffusion of the cell must lie in the hole of a closed ring. Each net that the entry lists in `rings` must reach a tap through its label. These lines read "guard ring open". A closed ring with nothing inside reads "guard ring empty", because a ring is drawn only around a device, and a label whose metal is gone reads "label off metal".
+3. Every tap ring is closed round the diffusion. Rings are found by their geometry: every merged piece of tap is a guard ring, whatever net its metal carries, and each is judged on its own. Each piece must have a hole, must be a p-tap outside n-well or an n-tap inside it, and must hold diffusion other than its own or a poly resistor body (poly under the poly.res marker), and every diffusion of the cell must lie in the hole of a closed ring. Each net that the entry lists in `rings` must reach a tap through its label. These lines read "guard ring open". A closed ring with nothing inside reads "guard ring empty", because a ring is drawn only around a device, and a label whose metal is gone reads "label off metal".
 
 It exits with 0 when every cell is clean, 1 on a violation, and 2 on anything it cannot decide: a missing or unreadable GDS, a missing cell, a garbled configuration, or a sensitive or shield net that no label in the layout names. A label that is present but lies on no metal, as after a cut through a ring under its label, is a violation and not an input error. Of the cells listed in drosh/layout_rules.toml, every cell with diffusion names its guard rings, and route_nfet, draw24_route_m3 and draw24_route_m2 name a sensitive net now (D, D and G, each shielded by B). The block's IN, M and RC will be listed once the block is laid out.
 
@@ -191,4 +191,4 @@ res_xhigh_4x10 holds 4 strips of 10 um in 87.4 um2 with 3.2 fF of extracted wiri
 
 signoff's LVS, like the kit's Netgen setup, merges resistors in series and compares one resistor of l = 40 um between P and N, and it does not compare resistor bodies. It caught a strip of 10.5 um, but passed the strips written as 10, 20 and 10 um, and a strip whose b was on N. tests/test_poly_resistor.py therefore runs Netgen once more on `signoff extract` with the merge turned off: the 4 strips match device for device, and a b moved to N or a strip of 11 um fails.
 
-`make layout-rules` reports the ring of res_xhigh_4x10 as "guard ring empty", because it holds poly and no diffusion. The script is left as it is, and the cell is listed in drosh/layout_rules.toml like every cell of drosh/cells.toml, so the command exits with 1 on this cell until the rule for rings round poly devices is settled. While it does, tests/test_layout_rules.py fails on the fresh build, and signoff's faults check cannot judge guard_ring_removed, shield_removed and ring_gap, whose command is `make layout-rules`, because the command already fails without them.
+The ring of res_xhigh_4x10 holds the resistor body and no diffusion. The layout rules take poly under the poly.res marker as a device that a ring may hold, so `make layout-rules` passes on the cell, while a ring with neither diffusion nor a resistor body inside is still reported as guard ring empty.
