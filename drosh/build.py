@@ -41,7 +41,7 @@ KINDS = {
     "shielded_route": {"on", "path", "net", "shield", "layer", "width", "shield_width", "gap"},
     "mim_array":      {"w", "l", "counts", "nets", "bottom"},
     "resistor":       {"segments", "length", "nets", "body", "width"},
-    "cmos":           {"ports", "nfets", "pfets"},
+    "cmos":           {"ports", "nfets", "pfets", "pairs", "resistors", "capacitors"},
 }
 
 NEEDS = {
