@@ -139,9 +139,6 @@ class Device:
                           bar.centre[1]))
         return found
 
-    def nets_used(self):
-        return set(self.nets.values())
-
 
 class Pair:
     """A matched pair of PairRow fingers, its buses brought out to risers."""
@@ -228,9 +225,6 @@ class Pair:
         found += [(net, "via", x, y) for net, (x, y) in self.row.gate_points.items()]
         return found
 
-    def nets_used(self):
-        return set(self.nets.values()) | {self.body}
-
 
 class Resistor:
     """A PolyResistor in the nfet row, drawn upside down so that both its ends face the channel."""
@@ -263,9 +257,6 @@ class Resistor:
     def terminals(self, kit):
         return [(net, "m2", pad.centre[0], down(pad.centre[1]))
                 for net, pad in self.pads.items() if net != self.body]
-
-    def nets_used(self):
-        return set(self.nets.values()) | {self.body}
 
 
 # ------------------------------------------------------------------------------
@@ -494,7 +485,7 @@ class CmosCell:
         low, high = low + tie_low, high + tie_high
 
         # Devices
-        frames = {}
+        frames = self.frames = {}
         for item, dx, dy, mirror in nrow + prow:
             frames[item.name] = Mirrored(canvas, dx, dy, mirror)
             item.draw(frames[item.name])
