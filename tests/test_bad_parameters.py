@@ -195,7 +195,7 @@ def test_two_files_build_together(root, tmp_path):
 
     # A cmos cell's SPICE comes from its xschem schematic, so the build writes its GDS alone.
     cmos = sum(cell["kind"] == "cmos" for cell in tables)
-    assert cmos == 3
+    assert cmos == 4
     assert len(written) == 2 * len(tables) - cmos
 
 
