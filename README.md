@@ -46,6 +46,7 @@ The cells of drosh/cells.toml are listed below and signed off in signoff/chopper
 | level_shifter | VDDD to VDDA, cross-coupled latch with an input inverter and two output inverters, ports A Y YB VDDD VDDA VSS |
 | gate_driver | two VDDA inverters onto the nfet and pfet gates of one switch, ports A GN GP VDDA VSS |
 | cc_driver | VDDD buffer onto the bottom plate of Cc, slow to rise so that Q3 is off first, ports A Y VDDD VSS |
+| follower | bootstrap follower, a rail-to-rail folded cascode with a class AB output, of 51 single-finger MOSFETs, an nfet pair of 4 + 4 and a pfet pair of 8 + 8 fingers of 10/5 um, three res_xhigh_po_0p35 resistors and two MIM capacitors of 8 units of 14 x 14 um, ports IN OUT VDDA VSS |
 
 The cells of tests/cases/draw_survivors.toml are built beside them and signed off in DRC and LVS. draw_r02 to draw_r15 hold parameter sets of a first random draw that once failed to build or failed DRC. The draw24 cells hold cases of a second draw: p-tap rings around an nfet and a switch on the net of their own substrate tap, draw24_island_bound, an island of 64 fingers at the greatest finger width inside its widest ring, and draw24_route_m3 and draw24_route_m2, shielded routes whose wire is wider than its landing pad, on met3 over the drain of draw24_pfet (4 x 20.825/2.725 um) and on met2 over the gate of draw24_nfet. bound_route_m3 and bound_route_m2 are shielded routes at the greatest signal width, 1.79 um on met3 over the drain of draw24_nfet and 2.2 um on met2 over its gate.
 
@@ -95,6 +96,8 @@ An n-tap ring drawn with `inner` fills its inside with n-well, and Magic's nwell
 A switch_pair cell takes nfet and pfet tables of w, l and fingers like a switch, where fingers counts the fingers of each of Q1 and Q2, and both rows need the same finger width.
 
 A mim_array cell takes the width w and length l of one unit, counts with one unit count for each capacitor, and optionally nets (the top plates, A, B and so on by default) and bottom (the shared bottom plate, BOT by default). Its units stand in pairs that are point-symmetric about the array's centre, so that every capacitor's centroid is that centre; only the centre place is unpaired, so at most one count may be odd, and the build stops on two odd counts.
+
+A cmos cell takes ports, nfets and pfets, each a list of single-finger MOSFETs with name, w, l, d, g and s, and optionally pairs, resistors and capacitors. An nfet's body is the p-tap ring on VSS, and a pfet's body is its well, which is its source unless `well` names another net. The pfets of one well net stand side by side in one n-well with its n-tap ring, and the wells stand side by side above the channel. A source on its own body's ring is strapped to that ring on met1, and every other terminal rises on met2 to one met3 track for its net in the channel between the rows. A ring net that is a port is a supply and is reached through its ring alone. A ring net that is not a port, such as TP, the well of the follower's pfet pair, may also carry a track, which is tied to its ring by a via at the ring's corner. A pair takes name, device, w, l, fingers, a, b, s, ga, gb and optionally well, and is drawn by the pair row of sw_pair, in the nfet row or in its well's group, with the gates of its dummies on the ring of its body. A resistor takes name, p, n, segments and length and is drawn by the poly resistor primitive in the nfet row, over the substrate on VSS. Its segment count must be even, so that both ends face the channel. The capacitors are one MIM array with w, l, counts, nets and bottom, drawn beside the nfet ring, and each of its nets is taken up on met4 to a via3 on its track. xschem/schematics.py types out one instance for every MOSFET, pair finger, resistor strip and MIM unit, dummies included.
 
 A resistor cell takes segments, the number of strips of sky130_fd_pr__res_xhigh_po_0p35 (p+ poly of 2 kOhm/sq, 0.35 um wide), and length, the body of each strip in um, which is the l of each instance in its netlist, and optionally nets (its two ends, P and N by default), body (the substrate under it and the net of its p-tap ring, B by default) and width (the ring's). The strips are joined in series at alternate ends. The least length is the body that Magic still reads as 0.35 um wide (P+ poly.1a) once it has taken back 0.08 um at each end for the contact heads (li.5). A strip holds more squares in the kit's models than it is drawn with, 36.66 rather than 28.57 for 10 um, so a resistor is sized from the simulated figures of doc/primitives.md Section 6 and not from 2 kOhm a drawn square. Its ring holds poly and no diffusion, and `make layout-rules` reports it as guard ring empty.
 
