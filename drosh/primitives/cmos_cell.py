@@ -376,7 +376,7 @@ class CmosCell:
                                          "through its ring alone")
 
         # Every well must be on some terminal or port, or it floats
-        used = set(self.ports)
+        used = set()
         for item in items:
             used |= {net for net, *_ in item.terminals(self.kit)}
             if isinstance(item, Device) and not item.free_source:
@@ -384,13 +384,13 @@ class CmosCell:
             if isinstance(item, Resistor):
                 used |= set(item.nets.values())
         for well, members in self.groups:
-            if well not in used:
+            if well not in used | set(self.ports):
                 raise ParameterError(f"{members[0].kind} {members[0].name}: well {well} is on no "
                                      "terminal or port, so its n-well would float")
 
         if self.capacitors is not None:
             for net in self.capacitors.nets + [self.capacitors.bottom]:
-                if net not in used:
+                if net not in used | set(self.ports):
                     raise ParameterError(f"capacitors: net {net} reaches no other device or port")
             used |= set(self.capacitors.nets) | {self.capacitors.bottom}
 
