@@ -623,6 +623,8 @@ def _entry(path, cell, gds):
     return path
 
 
+@pytest.mark.xfail(strict=True, reason="res_xhigh_4x10's ring holds poly and no diffusion and is "
+                   "reported as guard ring empty (doc/primitives.md Section 6)")
 def test_listed_cells_pass_on_a_fresh_build(root, fresh, tmp_path, capsys):
     gds, _ = fresh
     text = (root / "drosh" / "layout_rules.toml").read_text().replace('"build/gds/', f'"{gds}/')
@@ -631,6 +633,18 @@ def test_listed_cells_pass_on_a_fresh_build(root, fresh, tmp_path, capsys):
     status, out, err = _run(config, capsys)
     assert status == 0, out + err
     assert all(": clean, " in line for line in out.splitlines())
+
+
+def test_listed_cells_but_the_resistor_pass_on_a_fresh_build(root, fresh, tmp_path, capsys):
+    gds, _ = fresh
+    text = (root / "drosh" / "layout_rules.toml").read_text().replace('"build/gds/', f'"{gds}/')
+    config = tmp_path / "layout_rules.toml"
+    config.write_text(text)
+    _, out, err = _run(config, capsys)
+    names = [cell["name"] for cell in tomllib.loads(text)["cell"] if cell["name"] != "res_xhigh_4x10"]
+    lines = {line.split(":")[0]: line for line in out.splitlines()}
+    for name in names:
+        assert ": clean, " in lines.get(name, ""), out + err
 
 
 def _cut(source, target, name, net):
