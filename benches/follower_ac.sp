@@ -25,6 +25,9 @@ CW1  out1 vss 1p
 * Transfer at each input, 10 Hz to 100 MHz
 * ------------------------------------------------------------------------------
 
+* Tight tolerance, as in follower_dc.sp
+.option abstol=1e-15 reltol=1e-4
+
 .control
 set num_threads=1
 foreach level 0.1 1.5 2.9

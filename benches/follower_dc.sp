@@ -16,8 +16,13 @@ XL2 in in vss vdda out out vss sw_tg
 XL3 in in vss vdda out out vss sw_tg
 
 * ------------------------------------------------------------------------------
-* Sweep and print every step
+* Sweep and print every step, then the greatest and least error of the sweep
 * ------------------------------------------------------------------------------
+
+* A default tolerance let the sweep of the extracted cell settle on unstable
+* operating points at single steps (814 mV at sf_cold), which a transient from
+* the same input leaves for the normal state.
+.option abstol=1e-15 reltol=1e-4
 
 .control
 set num_threads=1
@@ -31,5 +36,9 @@ while k < length(error)
   echo "error_mv = $&value"
   let k = k + 1
 end
+let high = maximum(error)
+let low = minimum(error)
+echo "error_high_mv = $&high"
+echo "error_low_mv = $&low"
 .endc
 .end

@@ -15,6 +15,9 @@ XL3 in in vss vdda out out vss sw_tg
 * Operating point at each input
 * ------------------------------------------------------------------------------
 
+* Tight tolerance, as in follower_dc.sp
+.option abstol=1e-15 reltol=1e-4
+
 .control
 set num_threads=1
 foreach level 0.1 1.5 2.9

@@ -51,7 +51,7 @@ CW3c  out3c vss 1p
 
 .control
 set num_threads=1
-tran 20n 150u 0 50n
+tran 0.1u 150u 0 0.2u
 wrdata startup_0.1_well.txt v(in1) v(out1w)
 wrdata startup_1.5_well.txt v(in2) v(out2w)
 wrdata startup_2.9_well.txt v(in3) v(out3w)

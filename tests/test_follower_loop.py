@@ -85,3 +85,54 @@ def test_closed_loop_peak_matches_tian_loop_gain(tmp_path):
     ratio = bandwidth(freq, np.abs(measured)) / bandwidth(sweep, predicted)
     assert 0.8 < ratio < 1.25
     assert 0.5 < bandwidth(sweep, predicted) / ugf < 2.5
+
+
+# ------------------------------------------------------------------------------
+# Start-up against the hand calculation of doc/follower.md Section 3.5
+# ------------------------------------------------------------------------------
+
+RAMP    = 10e-6
+GBW     = 0.36e6
+SLEW    = 0.36e-6 / 6e-12
+LINEAR  = 0.1
+
+
+def startup_estimate(deviation, pairs, band=follower.BAND):
+    """Time after the ramp: slew down to the linear range, then settle into the band.
+
+    Each conducting pair adds half its tail current to the slew current and
+    its transconductance to the loop's, so one pair alone halves both.
+    """
+    size = abs(deviation)
+    slewing = max(size - LINEAR, 0.0) / (SLEW * pairs)
+    tau = 1 / (2 * np.pi * GBW * pairs / 2)
+    return slewing + tau * np.log(max(min(size, LINEAR), band) / band)
+
+
+def test_startup_estimate_counts_slew_and_settling():
+    assert startup_estimate(0.0, 2) == pytest.approx(0.0)
+    tau = 1 / (2 * np.pi * GBW)
+    assert startup_estimate(0.36, 2) == pytest.approx(0.26 / (2 * SLEW) + tau * np.log(20))
+    assert startup_estimate(0.36, 1) > 1.9 * startup_estimate(0.36, 2)
+    assert startup_estimate(-0.36, 1) == startup_estimate(0.36, 1)
+
+
+def test_startup_matches_hand_calculation(tmp_path):
+    for cell in ("follower", "sw_tg"):
+        assert (SPICE / f"{cell}.spice").is_file(), f"build/spice/{cell}.spice missing: make layout"
+    deck = (ROOT / "benches" / "follower_startup.sp").read_text()
+    cells = [(SPICE / name).read_text() for name in ("follower.spice", "sw_tg.spice")]
+    ngspice(compose(deck, cells, corner="tt", vdd=3.3, temp=27), tmp_path, timeout=300)
+
+    files = sorted(tmp_path.glob("startup_*.txt"))
+    assert len(files) == 6
+    for path in files:
+        level = float(path.name.split("_")[1])
+        pairs = 2 if 1.0 < level < 2.0 else 1
+        time, columns = follower.read(path, "time", [("v(in)", 1), ("v(out)", 1)])
+        deviation = float(np.interp(RAMP, time, columns[:, 1] - columns[:, 0]))
+        measured = follower.settle(path) - RAMP
+        estimate = startup_estimate(deviation, pairs)
+        print(f"{path.name}: {measured * 1e6:.2f} us after the ramp, estimate "
+              f"{estimate * 1e6:.2f} us from {deviation * 1e3:.0f} mV")
+        assert 0.5 < measured / estimate < 2

@@ -179,7 +179,7 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l133 lab=SU}
 C {lab_pin.sym} 1180 0 0 0 {name=l134 lab=VBN}
 C {lab_pin.sym} 1220 30 0 0 {name=l135 lab=VSS}
 C {lab_pin.sym} 1220 0 0 0 {name=l136 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 0 0 0 {name=MS1 L=1 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 0 0 0 {name=MS1 L=4 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=l137 lab=VBP}
 C {lab_pin.sym} 1380 0 0 0 {name=l138 lab=SU}
 C {lab_pin.sym} 1420 30 0 0 {name=l139 lab=VSS}

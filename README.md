@@ -26,6 +26,8 @@ The project needs the machine's `signoff` command. Its last line SIGNOFF PASS al
 
 The eq. (2) terms of a netlist are printed by `python3 -m drosh.analysis.ct NETLIST --top CELL --net M --net IN --bias PORT=VOLTS ... --gain PW=0.99 --gain NW=0.99`. Every port takes a bias, and a net given a gain is weighted by (1 - A). The command finds devices by their nets, so it reads an extracted netlist as well as a schematic. The charge that a switch puts on its B terminal when it turns off is printed by `python3 -m drosh.analysis.injection NETLIST --cell sw_q3 --corner tt --temp 27`. The follower benches' wrdata files are read by `python3 -m drosh.analysis.follower settle FILE ... --band 0.005` (`startup_us`, the time from 0 after which v(out) stays within the band of v(in)), `ac FILE ... --freq 1e4` (`gain`, |v(out)| at that frequency with IN driven by ac 1, and `peak`, the greatest |v(out)| of the sweep) and `loop FILE ...` (`pm_deg` and `ugf_hz` of a loop gain T from a Tian probe), one set of figures a file; the module's docstring gives the wrdata statement of each.
 
+The follower's benches (benches/follower_dc.sp, follower_idd.sp, follower_ac.sp and follower_startup.sp) load OUT with the wells of three sw_tg cells whose diffusions sit on IN, and the ac and start-up benches repeat that with 1 pF more. The ac and start-up decks write wrdata files, from which `python3 -m drosh.analysis.follower ac FILE ...` prints the gain at 10 kHz and the greatest gain of each sweep, `settle FILE ...` the time after which OUT stays within 5 mV of IN, and `loop FILE ...` the phase margin and unity-gain frequency of a loop gain. tests/test_follower_loop.py compares the closed loop with the loop gain of a Tian probe, and the start-up time with the hand calculation of doc/follower.md, at tt on the schematic.
+
 ## 2 Cells
 
 The cells of drosh/cells.toml are listed below and signed off in signoff/chopper.toml.
