@@ -67,7 +67,7 @@ The findings are listed below with their fixes and the test or run that covers e
    * - **R9** The follower's dc error uses up the leakage row. With the follower 20 mV off, four n+ regions at M and IN add 50 to 85 pA at 125 C, and Monte Carlo at tt and 27 C never carried the follower's offset into the leakage figure.
      - high
      - The well drive tracks M within 5 mV, mismatch included. The leakage_mismatch row takes 30 samples at 125 C at sf_hot and ff_hot (R17).
-     - Not built yet (``drosh:cell:follower``, ``chopper:spec:leakage*``).
+     - The follower is drawn and signed off in DRC, LVS and PEX. follower_error holds OUT less IN within 5 mV at every lock corner on the extracted cell (worst 2.71 mV at ff_hot). follower_error_mc and follower_error_mc_low miss, because single steps of the mismatch sweeps land on unstable operating points (F3) and some runs end in an ngspice error of the poly resistor. Over the other samples the error stays within -3.49 and 2.62 mV, mean and 3 sigma (``drosh:miss:follower_error_mc``, doc/follower.md Section 4). The leakage rows on the block are not built yet (``chopper:spec:leakage*``).
    * - **R10** Leakage bench left the input range. At ss_hot with REF = 3.0 V the bench put IN at 3.01 V, above any level the n-well drive can reach at VDDA = 3.0 V.
      - medium
      - IN is held 10 mV from REF with both inside 0 to 3.0 V.
@@ -107,7 +107,7 @@ The findings are listed below with their fixes and the test or run that covers e
    * - **R19** eq. (2) counted the follower's bootstrapped gate-source capacitance in full. Two input devices of about 40 um2 put about 130 fF into eq. (2) that the ac run at M does not see, so ct_error would read 65 to 130 %.
      - high
      - eq. (2) weights that term by (1 - A) from the same ac run as the wells.
-     - drosh.analysis.equations.c_total() weights every term on a net given a gain by (1 - A), and ``drosh.analysis.ct`` tags a gate-to-source term of a device whose gate lies on M with its source net, so the follower's term takes the gain of the well net. tests/test_equations.py checks the weight at A = 0 and A = 1. The follower is not built yet (``drosh:cell:follower``, ``chopper:spec:ct_error*``).
+     - drosh.analysis.equations.c_total() weights every term on a net given a gain by (1 - A), and ``drosh.analysis.ct`` tags a gate-to-source term of a device whose gate lies on M with its source net, so the follower's term takes the gain of the well net. tests/test_equations.py checks the weight at A = 0 and A = 1. The follower's input pairs are 4 x 10/5 um (nfet, body on VSS) and 8 x 10/5 um (pfet, in its own well on the common source) a side, so the pfet pair's gate-to-body capacitance is bootstrapped as well and the nfet pair's is not. The ct_error bench is not built yet (``chopper:spec:ct_error*``).
    * - **R20** The leakage rows missed their worst point at the top of the range. The bench put IN 10 mV below REF at REF = 3.0 V, so the channel currents of the off switches on M flowed against the junction currents. With IN = 3.0 V and REF = 2.99 V they add, and at fs, 3.0 V, 125 C and VNEG = -0.3 V the sized switches put 59 to 68 pA into IN with BOOT low and about 32 pA with BOOT high.
      - high
      - The leakage benches hold IN 10 mV above and below REF at every step, the points REF = 0.01 V, IN = 0 V and REF = 2.99 V, IN = 3.0 V included. The pfet gates are turned off at VPOS, 3.3 to 5.5 V, and the off-switch budget with BOOT low is 7 pA.
@@ -219,3 +219,34 @@ A random draw of 24 parameter sets over the seven primitive kinds (seed 20261224
      - low
      - Every error of a cell reads ``drosh.build: FILE: CELL: message``. A list or table given as a device kind or route layer, and a cmos cell placed as a child, stop with one line instead of a traceback.
      - tests/test_bad_parameters.py, where every case checks the file and the cell at the start of its one line and that nothing is written.
+
+
+4 Follower findings
+===================
+
+The runs of the follower's schematic and extracted cell found the faults F1 to F4, listed in the following table with their fixes and the run or test that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 32 32
+
+   * - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - **F1** pfet_g5v0d10v5 of 2/2 um has a substrate current of up to 2.5 times its channel current at 4 V across it (ff, 125 C). With the class AB devices at that size the schematic held OUT at VSS for inputs up to 0.5 V at ff_hot.
+     - high
+     - MCP, MFP and MAP2 are 4 um long, outside that size bin.
+     - follower_error at ff_hot (doc/follower.md Section 5).
+   * - **F2** The first extracted follower had a second operating point at ss, -40 C and VDDA = 5.5 V with IN = 2.9 V, with OUT 0.82 V above IN and 93.5 uA from VDDA, held by the start-up device MS1 at 1/1 um.
+     - high
+     - MS1 is 1/4 um. A stronger pull-down MS3 also removed it but doubled the start-up time, so MS3 stays at 4/20 um.
+     - follower_idd at every lock corner. Operating points of the extracted cell started from OUT at 1.0, 3.0 and 3.5 V at four corners, run outside the project; a dc run cannot prove that no second state is left.
+   * - **F3** The dc sweep of the extracted follower settled at single steps on unstable operating points (OUT 814 mV above IN at sf_cold), which a transient that forced OUT away and released it always left.
+     - medium
+     - The follower decks set abstol to 1e-15 A and reltol to 1e-4. Two of 28 sweeps outside the rows' conditions still reached such a point.
+     - follower_error at every lock corner; the 28 sweeps were run outside the project (doc/follower.md Section 5). The mismatch sweeps still reach such points in 18 of 60 samples, so follower_error_mc misses (``drosh:miss:follower_error_mc``).
+   * - **F4** OUT/IN rises above 1 at low frequency, because the dc error of the follower grows with IN near the ends of the range, so the follower_peak row misses while the loop's phase margin is about 89 degrees.
+     - medium
+     - None found in three attempts (cascode bias, output device size, cascode length). The row stays listed as unmet with its best figure.
+     - ``chopper:spec:follower_peak`` and ``drosh:miss:follower_peak`` in signoff/pending.

@@ -79,7 +79,21 @@ The estimate is worst at 1.5 V, where the simulated time is 2.0 times the estima
 
 ## 4 Results
 
-The results of signoff on the extracted cell are given in Section 4 of this file once the cell is signed off.
+The cell is clean in signoff's DRC, LVS (121 devices and 4 ports) and PEX (2527 fF of wiring), and in `make layout-rules`. It measures 564.1 x 133.0 um. The rows on the extracted cell are given in the following table, from `signoff run signoff/chopper.toml` at commit 2b80907 (build/signoff/chopper/spec/table.md).
+
+| Row | Limit | Worst | Where | Status |
+|-----|-------|-------|-------|--------|
+| follower_error | within +-5 mV | 2.71 mV (least -0.32 mV) | ff_hot, IN = 0 V | met |
+| follower_error_mc | mean + 3 sigma at most 5 mV | no figure | tt, sf_hot | missed, see below |
+| follower_error_mc_low | mean - 3 sigma at least -5 mV | no figure | tt, sf_hot | missed, see below |
+| follower_gain | at least 0.99 | 0.99525 | ss_hot | met |
+| follower_peak | at most 1.0 | 1.0003 | ff_hot, IN = 0.1 V, at 10 Hz | missed |
+| follower_idd | at most 14 uA | 11.55 uA | ff_hot, VDDA = 5.5 V | met |
+| follower_startup | at most 100 us | 74.8 us | sf_cold | met |
+
+The Monte Carlo rows read no figure, because 7 of the 60 runs end in the ngspice error "2 out of range for ^" in the body expression of the kit's res_xhigh_po_0p35 during gmin stepping, and signoff voids such a run. In 11 further samples single steps of the sweep land on unstable operating points of the kind described in Section 5, up to 1 V from IN. Over the 17 tt and 25 sf_hot samples that show neither, the greatest error of each sweep comes to 2.62 mV (tt) and 1.75 mV (sf_hot), and the least to -2.99 mV (tt) and -3.49 mV (sf_hot), mean and 3 sigma. Both rows stay open in signoff/pending.
+
+The greatest OUT/IN lies at 10 Hz in every sweep, not at a resonance. It is the small-signal gain at dc, 1 plus the slope of the dc error against IN, and at ff_hot the error grows by 0.3 mV a volt near IN = 0.1 V. The loop's phase margin is 89 degrees at tt (Section 3.3). Three changes were tried on the schematic before the layout, a wider VCP diode (0.8, 1.2 and 1.6 um), a smaller output pfet (4/1 um) and 4 um cascodes, and none brought the slope below zero at ff_hot, sf_cold and tt together.
 
 ## 5 Notes
 
