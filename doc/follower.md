@@ -25,7 +25,7 @@ The ports of the cell are listed in the following table.
 
 ### 3.1 Bias and currents
 
-In weak inversion the beta multiplier sets I = n U_T ln(K) / R. With K = 4, n = 1.35, U_T = 25.9 mV and R = 150 kOhm, I is 0.31 uA at 27 C. The schematic operating point at tt, 3.3 V and IN = 1.5 V gives 0.36 uA in MB1. The unit current feeds each bias branch, and the branch currents at that point are given in the following table.
+In weak inversion the beta multiplier sets I = n U_T ln(K) / R. With K = 4, n = 1.35, U_T = 25.9 mV and R = 150 kOhm, I is 0.31 uA at 27 C. An operating point of the schematic prototype at tt, 3.3 V and IN = 1.5 V, run outside the project with ideal resistors and capacitors, gives 0.36 uA in MB1. The unit current feeds each bias branch, and the branch currents at that point are given in the following table.
 
 | Branch | Devices | Current (uA) |
 |--------|---------|--------------|
@@ -39,7 +39,7 @@ In weak inversion the beta multiplier sets I = n U_T ln(K) / R. With K = 4, n = 
 | Start-up chain | MS2A to MS2H | 0.05 |
 | Total at VDDA = 3.3 V | | 6.8 |
 
-The current rises with temperature, as U_T does, and the row limit of 14 uA applies at VDDA = 5.5 V. The schematic sweeps of Section 5 reached at most 8.9 uA at ff_hot.
+The current rises with temperature, as U_T does, and the row limit of 14 uA applies at VDDA = 5.5 V. The extracted cell draws at most 11.55 uA at ff_hot (Section 4).
 
 ### 3.2 Transconductance and bandwidth
 
@@ -53,7 +53,7 @@ A Tian probe on the schematic at tt with IN = 1.5 V (tests/test_follower_loop.py
 
 ### 3.4 Offset
 
-The mismatch of the kit is taken as sigma(V_T) = A_VT / sqrt(W L), with A_VT = 8.2 mV um for the nfet and 12 mV um for the pfet. Each pair side is 4 x 10/5 um (nfet) or 8 x 10/5 um (pfet), so the pairs alone give 0.82 mV and 0.85 mV of sigma. The current sources and the mirror add their own V_T mismatch, multiplied by their transconductance over that of the input pair. The estimates are given in the following table beside a 30-sample run of the schematic at tt.
+The mismatch of the kit is taken as sigma(V_T) = A_VT / sqrt(W L), with A_VT = 8.2 mV um for the nfet and 12 mV um for the pfet. Each pair side is 4 x 10/5 um (nfet) or 8 x 10/5 um (pfet), so the pairs alone give 0.82 mV and 0.85 mV of sigma. The current sources and the mirror add their own V_T mismatch, multiplied by their transconductance over that of the input pair. The estimates are given in the following table beside a 30-sample run of the schematic prototype at tt (seeds 1 to 30, run outside the project).
 
 | Input | Pairs on | Pair (mV) | Sources and mirror (mV) | Estimate, sigma (mV) | 30 samples, sigma (mV) |
 |-------|----------|-----------|-------------------------|----------------------|------------------------|
