@@ -224,7 +224,7 @@ A random draw of 24 parameter sets over the seven primitive kinds (seed 20261224
 4 Follower findings
 ===================
 
-The runs of the follower's schematic and extracted cell found the faults F1 to F4, listed in the following table with their fixes and the run or test that covers each.
+The runs of the follower's schematic and extracted cell found the faults F1 to F5, listed in the following table with their fixes and the run or test that covers each.
 
 .. list-table::
    :header-rows: 1
@@ -250,3 +250,7 @@ The runs of the follower's schematic and extracted cell found the faults F1 to F
      - medium
      - None found in three attempts (cascode bias, output device size, cascode length). The row stays listed as unmet with its best figure.
      - ``chopper:spec:follower_peak`` and ``drosh:miss:follower_peak`` in signoff/pending.
+   * - **F5** At IN = 0 V, and 3.0 V at VDDA = 3.0 V, the loop gain falls below one, so the wells are not bootstrapped.
+     - high
+     - Not fixed.
+     - ``chopper:spec:well_cap_ratio*`` in signoff/pending.

@@ -86,10 +86,12 @@ The cell is clean in signoff's DRC, LVS (121 devices and 4 ports) and PEX (2527 
 | follower_error | within +-5 mV | 2.71 mV (least -0.32 mV) | ff_hot, IN = 0 V | met |
 | follower_error_mc | mean + 3 sigma at most 5 mV | no figure | tt, sf_hot | missed, see below |
 | follower_error_mc_low | mean - 3 sigma at least -5 mV | no figure | tt, sf_hot | missed, see below |
-| follower_gain | at least 0.99 | 0.99525 | ss_hot | met |
+| follower_gain | at least 0.99 | 0.99525 | ss_hot | met for IN from 0.1 to 2.9 V, failing at IN = 0 V and at IN = 3.0 V with VDDA = 3.0 V |
 | follower_peak | at most 1.0 | 1.0003 | ff_hot, IN = 0.1 V, at 10 Hz | missed |
 | follower_idd | at most 14 uA | 11.55 uA | ff_hot, VDDA = 5.5 V | met |
-| follower_startup | at most 100 us | 74.8 us | sf_cold | met |
+| follower_startup | at most 100 us | 74.8 us | sf_cold | met for IN from 0.1 to 2.9 V, failing at IN = 0 V at ff_hot and fs_hot |
+
+At the ends of the input range (IN = 0 V, and IN = 3.0 V at VDDA = 3.0 V) an output device leaves saturation and the loop gain falls below one, so OUT holds its dc level but does not follow small changes of IN, the wells are not bootstrapped there, and OUT settles slowly.
 
 The Monte Carlo rows read no figure, because 7 of the 60 runs end in the ngspice error "2 out of range for ^" in the body expression of the kit's res_xhigh_po_0p35 during gmin stepping, and signoff voids such a run. In 11 further samples single steps of the sweep land on unstable operating points of the kind described in Section 5, up to 1 V from IN. Over the 17 tt and 25 sf_hot samples that show neither, the greatest error of each sweep comes to 2.62 mV (tt) and 1.75 mV (sf_hot), and the least to -2.99 mV (tt) and -3.49 mV (sf_hot), mean and 3 sigma. Both rows stay open in signoff/pending.
 

@@ -11,7 +11,7 @@ The sizes come from the sizing of doc/study.md Section 2 and are given in the fo
 | sw_tg | Q1, Q2 | 1 | 0.5 | 4 | 0.5 |
 | sw_q3 | Q3 | 8 | 0.5 | 3 | 0.5 |
 
-The nfet of sw_tg is a single finger, because its n+ junctions on IN and M carry most of the leakage with fixed wells, and the pfet carries the middle of the range. Every gate is 0.5 um long. An earlier sizing gave sw_tg a 0.6 um pfet, because a 0.5 um pfet wide enough for the on-resistance leaked more than the off-switch budget when its gate sat at its source at the top of the input range. The pfet gates are now turned off at VPOS = 3.3 V, 0.3 V above the top of the input range, where four 1/0.5 um fingers meet the budget. The sizing puts sw_tg's off-switch current at 0.71 pA with BOOT high and 0.67 pA with BOOT low, at sf, 5.5 V and 125 C.
+The nfet of sw_tg is a single finger, because its n+ junctions on IN and M carry most of the leakage with fixed wells, and the pfet carries the middle of the range. Every gate is 0.5 um long. An earlier sizing gave sw_tg a 0.6 um pfet, because a 0.5 um pfet wide enough for the on-resistance leaked more than the off-switch budget when its gate sat at its source at the top of the input range. The pfet gates are now turned off at VPOS = 3.3 V, 0.3 V above the top of the input range, where four 1/0.5 um fingers meet the budget. The sizing puts sw_tg's off-switch channel current (junction currents excluded) at 0.71 pA with BOOT high and 0.67 pA with BOOT low, at sf, 5.5 V and 125 C.
 
 The nfet of sw_q3 has eight fingers, so that its charge dominates when Q3 turns off at every REF and VDDA. The sizing checks this with the pfet gate rising to VPOS = 5.5 V, the top of its window. There six nfet fingers left +0.57 fC at ss_hot with fixed wells, and eight leave -1.06 fC.
 
