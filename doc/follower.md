@@ -83,7 +83,7 @@ The cell is clean in signoff's DRC, LVS (121 devices and 4 ports) and PEX (2527 
 
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
-| follower_error | within +-5 mV | 2.71 mV (least -0.32 mV) | ff_hot, IN = 0 V | met, failing at sf_cold in the run at 1d51f87 (Section 5) |
+| follower_error | within +-5 mV | 2.71 mV (least -0.32 mV) | ff_hot, IN = 0 V | met, failing at sf_cold in the runs at 1d51f87 and a455d5b (Section 5) |
 | follower_error_mc | mean + 3 sigma at most 5 mV | no figure | tt, sf_hot | missed, see below |
 | follower_error_mc_low | mean - 3 sigma at least -5 mV | no figure | tt, sf_hot | missed, see below |
 | follower_gain | at least 0.99 | 0.99525 | ss_hot | met for IN from 0.1 to 2.9 V, failing at IN = 0 V and at IN = 3.0 V with VDDA = 3.0 V |
@@ -105,4 +105,4 @@ The kit's res_xhigh_po_0p35 model carries temperature coefficients that ngspice-
 
 The first extracted cell, with MS1 at 1/1 um, had a second operating point at ss, -40 C and VDDA = 5.5 V with IN = 2.9 V. OUT stood at 3.72 V, 0.82 V above IN, held there by the forward-biased junctions between the wells and the switches' n+ diffusions on IN, and VDDA drew 93.5 uA. SU stood at 0.94 V, so MS1 kept pulling on VBP, the bias ran at a lower level and both folding nodes A1 and A2 fell to the nfet tail. The idd bench found it when its operating point at 2.9 V started from the one at 1.5 V, and an operating point of the extracted cell started from OUT = 3.0 V reproduced it at ss with the wells loaded. A transient from that state stayed there for 200 us. With MS1 removed from the netlist the same operating point went to the normal state, so the start-up device held the latch. MS1 is now 1/4 um, so that SU of about 1 V no longer turns it on. From OUT at 1.0, 3.0 and 3.5 V the extracted cell now reaches only the normal state at ss and sf at -40 C, ff at 125 C and tt, all at VDDA = 5.5 V and IN = 2.9 V. A dc run cannot show that no second state is left, so this is a search and not a proof. A stronger MS3 (4/4 um) removed the latch as well, but released the start-up early and took the start-up time of the schematic at tt from 18 to 22 us up to 32 to 37 us, so MS3 stays at 4/20 um.
 
-The dc sweep of the extracted cell in signoff's ngspice setting settled at single steps on operating points far from the normal one, for example OUT 814 mV above IN at IN = 2.2 V at sf_cold, which the next step left again. A transient at sf_cold, tt, fs_hot, ss_cold and ss_hot that forced OUT 0.7 to 0.8 V away from IN for 50 us and then released it returned to the normal state within 100 us every time, so these are unstable operating points that the dc solver accepted. The follower decks therefore set abstol to 1e-15 A and reltol to 1e-4. With that setting 26 of 28 sweeps (7 corners, forward, backward, in 0.05 V steps and at VDDA = 5.5 V) stayed on the normal branch, including every sweep that the rows use. A sweep at ss_cold with VDDA forced to 5.5 V and one at ss_hot in 0.05 V steps still reached such a point once each. In the clean-clone CI run at 1d51f87 (`.ci/run`), with the cell unchanged since 2b80907, the sf_cold sweep of follower_error reached such points at IN = 1.0, 1.1, 1.2 and 2.6 V, the least at -1023.6 mV.
+The dc sweep of the extracted cell in signoff's ngspice setting settled at single steps on operating points far from the normal one, for example OUT 814 mV above IN at IN = 2.2 V at sf_cold, which the next step left again. A transient at sf_cold, tt, fs_hot, ss_cold and ss_hot that forced OUT 0.7 to 0.8 V away from IN for 50 us and then released it returned to the normal state within 100 us every time, so these are unstable operating points that the dc solver accepted. The follower decks therefore set abstol to 1e-15 A and reltol to 1e-4. With that setting 26 of 28 sweeps (7 corners, forward, backward, in 0.05 V steps and at VDDA = 5.5 V) stayed on the normal branch, including every sweep that the rows use. A sweep at ss_cold with VDDA forced to 5.5 V and one at ss_hot in 0.05 V steps still reached such a point once each. In the clean-clone CI runs at 1d51f87 and a455d5b (`.ci/run`), with the cell unchanged since 2b80907, the sf_cold sweep of follower_error reached such points at IN = 1.0, 1.1, 1.2 and 2.6 V, the least at -1023.6 mV.
